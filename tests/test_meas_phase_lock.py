@@ -1,0 +1,147 @@
+"""Known-answer tests for meas.phase (static error, trajectory) and meas.lock."""
+
+import numpy as np
+import pytest
+
+from meas import MeasError
+from meas.lock import lock_state
+from meas.phase import error_trajectory, static_error
+
+T_REF = 20e-9
+STEP = 14e-12
+REF = 1e-9 + np.arange(80) * T_REF
+
+
+def test_static_error_sign():
+    assert static_error(REF, REF + 40e-12) == pytest.approx(40e-12, abs=1e-18)   # fb late
+    assert static_error(REF, REF - 40e-12) == pytest.approx(-40e-12, abs=1e-18)  # fb early
+
+
+def test_trajectory_known_answer_and_window():
+    e = 300e-12 * 0.8 ** np.arange(REF.size)
+    r, err = error_trajectory(REF, REF + e)
+    np.testing.assert_allclose(err, e, atol=1e-18)
+    r, err = error_trajectory(REF, REF + e, t0=REF[10], t1=REF[19])
+    np.testing.assert_allclose(r, REF[10:20])
+    np.testing.assert_allclose(err, e[10:20], atol=1e-18)
+    assert static_error(REF, REF + e, REF[10], REF[19]) == pytest.approx(e[10:20].mean(), abs=1e-18)
+
+
+def test_pairs_nearest_edge_both_orders():
+    # two feedback edges around each reference edge; the nearer one counts
+    fb = np.sort(np.concatenate((REF - 3e-9, REF + 2e-9)))
+    assert static_error(REF, fb) == pytest.approx(2e-9, abs=1e-15)
+    fb = np.sort(np.concatenate((REF - 2e-9, REF + 3e-9)))
+    assert static_error(REF, fb) == pytest.approx(-2e-9, abs=1e-15)
+
+
+def test_quarter_period_bound():
+    assert static_error(REF, REF + 4.9e-9) == pytest.approx(4.9e-9, abs=1e-15)
+    assert static_error(REF, REF - 4.9e-9) == pytest.approx(-4.9e-9, abs=1e-15)
+    with pytest.raises(MeasError, match="no feedback edge"):
+        static_error(REF, REF + 5.1e-9)
+    with pytest.raises(MeasError, match="no feedback edge"):
+        static_error(REF, REF - 5.1e-9)
+    # one missing feedback edge is refused, not averaged over
+    fb = np.delete(REF + 10e-12, 40)
+    with pytest.raises(MeasError, match="no feedback edge"):
+        static_error(REF, fb)
+    r, err = error_trajectory(REF, fb, limit=None)
+    assert abs(err[40]) > 19e-9
+
+
+def test_phase_refusals():
+    with pytest.raises(MeasError):
+        static_error(REF, [])
+    with pytest.raises(MeasError):
+        static_error(REF[:1], REF)
+    with pytest.raises(MeasError):
+        static_error(REF, np.where(np.arange(REF.size) == 3, np.nan, REF))
+    with pytest.raises(MeasError, match="need 1"):
+        static_error(REF, REF, t0=2e-6, t1=3e-6)
+
+
+def out_edges(ref, n, skip=()):
+    """n output edges per reference cycle; cycles in `skip` get n - 1."""
+    e = []
+    for k in range(ref.size - 1):
+        m = n - 1 if k in skip else n
+        e.extend(ref[k] + 5e-12 + np.arange(m) * (ref[k + 1] - ref[k]) / n)
+    return np.array(e)
+
+
+def settling(n_edges=REF.size, sign=1):
+    return sign * (300e-12 * 0.8 ** np.arange(n_edges) + 3e-12)
+
+
+def test_lock_cycle_known_answer():
+    # 300 ps * 0.8^k + 3 ps <= 28 ps from k = 12 on (0.8^11 = 0.086 > 1/12)
+    for sign in (1, -1):
+        res = lock_state(REF, out_edges(REF, 15), settling(sign=sign), 15, STEP)
+        assert res.locked == 1
+        assert res.lock_cycle == 12
+        assert res.lock_time == pytest.approx(REF[12])
+        assert res.counts.tolist() == [15] * (REF.size - 1)
+
+
+def test_lock_wrong_count():
+    e = settling()
+    last = REF.size - 2                       # index of the last whole cycle
+    # a short cycle inside the last 32: not locked
+    assert lock_state(REF, out_edges(REF, 15, {last - 5}), e, 15, STEP).locked == 0
+    # the same just before the last 32: locked
+    assert lock_state(REF, out_edges(REF, 15, {last - 32}), e, 15, STEP).locked == 1
+    # the right count for another N is not lock at this N
+    assert lock_state(REF, out_edges(REF, 15), e, 14, STEP).locked == 0
+
+
+def test_lock_error_spread_around_mean():
+    n = REF.size
+    # a constant 100 ps offset is steady (locked) but never within 2 steps of 0
+    res = lock_state(REF, out_edges(REF, 15), np.full(n, 100e-12), 15, STEP)
+    assert res.locked == 1 and res.lock_cycle is None
+    # +-30 ps alternation in the last cycles: spread 30 ps > 28 ps
+    e = np.zeros(n); e[-20::2] = 30e-12; e[-19::2] = -30e-12
+    assert lock_state(REF, out_edges(REF, 15), e, 15, STEP).locked == 0
+    # +-26 ps: within 28 ps
+    e = np.zeros(n); e[-20::2] = 26e-12; e[-19::2] = -26e-12
+    assert lock_state(REF, out_edges(REF, 15), e, 15, STEP).locked == 1
+    # step size matters: the same +-26 ps with a 12 ps step is out
+    assert lock_state(REF, out_edges(REF, 15), e, 15, 12e-12).locked == 0
+
+
+def test_lock_cycle_first_of_32():
+    e = np.full(REF.size, 10e-12)
+    e[:5] = 200e-12
+    e[30] = 40e-12                            # breaks the run that began at 5
+    res = lock_state(REF, out_edges(REF, 15), e, 15, STEP)
+    assert res.lock_cycle == 31
+    e[30] = -40e-12                           # the other sign too
+    assert lock_state(REF, out_edges(REF, 15), e, 15, STEP).lock_cycle == 31
+
+
+def test_lock_window_and_refusals():
+    e = settling()
+    res = lock_state(REF, out_edges(REF, 15), e, 15, STEP, t0=REF[20], t1=REF[60])
+    assert res.cycles[0] == 20 and res.cycles[-1] == 59 and res.lock_cycle == 20
+    with pytest.raises(MeasError, match="need 32"):
+        lock_state(REF, out_edges(REF, 15), e, 15, STEP, t0=REF[20], t1=REF[51])
+    with pytest.raises(MeasError, match="phase errors"):
+        lock_state(REF, out_edges(REF, 15), e[:-1], 15, STEP)
+    bad = e.copy(); bad[50] = np.nan
+    with pytest.raises(MeasError, match="NaN"):
+        lock_state(REF, out_edges(REF, 15), bad, 15, STEP)
+    with pytest.raises(MeasError):
+        lock_state(REF, out_edges(REF, 15), e, 15, 0.0)
+    with pytest.raises(MeasError):
+        lock_state(REF, out_edges(REF, 15), e, 15.0, STEP)
+    with pytest.raises(MeasError):
+        lock_state(REF, [], e, 15, STEP)
+
+
+def test_lock_from_trajectory():
+    # fb is the divided output: its edges lag ref by the settling error
+    e = settling()
+    _, err = error_trajectory(REF, REF + e)
+    res = lock_state(REF, out_edges(REF, 15), err, 15, STEP)
+    assert res.locked == 1 and res.lock_cycle == 12
