@@ -186,7 +186,7 @@ def presets_deck(c, band, fines, t_run=50e-9, r1=8, r2=16):
               "rw3 sp2 sp3 16.7\ncw3 sp3 0 100f\n"
             + "* load on eoc and fb as in the macro: a kit inverter each (logic, PFD/TDC)\n"
             + "xleoc eoc vss vss vdd vdd nleoc sky130_fd_sc_hd__inv_1\n"
-            + "xlfb fb vss vss vdd vdd nlfb sky130_fd_sc_hd__inv_2\n"
+            + "xlfb fb vss vss vdd vdd nlfb sky130_fd_sc_hd__inv_1\n"
             + ".options method=trap klu\n.control\n" + "\n".join(ctrl) + "\n.endc\n.end\n")
 
 
@@ -326,7 +326,7 @@ def top_instance():
             "rw3 sp2 sp3 16.7\ncw3 sp3 0 100f\n")
 
 
-SAVE_NETS = ["ref_in", "lg_refb", "lg_eoc", "lg_lead", "lg_locked", "lg_wide"] + Q + OUT_NETS[:17]
+SAVE_NETS = ["ref_in", "lg_refb", "lg_eoc", "lg_lead", "lg_locked", "lg_wide", "lg_clk_en"] + Q + OUT_NETS[:17]
 
 
 def transistor_deck(c, so, title, band, fine, ref_pts, t_end, tmax, hold=0, extra_save=()):
@@ -400,9 +400,10 @@ def detector_blocks():
 
 
 def ref_edges_for(first_active, n_cycles, step_cycle=None, step_ps=0.0):
-    """Reference rises every 20 ns, placed so that rise #2 (the first the logic acts on,
-    after its reset synchroniser) is at `first_active`; a phase step from `step_cycle` on."""
-    t_first = first_active - 2 * TREF
+    """Reference rises every 20 ns, placed so that rise #3 is at `first_active`: the logic
+    leaves reset on the 2nd refb rise, enables the TDC on the 3rd and first acts on the code of
+    rise #3 (counted from 0); a phase step from `step_cycle` on."""
+    t_first = first_active - 3 * TREF
     while t_first - TREF > 4e-9:
         t_first -= TREF
     k0 = int(round((first_active - t_first) / TREF))     # index of the first active rise
@@ -424,7 +425,7 @@ def settle(c, so, pre):
     f0 = float(np.polyval(pre["coef"], pre["fine"])) - kf * pre["fine"]
     t_fb = N_LOOP / f_start
     d_rx = pre.get("d_rx", 0.5e-9)
-    first_active = 50e-9
+    first_active = 70e-9
     ref_pts_edges, k0 = ref_edges_for(first_active, N_CYCLES, STEP_CYCLE, STEP_PS)
     t_target = ref_pts_edges[k0] + d_rx + PHASE_START_PS * 1e-12 - pre["d_fb"]
     tstart = 100e-12                      # the preset codes have crossed the bridges
@@ -453,9 +454,11 @@ def settle(c, so, pre):
     cy = cycles_from_wave(c, w, "ref", "fb")
     # DCO edges of the behavioural oscillator: nh * (psi + psi0) crossing integers
     t = w["time"]
-    cyc = w["v(xbdco.nh)"] * (w["v(xbdco.psi)"] + psi0)
-    kk = np.arange(np.ceil(cyc.min()), np.floor(cyc.max()) + 1)
-    cy["dco"] = np.interp(kk, cyc, t)
+    m = t > 2e-9                     # after the start, once the modulus has settled at N
+    cyc = w["v(xbdco.nh)"][m] * (w["v(xbdco.psi)"][m] + psi0)
+    cyc, first = np.unique(np.maximum.accumulate(cyc), return_index=True)
+    kk = np.arange(np.ceil(cyc[0]), np.floor(cyc[-1]) + 1)
+    cy["dco"] = np.interp(kk, cyc, t[m][first])
     return cy, k0, dt
 
 
@@ -500,10 +503,10 @@ def prelude(c, so, band, fine, name):
     """A short run of the whole deck with the filter held at the given codes: where the
     divider's fb rises (the DCO and divider do not depend on the reference while the codes
     are held), and the receiver's delay from ref_in to ref."""
-    edges, _ = ref_edges_for(50e-9, 2)
-    t_end = 75e-9
+    edges, _ = ref_edges_for(70e-9, 2)
+    t_end = 90e-9
     text = transistor_deck(c, so, f"{name} prelude", band, fine,
-                           ref_source(edges, t_end), t_end, 20e-12, hold=1)
+                           ref_source(edges, t_end), t_end, 1.0 / (50 * F_TARGET), hold=1)
     ngspice(c, name, text)
     w = read_wrdata(c.dir / f"{name}_wave.txt")
     t = w["time"]
@@ -519,11 +522,11 @@ def prelude(c, so, band, fine, name):
 
 def place_reference(fb, d_rx, e0, n_cycles, step_cycle=None):
     """Reference edges such that the first comparison the logic acts on sees e = e0: the
-    first fb edge after 48 ns is taken as that comparison's (the logic acts on the third
-    reference rise after its reset, which the reference places at 4-24 ns)."""
-    later = np.flatnonzero(fb > 48e-9)
+    first fb edge after 66 ns is taken as that comparison's (the logic first acts on
+    reference rise #3 after its reset, which ref_edges_for places at 64-84 ns)."""
+    later = np.flatnonzero(fb > 66e-9)
     if len(later) == 0:
-        raise BenchError("no fb edge after 48 ns in the prelude")
+        raise BenchError("no fb edge after 66 ns in the prelude")
     m = int(later[0])
     first_active = fb[m] - e0 - d_rx
     return ref_edges_for(first_active, n_cycles, step_cycle, STEP_PS)
@@ -533,7 +536,7 @@ def transistor_run(c, so, name, band, fine, e0, n_cycles, step_cycle=None):
     fb, d_rx = prelude(c, so, band, fine, f"{name}_pre")
     edges, k0 = place_reference(fb, d_rx, e0, n_cycles, step_cycle)
     t_end = edges[-1] + 3e-9
-    tmax = 1.0 / (50 * 1.0e9)       # 50 steps a cycle at 1 GHz (knowhow)
+    tmax = 1.0 / (50 * F_TARGET)    # 50 steps a DCO cycle at 750 MHz (knowhow)
     text = transistor_deck(c, so, f"{name} run", band, fine, ref_source(edges, t_end), t_end,
                            tmax, extra_save=("v(xtop.dco_out)",))
     _, dt = ngspice(c, name, text)
@@ -543,10 +546,16 @@ def transistor_run(c, so, name, band, fine, e0, n_cycles, step_cycle=None):
 
 
 def spur_and_power(c, w, t0, t1, run):
+    """Spur and power over [t0, t1]. The spur is read on clk_out when the output clock gate
+    is open over the whole window, else on the DCO's output (clk_out stays low until the
+    logic's first lock, design review R7)."""
     t = w["time"]
-    rs = ref_spur(t, w["v(clk_out)"], FREF, t0, t1)
+    en = w["v(lg_clk_en)"][(t >= t0) & (t <= t1)]
+    net = "v(clk_out)" if len(en) and np.all(en > c.vdd / 2) else "v(xtop.dco_out)"
+    say(f"# run {run}: spectrum read on {net}")
+    rs = ref_spur(t, w[net], FREF, t0, t1)
     figure("spur_dbc", rs["dbc"], run)
-    off, ws = worst_spur(t, w["v(clk_out)"], t0, t1, max_offset=100e6)
+    off, ws = worst_spur(t, w[net], t0, t1, max_offset=100e6)
     figure("worst_spur_dbc", ws, run)
     say(f"# run {run}: worst spur at {off / 1e6:+.1f} MHz from the carrier ({rs['fc'] / 1e6:.2f} MHz)")
     vdd_src = np.full_like(t, c.vdd)
@@ -558,8 +567,9 @@ def spur_and_power(c, w, t0, t1, run):
 
 
 def tran10(c, so, band, fine):
-    """Every block on transistors, started in lock (fb 40 ps late) from settle's final codes,
-    ten reference cycles: the count, the sign of the correction, spur and power."""
+    """Every block on transistors, started in lock (fb 40 ps late, about three TDC codes) from
+    settle's final codes, ten reference cycles: the count, the sign of the correction, spur
+    and power."""
     run = "tran10"
     w, cy, k0, dt = transistor_run(c, so, run, band, fine, 40e-12, 10)
     ref = np.asarray(cy["ref"])
@@ -577,22 +587,57 @@ def tran10(c, so, band, fine):
     say(f"# run {run}: error by cycle (ps): {' '.join(f'{x * 1e12:+.0f}' for x in e)}")
     say(f"# run {run}: code by cycle: {' '.join(str(x) for x in cy['code'][k0:k0 + 10])}")
     say(f"# run {run}: fine by cycle: {' '.join(str(x) for x in fines)}")
-    moved = fines[fines != fines[0]]
-    sign_ok = int(e[0] > 0 and cy["code"][k0] >= 16 and len(moved) > 0 and moved[0] > fines[0]
-                  and abs(np.mean(e[-3:])) < abs(e[0]))
+    # The correction's sign: fb late (codes above 15.5) must move fine up (the DCO speeds up),
+    # fb early must move it down. Over the ten cycles the net fine move has the sign of the mean
+    # code offset, and the first fine move has the sign of the offset of the cycle before it.
+    # A loop already centred (mean offset under one code) must hold fine within two codes.
+    codes = cy["code"][k0:k0 + 10].astype(float)
+    off = codes - 15.5
+    moves = np.flatnonzero(np.diff(fines[:10]) != 0)
+    if abs(np.mean(off)) >= 1:
+        first_ok = len(moves) > 0 and np.sign(fines[moves[0] + 1] - fines[moves[0]]) == np.sign(off[moves[0]])
+        sign_ok = int(np.sign(fines[9] - fines[0]) == np.sign(np.mean(off)) and first_ok)
+    else:
+        sign_ok = int(np.max(np.abs(fines[:10] - fines[0])) <= 2)
+    say(f"# run {run}: mean code offset {np.mean(off):+.2f}, net fine move {fines[9] - fines[0]:+d}")
     figure("correction_sign_ok", sign_ok, run)
     spur_and_power(c, w, cyc[0], cyc[-1], run)
     return count_ok and sign_ok, dt
 
 
-def whole(c, so, pre):
+def whole(c, so, pre, n_cycles):
+    """The whole transistor loop from the preset start. With the full count (165 cycles) it
+    gives every figure of the R4 plan; a shorter count (COQTILE_CYCLES) shows acquisition
+    and lock only, with static error, spur and power over its last 20 cycles."""
     run = "whole"
+    full = n_cycles >= N_CYCLES
     w, cy, k0, dt = transistor_run(c, so, run, pre["band"], pre["fine"] + FINE_START_OFFSET,
-                                   PHASE_START_PS * 1e-12, N_CYCLES, STEP_CYCLE)
-    locked, _ = analyse_loop(c, cy, k0, run)
+                                   PHASE_START_PS * 1e-12, n_cycles,
+                                   STEP_CYCLE if full else None)
     ref = np.asarray(cy["ref"])
-    spur_and_power(c, w, ref[k0 + WINDOW[0]], ref[k0 + WINDOW[1]], run)
-    return locked, dt
+    if full:
+        locked, _ = analyse_loop(c, cy, k0, run)
+        spur_and_power(c, w, ref[k0 + WINDOW[0]], ref[k0 + WINDOW[1]], run)
+        return locked, dt
+    say(f"# run {run}: {n_cycles} cycles, short of the {N_CYCLES} of the plan: no reference "
+        f"step; static error, spur and power over the last 20 cycles")
+    lsb = tdc_step_from_run(cy)
+    figure("tdc_step_in_loop_ps", lsb * 1e12, run)
+    e = cy["e"]
+    last = min(len(ref) - 1, k0 + n_cycles)
+    if last - k0 < 40:
+        raise BenchError(f"run {run} holds {last - k0} cycles, 40 needed to judge lock")
+    say(f"# run {run}: error at the first active comparison {e[k0] * 1e12:+.0f} ps, "
+        f"code {cy['code'][k0]}, fine {cy['fine'][k0]}")
+    say(f"# run {run}: error by cycle (ps): "
+        + " ".join(f"{x * 1e12:+.0f}" for x in e[k0:last]))
+    say(f"# run {run}: fine by cycle: " + " ".join(str(x) for x in cy["fine"][k0:last]))
+    st = lock_state(ref[:last + 1], cy["dco"], e[:last + 1], N_LOOP, lsb,
+                    t0=ref[k0], t1=ref[last])
+    figure("lock_cycle", -1 if st.lock_cycle is None else st.lock_cycle - k0, run)
+    figure("static_phase_error_ps", abs(float(np.mean(e[last - 20:last]))) * 1e12, run)
+    spur_and_power(c, w, ref[last - 20], ref[last], run)
+    return st.locked, dt
 
 
 def main(argv):
@@ -616,7 +661,8 @@ def main(argv):
         + ", ".join(f"{k}: {f / 1e6:.2f}" for k, f in zip(pre["fines"], pre["f"])))
     so = build_cosim(c)
     if mode == "whole":
-        locked, dt = whole(c, so, pre)
+        n = int(os.environ.get("COQTILE_CYCLES", N_CYCLES))
+        locked, dt = whole(c, so, pre, n)
         figure("locked", locked, "whole")
         figure("whole_run_min", dt / 60, "whole")
     else:

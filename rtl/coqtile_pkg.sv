@@ -9,9 +9,11 @@ package coqtile_pkg;
   // A gain is a shift sum 2^-a + 2^-b; a shift of SH_OFF drops its term.
   localparam logic [4:0] SH_OFF = 5'd31;
 
-  // Shifts set for G = 0.38 TDC codes per fine code per cycle
-  // (G = N*Kfine/(f^2*LSB): N = 15, Kfine = 200 kHz/code, f = 750 MHz, LSB = 14 ps).
-  // Narrow (tracking): alpha = 2^-2 + 2^-3 = 0.375 (g = 0.14), beta = alpha*2^-6 = 2^-8 + 2^-9.
+  // Shifts set for the plant gain G = N*Kfine/(f^2*LSB) TDC codes per fine code per cycle,
+  // measured at tt on the schematic: Kfine = 194 kHz/code at 750 MHz (loop bench, presets run),
+  // LSB = 13.2 ps (tdc bench), N = 15: G = 0.39. Until the gain trim exists these shifts hold
+  // at every level and corner.
+  // Narrow (tracking): alpha = 2^-2 + 2^-3 = 0.375 (g = 0.15), beta = alpha*2^-6 = 2^-8 + 2^-9.
   localparam logic [4:0] NARROW_A1 = 5'd2;
   localparam logic [4:0] NARROW_A2 = 5'd3;
   localparam logic [4:0] NARROW_B1 = 5'd8;

@@ -1,0 +1,27 @@
+import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from lib import mos, write
+L = ["* tdc_comp: StrongARM comparator + NAND SR latch; q = 1 when inp > inn at clk's rise, held until the next rise",
+     ".subckt tdc_comp inp inn clk q qb vdd vss",
+     "* StrongARM (9 devices): clk low precharges sa/sb high; x/y follow to ~vdd-vt through m3/m4",
+     mos("0", "tail", "clk", "vss", "vss", "n", 2.0, note="tail 2.0: shortens the decision (~75 ps after clk at tt) and its spread"),
+     mos("1", "x", "inp", "tail", "vss", "n", 0.84, note="input: 0.84/0.15 keeps input cap ~1.5 fF (< 5 fF), sigma-Vt ~15 mV"),
+     mos("2", "y", "inn", "tail", "vss", "n", 0.84, note="input, matched to m1"),
+     mos("3", "sa", "sb", "x", "vss", "n", 1.0, note="latch nmos 1.0: fast regeneration"),
+     mos("4", "sb", "sa", "y", "vss", "n", 1.0, note="latch nmos"),
+     mos("5", "sa", "sb", "vdd", "vdd", "p", 0.6, note="latch pmos: restores the winning side"),
+     mos("6", "sb", "sa", "vdd", "vdd", "p", 0.6, note="latch pmos"),
+     mos("7", "sa", "clk", "vdd", "vdd", "p", 0.42, note="precharge, minimum: sa/sb reset in < 0.2 ns"),
+     mos("8", "sb", "clk", "vdd", "vdd", "p", 0.42, note="precharge, minimum"),
+     "* sa falls when inp > inn: sa is the set-bar input, sb the reset-bar input of the NAND latch",
+     mos("9", "q", "sa", "vdd", "vdd", "p", 0.42, note="NAND q = !(sa & qb): minimum, drives qb side + output"),
+     mos("10", "q", "qb", "vdd", "vdd", "p", 0.42),
+     mos("11", "q", "sa", "nq", "vss", "n", 0.64, note="series nmos 0.64 for ~equal fall"),
+     mos("12", "nq", "qb", "vss", "vss", "n", 0.64),
+     mos("13", "qb", "sb", "vdd", "vdd", "p", 0.42, note="NAND qb = !(sb & q)"),
+     mos("14", "qb", "q", "vdd", "vdd", "p", 0.42),
+     mos("15", "qb", "sb", "nqb", "vss", "n", 0.64),
+     mos("16", "nqb", "q", "vss", "vss", "n", 0.64),
+     "cw_sa sa vss 0.3f  $ ~4 um local met1",
+     "cw_sb sb vss 0.3f  $ ~4 um local met1",
+     ".ends tdc_comp"]
+write(sys.argv[1], L, __file__)
