@@ -5,6 +5,9 @@
                                    and "tran10" in place of the whole transistor loop
     COQTILE_LOOP=whole benches/run.py loop
                                    the whole transistor loop (what `make loop` runs)
+    COQTILE_CYCLES=75 benches/run.py whole-analysis 3
+                                   the analysis alone of a whole run's waveform left in
+                                   $SIGNOFF_DIR (first active cycle 3), no simulation
 
 It runs at the corner the sign-off tool gives (SIGNOFF_CORNER, SIGNOFF_VDD, ...), takes the
 kit models from $SIGNOFF_HEADER and the leaf cells from $SIGNOFF_NETLIST, works in
@@ -609,16 +612,20 @@ def whole(c, so, pre, n_cycles):
     """The whole transistor loop from the preset start. With the full count (165 cycles) it
     gives every figure of the R4 plan; a shorter count (COQTILE_CYCLES) shows acquisition
     and lock only, with static error, spur and power over its last 20 cycles."""
-    run = "whole"
     full = n_cycles >= N_CYCLES
-    w, cy, k0, dt = transistor_run(c, so, run, pre["band"], pre["fine"] + FINE_START_OFFSET,
+    w, cy, k0, dt = transistor_run(c, so, "whole", pre["band"], pre["fine"] + FINE_START_OFFSET,
                                    PHASE_START_PS * 1e-12, n_cycles,
                                    STEP_CYCLE if full else None)
+    return analyse_whole(c, w, cy, k0, n_cycles), dt
+
+
+def analyse_whole(c, w, cy, k0, n_cycles):
+    run = "whole"
     ref = np.asarray(cy["ref"])
-    if full:
+    if n_cycles >= N_CYCLES:
         locked, _ = analyse_loop(c, cy, k0, run)
         spur_and_power(c, w, ref[k0 + WINDOW[0]], ref[k0 + WINDOW[1]], run)
-        return locked, dt
+        return locked
     say(f"# run {run}: {n_cycles} cycles, short of the {N_CYCLES} of the plan: no reference "
         f"step; static error, spur and power over the last 20 cycles")
     lsb = tdc_step_from_run(cy)
@@ -632,15 +639,33 @@ def whole(c, so, pre, n_cycles):
     say(f"# run {run}: error by cycle (ps): "
         + " ".join(f"{x * 1e12:+.0f}" for x in e[k0:last]))
     say(f"# run {run}: fine by cycle: " + " ".join(str(x) for x in cy["fine"][k0:last]))
+    t = w["time"]
+    en = crossings(t, w["v(lg_clk_en)"], c.vdd / 2, "rise")
+    if len(en):
+        cyc_en = int(np.searchsorted(ref, en[0])) - 1 - k0
+        t_en = en[0]
+        high = float(np.max(w["v(clk_out)"][t < t_en - 0.5e-9]))
+        say(f"# run {run}: clk_en rose in cycle {cyc_en}; clk_out before it peaked at "
+            f"{high * 1e3:.1f} mV (held low until first lock, R7)")
+    else:
+        say(f"# run {run}: clk_en never rose: clk_out held low over the whole run")
     st = lock_state(ref[:last + 1], cy["dco"], e[:last + 1], N_LOOP, lsb,
                     t0=ref[k0], t1=ref[last])
     figure("lock_cycle", -1 if st.lock_cycle is None else st.lock_cycle - k0, run)
     figure("static_phase_error_ps", abs(float(np.mean(e[last - 20:last]))) * 1e12, run)
     spur_and_power(c, w, ref[last - 20], ref[last], run)
-    return st.locked, dt
+    return st.locked
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "whole-analysis":
+        # the analysis of a recorded whole run, from its folder's waveform (no simulation)
+        c = Corner()
+        n = int(os.environ.get("COQTILE_CYCLES", N_CYCLES))
+        w = read_wrdata(c.dir / "whole_wave.txt")
+        cy = cycles_from_wave(c, w, "xtop.ref", "xtop.fb", "xtop.dco_out")
+        figure("locked", analyse_whole(c, w, cy, int(argv[2]), n), "whole")
+        return 0
     if len(argv) != 2 or argv[1] != "loop":
         print(__doc__)
         return 2

@@ -70,3 +70,15 @@ def window(t0, t1):
     if b <= a:
         raise MeasError(f"window end {b:.6g} not after start {a:.6g}")
     return a, b
+
+
+def window_on(t, t0, t1):
+    """The window [t0, t1] on trace times t (None: the trace's own end), refused if it
+    reaches outside the trace."""
+    a, b = window(t0, t1)
+    a = t[0] if a == -np.inf else a
+    b = t[-1] if b == np.inf else b
+    if a < t[0] or b > t[-1]:
+        raise MeasError(f"window [{a:.6g}, {b:.6g}] outside the trace "
+                        f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    return a, b

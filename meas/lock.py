@@ -6,8 +6,11 @@ measured at its opening edge r[k].
   locked     = 1 when, over the last `hold` (32) reference cycles in the window,
                every cycle holds exactly N output edges and e stays within
                tol (2) TDC steps of its mean over those cycles; else 0.
-  lock_cycle = the first cycle k in the window from which `hold` cycles all
-               hold |e| <= tol steps (None if there is none).
+  lock_cycle = the first cycle k in the window from which the same holds for the
+               `hold` cycles k .. k+hold-1: each holds exactly N output edges and
+               e stays within tol steps of their mean (None if no such k).
+               So the lock cycle and the locked flag are one criterion: a loop
+               with a steady static offset is locked from where it settles.
 """
 
 from dataclasses import dataclass
@@ -60,10 +63,11 @@ def lock_state(ref_edges, out_edges, errors, n, step, t0=None, t1=None,
     el = e[last]
     spread = float(np.max(np.abs(el - el.mean())))
     locked = int(bool(np.all(counts[-hold:] == n)) and spread <= tol)
-    ok = np.abs(e[k]) <= tol
-    run = np.convolve(ok.astype(int), np.ones(hold, dtype=int), mode="valid")
-    first = np.flatnonzero(run == hold)
-    if first.size:
-        lc = int(k[first[0]])
-        return LockResult(locked, lc, float(r[lc]), counts, k, spread)
+    ek = e[k]
+    good = counts == n
+    for j in range(k.size - hold + 1):
+        seg = ek[j:j + hold]
+        if np.all(good[j:j + hold]) and np.max(np.abs(seg - seg.mean())) <= tol:
+            lc = int(k[j])
+            return LockResult(locked, lc, float(r[lc]), counts, k, spread)
     return LockResult(locked, None, None, counts, k, spread)

@@ -9,7 +9,6 @@ with the trace interpolated at the window ends.
 import numpy as np
 
 from . import _check
-from .errors import MeasError
 from .io import column
 
 
@@ -17,12 +16,7 @@ def mean_power_mw(t, v, i, t0=None, t1=None):
     """Mean power delivered by a supply over [t0, t1], in mW (P = mean(-v*i))."""
     t, v = _check.trace(t, v, "supply voltage")
     _, i = _check.trace(t, i, "supply current")
-    a, b = _check.window(t0, t1)
-    a = t[0] if a == -np.inf else a
-    b = t[-1] if b == np.inf else b
-    if a < t[0] or b > t[-1]:
-        raise MeasError(f"window [{a:.6g}, {b:.6g}] outside the trace "
-                        f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    a, b = _check.window_on(t, t0, t1)
     inner = (t > a) & (t < b)
     tt = np.concatenate(([a], t[inner], [b]))
     p = -np.interp(tt, t, v) * np.interp(tt, t, i)

@@ -70,12 +70,7 @@ def coherent_window_from_edges(ref_edges, cycles, t_end=None):
 def spectrum(t, v, t0=None, t1=None, fs=None):
     """Single-sided spectrum of v over [t0, t1) (whole trace by default)."""
     t, v = _check.trace(t, v, "clock waveform")
-    a, b = _check.window(t0, t1)
-    a = t[0] if a == -np.inf else a
-    b = t[-1] if b == np.inf else b
-    if a < t[0] or b > t[-1]:
-        raise MeasError(f"window [{a:.6g}, {b:.6g}] outside the trace "
-                        f"[{t[0]:.6g}, {t[-1]:.6g}]")
+    a, b = _check.window_on(t, t0, t1)
     span = b - a
     if fs is None:
         n = int(min(NMAX, round(span * FS_DEFAULT)))

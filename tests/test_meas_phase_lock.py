@@ -75,12 +75,14 @@ def settling(n_edges=REF.size, sign=1):
 
 
 def test_lock_cycle_known_answer():
-    # 300 ps * 0.8^k + 3 ps <= 28 ps from k = 12 on (0.8^11 = 0.086 > 1/12)
+    # 32 cycles from k of 300 ps * 0.8^j + 3 ps: the largest departure from their mean is
+    # the first, 300 ps * 0.8^k * (1 - (1 - 0.8^32) / 6.4) = 253.1 ps * 0.8^k, which is
+    # 27.2 ps <= 28 ps at k = 10 and 34.0 ps at k = 9
     for sign in (1, -1):
         res = lock_state(REF, out_edges(REF, 15), settling(sign=sign), 15, STEP)
         assert res.locked == 1
-        assert res.lock_cycle == 12
-        assert res.lock_time == pytest.approx(REF[12])
+        assert res.lock_cycle == 10
+        assert res.lock_time == pytest.approx(REF[10])
         assert res.counts.tolist() == [15] * (REF.size - 1)
 
 
@@ -97,9 +99,9 @@ def test_lock_wrong_count():
 
 def test_lock_error_spread_around_mean():
     n = REF.size
-    # a constant 100 ps offset is steady (locked) but never within 2 steps of 0
+    # a constant 100 ps offset is steady: locked, and from the first cycle
     res = lock_state(REF, out_edges(REF, 15), np.full(n, 100e-12), 15, STEP)
-    assert res.locked == 1 and res.lock_cycle is None
+    assert res.locked == 1 and res.lock_cycle == 0
     # +-30 ps alternation in the last cycles: spread 30 ps > 28 ps
     e = np.zeros(n); e[-20::2] = 30e-12; e[-19::2] = -30e-12
     assert lock_state(REF, out_edges(REF, 15), e, 15, STEP).locked == 0
@@ -144,4 +146,11 @@ def test_lock_from_trajectory():
     e = settling()
     _, err = error_trajectory(REF, REF + e)
     res = lock_state(REF, out_edges(REF, 15), err, 15, STEP)
-    assert res.locked == 1 and res.lock_cycle == 12
+    assert res.locked == 1 and res.lock_cycle == 10
+
+
+def test_lock_cycle_needs_the_count():
+    # steady error, but cycle 20 holds 14 output edges: no 32-cycle run through it
+    e = np.full(REF.size, 5e-12)
+    res = lock_state(REF, out_edges(REF, 15, {20}), e, 15, STEP)
+    assert res.lock_cycle == 21 and res.locked == 1

@@ -24,7 +24,26 @@ in `cells/`. The logic is in `rtl/`, and the benches are in `benches/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematic (first-cut transistors with
+estimated wire loads; nothing is drawn or extracted yet). "CI run" is the `signoff run` of
+`make test` on a clean clone (its build/signoff/coqtile/report.json); "whole run" is
+`make loop CORNER=tt CYCLES=75`, recorded in runs/loop-tt-75.txt. Limits are the locked
+ones; a miss is listed in signoff/pending.
+
+| row | limit | tt | ss | ff | run, kind |
+|---|---|---|---|---|---|
+| DCO lowest frequency (dco_fmin) | <= 390 MHz | 207.2 | 237.0 | 198.4 | CI run, dco bench, schematic |
+| DCO highest frequency (dco_fmax) | >= 770 MHz | 1474.8 | 1295.7 | 1788.0 | CI run, dco bench, schematic |
+| DCO band overlap (dco_overlap) | >= 25 % | 56.7 | 64.5 | 48.4 | CI run, dco bench, schematic |
+| DCO fine step near 750 MHz | 150-250 kHz (target) | 201.5 | 201.2 | 213.7 | CI run, dco bench, schematic |
+| TDC step (tdc_step) | <= 30 ps at ss | 13.2 | 17.5 | 10.5 | CI run, tdc bench, schematic |
+| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 180 | 261 | 132 | CI run, tdc bench, schematic |
+| TDC zero offset | within 15 ps (target, R3) | 2.4 | **-26.4** | 8.8 | CI run, tdc bench, schematic |
+| TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | **1** | 0 | CI run, tdc bench, schematic |
+| TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 in every sample | **1 in 3 samples** | | | CI run, tdc bench, schematic |
+LOOP_ROWS
+| bandwidth, peaking, level change, jitter | see limits | not built | | | the C++ model is not built yet |
+
 
 ## Two commands
 
