@@ -566,7 +566,8 @@ def spur_and_power(c, w, t0, t1, run):
          + mean_power_mw(t, vdd_src, w["i(v_vdda)"], t0, t1))
     figure("power_mw", p, run)
     say(f"# run {run}: power is the transistor blocks' only; the logic's figure waits for its "
-        f"routed flow")
+        f"routed flow" + ("" if net == "v(clk_out)" else "; clk_out's clock gate was closed, so "
+                          "the output buffer's spine drive (~1.4 mW at tt) is not in it"))
 
 
 def tran10(c, so, band, fine):
@@ -647,6 +648,14 @@ def analyse_whole(c, w, cy, k0, n_cycles):
         high = float(np.max(w["v(clk_out)"][t < t_en - 0.5e-9]))
         say(f"# run {run}: clk_en rose in cycle {cyc_en}; clk_out before it peaked at "
             f"{high * 1e3:.1f} mV (held low until first lock, R7)")
+        on = ref[(ref > t_en + 1e-9) & (ref <= ref[last])]
+        if len(on) >= 6:
+            vdd_src = np.full_like(t, c.vdd)
+            p_on = (mean_power_mw(t, vdd_src, w["i(v_vdd)"], on[0], on[-1])
+                    + mean_power_mw(t, vdd_src, w["i(v_vdda)"], on[0], on[-1]))
+            figure("power_clk_out_on_mw", p_on, run)
+            say(f"# run {run}: power_clk_out_on_mw over the {len(on) - 1} cycles after clk_en "
+                f"rose, clk_out driving the spine")
     else:
         say(f"# run {run}: clk_en never rose: clk_out held low over the whole run")
     st = lock_state(ref[:last + 1], cy["dco"], e[:last + 1], N_LOOP, lsb,
