@@ -25,10 +25,12 @@ in `cells/`. The logic is in `rtl/`, and the benches are in `benches/`.
 ## Results
 
 Every figure below comes from a simulation of the schematic (first-cut transistors with
-estimated wire loads; nothing is drawn or extracted yet). "CI run" is the `signoff run` of
-`make test` on a clean clone (its build/signoff/coqtile/report.json); "whole run" is
-`make loop CORNER=tt CYCLES=75`, recorded in runs/loop-tt-75.txt. Limits are the locked
-ones; a miss is listed in signoff/pending.
+estimated wire loads; nothing is drawn or extracted yet). "CI run" is `.ci/run` on a clean clone
+of commit 0df6d40, read from its bench logs (build/signoff/coqtile/spec/*/CORNER/): that run was
+stopped before its end because the ff tran10 deck hung on its operating point
+(docs/failures/loop-op-ff.md, fixed since). "whole run" is `make loop CORNER=tt CYCLES=75`,
+recorded in runs/loop-tt-75.txt. The limits are the locked ones. A miss is listed in
+signoff/pending.
 
 | row | limit | tt | ss | ff | run, kind |
 |---|---|---|---|---|---|
@@ -41,14 +43,30 @@ ones; a miss is listed in signoff/pending.
 | TDC zero offset | within 15 ps (target, R3) | 2.4 | **-26.4** | 8.8 | CI run, tdc bench, schematic |
 | TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | **1** | 0 | CI run, tdc bench, schematic |
 | TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 in every sample | **1 in 3 samples** | | | CI run, tdc bench, schematic |
-LOOP_ROWS
+| loop locked, settle run (R4 start: preset fine + 20, fb late, wide gear) | - | 1, lock cycle 36 | 1, lock cycle 38 | 1 | CI run, settle: behavioural DCO and divider fitted to the corner, receiver, PFD, TDC and logic boundary on transistors |
+| static phase error, cycles 140-160 (static_phase_error) | <= 50 ps | 3.2 | 8.3 | 14.2 | CI run, settle, schematic |
+| 100 ps reference step at cycle 90: peak error, cycles back within 2 steps | - | 96 ps, 7 | 95 ps, 9 | 109 ps, 8 | CI run, settle, schematic |
+| ten cycles on transistors from lock: N = 15 each cycle, correction of the right sign | - | yes, yes | yes, yes | see pending | CI run, tran10, schematic |
+| reference spur (ref_spur), DCO output, 10 cycles | <= -35 dBc | -61.0 | -46.9 | see pending | CI run, tran10, schematic |
+| power (power), clk_out's gate still closed | <= 70 mW at tt | 3.6 | | | CI run, tran10, schematic |
+| whole transistor loop, 75 cycles (lock_tt) | locked | 1, lock cycle 27 | | | whole run, schematic |
+| whole loop: static error, spur, worst spur over its last 20 cycles | <= 50 ps, <= -35 dBc | 20.2 ps, -65.2, -62.9 dBc | | | whole run, schematic |
+| whole loop: power with clk_out driving the 300 fF spine | <= 70 mW | 5.0 | | | whole run (12 cycles after clk_en), schematic |
 | bandwidth, peaking, level change, jitter | see limits | not built | | | the C++ model is not built yet |
 
 
 ## Two commands
 
-    make loop      # the whole transistor loop at the typical corner (CORNER=ss|ff for others)
+    make loop      # the whole transistor loop at the typical corner (CORNER=ss|ff, CYCLES=165)
     make test      # builds from source, runs the measurement tests and the sign-off (what CI runs)
+
+`make loop` runs the whole loop on transistors from the preset start, 165 reference cycles by
+default (the step at cycle 90, windows at 140-160). That takes about 3.5 hours here. The
+recorded run is `make loop CYCLES=75`, which covers acquisition and lock (67 minutes of ngspice
+at tt). `make loop` prints the bench's figures through `signoff sim`, and exits non-zero while a
+row it prints is unmet or unmeasured: model_agreement waits for the model. CI's loop bench runs
+the two shorter runs that the specification allows instead: "settle" and "tran10", about 50
+minutes a corner.
 
 `make test` needs the project's sign-off command, `signoff`, which this machine has. It
 also needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, the sky130A kit under

@@ -1,0 +1,21 @@
+# loop bench: the whole deck's operating point failed at ff
+
+Run: CI's loop bench at ff (`signoff run`, benches/run.py), tran10's prelude deck: every block
+on transistors, the logic through d_cosim.
+
+Seen: "Dynamic gmin stepping failed", "True gmin stepping failed", "source stepping failed",
+then ngspice's transient operating point ran for over 20 minutes without an answer. The same
+deck found its operating point at tt and ss, and at ff both the presets deck (DCO, divider,
+output buffer) and the settle deck (receiver, PFD, TDC, logic boundary) found theirs.
+
+Cause: a ring oscillator's only DC solution is its mid-rail point. With the ring there, the
+DCO's output buffer, the divider's flops, fb, the PFD's and stop path's gates and the
+comparators' latches all sit near their switching points together, and at ff (-40 C, 1.89 V)
+their gain is too high for Newton's method to settle them from any start it tried.
+
+Fix: the transistor decks hold one ring node and the DCO output low while the operating point
+is found (`.ic v(xtop.xdco.xring.r1)=0 v(xtop.dco_out)=0`, released at t = 0): the operating
+point then converged by dynamic gmin stepping (scratch run of the same ff prelude deck), and the
+released ring starts at once, which also saves the start-up kick. Start without an operating
+point (`uic`) was tried and rejected: the bias lines start at 0 V and the ring stopped after
+10 ns.
