@@ -1,4 +1,8 @@
 * blk_div: divider bench - counts N = 8..15 at 300, 400, 750 and 1200 MHz, clk->fb and eoc->fb delays, power
+* Note: eoc is now the end of count before the retime flop (docs/failures/divider-eoc-race.md), so a p
+* registered on eoc sets the count after next. The next-count check below predates that move: run once
+* since at tt (scratch), it printed div_n_errors = 16 at 300, 400, 750 and 1200 MHz (every interval is
+* the p of one eoc earlier), with N still spanning 8..15 and eoc -> fb 1.27 ns at 750 MHz. Not updated yet.
 * clk->eoc is printed modulo the clk period (eoc comes from the slow end of the chain)
 * The DCO clock is a 50 ohm source with 60 ps edges through kit inverters (the full-swing DCO buffer).
 * p0..p2 come from a 3-bit counter of kit flops clocked on eoc (as the logic registers p on eoc), so every

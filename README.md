@@ -55,6 +55,8 @@ signoff/pending.
 | bandwidth, peaking, level change, jitter | see limits | not built | | | the C++ model is not built yet |
 
 
+![DCO tuning at tt](docs/plots/dco_tuning_tt.png) ![whole transistor loop at tt](docs/plots/lock_tt.png)
+
 ## Two commands
 
     make loop      # the whole transistor loop at the typical corner (CORNER=ss|ff, CYCLES=165)
@@ -78,10 +80,11 @@ in `signoff/pending`, the verdict is at best SIGNOFF OPEN, which is not a sign-o
 
 | folder | what |
 |---|---|
-| cells/ | one subcircuit a block; leaves listed in `signoff/coqtile.toml`, parents (tdc, divider, dco, coqtile) included by the decks |
+| cells/ | one subcircuit a block; leaves listed in `signoff/coqtile.toml`, parents (tdc, divider, dco, coqtile) included by the decks; cells/gen/ writes the TDC's netlists (`make tdc-cells`) |
 | rtl/ | the loop logic (TDC decode, PI filter, output registers) and its d_cosim wrapper |
 | benches/ | the dco and tdc decks, `run.py` (loop bench), behavioural blocks for the "settle" run, design decks `blk_*.sp` |
 | meas/ | measurement code (edges, frequency, thermometer, phase, spur, power, lock), tested in tests/ |
 | signoff/ | the configuration, the copy of the locked limits, and `pending` |
 | runs/ | recorded whole-loop runs (`make loop`), failures too |
-| docs/ | review table (`review.md`), design failure notes (`failures/`) |
+| docs/ | review table (`review.md`), design failure notes (`failures/`), plots (`plots/`, written by `plots/make_plots.py` from runs/) |
+| doc/ | the second review of the plan (`design_review.rst`) |
