@@ -43,16 +43,20 @@ signoff/pending.
 | TDC zero offset | within 15 ps (target, R3) | 2.4 | **-26.4** | 8.8 | CI run, tdc bench, schematic |
 | TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | **1** | 0 | CI run, tdc bench, schematic |
 | TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 in every sample | **1 in 3 samples** | | | CI run, tdc bench, schematic |
-| loop locked, settle run (R4 start: preset fine + 20, fb late, wide gear) | - | 1, lock cycle 36 | 1, lock cycle 38 | 1 | CI run, settle: behavioural DCO and divider fitted to the corner, receiver, PFD, TDC and logic boundary on transistors |
+| loop locked (lock_tt, lock: settle and tran10 both) | locked | 1, lock cycle 36 | 1, lock cycle 38 | 1 | CI run, settle: behavioural DCO and divider fitted to the corner, receiver, PFD, TDC and logic boundary on transistors |
 | static phase error, cycles 140-160 (static_phase_error) | <= 50 ps | 3.2 | 8.3 | 14.2 | CI run, settle, schematic |
 | 100 ps reference step at cycle 90: peak error, cycles back within 2 steps | - | 96 ps, 7 | 95 ps, 9 | 109 ps, 8 | CI run, settle, schematic |
-| ten cycles on transistors from lock: N = 15 each cycle, correction of the right sign | - | yes, yes | yes, yes | see pending | CI run, tran10, schematic |
-| reference spur (ref_spur), DCO output, 10 cycles | <= -35 dBc | -61.0 | -46.9 | see pending | CI run, tran10, schematic |
+| ten cycles on transistors from lock: N = 15 each cycle, correction of the right sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10 (ff: rerun*), schematic |
+| reference spur (ref_spur), DCO output, 10 cycles | <= -35 dBc | -61.0 | -46.9 | -55.6 | CI run, tran10 (ff: rerun*), schematic |
 | power (power), clk_out's gate still closed | <= 70 mW at tt | 3.6 | | | CI run, tran10, schematic |
-| whole transistor loop, 75 cycles (lock_tt) | locked | 1, lock cycle 27 | | | whole run, schematic |
+| whole transistor loop, 75 cycles (make loop) | locked | 1, lock cycle 27 | | | whole run, schematic |
 | whole loop: static error, spur, worst spur over its last 20 cycles | <= 50 ps, <= -35 dBc | 20.2 ps, -65.2, -62.9 dBc | | | whole run, schematic |
 | whole loop: power with clk_out driving the 300 fF spine | <= 70 mW | 5.0 | | | whole run (12 cycles after clk_en), schematic |
 | bandwidth, peaking, level change, jitter | see limits | not built | | | the C++ model is not built yet |
+
+\* rerun: the tran10 run alone at ff (and again at tt) after the operating-point fix, with the
+CI run's presets and settle codes, the same decks run outside signoff with the same kit models
+(tt rerun: unchanged count and sign, spur -62.9 dBc, 3.6 mW; ff: -55.6 dBc, 3.7 mW).
 
 
 ![DCO tuning at tt](docs/plots/dco_tuning_tt.png) ![whole transistor loop at tt](docs/plots/lock_tt.png)
