@@ -552,6 +552,14 @@ def transistor_run(c, so, name, band, fine, e0, n_cycles, step_cycle=None):
     return w, cy, k0, dt
 
 
+def macro_power_mw(c, w, t0, t1):
+    """Power drawn from the vdd and vdda sources (ahead of their 0.5 ohm and 1 nH) over [t0, t1]."""
+    t = w["time"]
+    vdd_src = np.full_like(t, c.vdd)
+    return (mean_power_mw(t, vdd_src, w["i(v_vdd)"], t0, t1)
+            + mean_power_mw(t, vdd_src, w["i(v_vdda)"], t0, t1))
+
+
 def spur_and_power(c, w, t0, t1, run):
     """Spur and power over [t0, t1]. The spur is read on clk_out when the output clock gate
     is open over the whole window, else on the DCO's output (clk_out stays low until the
@@ -565,13 +573,11 @@ def spur_and_power(c, w, t0, t1, run):
     off, ws = worst_spur(t, w[net], t0, t1, max_offset=100e6)
     figure("worst_spur_dbc", ws, run)
     say(f"# run {run}: worst spur at {off / 1e6:+.1f} MHz from the carrier ({rs['fc'] / 1e6:.2f} MHz)")
-    vdd_src = np.full_like(t, c.vdd)
-    p = (mean_power_mw(t, vdd_src, w["i(v_vdd)"], t0, t1)
-         + mean_power_mw(t, vdd_src, w["i(v_vdda)"], t0, t1))
-    figure("power_mw", p, run)
+    figure("power_mw", macro_power_mw(c, w, t0, t1), run)
     say(f"# run {run}: power is the transistor blocks' only; the logic's figure waits for its "
-        f"routed flow" + ("" if net == "v(clk_out)" else "; clk_out's clock gate was closed, so "
-                          "the output buffer's spine drive (~1.4 mW at tt) is not in it"))
+        f"routed flow" + ("" if net == "v(clk_out)" else "; clk_out's clock gate was not open over "
+                          "the whole window, so the output buffer's spine drive (~1.4 mW at tt) is "
+                          "not all in it"))
 
 
 def tran10(c, so, band, fine):
@@ -654,10 +660,7 @@ def analyse_whole(c, w, cy, k0, n_cycles):
             f"{high * 1e3:.1f} mV (held low until first lock, R7)")
         on = ref[(ref > t_en + 1e-9) & (ref <= ref[last])]
         if len(on) >= 6:
-            vdd_src = np.full_like(t, c.vdd)
-            p_on = (mean_power_mw(t, vdd_src, w["i(v_vdd)"], on[0], on[-1])
-                    + mean_power_mw(t, vdd_src, w["i(v_vdda)"], on[0], on[-1]))
-            figure("power_clk_out_on_mw", p_on, run)
+            figure("power_clk_out_on_mw", macro_power_mw(c, w, on[0], on[-1]), run)
             say(f"# run {run}: power_clk_out_on_mw over the {len(on) - 1} cycles after clk_en "
                 f"rose, clk_out driving the spine")
     else:
