@@ -1,5 +1,5 @@
 * blk_div: divider bench - counts N = 8..15 at 300, 400, 750 and 1200 MHz, clk->fb and eoc->fb delays, power
-* Note: eoc is now the end of count before the retime flop (docs/failures/divider-eoc-race.md), so a p
+* Note: eoc is now the end of count before the retime flop (doc/failures/divider-eoc-race.md), so a p
 * registered on eoc sets the count after next. The next-count check below predates that move: run once
 * since at tt (scratch), it printed div_n_errors = 16 at 300, 400, 750 and 1200 MHz (every interval is
 * the p of one eoc earlier), with N still spanning 8..15 and eoc -> fb 1.27 ns at 750 MHz. Not updated yet.

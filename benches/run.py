@@ -340,7 +340,7 @@ def transistor_deck(c, so, title, band, fine, ref_pts, t_end, tmax, hold=0, extr
             + logic_deck(c, so, band, fine, hold=hold)
             + "* the ring and its output held low while the operating point is found: without it\n"
             + "* the ring's mid-rail point leaves the divider, PFD and TDC latches metastable and the\n"
-            + "* operating point fails at ff (docs/failures/loop-op-ff.md); released at t = 0\n"
+            + "* operating point fails at ff (doc/failures/loop-op-ff.md); released at t = 0\n"
             + ".ic v(xtop.xdco.xring.r1)=0 v(xtop.dco_out)=0\n"
             + ".options method=trap klu\n.control\n"
             + f"tran 2p {t_end:.4e} 0 {tmax:.3e}\n"

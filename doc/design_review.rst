@@ -65,7 +65,7 @@ receiver, not 7 ns.
 Rule for the flow: constrain the paths from the logic's clock to the eoc registers from the
 latest ref fall (60 % duty) to the earliest eoc, 5.5 ns less clock-tree and receiver delays, and
 check eoc timing at 40 % and 60 % duty. Measured on the first-cut divider: eoc rises one DCO
-period before fb (``docs/failures/divider-eoc-race.md``).
+period before fb (``doc/failures/divider-eoc-race.md``).
 Status: not built yet (the logic's flow); pending row ``eoc-setup-duty``.
 
 S6. Out of lock, eoc can sample the codes while they change

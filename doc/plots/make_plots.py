@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Plots for the README and datasheet, from recorded runs (runs/). Generated PNGs:
-  docs/plots/dco_tuning_tt.png   DCO f(band, fine) at tt (runs/dco-table-tt.txt, schematic)
-  docs/plots/lock_tt.png         phase error and fine code by cycle of the whole transistor loop
+  doc/plots/dco_tuning_tt.png   DCO f(band, fine) at tt (runs/dco-table-tt.txt, schematic)
+  doc/plots/lock_tt.png         phase error and fine code by cycle of the whole transistor loop
                                  at tt (runs/loop-tt-*.txt, schematic)
-Run: python3 docs/plots/make_plots.py   (needs matplotlib; not part of CI)."""
+Run: python3 doc/plots/make_plots.py   (needs matplotlib; not part of CI)."""
 import re
 import sys
 from pathlib import Path

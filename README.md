@@ -28,7 +28,7 @@ Every figure below comes from a simulation of the schematic (first-cut transisto
 estimated wire loads; nothing is drawn or extracted yet). "CI run" is `.ci/run` on a clean clone
 of commit 0df6d40, read from its bench logs (build/signoff/coqtile/spec/*/CORNER/): that run was
 stopped before its end because the ff tran10 deck hung on its operating point
-(docs/failures/loop-op-ff.md, fixed since). "whole run" is `make loop CORNER=tt CYCLES=75`,
+(doc/failures/loop-op-ff.md, fixed since). "whole run" is `make loop CORNER=tt CYCLES=75`,
 recorded in runs/loop-tt-75.txt. The limits are the locked ones. A miss is listed in
 signoff/pending.
 
@@ -59,7 +59,7 @@ CI run's presets and settle codes, the same decks run outside signoff with the s
 (tt rerun: unchanged count and sign, spur -62.9 dBc, 3.6 mW; ff: -55.6 dBc, 3.7 mW).
 
 
-![DCO tuning at tt](docs/plots/dco_tuning_tt.png) ![whole transistor loop at tt](docs/plots/lock_tt.png)
+![DCO tuning at tt](doc/plots/dco_tuning_tt.png) ![whole transistor loop at tt](doc/plots/lock_tt.png)
 
 ## Two commands
 
