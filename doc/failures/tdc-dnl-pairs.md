@@ -1,23 +1,51 @@
-# tdc: paired thresholds - a missing code in one mismatch sample - open
+# tdc: paired thresholds from the comparators' latch state and the line's first stage
 
 **Seen.** `signoff sim signoff/coqtile.toml tdc --corner tt,ss,ff --samples 10` (deck
-benches/tdc.sp): no missing code at tt, ss, ff nominal, but the smallest bin is 5.2 ps (tt),
-3.2 ps (ss), 4.8 ps (ff) against a 10-18 ps mean step, next to a 19-34 ps bin (DNL 0.7, 0.9, 0.54
-LSB). Under mismatch the narrow bin closes: tt sample 4 has one missing code (step_min 0), samples
-5 and 7 have 1.6 ps bins. At tt the worst pair is thresholds 16-17 (2.4, 7.6 ps; then 26.4, 45.6);
-the line alone, without comparators, gives regular tap crossings (11-16 ps a tap).
+benches/tdc.sp, schematic): no missing code at tt, ss and ff nominal, but the smallest bin was
+3.2-5.2 ps beside 14-34 ps bins (DNL 0.54-0.9 LSB), one missing code in 3 of 10 tt mismatch samples
+and at ss nominal, and the zero at -26 ps at ss. At tt the narrow bins were thresholds 1-2, 3-4 and
+17-18 (3.2, 3.2 and 6.4 ps).
 
-After the NAND fix of tdc-stop-return.md the same run at ss gives one missing code (step_min 0,
-zero -26.4 ps), so the locked row tdc_missing_codes_corners fails at ss as well.
+**Split.** The tdc bench now prints every comparator's clock arrival after fb with every comparator
+resolving low, at the zero and with every comparator resolving high. At tt the 32 arrivals lie within
+0.1 ps of each other and move by less than 0.4 ps between the three codes, so neither the stop
+tree nor a decision-dependent clock load sets the pairs. What differed was the time from a
+comparator's clock to the crossing of its taps at its threshold: 76-83 ps for comparators 8-16 and
+86-90 ps for comparators 17-28, a 10 ps step between two neighbours on the same line stage.
 
-**Cause (not yet isolated).** The comparators decide ~75 ps after their clock while the taps are
-still moving, so a threshold depends on the tap waveform over that window, not on the crossing
-alone. Candidates: (1) comparator kickback onto the ladder, which depends on how many
-neighbouring comparators resolve each way; (2) clock skew that depends on the decisions
-(the leaf that feeds comparators 16-23 sees a different load when they all resolve low), which
-would put the step at the 16/17 leaf boundary where it is seen; (3) start and stop trees firing
-together near e = 0 and drooping the shared supply.
+**Cause 1, comparator memory.** Each conversion of the bench starts from the operating point, where
+the NAND latches behind the StrongARMs had settled to q = 1 for comparators 1, 3 and 17-31 and to
+q = 0 for the others: exactly the comparators whose bins were narrow. A NAND input loads its sa or
+sb node with the full channel of its nmos when the gate's output is low and with little when it is
+high, so the held state unbalanced sa against sb and moved the threshold towards the last decision.
+Two conversions in one transient (a code 0 or a code 32 first, then a bisection of comparator 15)
+gave the 16th threshold at 6.8 ps after code 0 and 2.1 ps after code 32 at tt. In the loop, where
+the latches hold the last code, this is hysteresis around lock.
 
-**Next.** Rerun tt with the comparators' clocks from one ideal-strength net (a scratch test only),
-then with the supply resistor at 10 mohm, to split (2) and (3) from (1); fix by retiming (clock each
-comparator from its own branch resistor at the root) or by a kickback-shielding input stage.
+**Fix 1.** sa and sb drive two equal minimum inverters, and a NOR latch follows them (tdc_comp).
+The same two-conversion test gave 3.2 ps after either code (within its 0.4 ps resolution), and the
+tdc bench at tt gave a least bin of 4.8 ps, now at thresholds 1-4 only (DNL 0.64 LSB).
+
+**Cause 2, the line's first stage.** The clock-to-crossing time at threshold rose from 58 ps for
+comparator 0 to ~85 ps from comparator 9 on. The splitter's strong outputs give ladder 0 sharper,
+more saturated tap waveforms than a line stage gives its ladder, and the StrongARM, which decides
+over a window of ~80 ps, weighs a sharper input differently; the line's edges take about two
+stages to reach their own shape.
+
+**Fix 2.** One more tri-state stage at the start of the line whose taps carry no comparators, so
+that taps 0-31 come from stages 2-9. tdc_stop's replica gets the same stage and starts the tree at
+its third stage, so the 16th threshold keeps its place. The tdc bench (2 ps brackets, start-tree
+trim 4 um, see "tdc: the zero moves 26-30 ps between tt and ss") gives:
+
+| corner | step (ps) | least bin (ps) | largest bin (ps) | DNL (LSB) | missing codes |
+|---|---|---|---|---|---|
+| tt | 14.1 | 8.0 | 18.0 | 0.43 | 0 |
+| ss | 18.6 | 12.0 | 24.0 | 0.36 | 0 |
+| ff | 10.9 | 6.0 | 16.0 | 0.47 | 0 |
+
+Ten tt mismatch samples (`signoff sim signoff/coqtile.toml tdc --corner tt --samples 10`) have no
+missing code. Their least bin is 2-10 ps and their largest DNL 0.42-0.85 LSB, so the margin to a
+missing code under mismatch is small.
+
+At the slow-cold crossing (`signoff sim signoff/coqtile.toml tdc --corner ss --at temp=-40`) the
+thresholds no longer reverse: step 18.9 ps, least bin 14 ps, DNL 0.27 LSB, no missing code.

@@ -11,3 +11,7 @@ apart by ~5 ps.
 **Fix (pending).** Trim on the ss/ff mean rather than tt (pmos ~4.5 um moves tt by ~+2 ps and ss
 to ~-2.7 ps), or replace the TG with a second coupled inverter pair so both outputs come through
 equal paths. The skew shifts ladder 0 only (thresholds 1-4); the code has no missing level at ss.
+
+Since the line gained a first stage whose taps carry no comparators (see "tdc: paired thresholds
+from the comparators' latch state and the line's first stage"), ladder 0 feeds no threshold. The
+tdc bench still prints the skew: -4.8 ps at ss with the new line.
