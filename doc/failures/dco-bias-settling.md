@@ -1,7 +1,7 @@
 # dco: slow bias lines after start and after a code change
 
 **Seen.** With `ibn` taken from the beta multiplier's own diode and 0.8 pF of MIM on it, the band 8 frequency at tt
-drifted from 697 to 668 MHz over the first 40 ns of a run (`/tmp/work-dco/dr1.sp`); a band 7 -> 8 step had not
+drifted from 697 to 668 MHz over the first 40 ns of a run of the first cut; a band 7 -> 8 step had not
 settled 10 ns later, and the dco bench read frequencies up to 4 % high (it measured 2-10 ns after the start).
 
 **Cause.** The DAC legs' drains swing with the starved rail and the code switches; their Cgd kicks `ibn`, which
@@ -16,5 +16,10 @@ measure from 5 ns on. Final cells at tt (`benches/dco_table.sp`): a band 7 -> 8 
 
 **Left.** The fine legs' Cgs still kicks `vbf` on a code change: the first full cycle gets about 75 % of the step,
 and a 2 % overshoot decays over about 5 ns. Moving the switches to the drain side made it worse (first cycle
-+160 %, `/tmp/work-dco/st_d.sp`). A 4x stiffer `vbf` (80 uA into minimum-width units) took the first cycle from
++160 %). A 4x stiffer `vbf` (80 uA into minimum-width units) took the first cycle from
 52 % to 70-78 % of the step.
+
+**Later.** The redesigned fine DAC (see "dco: fine code not monotonic under mismatch") steers every leg between
+its output and vdda, so the leg currents and `vbf` no longer move on a code change. The settling cases of
+`benches/dco_table.sp` at tt (schematic) then gave a band 7 -> 8 step within 2 % by 3.3 ns, and the fine step
+191 -> 448 within 2 % by 4.0 ns, with 88 % of the step in the first full cycle.
