@@ -1,6 +1,4 @@
-* blk_outbuf: output buffer bench - 750 MHz DCO clock in, en asynchronous (kit buffer), clock spine load
-* Spine: 3-section RC, 300 fF and 50 ohm in all. Figures at the spine's far end: edges, duty; power of the block alone;
-* out held low before en, and low again after en falls.
+* blk_outbuf: output buffer at 750 MHz into the clock spine, edges and duty at its far end, gating, power
 .param fclk=750e6
 .param tclk={1/fclk}
 vsup vdd 0 {vdd}
@@ -8,16 +6,17 @@ vob vddo 0 {vdd}                                          $ outbuf supply alone,
 vclk src 0 pulse(0 {vdd} 1n 60p 60p {tclk/2-60p} {tclk})
 rclk src clkin 50
 xb1 clkin 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
-xb2 clkb 0 0 vdd vdd in sky130_fd_sc_hd__inv_4          $ DCO full-swing buffer
+xb2 clkb 0 0 vdd vdd in sky130_fd_sc_hd__inv_4          $ 60 ps edges, as the DCO's output
 ven sen 0 pwl(0 0 20.3n 0 20.4n {vdd} 80.3n {vdd} 80.4n 0)
 ren sen enin 50
-xbe enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_1            $ en from the logic through a kit buffer
+xbe enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_1            $ en from the logic, asynchronous
 xdut in en out vddo 0 outbuf
-rw1 out s1 16.7                                           $ spine section 1: 16.7 ohm, 100 fF
+* clock spine, 3-section rc of 300 fF and 50 ohm in all
+rw1 out s1 16.7
 cw1 s1 0 100f
-rw2 s1 s2 16.7                                            $ spine section 2
+rw2 s1 s2 16.7
 cw2 s2 0 100f
-rw3 s2 s3 16.6                                            $ spine section 3 (far end s3)
+rw3 s2 s3 16.6
 cw3 s3 0 100f
 .options method=trap
 .control

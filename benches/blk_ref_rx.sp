@@ -1,4 +1,4 @@
-* blk_ref_rx: reference receiver bench - 50 MHz from a 50 ohm source, 0.5 ns edges, 1 pF pad; output edges and delays
+* blk_ref_rx: reference receiver edges, delays, duty, thresholds and power, 50 MHz from 50 ohm with 0.5 ns edges and a 1 pF pad
 .param tref=20n
 vsup vdd 0 {vdd}
 vrx vddrx 0 {vdd}                          $ receiver supply alone, for its power
@@ -6,13 +6,13 @@ vref src 0 pulse(0 {vdd} 2n 0.5n 0.5n {tref/2-0.5n} {tref})
 rsrc src pad 50
 cpad pad 0 1p                              $ pad and ESD capacitance
 xdut pad ref refb vddrx 0 ref_rx
-* loads: ref -> PFD flop clock + TDC splitter input (inv_4 stands in) + wire; refb -> logic clock buffer + wire
+* loads: ref into the PFD flop and the TDC splitter (an inv_4), refb into the logic's clock buffer
 xl1 ref vdd vdd 0 0 vdd vdd upl sky130_fd_sc_hd__dfrtp_1
 xl2 ref 0 0 vdd vdd spl sky130_fd_sc_hd__inv_4
 cw_ref ref 0 6f                            $ ~80 um met2 to splitter and PFD
 xl3 refb 0 0 vdd vdd refbl sky130_fd_sc_hd__clkbuf_2
 cw_refb refb 0 4f                          $ ~50 um met2 to the logic boundary
-* thresholds: a second receiver on a slow triangle (0 -> vdd -> 0 in 2 x 22 ns, ~80 mV/ns)
+* thresholds from a second receiver on a slow triangle, ~80 mV/ns
 vhy hsrc 0 pwl(0 0 2n 0 24n {vdd} 26n {vdd} 48n 0)
 rhy hsrc hin 50
 xhy hin hy hyb vdd 0 ref_rx

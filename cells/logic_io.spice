@@ -1,11 +1,8 @@
-* logic_io: the boundary between the loop logic and the analog blocks.
-* Logic outputs (d_*, driven by the logic) reach the analog inputs through kit buffers;
-* analog outputs read by the logic (refb, eoc, lead, q*) are loaded by a kit inverter each,
-* standing for the logic's input flop or buffer.
+* logic_io: boundary between the loop logic and the analog blocks, kit buffers out and kit loads in
 .subckt logic_io d_p0 d_p1 d_p2 d_band0 d_band1 d_band2 d_band3 d_band4 d_fine0 d_fine1 d_fine2 d_fine3 d_fine4 d_fine5 d_fine6 d_fine7 d_fine8 d_tdc_en d_clk_en
 + p0 p1 p2 band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 tdc_en clk_en refb eoc lead
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss
-* drivers: buf_1, the smallest kit buffer; each code input it drives is a few fF of gates
+* drivers: buf_1, as each code input is a few fF of gates
 xb_p0 d_p0 vss vss vdd vdd p0 sky130_fd_sc_hd__buf_1
 xb_p1 d_p1 vss vss vdd vdd p1 sky130_fd_sc_hd__buf_1
 xb_p2 d_p2 vss vss vdd vdd p2 sky130_fd_sc_hd__buf_1
@@ -25,7 +22,7 @@ xb_fine7 d_fine7 vss vss vdd vdd fine7 sky130_fd_sc_hd__buf_1
 xb_fine8 d_fine8 vss vss vdd vdd fine8 sky130_fd_sc_hd__buf_1
 xb_tdc_en d_tdc_en vss vss vdd vdd tdc_en sky130_fd_sc_hd__buf_1
 xb_clk_en d_clk_en vss vss vdd vdd clk_en sky130_fd_sc_hd__buf_1
-* receivers: one inv_1 input (~2.3 fF) on each net the logic reads, plus its wire
+* receivers: one inv_1 input (~2.3 fF) for the logic's input flop or buffer
 xl_refb refb vss vss vdd vdd nl_refb sky130_fd_sc_hd__inv_1
 xl_eoc eoc vss vss vdd vdd nl_eoc sky130_fd_sc_hd__inv_1
 xl_lead lead vss vss vdd vdd nl_lead sky130_fd_sc_hd__inv_1
@@ -61,7 +58,7 @@ xl_q28 q28 vss vss vdd vdd nl_q28 sky130_fd_sc_hd__inv_1
 xl_q29 q29 vss vss vdd vdd nl_q29 sky130_fd_sc_hd__inv_1
 xl_q30 q30 vss vss vdd vdd nl_q30 sky130_fd_sc_hd__inv_1
 xl_q31 q31 vss vss vdd vdd nl_q31 sky130_fd_sc_hd__inv_1
-* wire estimates: the logic sits beside the TDC; ~30 um of met1/met2 a net at ~0.1 fF/um
+* wire loads: the logic sits beside the TDC, ~30 um of met1/met2 a net at ~0.1 fF/um
 cw_refb refb vss 3f
 cw_eoc eoc vss 3f
 cw_lead lead vss 3f

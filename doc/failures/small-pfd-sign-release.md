@@ -1,6 +1,7 @@
 # pfd: the sign output was wrong for small errors and flipped after the reset
 
-Run: benches/blk_pfd.sp at tt (first version: up/dn NAND2 arbiter feeding a NAND SR latch).
+Run: benches/blk_pfd.sp at tt (first version: up/dn NAND2 arbiter feeding a NAND SR latch), a
+design deck run with `python3 benches/pstep.py --corner tt --deck benches/blk_pfd.sp`.
 
 Seen: lead was 1 for e = -5 ps, and after a comparison with e = +2 ns or +10 ns it turned to 0
 before the next comparison. A kit flop sampling up on dn's rise (kept in the bench for
@@ -25,7 +26,7 @@ A dummy NAND2 with swapped pins equalises the loads on up and dn. The same bench
 right lead for e = +-5 ps, +-50 ps, +-2 ns and +-10 ns at tt, ss and ff, both 2 ns after the
 later edge and 29.5 ns after ref's edge.
 
-Then, with e = +-2 ps (a copy of the same bench, tt and ss), e = -2 ps still read lead = 1: the
+Then, with e = +-2 ps added to the same bench (tt and ss), e = -2 ps still read lead = 1: the
 plain comparison flop in the bench hung its clock pin on dn and its D pin on up, and that load
 difference moved the threshold by 2-5 ps. A mirrored comparison flop now loads up and dn alike,
 and e = +-2 ps read right at tt and ss. up and dn must carry equal loads wherever the cell is used.
