@@ -1,33 +1,123 @@
 `timescale 1ns / 1ps
-// Loop logic constants: filter fixed point, gear shifts, lock windows.
 package coqtile_pkg;
 
-  // Integrator fraction bits (fine codes). Exact for shifts up to FRAC-1 = 15,
-  // since e (half codes) enters as e2 << (FRAC-1).
-  localparam int FRAC = 16;
+  // integrator fraction bits: exact for e = 0.5 code through the longest beta shift (14 + 6)
+  localparam int FRAC = 22;
+  // 14 integer bits: the band offset of a drift of many bands (about 290 codes a band)
+  localparam int IW   = 14 + FRAC;
 
-  // A gain is a shift sum 2^-a + 2^-b; a shift of SH_OFF drops its term.
-  localparam logic [4:0] SH_OFF = 5'd31;
+  // a shift of SH_OFF drops its term
+  localparam logic [3:0] SH_OFF = 4'd15;
 
-  // Shifts set for the plant gain G = N*Kfine/(f^2*LSB) TDC codes per fine code per cycle,
-  // measured at tt on the schematic: Kfine = 194 kHz/code at 750 MHz (loop bench, presets run),
-  // LSB = 13.2 ps (tdc bench), N = 15: G = 0.39. Until the gain trim exists these shifts hold
-  // at every level and corner.
-  // Narrow (tracking): alpha = 2^-2 + 2^-3 = 0.375 (g = 0.15), beta = alpha*2^-6 = 2^-8 + 2^-9.
-  localparam logic [4:0] NARROW_A1 = 5'd2;
-  localparam logic [4:0] NARROW_A2 = 5'd3;
-  localparam logic [4:0] NARROW_B1 = 5'd8;
-  localparam logic [4:0] NARROW_B2 = 5'd9;
-  // Wide (acquisition): alpha = 2^-1 + 2^-2 = 0.75 (g = 0.29), beta = alpha*2^-4 = 2^-5 + 2^-6.
-  localparam logic [4:0] WIDE_A1 = 5'd1;
-  localparam logic [4:0] WIDE_A2 = 5'd2;
-  localparam logic [4:0] WIDE_B1 = 5'd5;
-  localparam logic [4:0] WIDE_B2 = 5'd6;
+  // pre-trim shifts, sized for the largest G (ff, level 0, G = 1.0): narrow alpha 2^-3 + 2^-5
+  localparam logic [3:0] PRE_A1 = 4'd3;
+  localparam logic [3:0] PRE_A2 = 4'd5;
 
-  // In range: |c - 15.5| <= 2, i.e. |e2| <= 4 (c = 14..17).
-  localparam int INRANGE_E2 = 4;
-  localparam int GEAR_CYCLES = 8;   // in-range cycles in a row to gear down
-  localparam int LOCK_CYCLES = 32;  // in-range cycles in a row to flag lock
-  localparam int LOL_CYCLES = 4;    // saturated cycles in a row to drop lock
+  // windows in half codes: |c - 15.5| <= 2 is |e2| <= 4
+  localparam int INRANGE_E2  = 4;
+  // 32, not 8: the wide integrator (slowest pole 13 cycles) settles a band step's frequency
+  // error before the narrow gear, 8 times slower, takes over
+  localparam int GEAR_CYCLES = 32;
+  localparam int LOCK_CYCLES = 32;
+  localparam int LOL_CYCLES  = 4;
+  // wide gear on a frequency ramp: |c - 15.5| >= 12 twice in a row with one sign
+  localparam int RAMP_E2     = 24;
+
+  // start-up counts, reference cycles
+  localparam int BIAS_CYCLES   = 256;
+  localparam int BAND_CYCLES   = 64;
+  localparam int FINE_CYCLES   = 2048;
+  localparam int STEP_CYCLES   = 8192;
+  localparam int COUNT_SETTLE  = 4;      // after the codes have crossed, before the gate opens
+  localparam int COUNT_DRAIN   = 16;     // after the gate closes, before the count is read
+
+  // a start-up lock slower than this flags the level; worst start estimated at ~940 cycles
+  // (ss, level 7, G = 0.13, random phase, pre-trim shifts)
+  localparam int LOCK_TIMEOUT  = 4096;
+
+  // gain trim: 10 codes of motion, D from 1 doubling up to 8, 80 cycles at most a run
+  localparam int TRIM_CODES    = 10;
+  localparam int TRIM_MAX      = 80;
+  localparam int TRIM_D_MAX    = 8;
+
+  // tracking trim: square wave half period and correlation block, reference cycles
+  localparam int TRACK_HALF    = 1;
+  localparam int TRACK_CYCLES  = 16384;
+
+  // drift window for the integer fine code, and its dwell before a band step
+  localparam int DRIFT_LOW     = 64;
+  localparam int DRIFT_HIGH    = 447;
+  localparam int DRIFT_DWELL   = 8;
+
+  // eoc counts by which p leads band and fine in a level change (divider p-step record)
+  localparam int P_LEAD        = 1;
+
+  // band step reset value, fine codes
+  localparam logic [9:0] STEP_DEFAULT = 10'd256;
+
+  // alpha of a shift pair, Q12
+  function automatic logic [15:0] alpha_of(input logic [3:0] a1, input logic [3:0] a2);
+    logic [15:0] t1, t2;
+    t1 = (a1 == SH_OFF) ? 16'd0 : (16'd4096 >> a1);
+    t2 = (a2 == SH_OFF) ? 16'd0 : (16'd4096 >> a2);
+    return t1 + t2;
+  endfunction
+
+  // nearest shift pair on the ladder 1, 1.0625, 1.125, 1.25, 1.5 an octave (alpha in Q12)
+  function automatic logic [7:0] shifts_for(input logic [15:0] alpha);
+    logic [5:0]  below;
+    logic [6:0]  m;
+    int          k;
+    logic [3:0]  a1, a2;
+    k = 0;
+    for (int i = 0; i < 16; i++) if (alpha[i]) k = i;
+    below = 6'((alpha << (15 - k)) >> 9);
+    m = {1'b1, below};
+    if (alpha == 16'd0 || k < 12 - 14) begin
+      a1 = 4'd14;
+      a2 = SH_OFF;
+    end else if (k > 12) begin
+      a1 = 4'd0;
+      a2 = 4'd1;
+    end else begin
+      a1 = 4'(12 - k);
+      if (m < 7'd66)       a2 = SH_OFF;
+      else if (m < 7'd70)  a2 = a1 + 4'd4;
+      else if (m < 7'd76)  a2 = a1 + 4'd3;
+      else if (m < 7'd88)  a2 = a1 + 4'd2;
+      else if (m < 7'd111) a2 = a1 + 4'd1;
+      else if (a1 == 4'd0) a2 = 4'd1;
+      else begin
+        a1 = a1 - 4'd1;
+        a2 = SH_OFF;
+      end
+      if (a1 > 4'd14) begin
+        a1 = 4'd14;
+        a2 = SH_OFF;
+      end
+      if (a2 != SH_OFF && a2 > 4'd14) a2 = SH_OFF;
+    end
+    return {a2, a1};
+  endfunction
+
+  // one ladder step up (larger alpha) or down
+  function automatic logic [7:0] shift_step(input logic [7:0] s, input logic up);
+    logic [3:0] a1, a2, d;
+    a1 = s[3:0];
+    a2 = s[7:4];
+    d  = (a2 == SH_OFF || a2 < a1 || a2 - a1 > 4'd4) ? 4'd5 : a2 - a1;
+    if (up) begin
+      if (d == 4'd5)             a2 = a1 + 4'd4;
+      else if (d > 4'd1)         a2 = a2 - 4'd1;
+      else if (a1 != 4'd0) begin a1 = a1 - 4'd1; a2 = SH_OFF; end
+    end else begin
+      if (d == 4'd5) begin
+        if (a1 < 4'd13) begin a1 = a1 + 4'd1; a2 = a1 + 4'd1; end
+      end else if (d < 4'd4)     a2 = a2 + 4'd1;
+      else                       a2 = SH_OFF;
+    end
+    if (a2 != SH_OFF && a2 > 4'd14) a2 = SH_OFF;
+    return {a2, a1};
+  endfunction
 
 endpackage

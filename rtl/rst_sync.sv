@@ -1,5 +1,4 @@
 `timescale 1ns / 1ps
-// Reset synchroniser: asynchronous assert, release after two clock edges.
 module rst_sync (
   input  logic clk,
   input  logic rst_n,      // asynchronous, active low

@@ -1,0 +1,105 @@
+`timescale 1ns / 1ps
+// the wrapper's preset start: band 20, fine 250 + 20 at N = 15, fb 300 ps late at the first
+// active rise; checks the codes before it, the first move and lock
+module tb_cosim;
+  parameter real LSB = 14.0;
+  localparam int FIRST_ACTIVE_RISE = 8;
+  logic ref_clk = 0, rst_n = 0;
+  logic eoc, lead;
+  logic [31:0] q;
+  logic [2:0] p;
+  logic [4:0] band;
+  logic [8:0] fine;
+  int code;
+  real err_ps;
+  logic [54:0] din;
+  logic [20:0] dout;
+  int rise = -1, failures = 0, lock_rise = -1;
+  real err_min = 0.0;
+
+  localparam logic [2:0] P0 = 3'd7;
+  localparam logic [4:0] B0 = 5'd20;
+  localparam logic [8:0] F0 = 9'd270;
+
+  always_comb begin
+    din = '0;
+    din[0] = !ref_clk;
+    din[1] = rst_n;
+    din[2] = eoc;
+    din[3] = lead;
+    din[35:4] = q;
+    din[40:38] = P0;
+    din[45:41] = B0;
+    din[54:46] = F0;
+  end
+
+  coqtile_cosim dut (.din_hi(din[54:32]), .din_lo(din[31:0]), .dout(dout));
+  assign p = dout[2:0];
+  assign band = dout[7:3];
+  assign fine = dout[16:8];
+
+  // 750 MHz at band 20 fine 250 with these constants
+  plant #(.F_BASE(300.0e6), .F_BAND(20.0e6), .STEP_CODES(100.0), .LSB_PS(LSB),
+          .E0_PS(300.0), .K0(FIRST_ACTIVE_RISE)) u_plant (
+    .ref_clk(ref_clk), .p(p), .band(band), .fine(fine), .eoc(eoc), .lead(lead), .q(q),
+    .code(code), .err_ps(err_ps));
+
+  initial begin
+    #3 rst_n = 1;
+  end
+  initial begin
+    #10;
+    forever begin ref_clk = 1; #10; ref_clk = 0; #10; end
+  end
+
+  always @(posedge ref_clk) begin
+    rise++;
+    #9.5;
+    if (rise < FIRST_ACTIVE_RISE + 1 && (p != P0 || band != B0 || fine != F0)) begin
+      failures++;
+      $display("# rise %0d: codes %0d %0d %0d moved before the first active rise", rise, p, band, fine);
+    end
+    if (rise >= FIRST_ACTIVE_RISE && err_ps < err_min) err_min = err_ps;
+    if (dout[19] && lock_rise < 0) lock_rise = rise;
+    if ($test$plusargs("trace"))
+      $display("rise %0d code %0d err %0.1f fine %0d wide %0d lock %0d", rise, code, err_ps, fine, dout[20], dout[19]);
+  end
+
+  // the integrator holds the restored fine through refb rise FIRST_ACTIVE_RISE - 1 and moves
+  // on the code of rise FIRST_ACTIVE_RISE; the DCO's fine moves within four eoc
+  int moved_rise = -1, dco_rise = -1;
+  logic restored = 1'b0;
+  logic [8:0] dco_fine;
+  always @(posedge ref_clk) begin
+    #10.5;
+    if (dut.u_logic.integ == (64'(F0) <<< coqtile_pkg::FRAC)) restored = 1'b1;
+    else if (restored && moved_rise < 0) moved_rise = rise;
+  end
+
+  always @(posedge ref_clk)
+    if (dco_rise < 0 && fine != F0) begin
+      dco_rise = rise;
+      dco_fine = fine;
+    end
+
+  initial begin
+    wait (rise == FIRST_ACTIVE_RISE + 5);
+    #1;
+    if (moved_rise != FIRST_ACTIVE_RISE) begin
+      failures++;
+      $display("# the integrator first moved on rise %0d", moved_rise);
+    end
+    if (dco_rise < FIRST_ACTIVE_RISE + 1 || dco_rise > FIRST_ACTIVE_RISE + 4) begin
+      failures++;
+      $display("# the DCO's fine first moved at rise %0d to %0d", dco_rise, dco_fine);
+    end
+    wait (rise == 200);
+    #1;
+    if (lock_rise < 0) begin failures++; $display("# no lock in 200 cycles"); end
+    if (!dout[20] == 1'b0) begin failures++; $display("# still wide gear at rise 200"); end
+    $display("lock_rise = %0d", lock_rise);
+    $display("largest_undershoot_ps = %0.1f", err_min);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule
