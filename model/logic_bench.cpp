@@ -1,0 +1,338 @@
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+#include "measure.hpp"
+#include "rows.hpp"
+#include "runs.hpp"
+#include "tables.hpp"
+
+using namespace coqtile;
+
+namespace {
+
+constexpr long start_limit = 1000000;
+int failures = 0, completed = 0;
+
+struct Scenario {
+  std::string name;
+  int failed = 0;
+  void check(bool ok, const std::string& what) {
+    if (ok) return;
+    ++failed;
+    ++failures;
+    std::printf("# %s: failed: %s\n", name.c_str(), what.c_str());
+    std::fflush(stdout);
+  }
+};
+
+void run(const std::string& name, const std::function<void(Scenario&)>& body) {
+  Scenario s{name};
+  bool finished = true;
+  try {
+    body(s);
+  } catch (const std::exception& e) {
+    s.check(false, std::string("stopped: ") + e.what());
+    finished = false;
+  }
+  if (finished) ++completed;
+  std::printf("# scenario %s: %s\n", name.c_str(), s.failed ? "fail" : "pass");
+  std::fflush(stdout);
+}
+
+std::unique_ptr<Loop> locked_at(Scenario& s, const Tables& t, int level, double duty = 0.5) {
+  auto loop = std::make_unique<Loop>(t, duty);
+  loop->set_phase_noise(false);
+  loop->run_cycles(4);
+  long n = cold_start(*loop, level, start_limit);
+  if (n < 0) throw std::runtime_error("start-up did not lock " + std::to_string(400 + 50 * level) + " MHz");
+  s.check(loop->last().clk_en, "clk_en low after lock");
+  loop->run_cycles(100);
+  return loop;
+}
+
+// a copy of the tables with every band's fine span scaled
+Tables fine_scaled(const Tables& t, double k) {
+  Tables u = t;
+  for (auto& rows : u.dco) {
+    double base = rows.front().second;
+    for (auto& r : rows) r.second = base + k * (r.second - base);
+  }
+  return u;
+}
+
+void level_changes(Scenario& s, const Tables& t, double duty = 0.5) {
+  auto loop = locked_at(s, t, level_of_mhz(600), duty);
+  loop->clear_eoc_window();
+  loop->run_cycles(200);
+  std::printf("# %s: in lock at 600 MHz, eoc comes %s ns after the logic's clock at the earliest\n", s.name.c_str(),
+              num(loop->least_eoc_after_clk_ns()).c_str());
+  for (int mhz : {750, 600, 550, 600}) {
+    Settle r = change_level(*loop, level_of_mhz(mhz));
+    std::printf("# %s: change to %d MHz settled in %s us, largest error %s ps\n", s.name.c_str(), mhz,
+                num(r.us).c_str(), num(r.worst_ps).c_str());
+    s.check(r.us >= 0 && r.us <= 4.0, "change to " + std::to_string(mhz) + " MHz not settled within 4 us");
+    s.check(!r.lost, "change to " + std::to_string(mhz) + " MHz flagged loss of lock");
+    s.check(r.lock_at_end, "no lock after the change to " + std::to_string(mhz) + " MHz");
+    s.check(loop->last().p == level_of_mhz(mhz), "p is not the level after the change to " + std::to_string(mhz));
+    s.check(loop->divide_ratio() == n_of_level(level_of_mhz(mhz)), "divider does not count N after the change");
+  }
+}
+
+// vdda ramp until the band moves; the error and lock through it
+void band_step(Scenario& s, Loop& loop, int* band_after = nullptr) {
+  int band0 = loop.last().band;
+  double direction = loop.last().fine >= 256 ? -1 : 1;
+  loop.write(STATUS, ST_LOST);
+  loop.ramp_vdda_pct(direction * 15, 30000 * tref_s);
+  long n = 0, stepped = -1;
+  double worst = 0;
+  bool lock = true;
+  loop.run_until([&](const Cycle& c) {
+    ++n;
+    if (stepped < 0 && c.band != band0) {
+      stepped = n;
+      loop.ramp_vdda_pct(loop.vdda_pct(), 0);
+    }
+    if (stepped >= 0) worst = std::max(worst, std::abs(c.error_ps));
+    lock = lock && c.lock;
+    return stepped >= 0 && n > stepped + 300;
+  }, 31000);
+  s.check(stepped >= 0, "no band step within a 15 % vdda ramp");
+  if (stepped < 0) return;
+  std::printf("# %s: band %d -> %d at vdda %s %%, largest error after it %s ps\n", s.name.c_str(), band0,
+              loop.last().band, num(loop.vdda_pct()).c_str(), num(worst).c_str());
+  s.check(std::abs(loop.last().band - band0) == 1, "the band moved by more than one");
+  int fine = loop.last().fine;
+  s.check(fine >= 64 && fine <= 447, "fine " + std::to_string(fine) + " outside 64..447 after the band step");
+  s.check(lock, "lock dropped through the band step");
+  s.check(!(loop.read(STATUS) & ST_LOST), "sticky loss of lock set by the band step");
+  if (band_after) *band_after = loop.last().band;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 3) {
+    std::printf("# usage: logic_bench tables_ss.txt tables_ff.txt\nfailures = 1\nscenarios = 0\n");
+    return 1;
+  }
+  std::vector<Tables> corners;
+  try {
+    corners.push_back(read_tables(argv[1]));
+    corners.push_back(read_tables(argv[2]));
+  } catch (const std::exception& e) {
+    std::printf("# logic bench: %s\nfailures = 1\nscenarios = 0\n", e.what());
+    return 1;
+  }
+
+  for (const Tables& t : corners) {
+    const std::string c = "_" + t.corner;
+
+    run("cold_start_every_level" + c, [&](Scenario& s) {
+      long worst = 0;
+      for (int level = 0; level < 8; ++level) {
+        Loop loop(t, 0.5);
+        loop.set_phase_noise(false);
+        loop.run_cycles(4);
+        long n = cold_start(loop, level, start_limit);
+        std::printf("# %s: %d MHz locked after %ld cycles\n", s.name.c_str(), 400 + 50 * level, n);
+        s.check(n > 0, std::to_string(400 + 50 * level) + " MHz did not lock");
+        if (n < 0) continue;
+        worst = std::max(worst, n);
+        uint16_t st = loop.read(STATUS);
+        s.check(!(st & ST_CAL_FAIL) && (st >> 8) == 0, "cal_fail set at a level inside the DCO's range");
+        s.check(loop.last().clk_en, "clk_en low after lock");
+        s.check(loop.divide_ratio() == n_of_level(level), "divider does not count N");
+        double f = loop.dco_hz_now();
+        s.check(std::abs(f - (400 + 50 * level) * 1e6) < 0.5e6, "DCO is not at the level's frequency");
+      }
+      std::printf("# %s: longest start-up %ld cycles (%s us)\n", s.name.c_str(), worst, num(worst * 0.02).c_str());
+    });
+
+    run("level_change" + c, [&](Scenario& s) { level_changes(s, t); });
+
+    run("band_step_in_lock" + c, [&](Scenario& s) {
+      auto loop = locked_at(s, t, level_of_mhz(750));
+      band_step(s, *loop);
+    });
+
+    run("drift_then_level_changes" + c, [&](Scenario& s) {
+      auto loop = locked_at(s, t, level_of_mhz(750));
+      band_step(s, *loop);
+      for (int mhz : {600, 750, 600}) {
+        Settle r = change_level(*loop, level_of_mhz(mhz));
+        std::printf("# %s: after drift, change to %d MHz settled in %s us\n", s.name.c_str(), mhz, num(r.us).c_str());
+        s.check(r.us >= 0 && r.us <= 4.0, "change to " + std::to_string(mhz) + " MHz after drift not settled within 4 us");
+        s.check(!r.lost, "change to " + std::to_string(mhz) + " MHz after drift flagged loss of lock");
+      }
+    });
+
+    run("loss_of_lock_and_relock" + c, [&](Scenario& s) {
+      auto loop = locked_at(s, t, level_of_mhz(750));
+      loop->write(STATUS, ST_LOST);
+      int band0 = loop->last().band;
+      loop->set_vdda_pct(-5);
+      bool clk_en_low = false, busy = false;
+      long n = 0, relock = -1;
+      loop->run_until([&](const Cycle& cy) {
+        ++n;
+        clk_en_low = clk_en_low || !cy.clk_en;
+        busy = busy || cy.busy;
+        if (n > 8 && cy.lock && relock < 0) relock = n;
+        return relock >= 0 && n > relock + 50;
+      }, 5000);
+      uint16_t st = loop->read(STATUS);
+      std::printf("# %s: relocked after %ld cycles, band %d -> %d\n", s.name.c_str(), relock, band0, loop->last().band);
+      s.check(st & ST_LOST, "sticky loss of lock not set by a 5 % vdda step");
+      s.check(relock > 0, "no relock within 5000 cycles");
+      s.check(!clk_en_low, "clk_en dropped (a search ran)");
+      loop->write(STATUS, ST_LOST);
+      s.check(!(loop->read(STATUS) & ST_LOST), "writing 1 did not clear the sticky loss of lock");
+    });
+
+    run("duty_40" + c, [&](Scenario& s) { level_changes(s, t, 0.4); });
+    run("duty_60" + c, [&](Scenario& s) {
+      level_changes(s, t, 0.6);
+    });
+  }
+
+  const Tables& ss = corners[0];
+  const Tables& ff = corners[1];
+
+  run("calibration_fails_out_of_range", [&](Scenario& s) {
+    // every band 40 % slower: the top band stops short of 750 MHz
+    Tables slow = ss;
+    for (auto& rows : slow.dco)
+      for (auto& r : rows) r.second *= 0.55;
+    s.check(slow.dco_hz(31, 511) < 740e6, "the slowed table still reaches 750 MHz");
+    auto loop = locked_at(s, slow, level_of_mhz(600));
+    uint16_t st = loop->read(STATUS);
+    s.check((st >> 8) & 0x80, "cal_fail of 750 MHz not set");
+    s.check(!((st >> 8) & 0x10), "cal_fail set at 600 MHz, which is in range");
+    uint16_t ctrl = loop->read(CTRL);
+    loop->write(CTRL, (ctrl & ~7u) | 7);
+    loop->run_cycles(600);
+    s.check(loop->last().p == level_of_mhz(600), "a request for the failed level was not refused");
+    s.check(loop->last().lock, "lock lost after a refused request");
+  });
+
+  run("hold_and_bypass", [&](Scenario& s) {
+    auto loop = locked_at(s, ss, level_of_mhz(750));
+    uint16_t ctrl = loop->read(CTRL);
+    loop->write(STATUS, ST_LOST);
+    loop->write(CTRL, ctrl | HOLD);
+    loop->run_cycles(4);
+    int fine = loop->last().fine, band = loop->last().band;
+    bool still = true;
+    loop->run_until([&](const Cycle& cy) {
+      still = still && cy.fine == fine && cy.band == band;
+      return false;
+    }, 300);
+    s.check(still, "codes moved in hold");
+    s.check(!(loop->read(STATUS) & ST_LOST), "loss of lock flagged in hold");
+    loop->write(CTRL, ctrl);
+    Settle r = watch(*loop, 600);
+    s.check(r.lock_at_end, "no lock after hold was released");
+
+    loop->write(INDEX, level_of_mhz(750));
+    loop->write(LBAND, 3);
+    loop->write(LFINE, lfine_word(100));
+    loop->write(CTRL, ctrl | BYPASS);
+    loop->run_cycles(20);
+    s.check(loop->last().band == 3 && loop->last().fine == 100, "bypass did not drive LBAND and LFINE");
+    s.check(!(loop->read(STATUS) & ST_LOST), "loss of lock flagged in bypass");
+  });
+
+  run("trim_lowest_and_highest_gain", [&](Scenario& s) {
+    struct Case { const Tables* t; int level; double g_target; };
+    for (Case k : {Case{&ss, 7, 0.13}, Case{&ff, 0, 1.0}}) {
+      const Tables& base = *k.t;
+      int band = 0;
+      double best = 1e30;
+      for (int b = 0; b < 32; ++b) {
+        double d = std::abs(base.dco_hz(b, 256) - (400 + 50 * k.level) * 1e6);
+        if (d < best) best = d, band = b;
+      }
+      double g0 = plant_gain(base, band, 256, n_of_level(k.level));
+      Tables scaled = fine_scaled(base, k.g_target / g0);
+      std::printf("# %s: G %s at %d MHz from the fine span x %s\n", s.name.c_str(), num(k.g_target).c_str(),
+                  400 + 50 * k.level, num(k.g_target / g0).c_str());
+      auto loop = locked_at(s, scaled, k.level);
+      Shifts sh = read_shifts(*loop, k.level);
+      double g = sh.alpha() * plant_gain(scaled, loop->last().band, loop->last().fine, n_of_level(k.level));
+      std::printf("# %s: G %s at %d MHz: shifts %d/%d, g %s\n", s.name.c_str(), num(k.g_target).c_str(),
+                  400 + 50 * k.level, sh.a1, sh.a2, num(g).c_str());
+      s.check(g >= 0.12 && g <= 0.20, "g " + num(g) + " outside 0.12-0.20 for G " + num(k.g_target));
+    }
+  });
+
+  run("eoc_on_code_change_saturated", [&](Scenario& s) {
+    auto loop = locked_at(s, ff, level_of_mhz(750));
+    uint16_t ctrl = loop->read(CTRL);
+    loop->write(CTRL, ctrl | HOLD);
+    loop->set_vdda_pct(0.5);
+    // walk fb in hold until eoc falls within 0.1 ns of the logic's clock
+    loop->clear_eoc_window();
+    bool placed = loop->run_until([&](const Cycle&) {
+      double d = loop->least_eoc_after_clk_ns();
+      loop->clear_eoc_window();
+      return d > 0 && d < 0.1;
+    }, 5000);
+    s.check(placed, "eoc never came within 0.1 ns after the clock");
+    loop->offered().clear();
+    loop->write(CTRL, ctrl);
+    int prev = loop->last().fine;
+    int worst = 0;
+    loop->run_until([&](const Cycle& cy) {
+      worst = std::max(worst, std::abs(cy.fine - prev));
+      prev = cy.fine;
+      return false;
+    }, 400);
+    const OfferedCodes& o = loop->offered();
+    std::printf("# %s: %ld code loads after release, %ld not offered by the clk side, largest fine move a "
+                "cycle %d\n", s.name.c_str(), o.loads(), o.foreign(), worst);
+    s.check(o.loads() > 0, "no code was loaded after the release");
+    if (o.foreign())
+      s.check(false, "a loaded code the clk side never offered (a torn code): p " + std::to_string(o.last_foreign().p) +
+                         ", band " + std::to_string(o.last_foreign().band) + ", fine " +
+                         std::to_string(o.last_foreign().fine));
+    loop->set_vdda_pct(0);
+    Settle r = watch(*loop, 1000);
+    s.check(r.lock_at_end, "no lock after the saturated release");
+  });
+
+  run("gear_down_on_settling", [&](Scenario& s) {
+    auto loop = locked_at(s, ss, level_of_mhz(600));
+    uint16_t ctrl = loop->read(CTRL);
+    loop->write(CTRL, (ctrl & ~7u) | level_of_mhz(750) | EN);
+    long in_range = 0, n = 0, geared = -1, first_in = -1;
+    bool went_wide = false;
+    loop->run_until([&](const Cycle& cy) {
+      ++n;
+      went_wide = went_wide || cy.wide;
+      if (!went_wide) return false;
+      bool inr = cy.code >= 14 && cy.code <= 17;
+      in_range = inr ? in_range + 1 : 0;
+      if (inr && first_in < 0) first_in = n;
+      if (!cy.wide && geared < 0) {
+        geared = n;
+        s.check(in_range >= 32, "geared down after only " + std::to_string(in_range) + " cycles in range");
+      }
+      return geared >= 0;
+    }, 2000);
+    s.check(went_wide, "the level change did not go to the wide gear");
+    s.check(geared > 0, "never geared down");
+    std::printf("# %s: geared down at cycle %ld, first in-range code at %ld, in range for %ld\n", s.name.c_str(),
+                geared, first_in, in_range);
+    if (geared > 0) s.check(in_range <= 64, "gear down came more than 64 cycles after the code stayed in range");
+  });
+
+  std::printf("failures = %d\nscenarios = %d\n", failures, completed);
+  return 0;
+}

@@ -1,0 +1,46 @@
+# make -s -f model/model.mk MODEL_BUILD=DIR model-bin | logic-bench-model | model-test
+# Run from the project root. Everything is built inside MODEL_BUILD.
+MODEL_BUILD ?= build/model
+RTL_DIR     ?= rtl
+VERILATOR   ?= verilator
+CXX         ?= g++
+CXXFLAGS    := -std=c++17 -O2 -Wall
+PYTHON      ?= python3
+
+RTL_PKG  := $(wildcard $(RTL_DIR)/*_pkg.sv)
+RTL_SRC  := $(RTL_PKG) $(filter-out $(RTL_PKG) $(RTL_DIR)/coqtile_cosim.sv,$(sort $(wildcard $(RTL_DIR)/*.sv)))
+VROOT    := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+OBJ      := $(MODEL_BUILD)/obj
+VLIB     := $(OBJ)/Vcoqtile_logic__ALL.a
+VINC     := -I$(OBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
+
+LOOP_SRC := model/dco.cpp model/loop.cpp model/rows.cpp model/runs.cpp model/tables.cpp model/measure.cpp model/noise.cpp
+HEADERS  := $(wildcard model/*.hpp)
+
+.PHONY: model-bin logic-bench-model model-test
+model-bin: $(MODEL_BUILD)/coqtile_model
+
+$(VLIB): $(RTL_SRC) model/model.mk
+	@mkdir -p $(MODEL_BUILD)
+	@rm -rf $(OBJ)
+	@$(VERILATOR) --cc -Wno-fatal --x-initial unique --top-module coqtile_logic -Mdir $(OBJ) \
+	  $(RTL_SRC) > $(MODEL_BUILD)/verilator.log 2>&1 || { tail -30 $(MODEL_BUILD)/verilator.log; exit 1; }
+	@$(MAKE) -s -C $(OBJ) -f Vcoqtile_logic.mk OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 \
+	  Vcoqtile_logic__ALL.a libverilated.a >> $(MODEL_BUILD)/verilator.log 2>&1 \
+	  || { tail -30 $(MODEL_BUILD)/verilator.log; exit 1; }
+
+$(MODEL_BUILD)/coqtile_model: $(VLIB) model/main.cpp $(LOOP_SRC) $(HEADERS)
+	@$(CXX) $(CXXFLAGS) $(VINC) -o $@ model/main.cpp $(LOOP_SRC) $(VLIB) $(OBJ)/libverilated.a -lpthread
+
+$(MODEL_BUILD)/logic_bench: $(VLIB) model/logic_bench.cpp $(LOOP_SRC) $(HEADERS)
+	@$(CXX) $(CXXFLAGS) $(VINC) -o $@ model/logic_bench.cpp $(LOOP_SRC) $(VLIB) $(OBJ)/libverilated.a -lpthread
+
+$(MODEL_BUILD)/model_test: model/model_test.cpp model/dco.cpp model/measure.cpp model/tables.cpp model/noise.cpp $(HEADERS)
+	@mkdir -p $(MODEL_BUILD)
+	@$(CXX) $(CXXFLAGS) -o $@ model/model_test.cpp model/dco.cpp model/measure.cpp model/tables.cpp model/noise.cpp
+
+logic-bench-model: $(MODEL_BUILD)/logic_bench
+	@$(MODEL_BUILD)/logic_bench tests/cases/tables_ss.txt tests/cases/tables_ff.txt
+
+model-test: $(MODEL_BUILD)/model_test
+	@$(MODEL_BUILD)/model_test tests/cases $(MODEL_BUILD)
