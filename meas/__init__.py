@@ -10,12 +10,15 @@ Modules (numpy only):
           coherent_window, coherent_window_from_edges
   power   mean_power_mw, supply_power_mw
   lock    lock_state -> LockResult(locked, lock_cycle, lock_time, counts, ...)
+  counter frequency by counted edges
+  isf     impulse sensitivity from charge kicks
+  noise   phase noise from the ISF and node noise, integrated jitter
 
 Every function raises MeasError when it cannot measure (see errors.py).
 """
 
 from .errors import MeasError
-from . import io, edges, freq, thermo, phase, spur, power, lock
+from . import io, edges, freq, thermo, phase, spur, power, lock, counter, isf, noise
 
 __all__ = ["MeasError", "io", "edges", "freq", "thermo", "phase", "spur",
-           "power", "lock"]
+           "power", "lock", "counter", "isf", "noise"]
