@@ -1,33 +1,36 @@
 #!/usr/bin/env python3
-"""coqtile loop bench (a command bench of the sign-off tool).
+"""coqtile benches (command benches of the sign-off tool).
 
-    benches/run.py loop            CI's loop bench: preset measurement, then the runs "settle"
-                                   and "tran10" in place of the whole transistor loop
+    benches/run.py blocks          the blocks bench (benches/blocks.py)
+    benches/run.py loop            CI's loop bench: presets, then the runs "settle" and "tran10"
+                                   in place of the whole transistor loop
     COQTILE_LOOP=whole benches/run.py loop
-                                   the whole transistor loop (what `make loop` runs)
-    COQTILE_CYCLES=75 benches/run.py whole-analysis 3
-                                   the analysis alone of a whole run's waveform left in
-                                   $SIGNOFF_DIR (first active cycle 3), no simulation
+                                   the whole transistor loop (`make loop`); COQTILE_CYCLES caps
+                                   its length in reference cycles
+    benches/run.py whole-analysis  the analysis alone of a whole run's waveform left in
+                                   $SIGNOFF_DIR, no simulation (tran10-analysis: tran10's)
 
-It runs at the corner the sign-off tool gives (SIGNOFF_CORNER, SIGNOFF_VDD, ...), takes the
-kit models from $SIGNOFF_HEADER and the leaf cells from $SIGNOFF_NETLIST, works in
-$SIGNOFF_DIR, and prints `name = number` lines; lines starting with '#' say which run made
-each figure. It exits non-zero when a simulation fails or a figure can't be measured.
+The loop bench runs at the corner the sign-off tool gives, takes the kit models from
+$SIGNOFF_HEADER and the leaf cells from $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints
+`name = number` lines, each after a '#' line naming its run. It exits non-zero when a
+simulation fails or a figure that a row reads can't be measured.
 
 Runs (architecture, "Benches and the model"):
-  presets  DCO + divider + output buffer on transistors at a few codes: the band and fine code
-           for 750 MHz at this corner, the fine gain, and the divider's delays.
-  settle   the loop from the preset start (fine + 20 codes, fb 300 ps late, wide gear) with a
-           behavioural DCO and divider fitted to the presets run; reference receiver, PFD, TDC
-           and the boundary to the logic on transistors; the logic Verilated through d_cosim.
-           Lock, lock cycle, static phase error (cycles 140-160), the 100 ps reference step at
-           cycle 90 (counted only if lock held 32 cycles before it).
+  presets  DCO, divider and output buffer on transistors at a few codes: the band and fine
+           code of 750 MHz at this corner, the fine gain and the divider's delay.
+  settle   the loop from the preset start (fine + 20 codes, fb 300 ps late) with a behavioural
+           DCO and divider fitted to the presets run; receiver, PFD, TDC and the boundary to the
+           logic on transistors; the logic Verilated through d_cosim. The 100 ps reference step
+           comes at the first reference rise after the logic's lock flag (lock held 32 cycles);
+           static error over cycles 30-50 after it, and the run ends there.
   tran10   every block on transistors, started in lock from settle's final codes with fb 40 ps
-           late, ten reference cycles: the count N each cycle, a correction of the right sign,
-           reference spur and power.
-  whole    every block on transistors from the preset start, 165 reference cycles: all figures.
+           late, ten reference cycles with clk_out running: the count N each cycle, a
+           correction of the right sign, reference spur and power.
+  whole    every block on transistors from the preset start, stepped and ended as settle.
 """
+import contextlib
 import os
+import re
 import subprocess
 import sys
 import time
@@ -41,8 +44,9 @@ from meas import MeasError  # noqa: E402
 from meas.io import read_wrdata  # noqa: E402
 from meas.edges import crossings  # noqa: E402
 from meas.thermo import decode  # noqa: E402
-from meas.phase import error_trajectory  # noqa: E402
-from meas.lock import lock_state  # noqa: E402
+from meas.phase import (error_trajectory, largest_excursion, read_trajectory,  # noqa: E402
+                        step_agreement_pct, step_cycle)
+from meas.lock import clock_running, lock_state  # noqa: E402
 from meas.spur import ref_spur, worst_spur  # noqa: E402
 from meas.power import mean_power_mw  # noqa: E402
 
@@ -50,13 +54,27 @@ FREF = 50e6
 TREF = 1.0 / FREF
 N_LOOP = 15                 # the loop bench runs at 750 MHz (architecture, R4)
 F_TARGET = N_LOOP * FREF
+
+# the first reference rise whose TDC code the loop acts on, counted from 0 after rst_n rises
+# at 3 ns (the d_cosim wrapper's comment gives the same number)
+FIRST_ACTIVE_RISE = 8
+FIRST_RISE = 5e-9
+EDGE = 0.5e-9               # reference edges at the source
+
 FINE_START_OFFSET = 20      # preset fine + 20 codes
 PHASE_START_PS = 300.0      # fb 300 ps late at the first comparison
-STEP_CYCLE = 90             # 100 ps reference phase step
+TRAN10_START_PS = 40.0
+TRAN10_GATE = FIRST_RISE + TREF / 2     # the bench opens clk_out's gate at the first refb
 STEP_PS = 100.0
-WINDOW = (140, 160)         # static error, spur, power (architecture, R4)
-N_CYCLES = 165
-T0 = 10e-9                  # first reference rise
+LOCK_HOLD = 32
+WINDOW_DELAY = 30           # static error, spur and power from 30 cycles after the step
+WINDOW_CYCLES = 20
+COMPARE_CYCLES = 40
+RUN_AFTER_STEP = WINDOW_DELAY + WINDOW_CYCLES + 1
+SETTLE_CYCLES = 150         # a run whose lock flag never rises ends here
+WHOLE_CYCLES = 165
+TRAN10_CYCLES = 10
+ROW_FIGURES = ("locked", "static_phase_error_ps", "spur_dbc", "worst_spur_dbc", "power_mw")
 
 
 class BenchError(Exception):
@@ -83,20 +101,45 @@ def say(msg):
     print(msg, flush=True)
 
 
+class Figures:
+    """Printed figures, and the ones a run could not measure."""
+
+    def __init__(self):
+        self.values = {}
+        self.lacking = {}
+
+    def put(self, name, value, run):
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"figure {name} of run {run} was not measured")
+        self.values[name] = float(value)
+        say(f"# {name}: from run {run}")
+        say(f"{name} = {value:.6g}")
+
+    def lack(self, run, names, reason):
+        for n in names:
+            self.lacking[n] = f"run {run}: {reason}"
+        say(f"# run {run} lacks {', '.join(names)}: {reason}")
+
+
+FIG = Figures()
+
+
 def figure(name, value, run):
-    if value is None or not np.isfinite(value):
-        raise BenchError(f"figure {name} of run {run} was not measured")
-    say(f"# {name}: from run {run}")
-    say(f"{name} = {value:.6g}")
+    FIG.put(name, value, run)
 
 
-# ----------------------------------------------------------------------------- ngspice
+# ngspice
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
+# ngspice sets trtol to 1 in any deck with XSPICE devices. It stays there: at 7 (set xtrtol) the
+# settle deck ran 2.2 times faster but the receiver's delay wandered by +-100 ps from cycle to
+# cycle (doc/failures/loop-run-time.md)
 
-def ngspice(c, name, text):
-    """Run one deck in the corner's folder; a failed run raises."""
+
+def ngspice(c, name, text, stops=False):
+    """Run one deck in the corner's folder; a failed run or measure raises. A deck that ends
+    on a `stop when` (stops=True) is interrupted on purpose."""
     (c.dir / ".spiceinit").write_text(SPICEINIT)
     deck = c.dir / f"{name}.sp"
     deck.write_text(text)
@@ -107,9 +150,11 @@ def ngspice(c, name, text):
                            stderr=subprocess.STDOUT)
     dt = time.time() - t
     out = log.read_text(errors="replace")
+    stopped = stops and "condition met: stop" in out
     bad = [ln for ln in out.splitlines()
-           if ln.lower().startswith("error") or "simulation interrupted" in ln.lower()
-           or "timestep too small" in ln.lower()]
+           if ln.lower().startswith("error") or "timestep too small" in ln.lower()
+           or ln.rstrip().endswith("failed!")
+           or ("simulation interrupted" in ln.lower() and not stopped)]
     if r.returncode != 0 or bad:
         raise BenchError(f"ngspice run {name} failed (exit {r.returncode}): "
                          f"{'; '.join(bad[:3])}; see {log}")
@@ -120,10 +165,10 @@ def ngspice(c, name, text):
 def parse_values(out):
     vals = {}
     for ln in out.splitlines():
-        if "=" in ln and ln.strip().startswith("v_"):
-            k, v = ln.split("=", 1)
+        m = re.match(r"\s*(v_\w+|place_\w+)\s*=\s*(\S+)", ln)
+        if m:
             try:
-                vals[k.strip()] = float(v.split()[0])
+                vals[m.group(1)] = float(m.group(2))
             except ValueError:
                 pass
     return vals
@@ -152,11 +197,12 @@ def bits(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-# ----------------------------------------------------------------------------- presets
+# presets
 
-def presets_deck(c, band, fines, t_run=50e-9, r1=8, r2=16):
-    """DCO + divider (N = 15) + output buffer on transistors, one transient a fine code.
-    The period is timed over DCO rises r1..r2 (the bias lines settle in ~5 ns)."""
+def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13):
+    """DCO + divider (N = 15) + output buffer on transistors, one transient a fine code, the
+    period timed over DCO rises r1..r2 (the bias lines settle in about 5 ns). With divider_run
+    the first code runs 50 ns, two divider cycles, for the divider's delays."""
     b = bits(band, 5)
     src = [f"vband{i} band{i} 0 {c.vdd * b[i]}" for i in range(5)]
     src += [f"vfine{i} fine{i} 0 0" for i in range(9)]
@@ -167,13 +213,13 @@ def presets_deck(c, band, fines, t_run=50e-9, r1=8, r2=16):
         fb = bits(f, 9)
         for i in range(9):
             ctrl.append(f"alter vfine{i} = {c.vdd * fb[i]}")
-        # the first code's run is long enough for two divider cycles; the rest time 8 periods
-        tr = t_run if k == 0 else min(t_run, 6e-9 + (r2 + 1) / F_TARGET * 1.1)
+        short = 4e-9 + (r2 + 1) / F_TARGET * 1.1
+        tr = 50e-9 if divider_run and k == 0 else short
         ctrl.append(f"tran 5p {tr:.4e} 0 25p")
         ctrl.append(f"meas tran v_t1_{k} when v(dco_out)={c.vdd / 2} rise={r1}")
         ctrl.append(f"meas tran v_t2_{k} when v(dco_out)={c.vdd / 2} rise={r2}")
         ctrl.append(f"print v_t1_{k} v_t2_{k}")
-        if k == 0:
+        if divider_run and k == 0:
             ctrl.append("set wr_singlescale\nset wr_vecnames\noption numdgt=12")
             ctrl.append("wrdata presets_wave.txt v(dco_out) v(eoc) v(fb)")
         ctrl.append("reset")
@@ -197,35 +243,49 @@ def freq_at(c, band, fines, name, **kw):
     out, _ = ngspice(c, name, presets_deck(c, band, fines, **kw))
     v = parse_values(out)
     f = []
+    r1, r2 = kw.get("r1", 5), kw.get("r2", 13)
     for k in range(len(fines)):
         t1, t2 = v.get(f"v_t1_{k}"), v.get(f"v_t2_{k}")
         if t1 is None or t2 is None or t2 <= t1:
             raise BenchError(f"run {name}: the DCO did not run at band {band}, "
                              f"fine {fines[k]}")
-        f.append((kw.get("r2", 16) - kw.get("r1", 8)) / (t2 - t1))
+        f.append((r2 - r1) / (t2 - t1))
     return np.array(f)
 
 
+def nearest_band(seen):
+    """The band whose fine-256 frequency is nearest 750 MHz, when it is bracketed by measured
+    neighbours (or at an end of the range); else the neighbour to measure next."""
+    best = min(seen, key=lambda b: abs(seen[b] - F_TARGET))
+    side = best + 1 if seen[best] < F_TARGET else best - 1
+    if side < 0 or side > 31 or side in seen:
+        return best, None
+    return None, side
+
+
 def measure_presets(c):
-    """Band for 750 MHz nearest mid-fine (binary search on band at fine 256), then the
-    band's curve at five fine codes, fitted by a quadratic."""
-    lo, hi = 0, 31
-    seen = {}
-    while lo <= hi:
-        mid = (lo + hi) // 2
-        seen[mid] = freq_at(c, mid, [256], f"presets_b{mid}", r1=5, r2=13)[0]
-        if seen[mid] < F_TARGET:
-            lo = mid + 1
-        else:
-            hi = mid - 1
-    # candidates either side of the crossing; take the one whose fine-256 point is nearest
-    cands = [b for b in (hi, lo) if 0 <= b <= 31]
-    for b in cands:
-        if b not in seen:
-            seen[b] = freq_at(c, b, [256], f"presets_b{b}", r1=5, r2=13)[0]
-    band = min(cands, key=lambda b: abs(seen[b] - F_TARGET))
+    """Band of 750 MHz nearest mid-fine: bands 8 and 12 at fine 256 in one run, a linear
+    estimate between them, then bands next to it until 750 MHz is bracketed. Then the band's
+    curve at five fine codes, fitted by a quadratic, and the divider's delays."""
+    probe = {}
+    for b in (8, 12):
+        probe[b] = freq_at(c, b, [256], f"presets_b{b}")[0]
+    slope = (probe[12] - probe[8]) / 4
+    if slope <= 0:
+        raise BenchError(f"band 12 ({probe[12] / 1e6:.1f} MHz) is not above band 8 "
+                         f"({probe[8] / 1e6:.1f} MHz)")
+    guess = int(np.clip(round(8 + (F_TARGET - probe[8]) / slope), 0, 31))
+    if guess not in probe:
+        probe[guess] = freq_at(c, guess, [256], f"presets_b{guess}")[0]
+    for _ in range(31):
+        band, nxt = nearest_band(probe)
+        if band is not None:
+            break
+        probe[nxt] = freq_at(c, nxt, [256], f"presets_b{nxt}")[0]
+    else:
+        raise BenchError("the band search did not bracket 750 MHz")
     fines = [0, 128, 256, 384, 511]
-    f = freq_at(c, band, fines, "presets_curve")
+    f = freq_at(c, band, fines, "presets_curve", divider_run=True)
     coef = np.polyfit(fines, f, 2)
     roots = np.roots(coef - np.array([0, 0, F_TARGET]))
     roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.5 <= r.real <= 511.5]
@@ -234,6 +294,7 @@ def measure_presets(c):
                          f"({f[0] / 1e6:.1f}-{f[-1] / 1e6:.1f} MHz)")
     fine = int(round(roots[0]))
     kfine = float(np.polyval(np.polyder(coef), fine))
+
     # divider delays from the first fine code's waveform
     w = read_wrdata(c.dir / "presets_wave.txt")
     t = w["time"]
@@ -251,19 +312,26 @@ def measure_presets(c):
         return tx - prev[-1]
     d_eoc = float(np.median([after_edge(x) for x in eoc[1:]]))
     d_fb = float(np.median([after_edge(x) for x in fbr[1:]]))
-    # fb's rise counted in DCO edges after eoc's
-    lag = [np.sum((clk > e) & (clk < fbr[fbr > e][0])) for e in eoc[:-1] if np.any(fbr > e)]
-    fb_lag_cycles = int(np.median(lag))
     return dict(band=band, fine=fine, kfine=kfine, coef=coef, fines=fines, f=f,
-                d_eoc=d_eoc, d_fb=d_fb, fb_lag_cycles=fb_lag_cycles,
-                band_search={b: float(x) for b, x in sorted(seen.items())})
+                d_eoc=d_eoc, d_fb=d_fb, band_search={b: float(x) for b, x in sorted(probe.items())})
 
 
-# ----------------------------------------------------------------------------- the loop decks
+# the logic and the reference
 
 Q = [f"lg_q{i}" for i in range(32)]
 OUT_NETS = ([f"lg_p{i}" for i in range(3)] + [f"lg_band{i}" for i in range(5)]
             + [f"lg_fine{i}" for i in range(9)] + ["lg_tdc_en", "lg_clk_en", "lg_locked", "lg_wide"])
+
+
+def check_first_active_rise():
+    wrapper = ROOT / "rtl" / "coqtile_cosim.sv"
+    m = re.search(r"FIRST_ACTIVE_RISE\s*=\s*(\d+)", wrapper.read_text(errors="replace"))
+    if m is None:
+        say(f"# the d_cosim wrapper names no FIRST_ACTIVE_RISE; the bench takes rise "
+            f"{FIRST_ACTIVE_RISE}")
+    elif int(m.group(1)) != FIRST_ACTIVE_RISE:
+        raise BenchError(f"the d_cosim wrapper acts first on reference rise {m.group(1)}, the "
+                         f"bench on rise {FIRST_ACTIVE_RISE}: set FIRST_ACTIVE_RISE")
 
 
 def build_cosim(c):
@@ -302,54 +370,145 @@ def logic_deck(c, so, band, fine, p=7, hold=0):
     return "\n".join(s) + "\n"
 
 
-def ref_source(edges_rise, t_end):
-    """ref_in: 50 ohm source, 0.5 ns edges (10-90 about 0.4 ns), 1 pF pad; 50 % duty."""
+def preamble_rises():
+    """Reference rises ahead of the placed train: 0 .. FIRST_ACTIVE_RISE - 2."""
+    return [FIRST_RISE + k * TREF for k in range(FIRST_ACTIVE_RISE - 1)]
+
+
+def reference_lines(c, step=False):
+    """ref_in: a 50 ohm source with 0.5 ns edges into a 1 pF pad, 50 % duty. The preamble
+    rises clock the logic through reset and the restore; the train that follows starts with
+    rise FIRST_ACTIVE_RISE - 1 at a time set by `alter` at the deck's stop (until then its
+    delay is 1 s). With step, a copy of the train 100 ps later takes over at the first
+    reference rise after the logic's lock flag rises, and a timer counts cycles from there."""
     pts = [(0.0, 0.0)]
-    tr = 0.5e-9
-    for t in edges_rise:
-        if t - tr / 2 <= pts[-1][0]:
-            continue
-        pts += [(t - tr / 2, 0.0), (t + tr / 2, 1.0), (t + TREF / 2 - tr / 2, 1.0),
-                (t + TREF / 2 + tr / 2, 0.0)]
-    pts = [(t, v) for t, v in pts if t < t_end]
-    return pts
+    for t in preamble_rises():
+        pts += [(t - EDGE / 2, 0.0), (t + EDGE / 2, 1.0), (t + TREF / 2 - EDGE / 2, 1.0),
+                (t + TREF / 2 + EDGE / 2, 0.0)]
+    pre = " ".join(f"{t:.6e} {v * c.vdd:.4f}" for t, v in pts)
+    td = 1.0
+    pulse = f"{EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.4e} {TREF:.4e}"
+    s = ["* reference: 50 ohm source with 0.5 ns edges into a 1 pF pad",
+         f"vref_pre ref_pre 0 pwl({pre})",
+         f"vref_a ref_a 0 pulse(0 {c.vdd} {td:.6e} {pulse})"]
+    if step:
+        s += [f"vref_s ref_s 0 pulse(0 {c.vdd} {td + STEP_PS * 1e-12:.6e} {pulse})",
+              f"bref ref_src 0 v = v(ref_pre) + v(ref_a) + (v(ref_s) - v(ref_a))*v(step_sel)/{c.vdd}",
+              "* the step: the lock flag arms a flop; a second flop, clocked mid-way through the",
+              "* reference's low phase, switches trains while both are low",
+              f"vstep_clk step_clk 0 pulse(0 {c.vdd} {td + 0.75 * TREF:.6e} 20p 20p 5n {TREF:.4e})",
+              ".model step_ff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=20p"
+              " fall_delay=20p ic=0)",
+              ".model step_one d_pullup(load=0)",
+              f".model step_adc adc_bridge(in_low={c.vdd / 2} in_high={c.vdd / 2} rise_delay=20p"
+              " fall_delay=20p)",
+              f".model step_dac dac_bridge(out_low=0 out_high={c.vdd} out_undef={c.vdd / 2}"
+              " t_rise=20p t_fall=20p)",
+              "astep_one step_high step_one",
+              "astep_adc [lg_locked step_clk] [step_lockd step_clkd] step_adc",
+              "astep_arm step_high step_lockd null null step_armed null step_ff",
+              "astep_sel step_armed step_clkd null null step_seld null step_ff",
+              "astep_dac [step_seld] [step_sel] step_dac",
+              "* cycles since the switch: 1 V a reference cycle",
+              f"btimer 0 step_timer i = {1e-9 / TREF:.4e}*v(step_sel)/{c.vdd}",
+              "ctimer step_timer 0 1n",
+              "rtimer step_timer 0 1e12"]
+    else:
+        s.append("bref ref_src 0 v = v(ref_pre) + v(ref_a)")
+    s += ["rref ref_src ref_in 50", "cpad ref_in 0 1p"]
+    return "\n".join(s) + "\n"
 
 
-def ref_lines(c, pts):
-    body = " ".join(f"{t:.6e} {v * c.vdd:.4f}" for t, v in pts)
-    return ("* reference: 50 ohm source with 0.5 ns edges into a 1 pF pad\n"
-            f"vref ref_src 0 pwl({body})\nrref ref_src ref_in 50\ncpad ref_in 0 1p\n")
+def step_stop():
+    """`stop when` for a stepped run: its last cycle is RUN_AFTER_STEP cycles after the
+    step, and its code is read at that rise's refb. The timer starts 5 ns ahead of the
+    stepped rise."""
+    return f"stop when v(step_timer) > {(0.25 * TREF + RUN_AFTER_STEP * TREF + 11e-9) / TREF:.4f}\n"
 
 
-def top_instance():
+def placement(c, ref_net, fb_net, e0, step, t_end=None):
+    """Control lines that, at the deck's stop after the preamble, place the train so that fb
+    is e0 late at the first active comparison: fb's next rises from its last two before the
+    stop, the receiver's delay from the last preamble rise."""
+    pre = preamble_rises()
+    t_stop = max(pre[-1] + TREF / 2 + 1e-9, 50e-9)
+    h = c.vdd / 2
+    pulse = f"{EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.4e} {TREF:.4e}"
+    s = [f"meas tran place_ref when v({ref_net})={h} rise={len(pre)}",
+         f"meas tran place_fb2 when v({fb_net})={h} rise=last",
+         "let place_to = place_fb2 - 5n",
+         f"meas tran place_fb1 when v({fb_net})={h} rise=last to=$&place_to",
+         "let place_period = place_fb2 - place_fb1",
+         f"let place_rx = place_ref - {pre[-1]:.6e}",
+         # rise FIRST_ACTIVE_RISE - 1 opens the train, a cycle or more after the preamble's
+         # last rise so that the logic's start-up never gets a short cycle; the next rise
+         # meets fb's chosen rise
+         f"let place_m = ceil(({max(pre[-1] + TREF, t_stop + 1.5e-9) + TREF:.6e} + {e0:.4e}"
+         " + place_rx - place_fb2) / place_period)",
+         f"let place_first = place_fb2 + place_m * place_period - {e0:.4e} - place_rx - {TREF:.6e}",
+         f"let place_td = place_first - {EDGE / 2:.3e}",
+         "print place_ref place_fb1 place_fb2 place_rx place_first",
+         "delete all",
+         f"alter @vref_a[pulse] = [ 0 {c.vdd} $&place_td {pulse} ]"]
+    if step:
+        s += [f"let place_ts = place_td + {STEP_PS * 1e-12:.3e}",
+              f"let place_tc = place_td + {0.75 * TREF:.4e}",
+              f"alter @vref_s[pulse] = [ 0 {c.vdd} $&place_ts {pulse} ]",
+              f"alter @vstep_clk[pulse] = [ 0 {c.vdd} $&place_tc 20p 20p 5n {TREF:.4e} ]",
+              step_stop().strip()]
+    if t_end is not None:
+        s += [f"let place_end = place_first + {t_end:.6e}", "stop when time > $&place_end"]
+    return f"stop when time > {t_stop:.6e}\n", "\n".join(s) + "\n"
+
+
+def top_instance(gate="lg_clk_en"):
+    outs = OUT_NETS[:18] + [gate]
     return ("xtop ref_in clk_out lg_refb lg_eoc lg_lead " + " ".join(Q) + " "
-            + " ".join(OUT_NETS[:19]) + " vdd vss vdda vssa coqtile\n"
+            + " ".join(outs) + " vdd vss vdda vssa coqtile\n"
             "* the clock spine: 3-section RC, 300 fF, 50 ohm\n"
             "rw1 clk_out sp1 16.7\ncw1 sp1 0 100f\nrw2 sp1 sp2 16.7\ncw2 sp2 0 100f\n"
             "rw3 sp2 sp3 16.7\ncw3 sp3 0 100f\n")
 
 
-SAVE_NETS = ["ref_in", "lg_refb", "lg_eoc", "lg_lead", "lg_locked", "lg_wide", "lg_clk_en"] + Q + OUT_NETS[:17]
+LOGIC_NETS = ["lg_refb", "lg_eoc", "lg_lead", "lg_locked", "lg_wide", "lg_clk_en"] + Q + OUT_NETS[:17]
 
 
-def transistor_deck(c, so, title, band, fine, ref_pts, t_end, tmax, hold=0, extra_save=()):
-    save = ([f"v({n})" for n in SAVE_NETS] + ["v(xtop.ref)", "v(xtop.fb)", "v(clk_out)",
-            "i(v_vdd)", "i(v_vdda)"] + list(extra_save))
-    return (f"* {title}\n" + models(c) + parents("tdc", "divider", "dco", "coqtile")
-            + supplies(c) + ref_lines(c, ref_pts) + top_instance()
-            + logic_deck(c, so, band, fine, hold=hold)
+def wave_lines(name, nets):
+    return ("save " + " ".join(nets) + "\n"), (
+        "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+        f"wrdata {name}_wave.txt {' '.join(nets)}\n")
+
+
+def transistor_deck(c, so, name, band, fine, e0, t_cap, step, t_end=None, gate=None):
+    """The whole macro on transistors with the logic through d_cosim. gate: a time at which
+    the bench opens clk_out's gate itself (None: the logic's clk_en drives it)."""
+    tmax = 1.0 / (50 * F_TARGET)    # 50 steps a DCO cycle at 750 MHz (knowhow)
+    nets = ([f"v({n})" for n in LOGIC_NETS + ["ref_in", "clk_out", "xtop.ref", "xtop.fb",
+                                              "xtop.dco_out"]]
+            + ["i(v_vdd)", "i(v_vdda)"] + (["v(step_sel)", "v(step_timer)"] if step else [])
+            + (["v(gate_en)"] if gate is not None else []))
+    save, write = wave_lines(name, nets)
+    first_stop, place = placement(c, "xtop.ref", "xtop.fb", e0, step, t_end)
+    gate_lines = ""
+    if gate is not None:
+        gate_lines = ("* clk_out's gate opened by the bench through logic_io and outbuf's synchroniser,\n"
+                      "* as the logic's clk_en opens it at its lock flag\n"
+                      f"vgate gate_en 0 pwl(0 0 {gate:.4e} 0 {gate + 20e-12:.4e} {c.vdd})\n")
+    return (f"* {name}: the macro on transistors, the logic through d_cosim\n"
+            + models(c) + parents("tdc", "divider", "dco", "coqtile")
+            + supplies(c) + reference_lines(c, step)
+            + top_instance("gate_en" if gate is not None else "lg_clk_en") + gate_lines
+            + logic_deck(c, so, band, fine)
             + "* the ring and its output held low while the operating point is found: without it\n"
             + "* the ring's mid-rail point leaves the divider, PFD and TDC latches metastable and the\n"
             + "* operating point fails at ff (doc/failures/loop-op-ff.md); released at t = 0\n"
             + ".ic v(xtop.xdco.xring.r1)=0 v(xtop.dco_out)=0\n"
-            + ".options method=trap klu\n.control\n"
-            + f"tran 2p {t_end:.4e} 0 {tmax:.3e}\n"
-            + "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-            + f"wrdata {title.split()[0]}_wave.txt {' '.join(save)}\n"
+            + ".options method=trap klu\n.control\n" + save + first_stop
+            + f"tran 2p {t_cap:.4e} 0 {tmax:.3e}\n" + place + "resume\n" + write
             + ".endc\n.end\n")
 
 
-# ----------------------------------------------------------------------------- analysis
+# analysis
 
 def cycles_from_wave(c, w, ref_net, fb_net, dco_net=None):
     """Per reference cycle: ref and fb rise times at the detector inputs, the error
@@ -393,7 +552,190 @@ def tdc_step_from_run(cy):
     return slope
 
 
-# ----------------------------------------------------------------------------- runs
+def first_active_index(cy):
+    k0 = FIRST_ACTIVE_RISE
+    if len(cy["ref"]) <= k0 + 1:
+        raise BenchError(f"the run holds {len(cy['ref'])} reference rises, the first active "
+                         f"one is rise {k0}")
+    return k0
+
+
+def reference_step(c, w, cy):
+    """Index of the stepped reference rise (the first after the step select rose), checked
+    against the reference's own period; None when the select never rose."""
+    if "v(step_sel)" not in w or np.max(w["v(step_sel)"]) < c.vdd / 2:
+        return None
+    ts = crossings(w["time"], w["v(step_sel)"], c.vdd / 2, "rise")[0]
+    ref = cy["ref"]
+    s = int(np.searchsorted(ref, ts))
+    if s >= len(ref):
+        return None
+    jump = ref[s] - ref[s - 1] - TREF
+    if abs(jump - STEP_PS * 1e-12) > 20e-12:
+        raise BenchError(f"the reference step at rise {s} measured {jump * 1e12:+.1f} ps at the "
+                         f"detector, {STEP_PS:.0f} ps intended")
+    return s
+
+
+def last_cycle(cy):
+    """The last reference rise whose code the logic read."""
+    k = np.flatnonzero(cy["code"] >= 0)
+    return int(k[-1])
+
+
+def analyse_loop(c, w, cy, run):
+    """Lock cycle, largest excursion, the reference step and the static error of a run from
+    the preset start (settle or whole). Returns what the model comparison and the following
+    runs need."""
+    k0 = first_active_index(cy)
+    ref, e = np.asarray(cy["ref"]), cy["e"]
+    lsb = tdc_step_from_run(cy)
+    figure("tdc_step_in_loop_ps", lsb * 1e12, run)
+    last = last_cycle(cy)
+    s = reference_step(c, w, cy)
+    end = s if s is not None else last + 1
+    say(f"# run {run}: error at the first active comparison (reference rise {k0}) "
+        f"{e[k0] * 1e12:+.0f} ps, code {cy['code'][k0]}, fine {cy['fine'][k0]}")
+    say(f"# run {run}: error by cycle (ps): "
+        + " ".join(f"{x * 1e12:+.0f}" for x in e[k0:last + 1]))
+    say(f"# run {run}: fine by cycle: " + " ".join(str(x) for x in cy["fine"][k0:last + 1]))
+
+    # acquisition: largest excursion and lock, up to the step
+    lacks = []
+    if end - k0 >= 2:
+        exc, k_exc = largest_excursion(e, k0 + 1, end)
+        figure("excursion_ps", abs(exc) * 1e12, run)
+        figure("excursion_cycle", k_exc - k0, run)
+        say(f"# run {run}: largest excursion {exc * 1e12:+.0f} ps at cycle {k_exc - k0} "
+            f"(TDC span +-{16 * lsb * 1e12:.0f} ps)")
+    lock_cycle = None
+    if end - k0 >= LOCK_HOLD:
+        acq = lock_state(ref[:end + 1], cy["dco"], e[:end + 1], N_LOOP, lsb,
+                         t0=ref[k0], t1=ref[end])
+        lock_cycle = None if acq.lock_cycle is None else acq.lock_cycle - k0
+    if lock_cycle is not None:
+        figure("lock_cycle", lock_cycle, run)
+    else:
+        lacks.append("lock_cycle")
+
+    out = dict(k0=k0, step=s, lsb=lsb, last=last)
+    if s is None:
+        FIG.lack(run, lacks + ["step_counted", "step_peak_ps", "step_settle_cycles",
+                               "static_phase_error_ps"],
+                 f"short of lock: the logic's lock flag did not rise in {last - k0 + 1} cycles, "
+                 f"so no reference step came")
+        return out
+    say(f"# run {run}: the 100 ps reference step came at cycle {s - k0}, the first reference "
+        f"rise after the logic's lock flag")
+    counted = int(lock_cycle is not None and lock_cycle <= s - k0 - LOCK_HOLD)
+    figure("step_counted", counted, run)
+    if not counted:
+        say(f"# run {run}: the step is refused: lock had not held {LOCK_HOLD} cycles before it")
+    w0, w1 = s + WINDOW_DELAY, s + WINDOW_DELAY + WINDOW_CYCLES
+    if last < w1:
+        FIG.lack(run, lacks + ["step_peak_ps", "step_settle_cycles", "static_phase_error_ps"],
+                 f"the run ended {last - s} cycles after the step, "
+                 f"{WINDOW_DELAY + WINDOW_CYCLES} needed")
+        return out
+    final = lock_state(ref[:w1 + 1], cy["dco"], e[:w1 + 1], N_LOOP, lsb,
+                       t0=ref[w1 - LOCK_HOLD], t1=ref[w1])
+    mean_final = float(np.mean(e[w0:w1]))
+    e_after = e[s:s + COMPARE_CYCLES]
+    back = np.flatnonzero(np.abs(e_after - mean_final) > 2 * lsb)
+    figure("step_peak_ps", float(np.max(np.abs(e_after - mean_final))) * 1e12, run)
+    figure("step_settle_cycles", float(back[-1] + 1 if len(back) else 0), run)
+    say(f"# run {run}: mean error over cycles {w0 - k0}-{w1 - k0}: {mean_final * 1e12:+.1f} ps, "
+        f"spread {final.spread * 1e12:.1f} ps, final fine {cy['fine'][w1]}")
+    if counted and final.locked:
+        figure("static_phase_error_ps", abs(mean_final) * 1e12, run)
+    else:
+        lacks.append("static_phase_error_ps")
+    if lacks:
+        FIG.lack(run, lacks, "not in lock " + ("before the step" if "lock_cycle" in lacks
+                                               else "over the window"))
+    out.update(locked=int(counted and final.locked), window=(w0, w1))
+    return out
+
+
+def clk_out_running(c, w, t0, t1):
+    """clk_out's rising edges over [t0, t1], running when no gap exceeds 1.5 DCO periods. (A
+    count a reference cycle would read 14 or 16 whenever an edge sits on a reference rise,
+    since clk_out lags the DCO by the gate's and buffer's delay.)"""
+    up = crossings(w["time"], w["v(clk_out)"], c.vdd / 2, "rise") \
+        if np.max(w["v(clk_out)"]) > c.vdd / 2 else []
+    return clock_running(up, t0, t1, 1.0 / F_TARGET)
+
+
+def macro_power_mw(c, w, t0, t1):
+    """Power drawn from the vdd and vdda sources (ahead of their 0.5 ohm and 1 nH) over [t0, t1]."""
+    t = w["time"]
+    vdd_src = np.full_like(t, c.vdd)
+    return (mean_power_mw(t, vdd_src, w["i(v_vdd)"], t0, t1)
+            + mean_power_mw(t, vdd_src, w["i(v_vdda)"], t0, t1))
+
+
+def spur_and_power(c, w, ref, k_from, k_to, k0, run):
+    """Spur and power over reference cycles k_from..k_to. Both are read with clk_out
+    running: clk_out's rising edges are counted in every cycle of the window."""
+    running, count = clk_out_running(c, w, ref[k_from], ref[k_to])
+    say(f"# run {run}: spur and power window: cycles {k_from - k0}-{k_to - k0} after the first "
+        f"active comparison ({ref[k_from] * 1e9:.1f}-{ref[k_to] * 1e9:.1f} ns); clk_out rose "
+        f"{count} times in its {k_to - k_from} cycles"
+        + ("" if running else ", with a gap of more than 1.5 DCO periods"))
+    if not running:
+        FIG.lack(run, ["spur_dbc", "worst_spur_dbc", "power_mw"],
+                 "clk_out was not running over the whole window")
+        return
+    t = w["time"]
+    rs = ref_spur(t, w["v(clk_out)"], FREF, ref[k_from], ref[k_to])
+    figure("spur_dbc", rs["dbc"], run)
+    off, ws = worst_spur(t, w["v(clk_out)"], ref[k_from], ref[k_to], max_offset=100e6)
+    figure("worst_spur_dbc", ws, run)
+    say(f"# run {run}: spectrum of clk_out; worst spur at {off / 1e6:+.1f} MHz from the carrier "
+        f"({rs['fc'] / 1e6:.2f} MHz)")
+    figure("power_mw", macro_power_mw(c, w, ref[k_from], ref[k_to]), run)
+    say(f"# run {run}: power with clk_out running into the 300 fF spine; the transistor blocks' "
+        f"only, the logic's figure waits for its routed flow")
+
+
+# runs
+
+def settle(c, so, pre):
+    """The loop from the preset start with a behavioural DCO and divider fitted to this
+    corner's presets run; every other block on transistors."""
+    band, fine0 = pre["band"], pre["fine"] + FINE_START_OFFSET
+    kf = float(np.polyval(np.polyder(pre["coef"]), pre["fine"]))
+    f0 = float(np.polyval(pre["coef"], pre["fine"])) - kf * pre["fine"]
+    t_cap = preamble_rises()[-1] + (SETTLE_CYCLES + 2) * TREF
+    params = " ".join([f"f0_{b}={f0:.6e}" for b in range(32)]
+                      + [f"kf_{b}={kf:.6e}" for b in range(32)])
+    nets = ([f"v({n})" for n in LOGIC_NETS + ["ref", "fb", "step_sel", "step_timer"]]
+            + ["v(xbdco.psi)", "v(xbdco.nh)"])
+    save, write = wave_lines("settle", nets)
+    first_stop, place = placement(c, "ref", "fb", PHASE_START_PS * 1e-12, True)
+    text = ("* settle: the loop with a behavioural DCO and divider fitted to this corner\n"
+            + models(c) + parents("tdc") + f".include {ROOT / 'benches' / 'behav_dco_div.sp'}\n"
+            + supplies(c, ("vdd",)) + reference_lines(c, True)
+            + detector_blocks()
+            + "* decoupling as in the macro: 200 pF on vdd\nxdc1 vdd vss decap\nxdc2 vdd vss decap\n"
+            + "xbdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6"
+              " fine7 fine8 p0 p1 p2 lg_eoc fb vdd vss bdco_div\n"
+            + f"+ psi0=-0.5 tdiv={pre['d_fb']:.4e} tedge=40p tstart=1n n0={N_LOOP} {params}\n"
+            + logic_deck(c, so, band, fine0)
+            + ".options method=trap klu\n.control\n" + save + first_stop
+            + f"tran 2p {t_cap:.4e} 0 1n\n" + place + "resume\n" + write + ".endc\n.end\n")
+    _, dt = ngspice(c, "settle", text, stops=True)
+    w = read_wrdata(c.dir / "settle_wave.txt")
+    cy = cycles_from_wave(c, w, "ref", "fb")
+    # DCO edges of the behavioural oscillator: nh * (psi + psi0) crossing integers
+    t = w["time"]
+    m = t > 2e-9
+    cyc = w["v(xbdco.nh)"][m] * (w["v(xbdco.psi)"][m] - 0.5)
+    cyc, first = np.unique(np.maximum.accumulate(cyc), return_index=True)
+    kk = np.arange(np.ceil(cyc[0]), np.floor(cyc[-1]) + 1)
+    cy["dco"] = np.interp(kk, cyc, t[m][first])
+    return w, cy, dt
+
 
 def detector_blocks():
     """Reference receiver, PFD, TDC and the logic boundary, as in cells/coqtile.spice."""
@@ -406,291 +748,202 @@ def detector_blocks():
             "+ " + " ".join(Q) + " vdd vss logic_io\n")
 
 
-def ref_edges_for(first_active, n_cycles, step_cycle=None, step_ps=0.0):
-    """Reference rises every 20 ns, placed so that rise #3 is at `first_active`: the logic
-    leaves reset on the 2nd refb rise, enables the TDC on the 3rd and first acts on the code of
-    rise #3 (counted from 0); a phase step from `step_cycle` on."""
-    t_first = first_active - 3 * TREF
-    while t_first - TREF > 4e-9:
-        t_first -= TREF
-    k0 = int(round((first_active - t_first) / TREF))     # index of the first active rise
-    edges = []
-    for k in range(n_cycles + k0 + 1):
-        t = t_first + k * TREF
-        if step_cycle is not None and k - k0 >= step_cycle:
-            t += step_ps * 1e-12
-        edges.append(t)
-    return edges, k0
-
-
-def settle(c, so, pre):
-    """The loop from the preset start with a behavioural DCO and divider fitted to this
-    corner's presets run; every other block on transistors."""
-    band, fine0 = pre["band"], pre["fine"] + FINE_START_OFFSET
-    f_start = float(np.polyval(pre["coef"], fine0))
-    kf = float(np.polyval(np.polyder(pre["coef"]), pre["fine"]))
-    f0 = float(np.polyval(pre["coef"], pre["fine"])) - kf * pre["fine"]
-    t_fb = N_LOOP / f_start
-    d_rx = pre.get("d_rx", 0.5e-9)
-    first_active = 70e-9
-    ref_pts_edges, k0 = ref_edges_for(first_active, N_CYCLES, STEP_CYCLE, STEP_PS)
-    t_target = ref_pts_edges[k0] + d_rx + PHASE_START_PS * 1e-12 - pre["d_fb"]
-    tstart = 100e-12                      # the preset codes have crossed the bridges
-    psi0 = -(((t_target - tstart) / t_fb) % 1.0)
-    t_end = ref_pts_edges[-1] + 2e-9
-    params = " ".join([f"f0_{b}={f0:.6e}" for b in range(32)]
-                      + [f"kf_{b}={kf:.6e}" for b in range(32)])
-    text = ("* settle: the loop with a behavioural DCO and divider fitted to this corner\n"
-            + models(c) + parents("tdc") + f".include {ROOT / 'benches' / 'behav_dco_div.sp'}\n"
-            + supplies(c, ("vdd",)) + ref_lines(c, ref_source(ref_pts_edges, t_end))
-            + detector_blocks()
-            + "* decoupling as in the macro: 200 pF on vdd\nxdc1 vdd vss decap\nxdc2 vdd vss decap\n"
-            + "xbdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6"
-              " fine7 fine8 p0 p1 p2 lg_eoc fb vdd vss bdco_div\n"
-            + f"+ psi0={psi0:.6f} tdiv={pre['d_fb']:.4e} tedge=40p tstart={tstart:.3e} {params}\n"
-            + logic_deck(c, so, band, fine0)
-            + ".options method=trap klu\n.control\n"
-            + f"tran 2p {t_end:.4e} 0 1n\n"
-            + "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-            + "wrdata settle_wave.txt " + " ".join(
-                [f"v({n})" for n in SAVE_NETS] + ["v(ref)", "v(fb)", "v(xbdco.psi)",
-                                                   "v(xbdco.nh)"]) + "\n"
-            + ".endc\n.end\n")
-    out, dt = ngspice(c, "settle", text)
-    w = read_wrdata(c.dir / "settle_wave.txt")
-    cy = cycles_from_wave(c, w, "ref", "fb")
-    # DCO edges of the behavioural oscillator: nh * (psi + psi0) crossing integers
-    t = w["time"]
-    m = t > 2e-9                     # after the start, once the modulus has settled at N
-    cyc = w["v(xbdco.nh)"][m] * (w["v(xbdco.psi)"][m] + psi0)
-    cyc, first = np.unique(np.maximum.accumulate(cyc), return_index=True)
-    kk = np.arange(np.ceil(cyc[0]), np.floor(cyc[-1]) + 1)
-    cy["dco"] = np.interp(kk, cyc, t[m][first])
-    return cy, k0, dt
-
-
-def analyse_loop(c, cy, k0, run):
-    """Lock, lock cycle, static error and the reference step, from one loop run."""
-    lsb = tdc_step_from_run(cy)
-    figure("tdc_step_in_loop_ps", lsb * 1e12, run)
-    ref = np.asarray(cy["ref"])
-    e = cy["e"]
-    # cycles counted from the first active comparison
-    rel = lambda k: k0 + k  # noqa: E731
-    if len(ref) < rel(WINDOW[1]) + 2:
-        raise BenchError(f"run {run} holds {len(ref) - k0} cycles, {WINDOW[1] + 2} needed")
-    say(f"# run {run}: error at the first active comparison {e[k0] * 1e12:+.0f} ps, "
-        f"code {cy['code'][k0]}, fine {cy['fine'][k0]}")
-    # lock before the step: the 32 cycles before cycle 90
-    pre = lock_state(ref[:rel(STEP_CYCLE) + 1], cy["dco"], e[:rel(STEP_CYCLE) + 1], N_LOOP, lsb,
-                     t0=ref[k0], t1=ref[rel(STEP_CYCLE)])
-    lock_cycle = None if pre.lock_cycle is None else pre.lock_cycle - k0
-    figure("lock_cycle", -1 if lock_cycle is None else lock_cycle, run)
-    step_counted = int(pre.locked == 1 and lock_cycle is not None
-                       and lock_cycle <= STEP_CYCLE - 32)
-    figure("step_counted", step_counted, run)
-    if not step_counted:
-        say(f"# run {run}: the reference step at cycle {STEP_CYCLE} is refused: lock had not "
-            f"held 32 cycles before it")
-    # after the step: peak excursion and cycles to come back within two steps
-    e_after = e[rel(STEP_CYCLE):rel(STEP_CYCLE) + 40]
-    final = lock_state(ref[:rel(WINDOW[1]) + 1], cy["dco"], e[:rel(WINDOW[1]) + 1], N_LOOP, lsb,
-                       t0=ref[rel(WINDOW[0]) - 12], t1=ref[rel(WINDOW[1])])
-    mean_final = float(np.mean(e[rel(WINDOW[0]):rel(WINDOW[1])]))
-    back = np.flatnonzero(np.abs(e_after - mean_final) > 2 * lsb)
-    figure("step_peak_ps", float(np.max(np.abs(e_after - mean_final))) * 1e12, run)
-    figure("step_settle_cycles", float(back[-1] + 1 if len(back) else 0), run)
-    figure("static_phase_error_ps", abs(mean_final) * 1e12, run)
-    say(f"# run {run}: mean error over cycles {WINDOW[0]}-{WINDOW[1]}: {mean_final * 1e12:+.1f} ps, "
-        f"spread {final.spread * 1e12:.1f} ps, final fine {cy['fine'][rel(WINDOW[1])]}")
-    return final.locked, lsb
-
-
-def prelude(c, so, band, fine, name):
-    """A short run of the whole deck with the filter held at the given codes: where the
-    divider's fb rises (the DCO and divider do not depend on the reference while the codes
-    are held), and the receiver's delay from ref_in to ref."""
-    edges, _ = ref_edges_for(70e-9, 2)
-    t_end = 90e-9
-    text = transistor_deck(c, so, f"{name} prelude", band, fine,
-                           ref_source(edges, t_end), t_end, 1.0 / (50 * F_TARGET), hold=1)
-    ngspice(c, name, text)
-    w = read_wrdata(c.dir / f"{name}_wave.txt")
-    t = w["time"]
-    h = c.vdd / 2
-    fb = crossings(t, w["v(xtop.fb)"], h, "rise")
-    rin = crossings(t, w["v(ref_in)"], h, "rise")
-    rout = crossings(t, w["v(xtop.ref)"], h, "rise")
-    d_rx = float(np.median([rout[rout > x][0] - x for x in rin if np.any(rout > x)]))
-    if len(fb) < 3:
-        raise BenchError(f"run {name}: the divider gave {len(fb)} fb edges in {t_end * 1e9:.0f} ns")
-    return fb, d_rx
-
-
-def place_reference(fb, d_rx, e0, n_cycles, step_cycle=None):
-    """Reference edges such that the first comparison the logic acts on sees e = e0: the
-    first fb edge after 66 ns is taken as that comparison's (the logic first acts on
-    reference rise #3 after its reset, which ref_edges_for places at 64-84 ns)."""
-    later = np.flatnonzero(fb > 66e-9)
-    if len(later) == 0:
-        raise BenchError("no fb edge after 66 ns in the prelude")
-    m = int(later[0])
-    first_active = fb[m] - e0 - d_rx
-    return ref_edges_for(first_active, n_cycles, step_cycle, STEP_PS)
-
-
-def transistor_run(c, so, name, band, fine, e0, n_cycles, step_cycle=None):
-    fb, d_rx = prelude(c, so, band, fine, f"{name}_pre")
-    edges, k0 = place_reference(fb, d_rx, e0, n_cycles, step_cycle)
-    t_end = edges[-1] + 3e-9
-    tmax = 1.0 / (50 * F_TARGET)    # 50 steps a DCO cycle at 750 MHz (knowhow)
-    text = transistor_deck(c, so, f"{name} run", band, fine, ref_source(edges, t_end), t_end,
-                           tmax, extra_save=("v(xtop.dco_out)",))
-    _, dt = ngspice(c, name, text)
-    w = read_wrdata(c.dir / f"{name}_wave.txt")
-    cy = cycles_from_wave(c, w, "xtop.ref", "xtop.fb", "xtop.dco_out")
-    return w, cy, k0, dt
-
-
-def macro_power_mw(c, w, t0, t1):
-    """Power drawn from the vdd and vdda sources (ahead of their 0.5 ohm and 1 nH) over [t0, t1]."""
-    t = w["time"]
-    vdd_src = np.full_like(t, c.vdd)
-    return (mean_power_mw(t, vdd_src, w["i(v_vdd)"], t0, t1)
-            + mean_power_mw(t, vdd_src, w["i(v_vdda)"], t0, t1))
-
-
-def spur_and_power(c, w, t0, t1, run):
-    """Spur and power over [t0, t1]. The spur is read on clk_out when the output clock gate
-    is open over the whole window, else on the DCO's output (clk_out stays low until the
-    logic's first lock, design review R7)."""
-    t = w["time"]
-    en = w["v(lg_clk_en)"][(t >= t0) & (t <= t1)]
-    net = "v(clk_out)" if len(en) and np.all(en > c.vdd / 2) else "v(xtop.dco_out)"
-    say(f"# run {run}: spectrum read on {net}")
-    rs = ref_spur(t, w[net], FREF, t0, t1)
-    figure("spur_dbc", rs["dbc"], run)
-    off, ws = worst_spur(t, w[net], t0, t1, max_offset=100e6)
-    figure("worst_spur_dbc", ws, run)
-    say(f"# run {run}: worst spur at {off / 1e6:+.1f} MHz from the carrier ({rs['fc'] / 1e6:.2f} MHz)")
-    figure("power_mw", macro_power_mw(c, w, t0, t1), run)
-    say(f"# run {run}: power is the transistor blocks' only; the logic's figure waits for its "
-        f"routed flow" + ("" if net == "v(clk_out)" else "; clk_out's clock gate was not open over "
-                          "the whole window, so the output buffer's spine drive (~1.4 mW at tt) is "
-                          "not all in it"))
-
-
 def tran10(c, so, band, fine):
     """Every block on transistors, started in lock (fb 40 ps late, about three TDC codes) from
-    settle's final codes, ten reference cycles: the count, the sign of the correction, spur
-    and power."""
+    settle's final codes, ten reference cycles with clk_out running: the count, the sign of
+    the correction, spur and power. The logic raises clk_en only 32 cycles after its restore,
+    so the bench opens clk_out's gate at the first refb, through the same buffer and
+    synchroniser."""
     run = "tran10"
-    w, cy, k0, dt = transistor_run(c, so, run, band, fine, 40e-12, 10)
+    gate = TRAN10_GATE
+    t_cap = preamble_rises()[-1] + (TRAN10_CYCLES + 5) * TREF
+    text = transistor_deck(c, so, run, band, fine, TRAN10_START_PS * 1e-12, t_cap, False,
+                           t_end=(TRAN10_CYCLES + 1) * TREF + 11e-9, gate=gate)
+    _, dt = ngspice(c, run, text, stops=True)
+    return analyse_tran10(c, gate), dt
+
+
+def analyse_tran10(c, gate):
+    run = "tran10"
+    w = read_wrdata(c.dir / f"{run}_wave.txt")
+    cy = cycles_from_wave(c, w, "xtop.ref", "xtop.fb", "xtop.dco_out")
+    k0 = first_active_index(cy)
     ref = np.asarray(cy["ref"])
-    cyc = ref[k0:k0 + 11]
-    if len(cyc) < 11:
-        raise BenchError(f"run {run} holds {len(ref) - k0} reference cycles, 11 needed")
+    cyc = ref[k0:k0 + TRAN10_CYCLES + 1]
+    if len(cyc) < TRAN10_CYCLES + 1:
+        raise BenchError(f"run {run} holds {len(ref) - k0} reference cycles, "
+                         f"{TRAN10_CYCLES + 1} needed")
     counts = [int(np.sum((cy["dco"] >= a) & (cy["dco"] < b))) for a, b in zip(cyc[:-1], cyc[1:])]
     say(f"# run {run}: DCO cycles in each reference cycle: {counts}")
     count_ok = int(all(n == N_LOOP for n in counts))
     figure("count_ok", count_ok, run)
-    # the correction: fb late at the first comparison -> the code above 16 -> fine up; and
-    # the error shrinks over the run
-    e = cy["e"][k0:k0 + 10]
-    fines = cy["fine"][k0:k0 + 11]
+
+    # the correction: fb late (codes above 15.5) must move fine up, fb early down; over the
+    # ten cycles the net fine move has the sign of the mean code offset and the first move
+    # the sign of the offset of the cycle before it; a loop already centred (mean offset under
+    # one code) holds fine within two codes
+    e = cy["e"][k0:k0 + TRAN10_CYCLES]
+    fines = cy["fine"][k0:k0 + TRAN10_CYCLES + 1]
     say(f"# run {run}: error by cycle (ps): {' '.join(f'{x * 1e12:+.0f}' for x in e)}")
-    say(f"# run {run}: code by cycle: {' '.join(str(x) for x in cy['code'][k0:k0 + 10])}")
+    say(f"# run {run}: code by cycle: {' '.join(str(x) for x in cy['code'][k0:k0 + TRAN10_CYCLES])}")
     say(f"# run {run}: fine by cycle: {' '.join(str(x) for x in fines)}")
-    # The correction's sign: fb late (codes above 15.5) must move fine up (the DCO speeds up),
-    # fb early must move it down. Over the ten cycles the net fine move has the sign of the mean
-    # code offset, and the first fine move has the sign of the offset of the cycle before it.
-    # A loop already centred (mean offset under one code) must hold fine within two codes.
-    codes = cy["code"][k0:k0 + 10].astype(float)
+    codes = cy["code"][k0:k0 + TRAN10_CYCLES].astype(float)
     off = codes - 15.5
-    moves = np.flatnonzero(np.diff(fines[:10]) != 0)
+    moves = np.flatnonzero(np.diff(fines[:TRAN10_CYCLES]) != 0)
     if abs(np.mean(off)) >= 1:
         first_ok = len(moves) > 0 and np.sign(fines[moves[0] + 1] - fines[moves[0]]) == np.sign(off[moves[0]])
-        sign_ok = int(np.sign(fines[9] - fines[0]) == np.sign(np.mean(off)) and first_ok)
+        sign_ok = int(np.sign(fines[-2] - fines[0]) == np.sign(np.mean(off)) and first_ok)
     else:
-        sign_ok = int(np.max(np.abs(fines[:10] - fines[0])) <= 2)
-    say(f"# run {run}: mean code offset {np.mean(off):+.2f}, net fine move {fines[9] - fines[0]:+d}")
+        sign_ok = int(np.max(np.abs(fines[:TRAN10_CYCLES] - fines[0])) <= 2)
+    say(f"# run {run}: mean code offset {np.mean(off):+.2f}, net fine move {fines[-2] - fines[0]:+d}")
     figure("correction_sign_ok", sign_ok, run)
-    spur_and_power(c, w, cyc[0], cyc[-1], run)
-    return count_ok and sign_ok, dt
+    say(f"# run {run}: clk_out's gate opened by the bench at {gate * 1e9:.1f} ns (the logic's "
+        f"clk_en follows its lock flag, 32 cycles in)")
+    spur_and_power(c, w, ref, k0, k0 + TRAN10_CYCLES, k0, run)
+    return count_ok and sign_ok
 
 
 def whole(c, so, pre, n_cycles):
-    """The whole transistor loop from the preset start. With the full count (165 cycles) it
-    gives every figure of the R4 plan; a shorter count (COQTILE_CYCLES) shows acquisition
-    and lock only, with static error, spur and power over its last 20 cycles."""
-    full = n_cycles >= N_CYCLES
-    w, cy, k0, dt = transistor_run(c, so, "whole", pre["band"], pre["fine"] + FINE_START_OFFSET,
-                                   PHASE_START_PS * 1e-12, n_cycles,
-                                   STEP_CYCLE if full else None)
-    return analyse_whole(c, w, cy, k0, n_cycles), dt
-
-
-def analyse_whole(c, w, cy, k0, n_cycles):
+    """The whole transistor loop from the preset start, stepped and ended as settle; at most
+    n_cycles cycles."""
     run = "whole"
-    ref = np.asarray(cy["ref"])
-    if n_cycles >= N_CYCLES:
-        locked, _ = analyse_loop(c, cy, k0, run)
-        spur_and_power(c, w, ref[k0 + WINDOW[0]], ref[k0 + WINDOW[1]], run)
-        return locked
-    say(f"# run {run}: {n_cycles} cycles, short of the {N_CYCLES} of the plan: no reference "
-        f"step; static error, spur and power over the last 20 cycles")
-    lsb = tdc_step_from_run(cy)
-    figure("tdc_step_in_loop_ps", lsb * 1e12, run)
-    e = cy["e"]
-    last = min(len(ref) - 1, k0 + n_cycles)
-    if last - k0 < 40:
-        raise BenchError(f"run {run} holds {last - k0} cycles, 40 needed to judge lock")
-    say(f"# run {run}: error at the first active comparison {e[k0] * 1e12:+.0f} ps, "
-        f"code {cy['code'][k0]}, fine {cy['fine'][k0]}")
-    say(f"# run {run}: error by cycle (ps): "
-        + " ".join(f"{x * 1e12:+.0f}" for x in e[k0:last]))
-    say(f"# run {run}: fine by cycle: " + " ".join(str(x) for x in cy["fine"][k0:last]))
+    t_cap = preamble_rises()[-1] + (n_cycles + 2) * TREF
+    text = transistor_deck(c, so, run, pre["band"], pre["fine"] + FINE_START_OFFSET,
+                           PHASE_START_PS * 1e-12, t_cap, True)
+    _, dt = ngspice(c, run, text, stops=True)
+    return analyse_whole(c), dt
+
+
+def analyse_whole(c):
+    run = "whole"
+    w = read_wrdata(c.dir / "whole_wave.txt")
+    cy = cycles_from_wave(c, w, "xtop.ref", "xtop.fb", "xtop.dco_out")
+    res = analyse_loop(c, w, cy, run)
+    ref, k0 = np.asarray(cy["ref"]), res["k0"]
     t = w["time"]
-    en = crossings(t, w["v(lg_clk_en)"], c.vdd / 2, "rise")
+    en = crossings(t, w["v(lg_clk_en)"], c.vdd / 2, "rise") \
+        if np.max(w["v(lg_clk_en)"]) > c.vdd / 2 else []
     if len(en):
-        cyc_en = int(np.searchsorted(ref, en[0])) - 1 - k0
-        t_en = en[0]
-        high = float(np.max(w["v(clk_out)"][t < t_en - 0.5e-9]))
-        say(f"# run {run}: clk_en rose in cycle {cyc_en}; clk_out before it peaked at "
-            f"{high * 1e3:.1f} mV (held low until first lock, R7)")
-        on = ref[(ref > t_en + 1e-9) & (ref <= ref[last])]
-        if len(on) >= 6:
-            figure("power_clk_out_on_mw", macro_power_mw(c, w, on[0], on[-1]), run)
-            say(f"# run {run}: power_clk_out_on_mw over the {len(on) - 1} cycles after clk_en "
-                f"rose, clk_out driving the spine")
+        high = float(np.max(w["v(clk_out)"][t < en[0] - 0.5e-9]))
+        say(f"# run {run}: clk_en rose in cycle {int(np.searchsorted(ref, en[0])) - 1 - k0}; "
+            f"clk_out before it peaked at {high * 1e3:.1f} mV (held low until first lock, R7)")
     else:
         say(f"# run {run}: clk_en never rose: clk_out held low over the whole run")
-    st = lock_state(ref[:last + 1], cy["dco"], e[:last + 1], N_LOOP, lsb,
-                    t0=ref[k0], t1=ref[last])
-    figure("lock_cycle", -1 if st.lock_cycle is None else st.lock_cycle - k0, run)
-    figure("static_phase_error_ps", abs(float(np.mean(e[last - 20:last]))) * 1e12, run)
-    spur_and_power(c, w, ref[last - 20], ref[last], run)
-    return st.locked
+    if "window" in res:
+        spur_and_power(c, w, ref, *res["window"], k0, run)
+        return res, cy
+    # a run ended short of the step's windows: its last cycles, when it is in lock there
+    last = res["last"]
+    if last - k0 >= LOCK_HOLD:
+        st = lock_state(ref[:last + 1], cy["dco"], cy["e"][:last + 1], N_LOOP, res["lsb"],
+                        t0=ref[last - LOCK_HOLD], t1=ref[last])
+        if st.locked:
+            say(f"# run {run}: no step windows; static error, spur and power over its last "
+                f"{WINDOW_CYCLES} cycles, in lock")
+            figure("static_phase_error_ps",
+                   abs(float(np.mean(cy["e"][last - WINDOW_CYCLES:last]))) * 1e12, run)
+            spur_and_power(c, w, ref, last - WINDOW_CYCLES, last, k0, run)
+        res["locked"] = st.locked
+    else:
+        res["locked"] = 0
+    rest = [n for n in ("spur_dbc", "worst_spur_dbc", "power_mw")
+            if n not in FIG.values and n not in FIG.lacking]
+    if rest:
+        FIG.lack(run, rest, "the run ended out of lock, short of the windows")
+    return res, cy
 
 
-def main(argv):
-    if len(argv) == 3 and argv[1] == "whole-analysis":
-        # the analysis of a recorded whole run, from its folder's waveform (no simulation)
-        c = Corner()
-        n = int(os.environ.get("COQTILE_CYCLES", N_CYCLES))
-        w = read_wrdata(c.dir / "whole_wave.txt")
-        cy = cycles_from_wave(c, w, "xtop.ref", "xtop.fb", "xtop.dco_out")
-        figure("locked", analyse_whole(c, w, cy, int(argv[2]), n), "whole")
-        return 0
-    if len(argv) != 2 or argv[1] != "loop":
-        print(__doc__)
-        return 2
+# the model comparison
+
+def model_agreement(c, band, fine, e0_ps, errors_ps, step_index):
+    """step_agreement_pct: the C++ model's --trajectory from the run's own start (band, fine,
+    first error), against the run's error trajectory (ps, from the first active comparison,
+    the step at step_index), RMS over the 40 cycles after each one's step as a share of the
+    step. Prints a '#' line and no figure while the model or its tables are not there."""
+    run = "model"
+    missing = []
+    if not (ROOT / "model" / "model.mk").is_file():
+        missing.append("the C++ model (model/model.mk)")
+    tables = c.dir / "tables.txt"
+    try:
+        import blocks
+        if not hasattr(blocks, "write_tables"):
+            missing.append("the tables (benches/blocks.py has no write_tables)")
+    except ImportError:
+        missing.append("the tables (benches/blocks.py)")
+    except Exception as err:
+        missing.append(f"the tables (benches/blocks.py does not import: {err})")
+    if missing:
+        say(f"# {run}: step_agreement_pct not measured: {' and '.join(missing)} not there yet")
+        return None
+    # the blocks bench's own figure lines go to a log, so that none is taken for this bench's
+    log = c.dir / "tables.log"
+    try:
+        with open(log, "w") as fh, contextlib.redirect_stdout(fh):
+            blocks.write_tables(tables)
+    except Exception as err:
+        say(f"# {run}: step_agreement_pct not measured: the tables could not be made ({err}); "
+            f"see {log}")
+        return None
+    say(f"# {run}: tables.txt measured at this corner by the blocks bench (log {log.name})")
+    build = c.dir / "model"
+    r = subprocess.run(["make", "-s", "-f", "model/model.mk", f"MODEL_BUILD={build}",
+                        "model-bin"], cwd=ROOT, capture_output=True, text=True)
+    exe = build / "coqtile_model"
+    if r.returncode != 0 or not exe.is_file():
+        say(f"# {run}: step_agreement_pct not measured: the model build failed: "
+            f"{(r.stdout + r.stderr)[-400:]!r}")
+        return None
+    out = c.dir / "model_trajectory.txt"
+    n = len(errors_ps)
+    # the model takes its step at the run's own step cycle, so that both answer the same step
+    cmd = [str(exe), "--tables", str(tables), "--trajectory", str(out),
+           "--start-band", str(band), "--start-fine", str(fine),
+           "--start-error-ps", f"{e0_ps:.1f}", "--step-ps", f"{STEP_PS:.0f}",
+           "--step-cycle", str(step_index), "--cycles", str(n)]
+    r = subprocess.run(cmd, cwd=c.dir, capture_output=True, text=True)
+    (c.dir / "model_trajectory.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise BenchError(f"the model's trajectory run failed: {(r.stdout + r.stderr)[-400:]}")
+    traj = read_trajectory(out)
+    s_model = step_cycle(traj["error_ps"], STEP_PS, start=max(step_index - 2, 1))
+    if s_model != step_index:
+        raise BenchError(f"the model's trajectory steps at cycle {s_model}, {step_index} asked")
+    say(f"# {run}: model trajectory from band {band}, fine {fine}, {e0_ps:+.0f} ps at cycle 0, "
+        f"the step at cycle {step_index} as in the run")
+    pct = step_agreement_pct(np.asarray(errors_ps), step_index, traj["error_ps"], s_model,
+                             STEP_PS, COMPARE_CYCLES)
+    figure("step_agreement_pct", pct, "settle and model")
+    return pct
+
+
+def compare_with_model(c, cy, res, band):
+    if res.get("step") is None:
+        say("# model: step_agreement_pct not measured: the run has no reference step")
+        return
+    k0 = res["k0"]
+    e_ps = cy["e"][k0:res["last"] + 1] * 1e12
+    model_agreement(c, band, int(cy["fine"][k0]), float(e_ps[0]), e_ps, res["step"] - k0)
+
+
+# main
+
+def finish():
+    need = [n for n in ROW_FIGURES if n not in FIG.values]
+    if need:
+        say(f"# loop bench: no figure for {', '.join(need)}; "
+            + "; ".join(f"{n}: {FIG.lacking.get(n, 'not reached')}" for n in need))
+        return 1
+    return 0
+
+
+def loop(c):
     mode = os.environ.get("COQTILE_LOOP", "split")
     if mode not in ("split", "whole"):
         raise BenchError(f"COQTILE_LOOP={mode}: expected 'whole' or unset")
-    c = Corner()
     t_all = time.time()
     say(f"# coqtile loop bench at {c.name}, {c.vdd} V; mode {mode}")
+    check_first_active_rise()
     pre = measure_presets(c)
     figure("preset_band", pre["band"], "presets")
     figure("preset_fine", pre["fine"], "presets")
@@ -700,23 +953,50 @@ def main(argv):
         + ", ".join(f"{b}: {f / 1e6:.1f}" for b, f in pre["band_search"].items()))
     say("# presets: band curve (fine: MHz): "
         + ", ".join(f"{k}: {f / 1e6:.2f}" for k, f in zip(pre["fines"], pre["f"])))
+    figure("presets_run_min", (time.time() - t_all) / 60, "presets")
     so = build_cosim(c)
     if mode == "whole":
-        n = int(os.environ.get("COQTILE_CYCLES", N_CYCLES))
-        locked, dt = whole(c, so, pre, n)
-        figure("locked", locked, "whole")
+        n = int(os.environ.get("COQTILE_CYCLES", WHOLE_CYCLES))
+        (res, cy), dt = whole(c, so, pre, n)
+        figure("locked", res.get("locked", 0), "whole")
         figure("whole_run_min", dt / 60, "whole")
+        compare_with_model(c, cy, res, pre["band"])
     else:
-        cy, k0, dt_s = settle(c, so, pre)
-        locked_s, _ = analyse_loop(c, cy, k0, "settle")
-        figure("settle_locked", locked_s, "settle")
-        band, fine = pre["band"], int(cy["fine"][k0 + WINDOW[1]])
-        ok10, dt_t = tran10(c, so, band, fine)
-        figure("locked", int(locked_s and ok10), "settle and tran10")
+        w, cy, dt_s = settle(c, so, pre)
+        res = analyse_loop(c, w, cy, "settle")
         figure("settle_run_min", dt_s / 60, "settle")
-        figure("tran10_run_min", dt_t / 60, "tran10")
+        settle_locked = res.get("locked", 0)
+        figure("settle_locked", settle_locked, "settle")
+        compare_with_model(c, cy, res, pre["band"])
+        if settle_locked:
+            fine = int(cy["fine"][res["window"][1]])
+            ok10, dt_t = tran10(c, so, pre["band"], fine)
+            figure("tran10_run_min", dt_t / 60, "tran10")
+            figure("locked", int(ok10), "settle and tran10")
+        else:
+            FIG.lack("tran10", ["spur_dbc", "worst_spur_dbc", "power_mw"],
+                     "not run: settle gave no locked codes to start from")
+            figure("locked", 0, "settle")
     figure("bench_run_min", (time.time() - t_all) / 60, "all")
-    return 0
+    return finish()
+
+
+def main(argv):
+    if len(argv) >= 2 and argv[1] == "blocks":
+        import blocks
+        return blocks.main(argv)
+    if len(argv) == 2 and argv[1] == "whole-analysis":
+        c = Corner()
+        res, _ = analyse_whole(c)
+        figure("locked", res.get("locked", 0), "whole")
+        return finish()
+    if len(argv) == 2 and argv[1] == "tran10-analysis":
+        figure("tran10_ok", int(analyse_tran10(Corner(), TRAN10_GATE)), "tran10")
+        return 0
+    if len(argv) != 2 or argv[1] != "loop":
+        print(__doc__)
+        return 2
+    return loop(Corner())
 
 
 if __name__ == "__main__":

@@ -71,3 +71,20 @@ def lock_state(ref_edges, out_edges, errors, n, step, t0=None, t1=None,
             lc = int(k[j])
             return LockResult(locked, lc, float(r[lc]), counts, k, spread)
     return LockResult(locked, None, None, counts, k, spread)
+
+
+def clock_running(edges, t0, t1, period, slack=1.5):
+    """A clock runs over [t0, t1] when no interval between its edges there, nor from t0 to
+    the first or from the last to t1, exceeds `slack` periods. Returns (flag, edge count)."""
+    period = _check.scalar(period, "clock period")
+    a, b = _check.window(t0, t1)
+    if period <= 0 or not np.isfinite(a) or not np.isfinite(b) or b <= a:
+        raise MeasError("a positive period and a finite window are needed")
+    e = np.asarray(edges, dtype=float).ravel()
+    if e.size:
+        e = _check.edge_times(e, "clock edges")
+    e = e[(e >= a) & (e <= b)]
+    if e.size == 0:
+        return False, 0
+    gaps = np.diff(np.concatenate(([a], e, [b])))
+    return bool(np.max(gaps) <= slack * period), int(e.size)

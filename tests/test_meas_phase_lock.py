@@ -154,3 +154,101 @@ def test_lock_cycle_needs_the_count():
     e = np.full(REF.size, 5e-12)
     res = lock_state(REF, out_edges(REF, 15, {20}), e, 15, STEP)
     assert res.lock_cycle == 21 and res.locked == 1
+
+
+# excursion, step detection and the model comparison
+
+from meas.phase import largest_excursion, read_trajectory, step_agreement_pct, step_cycle  # noqa: E402
+
+
+def test_largest_excursion_both_signs():
+    e = np.array([300e-12, 120e-12, -437e-12, -200e-12, 50e-12])
+    assert largest_excursion(e, 1) == (pytest.approx(-437e-12), 2)
+    assert largest_excursion(-e, 1) == (pytest.approx(437e-12), 2)
+    # the first comparison is left out when start = 1
+    assert largest_excursion(np.array([900e-12, 10e-12, -20e-12]), 1) == (pytest.approx(-20e-12), 2)
+    assert largest_excursion(e, 0, 2) == (pytest.approx(300e-12), 0)
+    with pytest.raises(MeasError):
+        largest_excursion(e, 3, 3)
+    with pytest.raises(MeasError):
+        largest_excursion(e, 0, 9)
+    with pytest.raises(MeasError):
+        largest_excursion([1e-12, np.nan], 0)
+
+
+def locked_then_step(k_step, n=120, step=100e-12, offset=20e-12, wobble=3e-12):
+    # steady offset with 3 ps wobble, then the reference 100 ps later: e falls by the
+    # step and decays as a damped 0.85^j
+    k = np.arange(n)
+    e = offset + wobble * np.sin(k)
+    after = k >= k_step
+    e[after] -= step * 0.85 ** (k[after] - k_step)
+    return e
+
+
+def test_step_cycle_known_answer():
+    assert step_cycle(locked_then_step(70), 100e-12) == 70
+    assert step_cycle(locked_then_step(41), 100e-12) == 41
+    # a reference step the other way is not this step
+    assert step_cycle(-locked_then_step(70) + 40e-12, 100e-12) is None
+    assert step_cycle(locked_then_step(70), 100e-12, start=71) is None
+    with pytest.raises(MeasError):
+        step_cycle(locked_then_step(70), 0.0)
+
+
+def test_step_agreement_known_answer():
+    a = locked_then_step(60)
+    # the same response 10 cycles later agrees exactly when each is read from its own step
+    assert step_agreement_pct(locked_then_step(60, wobble=0), 60, locked_then_step(70, wobble=0), 70,
+                              100e-12) == pytest.approx(0, abs=1e-9)
+    # a constant 10 ps apart over the 40 cycles: 10 % of the step, whichever comes first
+    assert step_agreement_pct(a, 60, a + 10e-12, 60, 100e-12) == pytest.approx(10.0)
+    assert step_agreement_pct(a + 10e-12, 60, a, 60, 100e-12) == pytest.approx(10.0)
+    # a halved step response: RMS of 0.5 x 100 ps x 0.85^j over 40 cycles
+    b = a.copy(); b[60:] = a[60:] + 0.5 * 100e-12 * 0.85 ** np.arange(a.size - 60)
+    want = np.sqrt(np.mean((0.5 * 100 * 0.85 ** np.arange(40)) ** 2))
+    assert step_agreement_pct(a, 60, b, 60, 100e-12) == pytest.approx(want, rel=1e-9)
+    # too few cycles after a step, or no step
+    with pytest.raises(MeasError, match="40 from its step"):
+        step_agreement_pct(a, 100, a, 60, 100e-12)
+    with pytest.raises(MeasError):
+        step_agreement_pct(a, None, a, 60, 100e-12)
+
+
+def test_read_trajectory(tmp_path):
+    p = tmp_path / "traj.txt"
+    p.write_text("# model trajectory\n0 300.0 171 32\n1 180.5 184 32\n2 -12.25 182 15\n")
+    t = read_trajectory(p)
+    assert t["cycle"].tolist() == [0, 1, 2]
+    np.testing.assert_allclose(t["error_ps"], [300.0, 180.5, -12.25])
+    assert t["fine"].tolist() == [171, 184, 182] and t["code"].tolist() == [32, 32, 15]
+    for bad in ("0 300.0 171\n", "0 300.0 171 32\n2 1.0 171 16\n", "0 nan 171 32\n",
+                "0 abc 171 32\n", "# only a comment\n"):
+        p.write_text(bad)
+        with pytest.raises(MeasError):
+            read_trajectory(p)
+    with pytest.raises(MeasError, match="no such file"):
+        read_trajectory(tmp_path / "missing.txt")
+
+
+from meas.lock import clock_running  # noqa: E402
+
+
+def test_clock_running():
+    t_dco = 1 / 750e6
+    edges = 0.3e-9 + np.arange(200) * t_dco
+    assert clock_running(edges, 10e-9, 210e-9, t_dco) == (True, 150)
+    # one missing edge leaves a gap of two periods
+    assert clock_running(np.delete(edges, 60), 10e-9, 210e-9, t_dco) == (False, 149)
+    # stopped before the window ends, or started after it began
+    assert clock_running(edges[:120], 10e-9, 210e-9, t_dco)[0] is False
+    assert clock_running(edges[30:], 10e-9, 210e-9, t_dco)[0] is False
+    # a clock at half the rate is not running at this period; none at all gives 0 edges
+    assert clock_running(edges[::2], 10e-9, 210e-9, t_dco)[0] is False
+    assert clock_running([], 10e-9, 210e-9, t_dco) == (False, 0)
+    with pytest.raises(MeasError):
+        clock_running(edges, 210e-9, 10e-9, t_dco)
+    with pytest.raises(MeasError):
+        clock_running(edges, 10e-9, 210e-9, 0.0)
+    with pytest.raises(MeasError):
+        clock_running(edges[::-1], 10e-9, 210e-9, t_dco)
