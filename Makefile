@@ -1,47 +1,63 @@
-# coqtile: make targets. Only `signoff` judges; these targets build and run.
-#   make loop [CORNER=tt|ss|ff] [CYCLES=165]
-#                                 the whole transistor loop at a corner (hours: see runs/);
-#                                 fewer CYCLES show acquisition and lock only
-#   make test                     builds from source, runs the measurement tests and signoff
-#   make cosim                    the Verilated loop logic for ngspice's d_cosim
-#   make tdc-cells                rewrites the TDC netlists from cells/gen/
+# coqtile make targets; only `signoff` judges, these build and run
+#   make model [CORNER=tt|ss|ff] [FROM=600] [TO=750]   block benches at the corner, tables, the C++ loop model (minutes)
+#   make test                                          builds from source, runs the tests and the sign-off (what CI runs)
+#   make loop [CORNER=tt|ss|ff] [CYCLES=165]            the whole transistor loop at a corner, hours (see README); it ends 51
+#                                                      reference cycles after its step (the first rise after the lock flag), CYCLES caps it
+#   make logic-bench                                   the logic bench around the model, and the Icarus reset test
+#   make cosim                                         the Verilated loop logic for ngspice's d_cosim
+#   make divider-pstep                                 the divider's p-step records at ss and ff (runs/)
+#   make deck DECK=benches/blk_X.sp [CORNER=]          a design deck with the corner's kit header
 CORNER ?= tt
 CYCLES ?= 165
+FROM   ?= 600
+TO     ?= 750
 PY     ?= python3
 BUILD  ?= build
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(abspath $(BUILD)/logic))
 
-.PHONY: all loop test meas-test signoff cosim tdc-cells clean
+.PHONY: all model loop test meas-test model-test logic-bench signoff cosim divider-pstep deck clean
 
 all: test
 
 cosim:
 	$(MAKE) -f benches/cosim.mk BUILD=$(BUILD)/cosim
 
-# The whole transistor loop (every analog block on transistors, the logic through d_cosim),
-# run through the sign-off tool's simulator so that models and corner are the tool's.
-# Its output and the bench's own log are recorded in runs/loop-$(CORNER)-$(CYCLES).txt, failures too.
+# blocks bench through the sign-off tool's simulator, so that models and corner are the tool's
+model:
+	COQTILE_FROM=$(FROM) COQTILE_TO=$(TO) signoff sim signoff/coqtile.toml blocks --corner $(CORNER) \
+	  --out $(BUILD)/model/$(CORNER)
+
+# whole transistor loop; output and the bench's own log recorded in runs/, failures too
 loop:
 	@mkdir -p runs
-	set -o pipefail; COQTILE_LOOP=whole COQTILE_CYCLES=$(CYCLES) signoff sim signoff/coqtile.toml loop --corner $(CORNER) 2>&1 \
-	  | tee runs/loop-$(CORNER)-$(CYCLES).txt; rc=$$?; \
-	  { echo "--- the loop bench's log (build/signoff/coqtile.sim.loop/spec/loop/$(CORNER)/command.log)"; \
-	    cat build/signoff/coqtile.sim.loop/spec/loop/$(CORNER)/command.log; } >> runs/loop-$(CORNER)-$(CYCLES).txt; \
+	set -o pipefail; COQTILE_LOOP=whole COQTILE_CYCLES=$(CYCLES) signoff sim signoff/coqtile.toml loop --corner $(CORNER) \
+	  --out $(BUILD)/loop/$(CORNER) 2>&1 | tee runs/loop-$(CORNER)-$(CYCLES).txt; rc=$$?; \
+	  { echo "--- the loop bench's log ($(BUILD)/loop/$(CORNER)/spec/loop/$(CORNER)/command.log)"; \
+	    cat $(BUILD)/loop/$(CORNER)/spec/loop/$(CORNER)/command.log; } >> runs/loop-$(CORNER)-$(CYCLES).txt; \
 	  exit $$rc
 
-# The TDC's netlists are written by generators (one leg per tap and comparator).
-tdc-cells:
-	$(PY) cells/gen/line.py cells/tdc_line.spice
-	$(PY) cells/gen/comp.py cells/tdc_comp.spice
-	$(PY) cells/gen/blocks.py cells
+logic-bench:
+	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(LOGIC_DIR)/model logic-bench-model
+	$(MAKE) -s -f tests/logic/logic.mk LOGIC_BUILD=$(LOGIC_DIR)/reset reset-test
+
+divider-pstep:
+	$(PY) benches/pstep.py --corner ss --record runs/divider-pstep-ss.txt
+	$(PY) benches/pstep.py --corner ff --record runs/divider-pstep-ff.txt
+
+deck:
+	$(PY) benches/pstep.py --corner $(CORNER) --deck $(DECK)
 
 meas-test:
 	$(PY) -m pytest tests -q
+
+model-test:
+	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(abspath $(BUILD)/model-test) model-test
 
 signoff:
 	signoff lock
 	signoff run signoff/coqtile.toml
 
-test: cosim meas-test signoff
+test: cosim meas-test model-test signoff
 
 clean:
 	rm -rf $(BUILD)

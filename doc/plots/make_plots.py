@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 
 
 def dco_tuning():
