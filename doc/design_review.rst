@@ -29,134 +29,149 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - high
      - Filter designed on z^3 - 2z^2 + (1 + g + g beta/alpha) z - g. Narrow g = 0.15 with
        beta/alpha = 2^-6, wide g = 0.30 with 2^-4, gear down on settling.
-     - Model rows bw_min, bw_max, peaking and the pole radius per gear; logic bench gear-down case.
+     - Model run on provisional tables: -3 dB 1.28-2.41 MHz, peaking at most 1.09 dB, pole radius
+       0.983 narrow and 0.929 wide (runs/model-provisional-*.txt); logic bench gear-down case
+       passes. Open on measured tables (DCO noise, pending).
    * - R2
      - Gain trim read 1/alpha instead of G, and pre-trim shifts tuned at tt never lock at ff level 0.
      - high
      - Open-loop trim, fine frozen and stepped +D then -D, G from the rates over 10 codes; pre-trim
        shifts for the largest G; lock timeout sets cal_fail.
-     - Model start-up at ff and ss; logic bench trim cases against the lowest and highest G.
+     - Logic unit bench unit-startup: G within 4 % for G 0.13-1.0, narrow g 0.13-0.17; logic bench
+       trim case against the lowest and highest G passes.
    * - R3
      - The stop tree's insertion delay offset the TDC zero by 70-200 ps.
      - high
      - Start through a copy of the stop tree with dummy clock loads; filter takes c - 15.5.
-     - tdc bench zero_ps at every corner; loop row static_phase_error.
+     - tdc bench zero -11, +15 and -5 ps at tt, ss and ff (design runs); static error 10.5 ps at
+       tt (loop run). Open at ss, -40 C: +21 ps (pending tdc-zero-cold).
    * - R4
      - The loop bench's start and windows rode on the settling tail.
      - medium
      - Wide-gear start, the step only after lock has held 32 cycles, windows after it.
-     - settle and whole runs print the lock cycle and refuse a step taken before lock.
+     - The step comes at the first rise after the lock flag, windows 30-50 cycles after it; loop
+       run at tt: lock cycle 3, step at cycle 52, counted.
    * - R5
      - A level change restored the search's mid-code fine, 7-18 us to settle.
      - high
      - The locked integrator, with its fraction, is stored per level and loaded on entry.
-     - Model row level_settle; logic bench level-change cases.
+     - level_settle 0.21-0.67 us (model run, provisional tables); logic bench level-change cases
+       pass. Open on measured tables.
    * - R6
      - A level change stepped the phase at the divider boundary (0.5-6 ns).
      - high
      - p, band and fine registered on eoc, p ordered against band and fine from the divider's
        measured behaviour.
-     - Logic bench and model 600 <-> 750 and 550 <-> 600; divider p-step records in runs/.
+     - p loads one eoc ahead of band and fine, from the divider p-step records (runs/); logic bench
+       600 <-> 750 and 550 <-> 600 pass. A transistor level change is not built (pending).
    * - R7
      - Drift ran fine out of range, and a re-search swept the running tile's clock.
      - high
-     - Band steps with an integrator offset while locked; clk_out held by the kit clock gate during
-       any search and until first lock.
-     - Model vdda ramp case; logic bench drift case; loop deck shows clk_out low before lock.
+     - Band steps outside fine 64..447 while locked, a ramp gear; clk_out held by the kit clock
+       gate during any search and until first lock.
+     - Model: 5 % vdda ramp held, abrupt step flagged and relocked (provisional tables); logic
+       bench drift case passes; clk_out behind the gate until clk_en.
    * - R8
      - The TDC step had no room at ss once extracted.
      - high
      - Minimum-length line devices, ladder segments of at most 400 ohm, nominal missing-code row at
        every corner.
-     - tdc rows at every corner; the extracted stage waits for the drawn lines.
+     - tdc rows met on the schematic at tt, ss and ff and in 10 samples (design runs). The
+       extracted stage waits for the drawn lines (pending tdc-layout).
    * - R9
      - The DCO's top band had 10 % margin against extraction slowdown.
      - high
      - Minimum-length ring inverters, floorplan wire loads of at least 0.4 of each node's device
        capacitance, ss top at least 850 MHz.
-     - dco bench at ss.
+     - dco bench at ss: top 1320 MHz (design run).
    * - R10
      - CI time: the loop bench repeated its block pass and ran the whole loop at every corner.
      - medium
      - CI runs settle and tran10; `make loop` runs the whole loop and its figures are recorded.
-     - CI log times; runs/loop-*.txt.
+     - Open: the loop bench takes 61 CPU-minutes a corner at tt (pending ci-time).
    * - S1
      - A drift band step moved every stored level a band, so a later change landed 40 MHz high.
      - high
      - Stored levels are corrected by the measured drift in fine codes.
-     - Model row level_settle_drift.
+     - level_settle_drift 1.33-1.65 us (model run, provisional tables). Open on measured tables.
    * - S2
      - Band steps measured by 64-cycle counts land the integrator about 50 codes off.
      - high
      - Band steps measured in fine codes by counts of at least 4096 cycles; wide gear after a step.
-     - Model row band_step_error; logic bench band-step case.
+     - band_step_error 19.5-46.5 ps with lock held (model run, provisional tables); logic bench
+       band-step case passes. Open on measured tables.
    * - S3
      - A gain trimmed only at start-up leaves g at 0.21-0.28 hot.
      - high
      - Tracking trim while locked.
-     - Model rows bw_hot_min, bw_hot_max, peaking_hot.
+     - bw_hot 1.48-2.07 MHz, 0.95 dB at ss on provisional cold and hot tables (model run). Open
+       on measured tables.
    * - S4
      - A band step wider than the drift window hops for ever.
      - high
      - The band steps only when fine leaves 64..447, with hysteresis.
-     - Logic bench drift case with the widest band step.
+     - Logic bench drift case passes; widest band step 0.58 of the fine span (dco bench, ff).
    * - S5
      - The eoc set-up window is 5.2-6.4 ns at 60 % reference duty, not 7 ns.
      - medium
      - The flow constrains the direct path from the latest ref fall to the earliest eoc.
-     - Flow constraint (not built yet); logic bench at 40 % and 60 % duty.
+     - Logic bench at 40 % and 60 % duty passes. The flow constraint is not built (pending).
    * - S6
      - Out of phase lock, eoc can capture a half-changed fine code.
      - high
      - Toggle handshake on saturated cycles.
-     - Logic bench case with eoc placed on a code change.
+     - Logic bench case with eoc placed on a code change: 88 loads, none of a code not offered.
    * - S7
      - Start-up could not lock a level within a 256-cycle limit.
      - high
      - Fine set by counting after the band search, lock in wide gear, timeout from the model's
        worst start.
-     - Logic bench cold start at every level against the ff and ss tables.
+     - Logic bench cold start at every level passes on the ss and ff tables; cal_fail timeout
+       4096 cycles against a worst lock of about 940 (logic unit bench).
    * - S8
      - A handshake on every cycle made wide gear unstable.
      - high
      - Direct path whenever the code has been in range for two cycles, handshake on saturated
        cycles only.
-     - Model row band_step_error; the settle run's lock cycle.
+     - As S2; loop run at tt locks at cycle 3.
    * - S9
      - Drift was counted twice from the second level change on.
      - medium
      - One drift accumulator; each level stores its value with its fine.
-     - Model case of a vdda step, then 750 -> 600 -> 750 -> 600.
+     - Logic bench case of drift, then 750 -> 600 -> 750 -> 600, passes.
    * - S10
      - Which count a new p governs was assumed.
      - high
      - A divider bench at ss and ff fixes the order of p against band and fine.
-     - Divider p-step records in runs/.
+     - runs/divider-pstep-ss.txt and -ff.txt: every p bit latches one count later, no wrong count.
    * - S11
      - A level change loaded stale shifts once warm.
      - medium
      - The tracking trim's ratio scales every level's stored shifts.
-     - Model hot level change after a cold trim.
+     - The bw_hot cases end with a level change (model run, provisional tables at ss).
    * - F1
      - The fine DAC's units are in weak inversion: the 255 -> 256 step has a 4 LSB sigma.
      - high
-     - Fine DAC redesigned; matched legs written as width-scaled devices or separate instances.
-     - Rows dco_fine_monotonic (10 samples) and dco_fine_monotonic_corners.
+     - Segmented top bits, steered legs, every leg one device of one model bin.
+     - dco_fine: least step 262, 296 and 144 kHz at tt, ss and ff, 141 kHz in the worst of 10
+       samples (design runs).
    * - F2
      - The TDC netlists were written by a generator with no hierarchy for a layout to match.
      - medium
      - Hand-written hierarchical cells, generator removed.
-     - The cells; LVS once drawn.
+     - cells/tdc_line.spice and tdc_comp.spice; netgen matched the hand-written netlist to the
+       generated one before the redesign. LVS against the drawn line waits for the layout.
    * - F3
      - The TDC has paired thresholds and a missing code in 3 of 10 samples and at ss.
      - high
-     - Cause found and fixed in the cells.
-     - Rows tdc_missing_codes and tdc_missing_codes_corners.
+     - NOR latch behind equal inverters, untapped front stage.
+     - Cause: the comparator latch's memory and the line's first stage. Both rows met, no reversed
+       threshold at ss, -40 C (design runs, doc/failures/tdc-dnl-pairs.md).
    * - F4
      - CI cost does not survive a 2-core machine.
      - high
      - Shorter settle run, minimal block pass, faults on short benches.
-     - `.ci/run` prints wall and CPU minutes.
+     - `.ci/run` prints wall and CPU minutes. Open: over budget (pending ci-time).
    * - F5
      - The README's first command took 3.5 hours.
      - low
@@ -176,14 +191,17 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The CI power figure had clk_out's gate closed.
      - medium
      - The CI power figure comes from cycles with clk_out running.
-     - The loop bench's power line.
+     - 5.14 mW with clk_out running, 150 clk_out edges in the window (loop run, tt).
    * - F9
      - No 2 MHz loop holds lock through an abrupt 5 % vdda step.
      - medium
      - A 5 % ramp over 10 us is held; an abrupt step is flagged and relocked without a search.
-     - Model cases for both.
+     - A ramp gear holds the ramp in lock at tt, ss and ff; the abrupt step is flagged and
+       relocked (model runs, provisional tables). The plan's 40 ps
+       used the -3 dB point for the natural frequency, 0.39 MHz in narrow gear.
    * - F10
      - Saturated acquisition winds up, -658 ps at ss and -546 ps at ff.
      - high
-     - Integrator bounded while saturated.
-     - Largest excursion and lock cycle of every settle and whole run.
+     - A frequency step when the code first comes into range, from the code's slope.
+     - A frequency step on entering range; loop run at tt: largest excursion +198 ps at cycle 1
+       from a +316 ps start, lock cycle 3.

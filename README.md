@@ -2,93 +2,115 @@
 
 coqtile is an all-digital PLL hard macro on SKY130 (sky130A, 1.8 V devices) that clocks one
 processor tile. It locks to a 50 MHz reference and gives 400 to 750 MHz in 50 MHz levels
-(N = 8..15). Its detector is a local passive interpolation TDC whose first delay stage is a
-tri-state inverter. The oscillator is a three-stage current-starved ring with binary band and
-fine legs, and the loop filter is a proportional-integral filter in SystemVerilog with two gears.
+(N = 8..15), and the tile's power manager moves it between levels while the tile runs. Its
+detector is a local passive interpolation TDC whose first delay stage is a tri-state inverter.
+The oscillator is a three-stage current-starved ring with binary band legs and a segmented fine
+DAC. The loop logic calibrates every level at start-up (band search and fine set by counting,
+gain trim), filters the TDC error in a proportional-integral filter with two gears, keeps the
+gain trimmed while it tracks, follows drift by band steps and changes levels from stored codes.
 The analog blocks are hand-written SPICE subcircuits on the kit's devices, one block to a file
-in `cells/`. The logic is in `rtl/`, and the benches are in `benches/`.
+in `cells/`; the logic is SystemVerilog in `rtl/`; the benches are in `benches/`, and the C++
+event-driven loop model, built around the Verilated logic, is in `model/`.
 
 ```
- ref_in -[ref_rx]-+- ref --+-[tdc_split + copy of stop tree]- start/startb -[tdc_line: 2 x 8 coupled stages,
-                  |        |                                               stage 1 tri-state, 4 res_high_po
-                  |        +-[pfd: 2 kit DFFs, reset delay, sign DFF]      taps a stage = 32 tap pairs]
-                  |                 ^            | lead                              | tp/tn
+ ref_in -[ref_rx]-+- ref --+-[tdc_split + copy of stop tree]- start/startb -[tdc_line: front stage + 8 coupled
+                  |        |                                               stage pairs, stage 1 tri-state,
+                  |        +-[pfd: 2 kit DFFs, reset delay, arbiter]       4 res_high_po taps a stage]
+                  |                 ^            | lead                              | tp/tn (32 pairs)
                   +- refb (logic clock)          v                                   v
-                                   fb --+-[tdc_stop: 4-stage replica + tree]--> 32 x [tdc_comp]
+                                   fb --+-[tdc_stop: 5-stage replica + tree]--> 32 x [tdc_comp: StrongARM, NOR latch]
                                    ^    |                                             | q[31:0]
-   [divider: TSPC 2/3, 2/3, 2/3, retime] -- eoc --> logic (rtl/, PI filter) <--------+
-                  ^                                   | p, band, fine (registered on eoc)
-                  |                                   v
+   [divider: TSPC 2/3, 2/3, 2/3, retime] -- eoc --> logic (rtl/): sequencer, PI filter, trim, <--+
+                  ^                                  drift, registers | p, band, fine (on eoc)
+                  |                                                   v
    [dco_bias: beta multiplier] -> [dco_ring: 3 starved stages, 32 bands, 512 fine] --+-[outbuf + clock gate]-> clk_out
 ```
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (first-cut transistors with
-estimated wire loads; nothing is drawn or extracted yet). "CI run" is `.ci/run` on a clean clone
-of commit 0df6d40, read from its bench logs (build/signoff/coqtile/spec/*/CORNER/): that run was
-stopped before its end because the ff tran10 deck hung on its operating point
-(doc/failures/loop-op-ff.md, fixed since). "whole run" is `make loop CORNER=tt CYCLES=75`,
-recorded in runs/loop-tt-75.txt. The limits are the locked ones. A miss is listed in
-signoff/pending.
+Every figure is a simulation of the schematic (transistors with estimated wire loads; nothing
+is drawn or extracted yet) or of the loop model. The runs are `signoff sim` runs of the benches
+at commit 56a8450's cells and logic, made while the blocks were designed ("design run"), and
+the loop bench's run at tt ("loop run", `signoff sim signoff/coqtile.toml loop --corner tt`).
+The limits are the locked ones. A miss, and every part not yet built, is listed in
+`signoff/pending`.
 
 | row | limit | tt | ss | ff | run, kind |
 |---|---|---|---|---|---|
-| DCO lowest frequency (dco_fmin) | <= 390 MHz | 207.2 | 237.0 | 198.4 | CI run, dco bench, schematic |
-| DCO highest frequency (dco_fmax) | >= 770 MHz | 1474.8 | 1295.7 | 1788.0 | CI run, dco bench, schematic |
-| DCO band overlap (dco_overlap) | >= 25 % | 56.7 | 64.5 | 48.4 | CI run, dco bench, schematic |
-| DCO fine step near 750 MHz | 150-250 kHz (target) | 201.5 | 201.2 | 213.7 | CI run, dco bench, schematic |
-| TDC step (tdc_step) | <= 30 ps at ss | 13.2 | 17.5 | 10.5 | CI run, tdc bench, schematic |
-| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 180 | 261 | 132 | CI run, tdc bench, schematic |
-| TDC zero offset | within 15 ps (target, R3) | 2.4 | **-26.4** | 8.8 | CI run, tdc bench, schematic |
-| TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | **1** | 0 | CI run, tdc bench, schematic |
-| TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 in every sample | **1 in 3 samples** | | | CI run, tdc bench, schematic |
-| loop locked (lock_tt, lock: settle and tran10 both) | locked | 1, lock cycle 36 | 1, lock cycle 38 | 1 | CI run, settle: behavioural DCO and divider fitted to the corner, receiver, PFD, TDC and logic boundary on transistors |
-| static phase error, cycles 140-160 (static_phase_error) | <= 50 ps | 3.2 | 8.3 | 14.2 | CI run, settle, schematic |
-| 100 ps reference step at cycle 90: peak error, cycles back within 2 steps | - | 96 ps, 7 | 95 ps, 9 | 109 ps, 8 | CI run, settle, schematic |
-| ten cycles on transistors from lock: N = 15 each cycle, correction of the right sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10 (ff: rerun*), schematic |
-| reference spur (ref_spur), DCO output, 10 cycles | <= -35 dBc | -61.0 | -46.9 | -55.6 | CI run, tran10 (ff: rerun*), schematic |
-| power (power), clk_out's gate still closed | <= 70 mW at tt | 3.6 | | | CI run, tran10, schematic |
-| whole transistor loop, 75 cycles (make loop) | locked | 1, lock cycle 27 | | | whole run, schematic |
-| whole loop: static error, spur, worst spur over its last 20 cycles | <= 50 ps, <= -35 dBc | 20.2 ps, -65.2, -62.9 dBc | | | whole run, schematic |
-| whole loop: power with clk_out driving the 300 fF spine | <= 70 mW | 5.0 | | | whole run (12 cycles after clk_en), schematic |
-| bandwidth, peaking, level change, jitter | see limits | not built | | | the C++ model is not built yet |
+| DCO lowest frequency (dco_fmin) | <= 390 MHz | 215.7 | 246.3 | 207.0 | design run, dco bench, schematic |
+| DCO highest frequency (dco_fmax) | >= 770 MHz | 1497.8 | 1320.3 | 1810.1 | design run, dco bench, schematic |
+| DCO band overlap (dco_overlap) | >= 25 % | 54.1 | 61.7 | 44.5 | design run, dco bench, schematic |
+| DCO fine step at 750 MHz | 150-250 kHz (target) | 201.2 | 202.5 | 208.9 | design run, dco bench, schematic |
+| least fine step at the carries, nominal (dco_fine_monotonic_corners) | >= 20 kHz | 262 | 296 | 144 | design run, dco_fine deck, schematic |
+| least fine step, 10 mismatch samples at tt (dco_fine_monotonic) | >= 20 kHz | 141 (worst sample) | | | design run, dco_fine deck, schematic |
+| TDC step (tdc_step) | <= 30 ps at ss | 14.07 | 18.65 | 10.90 | design run, tdc bench, schematic |
+| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 213 | 267 | 159 | design run, tdc bench, schematic |
+| TDC zero offset | within 15 ps (target) | -11 | +15 | -5 | design run, tdc bench, schematic |
+| TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | 0 | 0 | design run, tdc bench, schematic |
+| TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 | 0 (least bin 2 ps) | | | design run, tdc bench, schematic |
+| loop locked (lock_tt, lock) | locked | 1, lock cycle 3 | | | loop run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10 (all transistors) |
+| largest excursion after the start (+316 ps) | - | +198 ps, cycle 1 | | | loop run, settle |
+| static phase error (static_phase_error) | <= 50 ps | 10.5 | | | loop run, settle, schematic |
+| 100 ps reference step: peak, cycles back within 2 steps | - | 107 ps, 10 | | | loop run, settle, schematic |
+| model against transistors on the step (model_agreement) | <= 20 % | 8.8 | | | loop run, settle and model |
+| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | | | loop run, tran10, schematic |
+| reference spur (ref_spur) | <= -35 dBc | -40.5 | | | loop run, tran10, schematic |
+| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 5.14 | | | loop run, tran10, schematic |
+| logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | logic bench, model on the ss and ff tables |
+| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.53 / 2.25 | 1.28 / 2.41 | 1.82 / 2.40 | model run, provisional tables |
+| peaking (peaking) | <= 1.5 dB | 0.91 | 0.83 | 1.09 | model run, provisional tables |
+| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.21 | 0.25 | 0.67 | model run, provisional tables |
+| level change after a drift band step (level_settle_drift) | <= 4 us | 1.33 | 1.43 | 1.65 | model run, provisional tables |
+| drift band step in lock (band_step_error) | <= 50 ps | 19.5 | 46.5 | 35.8 | model run, provisional tables |
+| cold trim, hot plant (bw_hot_min / bw_hot_max, peaking_hot) | 1-3 MHz, 1.5 dB | | 1.48 / 2.07, 0.95 | | model run, provisional tables |
+| random jitter, 10 kHz-25 MHz (jitter) | <= 15 ps at ss | | 9.67 | | model run (estimate), provisional tables |
+| DCO phase noise at 1 MHz (design target -92 dBc/Hz at ss) | - | -71.3 | **-72.5** | -70.4 | blocks bench estimate (ISF and .noise), schematic |
 
-\* rerun: the tran10 run alone at ff (and again at tt) after the operating-point fix, with the
-CI run's presets and settle codes, the same decks run outside signoff with the same kit models
-(tt rerun: unchanged count and sign, spur -62.9 dBc, 3.6 mW; ff: -55.6 dBc, 3.7 mW).
+The "model run" rows were made on provisional tables typed in from recorded runs
+(`tests/cases/tables_tt.txt`, `tables_ss_provisional.txt`, `tables_ff_provisional.txt` and
+`tables_ss_cold.txt` say which) and are recorded in `runs/model-provisional-*.txt`. On the tables that the blocks bench measures at each
+corner, the DCO's estimated phase noise is about 20 dB above its budget, dominated by flicker in
+the bias, and the model's start-up then never flags lock, so no model row is measured from
+them yet (doc/failures/blocks-dco-bias-flicker.md). Those rows stay in `signoff/pending`.
 
+![DCO tuning at tt](doc/plots/dco_tuning_tt.png) ![phase noise by source](doc/plots/phase_noise_by_source.png)
+![level change 600 -> 750 -> 600](doc/plots/level_change_600_750_600.png) ![first transistor loop at tt](doc/plots/lock_tt.png)
 
-![DCO tuning at tt](doc/plots/dco_tuning_tt.png) ![whole transistor loop at tt](doc/plots/lock_tt.png)
+## Commands
 
-## Two commands
+    make model     # block benches at the corner, tables, the C++ loop model (CORNER=tt|ss|ff, FROM=600, TO=750)
+    make test      # builds from source, runs the tests and the sign-off (what CI runs)
 
-    make loop      # the whole transistor loop at the typical corner (CORNER=ss|ff, CYCLES=165)
-    make test      # builds from source, runs the measurement tests and the sign-off (what CI runs)
+`make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
+thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
+model's start-up, trim, bandwidth, level changes and jitter, about 20 minutes of ngspice a corner.
+`make test` takes about 90 minutes on 8 cores.
 
-`make loop` runs the whole loop on transistors from the preset start, 165 reference cycles by
-default (the step at cycle 90, windows at 140-160). That takes about 3.5 hours here. The
-recorded run is `make loop CYCLES=75`, which covers acquisition and lock (67 minutes of ngspice
-at tt). `make loop` prints the bench's figures through `signoff sim`, and exits non-zero while a
-row it prints is unmet or unmeasured: model_agreement waits for the model. CI's loop bench runs
-the two shorter runs that the specification allows instead: "settle" and "tran10", about 50
-minutes a corner.
+`make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
+through d_cosim) from the preset start until 51 cycles after its reference step. It takes about
+3.8 s of ngspice a simulated ns, so about three hours a corner; `CYCLES=N` caps the run. Its
+output is recorded in `runs/loop-CORNER-CYCLES.txt`. `make logic-bench` runs the logic bench and
+the reset test alone (about a minute), and `make divider-pstep` the divider's p-step records.
 
-`make test` needs the project's sign-off command, `signoff`, which this machine has. It
-also needs ngspice 45 with XSPICE d_cosim, Verilator, Icarus Verilog, the sky130A kit under
-`$PDK_ROOT`, and Python 3 with numpy and pytest. `.ci/run` installs the Debian and Python
-packages. Only a run whose last line is **SIGNOFF PASS** is signed off. While any row stands
-in `signoff/pending`, the verdict is at best SIGNOFF OPEN, which is not a sign-off.
+## Tools
+
+`make test` needs the project's sign-off command, `signoff`, which judges every figure against
+the locked limits. Only a run whose last line is **SIGNOFF PASS** is signed off; while any row
+stands in `signoff/pending`, the verdict is at best SIGNOFF OPEN, which is not a sign-off. The
+rest: ngspice 45 with XSPICE d_cosim, Verilator 5, Icarus Verilog, g++, the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the Debian and Python packages),
+and matplotlib for the plots.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| cells/ | one subcircuit a block; leaves listed in `signoff/coqtile.toml`, parents (tdc, divider, dco, coqtile) included by the decks; cells/gen/ writes the TDC's netlists (`make tdc-cells`) |
-| rtl/ | the loop logic (TDC decode, PI filter, output registers) and its d_cosim wrapper |
-| benches/ | the dco and tdc decks, `run.py` (loop bench), behavioural blocks for the "settle" run, design decks `blk_*.sp` |
-| meas/ | measurement code (edges, frequency, thermometer, phase, spur, power, lock), tested in tests/ |
+| cells/ | one subcircuit a block; leaves listed in `signoff/coqtile.toml`, parents (tdc, divider, dco, coqtile) included by the decks |
+| rtl/ | the loop logic and its d_cosim wrapper |
+| model/ | the C++ loop model, its tests and the logic bench |
+| benches/ | the dco, dco_fine and tdc decks, `run.py` (loop bench) and `blocks.py` (blocks bench), behavioural blocks for the settle run, design decks `blk_*.sp` |
+| meas/ | measurement code, tested in tests/ |
+| tests/ | measurement tests, the logic's unit benches and reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
 | signoff/ | the configuration, the copy of the locked limits, and `pending` |
-| runs/ | recorded whole-loop runs (`make loop`), failures too |
-| docs/ | review table (`review.md`), design failure notes (`failures/`), plots (`plots/`, written by `plots/make_plots.py` from runs/) |
-| doc/ | the second review of the plan (`design_review.rst`) |
+| runs/ | recorded runs (whole loop, divider p-step, DCO table), failures too |
+| doc/ | the blocks (`blocks.md`), the logic (`logic.md`) and the model (`model.md`); the design review (`design_review.rst`), failure notes (`failures/`) and plots (`plots/`) |

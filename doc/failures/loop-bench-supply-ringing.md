@@ -1,6 +1,8 @@
 # loop bench: the settle deck's supply rang and tripled its run time
 
-Run: `benches/run.py` settle deck at tt, first 40 ns (scratch copy, ngspice 45, one thread).
+Run: the settle run of the loop bench at tt (`signoff sim signoff/coqtile.toml loop --corner tt`,
+benches/run.py, schematic), timed over its first 40 ns with ngspice 45 on one thread. The figures
+below were recorded with the first cut of the TDC cells.
 
 Seen: 1,428 accepted time points in 40 ns (714 a reference cycle), 588 rejected, 87 s.
 

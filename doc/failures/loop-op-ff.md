@@ -14,8 +14,9 @@ comparators' latches all sit near their switching points together, and at ff (-4
 their gain is too high for Newton's method to settle them from any start it tried.
 
 Fix: the transistor decks hold one ring node and the DCO output low while the operating point
-is found (`.ic v(xtop.xdco.xring.r1)=0 v(xtop.dco_out)=0`, released at t = 0): the operating
-point then converged by dynamic gmin stepping (scratch run of the same ff prelude deck), and the
-released ring starts at once, which also saves the start-up kick. Start without an operating
-point (`uic`) was tried and rejected: the bias lines start at 0 V and the ring stopped after
-10 ns.
+is found (`.ic v(xtop.xdco.xring.r1)=0 v(xtop.dco_out)=0`, released at t = 0). The ff prelude
+deck, with the first cut of the TDC cells, then found its operating point by dynamic gmin
+stepping, and the released ring started at once, which also saves the start-up kick. tran10 has
+since lost its prelude (loop-run-time.md), and its deck in `signoff sim signoff/coqtile.toml loop
+--corner ff` carries the same `.ic`. Start without an operating point (`uic`) was tried and
+rejected: the bias lines start at 0 V and the ring stopped after 10 ns.

@@ -1,7 +1,9 @@
 # loop bench: the transistor runs cost three times the planned time
 
-Runs: benches/run.py at tt, first integration (settle deck 40-80 ns scratch runs with rusage;
-tran10 prelude and main runs), ngspice 45, one thread.
+Runs: the loop bench at tt at its first integration (`signoff sim signoff/coqtile.toml loop
+--corner tt`, benches/run.py, schematic, first cut of the TDC cells), ngspice 45, one thread. The
+settle run was timed with rusage over its first 40 to 80 ns, and tran10 then had a prelude run
+before its main run.
 
 Seen: the whole deck (about 1,370 MOSFETs and 115 kit resistors, logic through d_cosim) took
 69 ms an accepted time point with the 26.7 ps step cap that 50 steps a 750 MHz cycle needs, about
