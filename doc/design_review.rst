@@ -9,8 +9,8 @@ the test or run that shows the fix, with the state of that evidence. Severity is
 locked row or lock itself fails, medium where a design target or a review rule fails, and low for
 the form of the project.
 
-Runs named here: "CI" is the landing `.ci/run` (`signoff run signoff/coqtile.toml`, every bench
-at tt, ss and ff); "settle", "tran10" and "whole" are the loop bench's runs (benches/run.py);
+Runs named here: "CI run" is `.ci/run` on a clean clone of commit 56a8450 (`signoff run
+signoff/coqtile.toml`, every bench at tt, ss and ff); "settle", "tran10" and "whole" are the loop bench's runs (benches/run.py);
 "model" is the C++ loop model run by the blocks bench; "logic bench" is `make logic-bench`.
 A finding whose evidence is missing has a row in ``signoff/pending``.
 
@@ -43,14 +43,14 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The stop tree's insertion delay offset the TDC zero by 70-200 ps.
      - high
      - Start through a copy of the stop tree with dummy clock loads; filter takes c - 15.5.
-     - tdc bench zero -11, +15 and -5 ps at tt, ss and ff (design runs); static error 10.5 ps at
-       tt (loop run). Open at ss, -40 C: +21 ps (pending tdc-zero-cold).
+     - tdc bench zero -11, +15 and -5 ps at tt, ss and ff; static error 8.7, 14.8 and 1.2 ps
+       (CI run). Open at ss, -40 C: +21 ps (pending tdc-zero-cold).
    * - R4
      - The loop bench's start and windows rode on the settling tail.
      - medium
      - Wide-gear start, the step only after lock has held 32 cycles, windows after it.
-     - The step comes at the first rise after the lock flag, windows 30-50 cycles after it; loop
-       run at tt: lock cycle 3, step at cycle 52, counted.
+     - The step comes at the first rise after the lock flag, windows 30-50 cycles after it; CI run:
+       lock cycle 9, 28 and 19 at tt, ss and ff, step counted at every corner.
    * - R5
      - A level change restored the search's mid-code fine, 7-18 us to settle.
      - high
@@ -76,14 +76,14 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - high
      - Minimum-length line devices, ladder segments of at most 400 ohm, nominal missing-code row at
        every corner.
-     - tdc rows met on the schematic at tt, ss and ff and in 10 samples (design runs). The
+     - tdc rows met on the schematic at tt, ss and ff and in 10 samples (CI run). The
        extracted stage waits for the drawn lines (pending tdc-layout).
    * - R9
      - The DCO's top band had 10 % margin against extraction slowdown.
      - high
      - Minimum-length ring inverters, floorplan wire loads of at least 0.4 of each node's device
        capacitance, ss top at least 850 MHz.
-     - dco bench at ss: top 1320 MHz (design run).
+     - dco bench at ss: top 1320 MHz (CI run).
    * - R10
      - CI time: the loop bench repeated its block pass and ran the whole loop at every corner.
      - medium
@@ -133,7 +133,7 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - high
      - Direct path whenever the code has been in range for two cycles, handshake on saturated
        cycles only.
-     - As S2; loop run at tt locks at cycle 3.
+     - As S2; the settle runs lock at cycles 9, 28 and 19 (CI run).
    * - S9
      - Drift was counted twice from the second level change on.
      - medium
@@ -154,7 +154,7 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - high
      - Segmented top bits, steered legs, every leg one device of one model bin.
      - dco_fine: least step 262, 296 and 144 kHz at tt, ss and ff, 141 kHz in the worst of 10
-       samples (design runs).
+       samples (CI run).
    * - F2
      - The TDC netlists were written by a generator with no hierarchy for a layout to match.
      - medium
@@ -166,7 +166,8 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - high
      - NOR latch behind equal inverters, untapped front stage.
      - Cause: the comparator latch's memory and the line's first stage. Both rows met, no reversed
-       threshold at ss, -40 C (design runs, doc/failures/tdc-dnl-pairs.md).
+       threshold at ss, -40 C (CI run; ss, -40 C by `signoff sim ... tdc --corner ss --at
+       temp=-40`, doc/failures/tdc-dnl-pairs.md).
    * - F4
      - CI cost does not survive a 2-core machine.
      - high
@@ -191,7 +192,7 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The CI power figure had clk_out's gate closed.
      - medium
      - The CI power figure comes from cycles with clk_out running.
-     - 5.14 mW with clk_out running, 150 clk_out edges in the window (loop run, tt).
+     - 5.14 mW with clk_out running into the spine, its edges counted in the window (CI run, tt).
    * - F9
      - No 2 MHz loop holds lock through an abrupt 5 % vdda step.
      - medium
@@ -203,5 +204,5 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - Saturated acquisition winds up, -658 ps at ss and -546 ps at ff.
      - high
      - A frequency step when the code first comes into range, from the code's slope.
-     - A frequency step on entering range; loop run at tt: largest excursion +198 ps at cycle 1
-       from a +316 ps start, lock cycle 3.
+     - Largest excursion +198, +204 and +191 ps at cycle 1 from the +300 ps start, lock at
+       cycles 9, 28 and 19 at tt, ss and ff (CI run, settle).

@@ -29,33 +29,33 @@ event-driven loop model, built around the Verilated logic, is in `model/`.
 ## Results
 
 Every figure is a simulation of the schematic (transistors with estimated wire loads; nothing
-is drawn or extracted yet) or of the loop model. The runs are `signoff sim` runs of the benches
-at commit 56a8450's cells and logic, made while the blocks were designed ("design run"), and
-the loop bench's run at tt ("loop run", `signoff sim signoff/coqtile.toml loop --corner tt`).
+is drawn or extracted yet) or of the loop model. The runs are
+`.ci/run` on a clean clone of commit 56a8450 ("CI run", read from its bench logs), the loop
+model's runs on provisional tables ("model run"), and the blocks bench's own estimate.
 The limits are the locked ones. A miss, and every part not yet built, is listed in
 `signoff/pending`.
 
 | row | limit | tt | ss | ff | run, kind |
 |---|---|---|---|---|---|
-| DCO lowest frequency (dco_fmin) | <= 390 MHz | 215.7 | 246.3 | 207.0 | design run, dco bench, schematic |
-| DCO highest frequency (dco_fmax) | >= 770 MHz | 1497.8 | 1320.3 | 1810.1 | design run, dco bench, schematic |
-| DCO band overlap (dco_overlap) | >= 25 % | 54.1 | 61.7 | 44.5 | design run, dco bench, schematic |
-| DCO fine step at 750 MHz | 150-250 kHz (target) | 201.2 | 202.5 | 208.9 | design run, dco bench, schematic |
-| least fine step at the carries, nominal (dco_fine_monotonic_corners) | >= 20 kHz | 262 | 296 | 144 | design run, dco_fine deck, schematic |
-| least fine step, 10 mismatch samples at tt (dco_fine_monotonic) | >= 20 kHz | 141 (worst sample) | | | design run, dco_fine deck, schematic |
-| TDC step (tdc_step) | <= 30 ps at ss | 14.07 | 18.65 | 10.90 | design run, tdc bench, schematic |
-| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 213 | 267 | 159 | design run, tdc bench, schematic |
-| TDC zero offset | within 15 ps (target) | -11 | +15 | -5 | design run, tdc bench, schematic |
-| TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | 0 | 0 | design run, tdc bench, schematic |
-| TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 | 0 (least bin 2 ps) | | | design run, tdc bench, schematic |
-| loop locked (lock_tt, lock) | locked | 1, lock cycle 3 | | | loop run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10 (all transistors) |
-| largest excursion after the start (+316 ps) | - | +198 ps, cycle 1 | | | loop run, settle |
-| static phase error (static_phase_error) | <= 50 ps | 10.5 | | | loop run, settle, schematic |
-| 100 ps reference step: peak, cycles back within 2 steps | - | 107 ps, 10 | | | loop run, settle, schematic |
-| model against transistors on the step (model_agreement) | <= 20 % | 8.8 | | | loop run, settle and model |
-| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | | | loop run, tran10, schematic |
-| reference spur (ref_spur) | <= -35 dBc | -40.5 | | | loop run, tran10, schematic |
-| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 5.14 | | | loop run, tran10, schematic |
+| DCO lowest frequency (dco_fmin) | <= 390 MHz | 215.7 | 246.3 | 207.0 | CI run, dco bench, schematic |
+| DCO highest frequency (dco_fmax) | >= 770 MHz | 1497.8 | 1320.3 | 1810.1 | CI run, dco bench, schematic |
+| DCO band overlap (dco_overlap) | >= 25 % | 54.1 | 61.7 | 44.5 | CI run, dco bench, schematic |
+| DCO fine step at 750 MHz | 150-250 kHz (target) | 201.2 | 202.5 | 208.9 | CI run, dco bench, schematic |
+| least fine step at the carries, nominal (dco_fine_monotonic_corners) | >= 20 kHz | 262 | 296 | 144 | CI run, dco_fine deck, schematic |
+| least fine step, 10 mismatch samples at tt (dco_fine_monotonic) | >= 20 kHz | 141 (worst sample) | | | CI run, dco_fine deck, schematic |
+| TDC step (tdc_step) | <= 30 ps at ss | 14.07 | 18.65 | 10.90 | CI run, tdc bench, schematic |
+| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 213 | 267 | 159 | CI run, tdc bench, schematic |
+| TDC zero offset | within 15 ps (target) | -11 | +15 | -5 | CI run, tdc bench, schematic |
+| TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | 0 | 0 | CI run, tdc bench, schematic |
+| TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 | 0 in every sample | | | CI run, tdc bench, schematic |
+| loop locked (lock_tt, lock) | locked | 1, lock cycle 9 | 1, lock cycle 28 | 1, lock cycle 19 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10 (all transistors) |
+| largest excursion after the +300 ps start | - | +198 ps, cycle 1 | +204 ps, cycle 1 | +191 ps, cycle 1 | CI run, settle, schematic |
+| static phase error (static_phase_error) | <= 50 ps | 8.7 | 14.8 | 1.2 | CI run, settle, schematic |
+| 100 ps reference step: peak, cycles back within 2 steps | - | 105 ps, 10 | 120 ps, 16 | 107 ps, 8 | CI run, settle, schematic |
+| model against transistors on the step (model_agreement) | <= 20 % | 11.6 | 9.3 | 5.5 | CI run, settle and model |
+| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | see CI log | CI run, tran10, schematic |
+| reference spur (ref_spur) | <= -35 dBc | -47.0 | -45.7 | see CI log | CI run, tran10, schematic |
+| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 5.14 | | | CI run, tran10, schematic |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | logic bench, model on the ss and ff tables |
 | bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.53 / 2.25 | 1.28 / 2.41 | 1.82 / 2.40 | model run, provisional tables |
 | peaking (peaking) | <= 1.5 dB | 0.91 | 0.83 | 1.09 | model run, provisional tables |
