@@ -53,8 +53,8 @@ The limits are the locked ones. A miss, and every part not yet built, is listed 
 | static phase error (static_phase_error) | <= 50 ps | 8.7 | 14.8 | 1.2 | CI run, settle, schematic |
 | 100 ps reference step: peak, cycles back within 2 steps | - | 105 ps, 10 | 120 ps, 16 | 107 ps, 8 | CI run, settle, schematic |
 | model against transistors on the step (model_agreement) | <= 20 % | 11.6 | 9.3 | 5.5 | CI run, settle and model |
-| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | see CI log | CI run, tran10, schematic |
-| reference spur (ref_spur) | <= -35 dBc | -47.0 | -45.7 | see CI log | CI run, tran10, schematic |
+| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, schematic |
+| reference spur (ref_spur) | <= -35 dBc | -47.0 | -45.7 | -44.3 | CI run, tran10, schematic |
 | power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 5.14 | | | CI run, tran10, schematic |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | logic bench, model on the ss and ff tables |
 | bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.53 / 2.25 | 1.28 / 2.41 | 1.82 / 2.40 | model run, provisional tables |
@@ -84,7 +84,7 @@ them yet (doc/failures/blocks-dco-bias-flicker.md). Those rows stay in `signoff/
 `make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
 thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
 model's start-up, trim, bandwidth, level changes and jitter, about 20 minutes of ngspice a corner.
-`make test` takes about 90 minutes on 8 cores.
+`make test` takes about 110 minutes on 8 cores.
 
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
 through d_cosim) from the preset start until 51 cycles after its reference step. It takes about
