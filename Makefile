@@ -6,16 +6,18 @@
 #   make logic-bench                                   the logic bench around the model, and the Icarus reset test
 #   make cosim                                         the Verilated loop logic for ngspice's d_cosim
 #   make divider-pstep                                 the divider's p-step records at ss and ff (runs/)
+#   make crossings                                     dco, dco_fine and tdc at the crossings (signoff/crossings.toml), recorded in runs/
 #   make deck DECK=benches/blk_X.sp [CORNER=]          a design deck with the corner's kit header
 CORNER ?= tt
 CYCLES ?= 165
 FROM   ?= 600
 TO     ?= 750
 PY     ?= python3
+JOBS   ?= 4
 BUILD  ?= build
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(abspath $(BUILD)/logic))
 
-.PHONY: all model loop test meas-test model-test logic-bench signoff cosim divider-pstep deck clean
+.PHONY: all model loop test meas-test model-test logic-bench signoff cosim divider-pstep crossings deck clean
 
 all: test
 
@@ -43,6 +45,15 @@ logic-bench:
 divider-pstep:
 	$(PY) benches/pstep.py --corner ss --record runs/divider-pstep-ss.txt
 	$(PY) benches/pstep.py --corner ff --record runs/divider-pstep-ff.txt
+
+# corners beyond the sign-off's three, once outside CI; the table and the run's output are recorded
+crossings:
+	@mkdir -p runs
+	set -o pipefail; signoff sim signoff/crossings.toml dco dco_fine tdc -j $(JOBS) --out $(BUILD)/crossings 2>&1 \
+	  | tee $(BUILD)/crossings.out; rc=$$?; \
+	  { echo "# crossings: signoff sim signoff/crossings.toml dco dco_fine tdc (schematic), written by make crossings"; \
+	    echo; cat $(BUILD)/crossings/spec/table.md; echo; echo "--- the run's output"; cat $(BUILD)/crossings.out; } \
+	  > runs/crossings.txt; exit $$rc
 
 deck:
 	$(PY) benches/pstep.py --corner $(CORNER) --deck $(DECK)

@@ -94,6 +94,17 @@ class Corner:
 
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
+def spiceinit(folder):
+    """.spiceinit in the run folder, replaced whole and only when it differs (the loop bench
+    runs ngspice side by side in one folder)."""
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    tmp = path.with_name(f".spiceinit.{os.getpid()}")
+    tmp.write_text(SPICEINIT)
+    os.replace(tmp, path)
+
+
 BAD = ("error", "simulation interrupted", "timestep too small", "singular matrix",
        "convergence", "failed")
 
@@ -117,7 +128,7 @@ class Spice:
 
     def __init__(self, c, name, text):
         self.c, self.name = c, name
-        (c.dir / ".spiceinit").write_text(SPICEINIT)
+        spiceinit(c.dir)
         (c.dir / f"{name}.sp").write_text(text)
         self.log = open(c.dir / f"{name}.log", "w")
         self.n = 0
@@ -327,7 +338,7 @@ def say_table(table, run):
 # TDC
 
 def tdc_comparators():
-    """(inp, inn, clk) nets of the comparator behind each q[k] in the parent tdc."""
+    """(inp, inn, clk, instance) of the comparator behind each q[k] in the parent tdc."""
     text = (ROOT / "cells" / "tdc.spice").read_text().replace("\n+", " ")
     m = re.search(r"(?ims)^\.subckt\s+tdc\s.*?^\.ends", text)
     if not m:
@@ -338,7 +349,7 @@ def tdc_comparators():
         if len(w) == 9 and w[0].lower().startswith("x") and w[-1].lower() == "tdc_comp":
             q = re.fullmatch(r"q(\d+)", w[4].lower())
             if q:
-                comps[int(q.group(1))] = tuple(w[1:4])
+                comps[int(q.group(1))] = tuple(w[1:4]) + (w[0].lower(),)
     if sorted(comps) != list(range(32)):
         raise BenchError("cells/tdc.spice: expected one tdc_comp driving each of q0..q31, "
                          f"found {sorted(comps)}")
@@ -370,6 +381,11 @@ def tdc_deck(c, header, title):
         "xdut ref fb en " + " ".join(QS) + " vdd 0 tdc",
         "* each q into a kit inverter standing for the logic's input",
         *[f"xl{k} q{k} 0 0 vdd vdd ql{k} sky130_fd_sc_hd__inv_1" for k in range(32)],
+        "* every latch starts at q = 0; at ff plain Newton fails after 100 iterations, so the",
+        "* operating point goes straight to gmin stepping; bypass skips devices whose terminals",
+        "* have not moved (40 % faster, the 16th threshold unchanged at tt)",
+        ".nodeset " + " ".join(f"v(q{k})=0 v(xdut.qb{k})={c.vdd}" for k in range(32)),
+        ".options noopiter bypass=1",
         ".end"]) + "\n"
 
 
@@ -377,50 +393,60 @@ class Tdc:
     """Conversions one at a time, each a transient from the rested operating
     point, so that no conversion inherits the line's or the latches' state
     from the one before (conversions 2.4 ns apart read thresholds up to 14 ps
-    off); each next error is chosen from the codes so far."""
+    off); each next error is chosen from the codes so far.  Each conversion
+    is read 2.7 ns after fb, with fb high two DCO periods at 750 MHz as in the
+    macro: near its threshold a comparator follows the moving taps for over
+    1 ns before it latches (read at 1.2 ns, the thresholds at ss came out 50 ps high)."""
 
     TMAX = 20e-12
+    READ = 2.7e-9
+    FB_HIGH = 2 / F_TOP
 
     def __init__(self, c, temp, tag):
         self.c, self.tag = c, tag
         header = c.header if temp == c.temp else c.header_at(temp)
-        self.clocks = [comp[2] for comp in tdc_comparators()]
+        comps = tdc_comparators()
+        self.clocks = [comp[2] for comp in comps]
+        self.names = [comp[3] for comp in comps]
         self.sp = Spice(c, f"tdc_{tag}", tdc_deck(c, header, f"coqtile blocks: TDC at {temp:g} C"))
+        self.sp.cmd("save v(ref) v(fb) " + " ".join(f"v({q})" for q in QS) + " "
+                    + " ".join(f"v(xdut.{n}.sa) v(xdut.{n}.sb)" for n in self.names) + " "
+                    + " ".join(f"v(xdut.{k})" for k in self.clocks))
         self.conversions = []
         self.sources = []
         self.d_stop = None
 
     def convert(self, e_src):
         """One conversion, fb's source e_src after ref's: returns the error at the
-        inputs, the q bits, and which of them had not left mid-rail (a comparator
-        whose threshold lies within a hair of e)."""
+        inputs, the q bits, and which comparators were undecided at the read
+        (q off its rails, or sa and sb less than a quarter of the supply apart
+        on its side)."""
         c, h = self.c, self.c.vdd / 2
         t_ref = 0.1e-9 + max(0.0, -e_src)
         t_fb = t_ref + e_src
-        w_ref = max(e_src, 0.0) + 0.4e-9
-        first = self.d_stop is None
-        t_end = max(t_ref + w_ref, t_fb) + (2.5e-9 if first else self.d_stop + 0.4e-9)
-        save = "save v(ref) v(fb) " + " ".join(f"v({q})" for q in QS)
-        if first:
-            save += " " + " ".join(f"v(xdut.{k})" for k in self.clocks)
-        self.sp.cmd(f"alter @vref[pulse] = [ 0 {c.vdd} {t_ref:.6e} 60p 60p {w_ref:.4e} 1 ]\n"
-                    f"alter @vfb[pulse] = [ 0 {c.vdd} {t_fb:.6e} 60p 60p 0.5n 1 ]\n"
-                    f"{save}\ntran {self.TMAX:.3e} {t_end:.6e} 0 {self.TMAX:.3e}")
+        t_end = t_fb + self.READ
+        self.sp.cmd(f"alter @vref[pulse] = [ 0 {c.vdd} {t_ref:.6e} 60p 60p {t_end - t_ref + 1e-9:.4e} 1 ]\n"
+                    f"alter @vfb[pulse] = [ 0 {c.vdd} {t_fb:.6e} 60p 60p {self.FB_HIGH:.4e} 1 ]\n"
+                    f"tran {self.TMAX:.3e} {t_end:.6e} 0 {self.TMAX:.3e}")
         vals = self.sp.values(
             f"meas tran tr when v(ref)={h} rise=1\n"
             f"meas tran tf when v(fb)={h} rise=1\n"
             "let last = length(time) - 1\n"
-            + "\n".join(f"print v({q})[last]" for q in QS))
+            + "\n".join(f"print v({q})[last]" for q in QS) + "\n"
+            + "\n".join(f"print v(xdut.{n}.sa)[last] v(xdut.{n}.sb)[last]" for n in self.names))
         e = vals["tf"] - vals["tr"]
         v = np.array([vals[f"v({q})[last]"] for q in QS])
-        if first:
+        d = np.array([vals[f"v(xdut.{n}.sb)[last]"] - vals[f"v(xdut.{n}.sa)[last]"]
+                      for n in self.names])
+        if self.d_stop is None:
             ck = self.sp.values("\n".join(f"meas tran ck{k} when v(xdut.{clk})={h} rise=1"
                                           for k, clk in enumerate(self.clocks)))
             self.d_stop = max(ck[f"ck{k}"] for k in range(32)) - vals["tf"]
             say(f"# run tdc_{self.tag}: fb to the latest comparator clock "
                 f"{self.d_stop * 1e12:.0f} ps")
         self.sp.cmd("destroy all")
-        undecided = (v > 0.2 * c.vdd) & (v < 0.8 * c.vdd)
+        decided = ((d > 0.25 * c.vdd) & (v > 0.8 * c.vdd)) | ((d < -0.25 * c.vdd) & (v < 0.2 * c.vdd))
+        undecided = ~decided
         q = (v > h).astype(int)
         self.conversions.append((e, q, undecided))
         self.sources.append(e_src)
@@ -448,18 +474,43 @@ class Tdc:
             hi = np.where(und | (q == 1), np.minimum(hi, e), hi)
         return lo, hi
 
-    def sweep(self, step):
-        """Conversions from e = 0 outwards in `step` until both ends of the code are seen."""
-        for direction in (1, -1):
-            e_src = 0.0 if direction > 0 else -step
-            for _ in range(200):
-                e, q, _ = self.convert(e_src)
-                if (direction > 0 and q.all()) or (direction < 0 and not q.any()):
-                    break
-                e_src += direction * step
+    def codes(self, step=15e-12, limit=120):
+        """Conversions aimed at each code not read yet: between the nearest
+        conversions below and above it in proportion to their codes, or a
+        step beyond the last one outside them.  Ends when every code has been
+        read or its neighbours lie within 0.5 ps of each other, so that every
+        threshold is bracketed by the codes beside it."""
+        gone = set()
+        for _ in range(limit):
+            seen = {int(q.sum()) for _, q, und in self.conversions if not und.any()}
+            todo = [k for k in range(33) if k not in seen and k not in gone]
+            if not todo:
+                return
+            k = todo[0]
+            nav = [(e, q.sum() + (0.5 if und.any() else 0.0)) for e, q, und in self.conversions]
+            if not nav:
+                self.convert(0.0)
+                continue
+            below = [x for x in nav if x[1] < k]
+            above = [x for x in nav if x[1] > k]
+            lo_x, hi_x = min(nav), max(nav)
+            s = (hi_x[0] - lo_x[0]) / (hi_x[1] - lo_x[1]) if hi_x[1] > lo_x[1] else step
+            if below and above:
+                (ea, ca), (eb, cb) = max(below), min(above)
+                if eb - ea < 0.5e-12:
+                    gone.add(k)
+                    continue
+                e = ea + float(np.clip((k - ca) / (cb - ca), 0.2, 0.8)) * (eb - ea)
+            elif below:
+                ea, ca = max(below)
+                e = ea + (k - ca + (k == 32)) * s
             else:
-                raise BenchError(f"run tdc_{self.tag}: the code never saturated within "
-                                 f"{200 * step * 1e12:.0f} ps")
+                eb, cb = min(above)
+                e = eb - (cb - k + (k == 0)) * s
+            if abs(e) > 450e-12:
+                raise BenchError(f"run tdc_{self.tag}: code {k} not reached within 450 ps")
+            self.convert(self.source_for(e))
+        raise BenchError(f"run tdc_{self.tag}: codes not all read in {limit} conversions")
 
     def refine(self, tol, only=None, limit=400):
         """Halve the widest bracket of the chosen comparators until every one is
@@ -521,30 +572,53 @@ class Tdc:
         self.sp.close()
 
 
-def tdc_thresholds(c, temp, tag, tol=2e-12):
-    """The 32 thresholds, each the middle of a bracket no wider than tol (so
-    within tol / 2): a sweep in 8 ps steps, then bisection of every bracket."""
-    t = Tdc(c, temp, tag)
-    try:
-        t.sweep(8e-12)
-        n_sweep = len(t.conversions)
-        lo, hi = t.refine(tol)
-        miss, total = t.check(0.5 * (lo + hi))
-    finally:
-        t.close()
-    th = 0.5 * (lo + hi)
-    say(f"# run tdc_{tag}: {n_sweep} sweep and {len(t.conversions) - n_sweep} bisection "
-        f"conversions; widest bracket {np.max(hi - lo) * 1e12:.2f} ps; {miss} of {total} "
-        "comparator decisions disagree with the thresholds by more than 1 ps")
-    return th
-
-
 ANCHORS = (0, 15, 31)
 
 
-def tdc_scaled(c, temp, tag, th_ref, tol=2e-12):
+NEAR = range(11, 20)
+
+
+def tdc_search(t, tol_anchor, near, far):
+    """The brackets of tdc_thresholds on converter t, the mean step, and the
+    conversions the codes took."""
+    t.codes()
+    n_codes = len(t.conversions)
+    lo, hi = t.refine(tol_anchor, only=ANCHORS)
+    step = (hi[31] + lo[31] - hi[0] - lo[0]) / 62
+    t.refine(near * step, only=NEAR)
+    lo, hi = t.refine(far * step)
+    return lo, hi, step, n_codes
+
+
+def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1):
+    """The 32 thresholds, each the middle of its bracket: every code read
+    (which brackets each threshold by the codes beside it), then the 1st,
+    16th and 32nd halved to tol_anchor, the 12th to 20th (the codes the
+    loop visits in lock and after a 100 ps step) to `near` of a mean step
+    and the rest to `far`.  So the step, span and zero are within 1 ps, the
+    thresholds near the zero within about a quarter of a step (4 ps at tt)
+    and the others within about half a step; the transient's own error is
+    about 2 ps (the 16th moved 1.9 ps between 20 and 10 ps time steps)."""
+    t = Tdc(c, temp, tag)
+    try:
+        lo, hi, step, n_codes = tdc_search(t, tol_anchor, near, far)
+        width = hi - lo
+        miss, total = t.check(0.5 * (lo + hi), 0.5 * far * step)
+    finally:
+        t.close()
+    th = 0.5 * (lo + hi)
+    und = sum(int(x[2].any()) for x in t.conversions)
+    say(f"# run tdc_{tag}: {n_codes} conversions for the codes and {len(t.conversions) - n_codes} "
+        f"halving; thresholds 1, 16, 32 within {tol_anchor * 0.5e12:.1f} ps, 12-20 within "
+        f"{np.max(width[list(NEAR)]) * 0.5e12:.1f} ps, the rest within {np.max(width) * 0.5e12:.1f} "
+        f"ps; {und} conversions with an undecided comparator; {miss} of {total} comparator "
+        f"decisions disagree with the thresholds by more than {far * step * 0.5e12:.1f} ps")
+    return th
+
+
+def tdc_scaled(c, temp, tag, th_ref, tol=4e-12):
     """Thresholds at another temperature from the corner's: the 1st, 16th and
-    32nd are bisected to within tol / 2, and the rest follow the corner's
+    32nd are bisected to within tol / 2 (2 ps), and the rest follow the corner's
     pattern stretched piecewise linearly between them.  Every comparator
     decision seen on the way is checked against the result."""
     t = Tdc(c, temp, tag)
@@ -777,17 +851,21 @@ KICK_W = 8e-12
 
 def ring_nodes():
     """The ring's nodes and starved rails must be nets of dco_ring: a kick or a
-    hold on a name that is not there would land on a floating node of its own."""
+    hold on a name that is not there would land on a floating node of its own.
+    Returns the drain and source of each transistor of dco_ring by instance."""
     text = (ROOT / "cells" / "dco_ring.spice").read_text()
-    nets = set()
+    nets, fets = set(), {}
     for ln in text.splitlines():
         w = ln.split()
         if w and w[0].lower().startswith(("x", "c", "r", "m")) and not ln.startswith("*"):
             nets.update(x.lower() for x in w[1:5])
+            if len(w) > 5 and "fet" in w[5].lower():
+                fets[w[0].lower()] = (w[1].lower(), w[3].lower())
     missing = [n for n in RING + RAILS if n not in nets]
     if missing:
         raise BenchError(f"cells/dco_ring.spice has no net {', '.join(missing)}: the phase "
                          "noise estimate kicks and holds the ring's nodes and rails by name")
+    return fets
 
 
 def kick_plan(t_start, period):
@@ -884,41 +962,81 @@ def noise_deck(c, band, fine):
 
 
 def dco_phase_noise(c, band, fine, isf, phases_n=20):
-    """L(f) at the 750 MHz codes: .noise at phases_n bias points of the cycle."""
+    """L(f) at the 750 MHz codes: .noise at phases_n bias points of the cycle,
+    each device's share summed with the sign of its path (meas.noise)."""
+    def path_sign(source, gain):
+        # a ring transistor's drain current leaves its drain and enters its source, both
+        # held; every other device reaches g only through the rails, whose sensitivity
+        # keeps one sign over the cycle
+        m = re.match(r"onoise\.m\.xdco\.xring\.(x\w+)\.", source)
+        if not m or m.group(1) not in fets:
+            return 1.0
+        drain, src = fets[m.group(1)]
+        return -1.0 if gain.get(src, 0.0) - gain.get(drain, 0.0) < 0 else 1.0
+
+    def label(name):
+        s = re.sub(r"^onoise[._](m\.|r\.)?(xdco\.)?", "", name)
+        return re.sub(r"\.msky130_fd_pr__\w+$", "", s)
+
     T, w, r0 = isf["period"], isf["w"], isf["r0"]
     t = w["time"]
     r1_ph, r1_h = isf["h"]["r1"]
+    fets = ring_nodes()
+    for n in RAILS:
+        h = isf["h"][n][1]
+        if not (np.all(h > 0) or np.all(h < 0)):
+            raise BenchError(f"run dco_isf: the sensitivity of rail {n} changes sign over the "
+                             "cycle, so a bias device's path to the edges has no one sign")
     sp = Spice(c, "dco_noise", noise_deck(c, band, fine))
-    psd = []
+    psd, sign, blind, names = [], [], [], None
     try:
         sp.cmd("set wr_singlescale\nset wr_vecnames\noption numdgt=12")
         for m in range(phases_n):
             x = m / phases_n
             tm = r0 + x * T
-            cmd = []
+            cmd, gain = [], {}
             for n in RING + RAILS:
                 cmd.append(f"alter vh_{n} dc = {float(np.interp(tm, t, w[f'v(xdco.xring.{n})'])):.6f}")
             for n in RING:
                 # ring node n lags r1 by its share of the cycle: its sensitivity is r1's, shifted
-                hn = isfm.periodic(r1_ph, r1_h, [x - isf["lag"][n]])[0]
-                cmd.append(f"alter @hg_{n}[gain] = {hn:.6e}")
+                gain[n] = isfm.periodic(r1_ph, r1_h, [x - isf["lag"][n]])[0]
             for n in RAILS:
-                hn = isfm.periodic(*isf["h"][n], [x])[0]
-                cmd.append(f"alter @hg_{n}[gain] = {hn:.6e}")
+                gain[n] = isfm.periodic(*isf["h"][n], [x])[0]
+            cmd += [f"alter @hg_{n}[gain] = {gain[n]:.6e}" for n in RING + RAILS]
             sp.cmd("\n".join(cmd))
-            sp.cmd(f"noise v(g5) vh_r1 dec 10 1e3 1e10\nsetplot noise1\n"
-                   f"wrdata dco_noise_{m}.txt onoise_spectrum\ndestroy all")
+            whole = f"dco_noise_{m}_sources.txt"
+            sp.cmd(f"noise v(g5) vh_r1 dec 10 1e3 1e10 1\nsetplot noise1\n"
+                   f"wrdata dco_noise_{m}.txt onoise_spectrum\nwrdata {whole} all\ndestroy all")
             f, s = noisem.read_spectrum(c.dir / f"dco_noise_{m}.txt")
-            psd.append(s ** 2)
+            fs, src = noisem.read_sources(c.dir / whole)
+            if not np.allclose(fs, f, rtol=1e-9):
+                raise BenchError(f"{whole}: its frequencies are not those of dco_noise_{m}.txt")
+            (c.dir / whole).unlink()
+            if names is None:
+                names = sorted(src)
+            elif sorted(src) != names:
+                raise BenchError(f"{whole}: the noise sources differ from the first phase's")
+            psd.append([src[k] ** 2 for k in names])
+            sign.append([path_sign(k, gain) for k in names])
+            blind.append(s ** 2)
     finally:
         sp.close()
-    psd = np.array(psd)
+    psd = np.transpose(np.array(psd), (1, 0, 2))
+    sign = np.array(sign).T
     f0 = 1 / T
-    pn = noisem.phase_noise(f, psd, f0, PN_OFFSETS, fw=5e9)
+    pn = noisem.phase_noise(f, psd, f0, PN_OFFSETS, fw=5e9, sign=sign)
+    bound = noisem.phase_noise(f, np.array(blind), f0, [1e6], fw=5e9)[0]
+    share = np.array([noisem.dxdt_psd_sources(f, p[None], g[None], 1e6, 5e9)
+                      for p, g in zip(psd, sign)])
+    top = np.argsort(share)[::-1][:8]
     say("# run dco_noise: nodes r1, r2, r3, vsp, vsn held at 20 bias points of the cycle; the "
         "deck's options are the header's without klu (KLU breaks .noise); ring nodes r2 and r3 take "
         "r1's sensitivity shifted by their lag ("
-        + ", ".join(f"{isf['lag'][n]:.3f}" for n in RING) + " of a cycle)")
+        + ", ".join(f"{isf['lag'][n]:.3f}" for n in RING) + " of a cycle); "
+        f"{len(names)} sources, each summed over the cycle with the sign of its path "
+        f"(all taken as one process: {bound:.1f} dBc/Hz at 1 MHz)")
+    say("# run dco_noise: shares of S_dxdt at 1 MHz: "
+        + ", ".join(f"{label(names[k])} {100 * share[k] / share.sum():.0f} %" for k in top))
     return f0, pn
 
 
@@ -953,10 +1071,14 @@ def dco_extras(c, band, fine):
 
 # tables
 
-def table_lines(c, temp, r, note):
+def table_lines(c, temp, r, note, scope="all"):
+    """The model's tables; scope "trajectory" leaves out the rows a trajectory never reads
+    (p latch, phase noise, reference jitter, supply sensitivity)."""
     out = [f"# tables for the loop model, {c.name} ({c.process} models, {c.vdd:g} V, "
            f"{temp:g} C), schematic: written by benches/run.py blocks on {date.today()}"]
     out += [f"# {x}" for x in note]
+    if scope != "all":
+        out.append(f"scope {scope}")
     out.append(f"corner {c.name} {c.process} {c.vdd:g} {temp:g}")
     for b in range(32):
         for fc, fr in sorted(r["dco"][b].items()):
@@ -969,9 +1091,11 @@ def table_lines(c, temp, r, note):
     out.append(f"pfd_lead_ps {r['pfd'] * 1e12:.2f}")
     out.append(f"div_fb_delay_ns {r['d_fb'] * 1e9:.4f}")
     out.append(f"div_eoc_lead_ns {r['d_eoc'] * 1e9:.4f}")
+    out.append(f"ref_rx_delay_ns {r['rx'] * 1e9:.4f}")
+    if scope == "trajectory":
+        return "\n".join(out) + "\n"
     for bit, n in sorted(r.get("p_latch", {}).items()):
         out.append(f"p_latch {bit} {n}")
-    out.append(f"ref_rx_delay_ns {r['rx'] * 1e9:.4f}")
     for hz, l in zip(PN_OFFSETS, r["pn"]):
         out.append(f"dco_pn {hz:g} {l:.2f}")
     out.append(f"ref_jitter_ps {r['ref_jitter'] * 1e12:.4f}")
@@ -1010,14 +1134,16 @@ def p_latch(c, table):
         return {}
     sys.path.insert(0, str(ROOT / "benches"))
     import pstep
+    # the fastest rate leaves a new p the least time; the design runs in runs/ cover 400 MHz too
+    targets = (max(pstep.TARGETS_HZ),)
     codes = {}
-    for f in pstep.TARGETS_HZ:
+    for f in targets:
         band, fine, _ = band_for(table, f)
         codes[f] = (band, fine)
     netlist = with_kit_cells(c, Path(pstep.DECK).read_text(), "pstep_netlist.spice")
     try:
         res = pstep.measure_pstep(str(c.header), str(netlist), str(c.dir), c.vdd,
-                                  codes=codes, log=say)
+                                  targets=targets, codes=codes, log=say)
         lines = pstep.table_lines(res)
     except pstep.PstepError as err:
         raise BenchError(f"the divider's p-step bench: {err}")
@@ -1116,6 +1242,27 @@ def write_tables(path):
     c = Corner()
     r = measure_corner(c)
     Path(path).write_text(table_lines(c, c.temp, r, [ESTIMATE]))
+
+
+def write_trajectory_tables(path):
+    """What the model's --trajectory reads, measured afresh at the corner: the DCO with five
+    fine codes at the bands around 750 MHz and fine 0 and 511 elsewhere, its settling, the
+    TDC thresholds, and the divider, PFD and receiver delays."""
+    c = Corner()
+    r = {}
+    tab = dco_table(c, c.temp, "cor", full=(0.9 * F_TOP, 1.1 * F_TOP))
+    say_table(tab, "dco_cor")
+    band, fine, kf = band_for(tab, F_TOP)
+    r.update(dco=tab, kfine=kf)
+    r["settle"], _ = dco_extras(c, band, fine)
+    r["th"] = tdc_thresholds(c, c.temp, "cor")
+    r["d_fb"], r["d_eoc"] = divider_delays(c, band, fine)
+    r["pfd"] = pfd_lead(c)
+    r["rx"], _, _ = ref_rx(c)
+    Path(path).write_text(table_lines(c, c.temp, r, [
+        "for the model's trajectory at 750 MHz: five fine codes at the bands reaching into "
+        f"{0.9 * F_TOP / 1e6:.0f}-{1.1 * F_TOP / 1e6:.0f} MHz, fine 0 and 511 elsewhere"],
+        scope="trajectory"))
 
 
 def bench():

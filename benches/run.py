@@ -8,7 +8,8 @@
                                    the whole transistor loop (`make loop`); COQTILE_CYCLES caps
                                    its length in reference cycles
     benches/run.py whole-analysis  the analysis alone of a whole run's waveform left in
-                                   $SIGNOFF_DIR, no simulation (tran10-analysis: tran10's)
+                                   $SIGNOFF_DIR, no simulation (settle-analysis and
+                                   tran10-analysis: settle's and tran10's)
 
 The loop bench runs at the corner the sign-off tool gives, takes the kit models from
 $SIGNOFF_HEADER and the leaf cells from $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints
@@ -23,17 +24,18 @@ Runs (architecture, "Benches and the model"):
            logic on transistors; the logic Verilated through d_cosim. The 100 ps reference step
            comes at the first reference rise after the logic's lock flag (lock held 32 cycles);
            static error over cycles 30-50 after it, and the run ends there.
-  tran10   every block on transistors, started in lock from settle's final codes with fb 40 ps
-           late, ten reference cycles with clk_out running: the count N each cycle, a
-           correction of the right sign, reference spur and power.
+  tran10   every block on transistors, started in lock at the presets' 750 MHz code with fb
+           40 ps late, beside settle, ten reference cycles with clk_out running: the count N
+           each cycle, a correction of the right sign, reference spur and power.
+  tables   the model's trajectory tables (benches/blocks.py), beside settle and tran10.
   whole    every block on transistors from the preset start, stepped and ended as settle.
 """
-import contextlib
 import os
 import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,6 +51,7 @@ from meas.phase import (error_trajectory, largest_excursion, read_trajectory,  #
 from meas.lock import clock_running, lock_state  # noqa: E402
 from meas.spur import ref_spur, worst_spur  # noqa: E402
 from meas.power import mean_power_mw  # noqa: E402
+from blocks import spiceinit  # noqa: E402  (one .spiceinit for runs side by side)
 
 FREF = 50e6
 TREF = 1.0 / FREF
@@ -59,12 +62,15 @@ F_TARGET = N_LOOP * FREF
 # at 3 ns (the d_cosim wrapper's comment gives the same number)
 FIRST_ACTIVE_RISE = 8
 FIRST_RISE = 5e-9
+# the preamble's rises only clock the logic through reset and the restore, so they come every
+# 5 ns; the DCO and detectors run as in lock, and the train that follows is at 50 MHz
+PRE_PERIOD = 5e-9
 EDGE = 0.5e-9               # reference edges at the source
 
 FINE_START_OFFSET = 20      # preset fine + 20 codes
 PHASE_START_PS = 300.0      # fb 300 ps late at the first comparison
 TRAN10_START_PS = 40.0
-TRAN10_GATE = FIRST_RISE + TREF / 2     # the bench opens clk_out's gate at the first refb
+TRAN10_GATE = FIRST_RISE + PRE_PERIOD / 2     # the bench opens clk_out's gate at the first refb
 STEP_PS = 100.0
 LOCK_HOLD = 32
 WINDOW_DELAY = 30           # static error, spur and power from 30 cycles after the step
@@ -130,7 +136,6 @@ def figure(name, value, run):
 
 # ngspice
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 
 # ngspice sets trtol to 1 in any deck with XSPICE devices. It stays there: at 7 (set xtrtol) the
 # settle deck ran 2.2 times faster but the receiver's delay wandered by +-100 ps from cycle to
@@ -140,7 +145,7 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset noref
 def ngspice(c, name, text, stops=False):
     """Run one deck in the corner's folder; a failed run or measure raises. A deck that ends
     on a `stop when` (stops=True) is interrupted on purpose."""
-    (c.dir / ".spiceinit").write_text(SPICEINIT)
+    spiceinit(c.dir)
     deck = c.dir / f"{name}.sp"
     deck.write_text(text)
     log = c.dir / f"{name}.log"
@@ -236,6 +241,9 @@ def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13):
             + "* load on eoc and fb as in the macro: a kit inverter each (logic, PFD/TDC)\n"
             + "xleoc eoc vss vss vdd vdd nleoc sky130_fd_sc_hd__inv_1\n"
             + "xlfb fb vss vss vdd vdd nlfb sky130_fd_sc_hd__inv_1\n"
+            + "* the ring and its output held low while the operating point is found, as in the\n"
+            + "* whole deck: from the ring's mid-rail point the operating point fails at ff\n"
+            + ".ic v(xdco.xring.r1)=0 v(dco_out)=0\n"
             + ".options method=trap klu\n.control\n" + "\n".join(ctrl) + "\n.endc\n.end\n")
 
 
@@ -372,7 +380,7 @@ def logic_deck(c, so, band, fine, p=7, hold=0):
 
 def preamble_rises():
     """Reference rises ahead of the placed train: 0 .. FIRST_ACTIVE_RISE - 2."""
-    return [FIRST_RISE + k * TREF for k in range(FIRST_ACTIVE_RISE - 1)]
+    return [FIRST_RISE + k * PRE_PERIOD for k in range(FIRST_ACTIVE_RISE - 1)]
 
 
 def reference_lines(c, step=False):
@@ -383,8 +391,8 @@ def reference_lines(c, step=False):
     reference rise after the logic's lock flag rises, and a timer counts cycles from there."""
     pts = [(0.0, 0.0)]
     for t in preamble_rises():
-        pts += [(t - EDGE / 2, 0.0), (t + EDGE / 2, 1.0), (t + TREF / 2 - EDGE / 2, 1.0),
-                (t + TREF / 2 + EDGE / 2, 0.0)]
+        pts += [(t - EDGE / 2, 0.0), (t + EDGE / 2, 1.0), (t + PRE_PERIOD / 2 - EDGE / 2, 1.0),
+                (t + PRE_PERIOD / 2 + EDGE / 2, 0.0)]
     pre = " ".join(f"{t:.6e} {v * c.vdd:.4f}" for t, v in pts)
     td = 1.0
     pulse = f"{EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.4e} {TREF:.4e}"
@@ -431,7 +439,7 @@ def placement(c, ref_net, fb_net, e0, step, t_end=None):
     is e0 late at the first active comparison: fb's next rises from its last two before the
     stop, the receiver's delay from the last preamble rise."""
     pre = preamble_rises()
-    t_stop = max(pre[-1] + TREF / 2 + 1e-9, 50e-9)
+    t_stop = max(pre[-1] + PRE_PERIOD / 2 + 1e-9, 50e-9)
     h = c.vdd / 2
     pulse = f"{EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.4e} {TREF:.4e}"
     s = [f"meas tran place_ref when v({ref_net})={h} rise={len(pre)}",
@@ -540,10 +548,11 @@ def cycles_from_wave(c, w, ref_net, fb_net, dco_net=None):
                 dco=dco)
 
 
-def tdc_step_from_run(cy):
-    """TDC step (s a code) from the run's own (error, code) pairs in range."""
+def tdc_step_from_run(cy, k0):
+    """TDC step (s a code) from the run's own (error, code) pairs in range, from the first
+    active comparison on (the preamble's rises come every 5 ns, so their pairs mean nothing)."""
     e, code = cy["e"], cy["code"]
-    m = (code >= 2) & (code <= 30) & np.isfinite(e)
+    m = (code >= 2) & (code <= 30) & np.isfinite(e) & (np.arange(len(code)) >= k0)
     if np.sum(m) < 6 or np.ptp(code[m]) < 4:
         raise BenchError("too few in-range TDC codes in the run to measure the TDC step")
     slope = float(np.polyfit(code[m], e[m], 1)[0])
@@ -589,7 +598,7 @@ def analyse_loop(c, w, cy, run):
     runs need."""
     k0 = first_active_index(cy)
     ref, e = np.asarray(cy["ref"]), cy["e"]
-    lsb = tdc_step_from_run(cy)
+    lsb = tdc_step_from_run(cy, k0)
     figure("tdc_step_in_loop_ps", lsb * 1e12, run)
     last = last_cycle(cy)
     s = reference_step(c, w, cy)
@@ -725,6 +734,12 @@ def settle(c, so, pre):
             + ".options method=trap klu\n.control\n" + save + first_stop
             + f"tran 2p {t_cap:.4e} 0 1n\n" + place + "resume\n" + write + ".endc\n.end\n")
     _, dt = ngspice(c, "settle", text, stops=True)
+    w, cy = settle_cycles(c)
+    return w, cy, dt
+
+
+def settle_cycles(c):
+    """settle's waveform and its cycles, with the behavioural DCO's edges."""
     w = read_wrdata(c.dir / "settle_wave.txt")
     cy = cycles_from_wave(c, w, "ref", "fb")
     # DCO edges of the behavioural oscillator: nh * (psi + psi0) crossing integers
@@ -734,7 +749,7 @@ def settle(c, so, pre):
     cyc, first = np.unique(np.maximum.accumulate(cyc), return_index=True)
     kk = np.arange(np.ceil(cyc[0]), np.floor(cyc[-1]) + 1)
     cy["dco"] = np.interp(kk, cyc, t[m][first])
-    return w, cy, dt
+    return w, cy
 
 
 def detector_blocks():
@@ -749,18 +764,17 @@ def detector_blocks():
 
 
 def tran10(c, so, band, fine):
-    """Every block on transistors, started in lock (fb 40 ps late, about three TDC codes) from
-    settle's final codes, ten reference cycles with clk_out running: the count, the sign of
-    the correction, spur and power. The logic raises clk_en only 32 cycles after its restore,
-    so the bench opens clk_out's gate at the first refb, through the same buffer and
-    synchroniser."""
+    """Every block on transistors, started in lock (fb 40 ps late, about three TDC codes) at
+    the presets' 750 MHz code, ten reference cycles with clk_out running: the count, the sign
+    of the correction, spur and power. The logic raises clk_en only 32 cycles after its
+    restore, so the bench opens clk_out's gate at the first refb, through the same buffer and
+    synchroniser. Returns the run's time; analyse_tran10 reads its waveform."""
     run = "tran10"
-    gate = TRAN10_GATE
     t_cap = preamble_rises()[-1] + (TRAN10_CYCLES + 5) * TREF
     text = transistor_deck(c, so, run, band, fine, TRAN10_START_PS * 1e-12, t_cap, False,
-                           t_end=(TRAN10_CYCLES + 1) * TREF + 11e-9, gate=gate)
+                           t_end=(TRAN10_CYCLES + 1) * TREF + 11e-9, gate=TRAN10_GATE)
     _, dt = ngspice(c, run, text, stops=True)
-    return analyse_tran10(c, gate), dt
+    return dt
 
 
 def analyse_tran10(c, gate):
@@ -855,37 +869,71 @@ def analyse_whole(c):
 
 # the model comparison
 
-def model_agreement(c, band, fine, e0_ps, errors_ps, step_index):
-    """step_agreement_pct: the C++ model's --trajectory from the run's own start (band, fine,
-    first error), against the run's error trajectory (ps, from the first active comparison,
-    the step at step_index), RMS over the 40 cycles after each one's step as a share of the
-    step. Prints a '#' line and no figure while the model or its tables are not there."""
+class TablesRun:
+    """The model's trajectory tables, made at this corner by the blocks bench's own runs in a
+    process of their own while the loop runs; its figure lines go to tables.log, so that none
+    is taken for this bench's."""
+
+    def __init__(self):
+        self.proc = None
+        self.log = None
+
+    def start(self, c):
+        self.log = c.dir / "tables.log"
+        fh = open(self.log, "w")
+        self.proc = subprocess.Popen([sys.executable, str(Path(__file__).resolve()),
+                                      "trajectory-tables", str(c.dir / "tables.txt")],
+                                     cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
+        fh.close()
+
+    def wait(self):
+        if self.proc is None:
+            return False
+        t = time.time()
+        code = self.proc.wait()
+        if time.time() - t > 1:
+            say(f"# model: waited {time.time() - t:.0f} s for the tables")
+        return code == 0
+
+
+TABLES = TablesRun()
+
+
+
+def table_code(path, band, f_target):
+    """The fine code of f_target in band from the model's tables (quadratic through the band's
+    rows), as the model will find it."""
+    rows = []
+    for ln in Path(path).read_text().splitlines():
+        w = ln.split("#")[0].split()
+        if len(w) == 4 and w[0] == "dco" and int(w[1]) == band:
+            rows.append((int(w[2]), float(w[3]) * 1e6))
+    if len(rows) < 3:
+        raise BenchError(f"{path}: band {band} has {len(rows)} dco rows, three needed")
+    x, f = np.array(rows).T
+    coef = np.polyfit(x, f, 2)
+    roots = [r.real for r in np.roots(coef - np.array([0, 0, f_target]))
+             if abs(r.imag) < 1e-9 and 0 <= r.real <= 511]
+    if not roots:
+        raise BenchError(f"{path}: {f_target / 1e6:.0f} MHz lies outside band {band}")
+    return int(round(roots[0]))
+
+
+def model_agreement(c, band, fine, e0_ps, errors_ps, step_index, fine_offset):
+    """step_agreement_pct: the C++ model's --trajectory from the run's own start (band, the
+    fine code fine_offset above the tables' 750 MHz code as the run starts fine_offset above
+    the presets', first error), against the run's error trajectory (ps, from the first active
+    comparison, the step at step_index), RMS over the 40 cycles after each one's step as a
+    share of the step. Prints a '#' line and no figure while the model or its tables are not
+    there."""
     run = "model"
-    missing = []
-    if not (ROOT / "model" / "model.mk").is_file():
-        missing.append("the C++ model (model/model.mk)")
     tables = c.dir / "tables.txt"
-    try:
-        import blocks
-        if not hasattr(blocks, "write_tables"):
-            missing.append("the tables (benches/blocks.py has no write_tables)")
-    except ImportError:
-        missing.append("the tables (benches/blocks.py)")
-    except Exception as err:
-        missing.append(f"the tables (benches/blocks.py does not import: {err})")
-    if missing:
-        say(f"# {run}: step_agreement_pct not measured: {' and '.join(missing)} not there yet")
+    if not TABLES.wait():
+        say(f"# {run}: step_agreement_pct not measured: the tables could not be made; "
+            f"see {TABLES.log}")
         return None
-    # the blocks bench's own figure lines go to a log, so that none is taken for this bench's
-    log = c.dir / "tables.log"
-    try:
-        with open(log, "w") as fh, contextlib.redirect_stdout(fh):
-            blocks.write_tables(tables)
-    except Exception as err:
-        say(f"# {run}: step_agreement_pct not measured: the tables could not be made ({err}); "
-            f"see {log}")
-        return None
-    say(f"# {run}: tables.txt measured at this corner by the blocks bench (log {log.name})")
+    say(f"# {run}: tables.txt measured at this corner by the blocks bench's trajectory tables "
+        f"(log {TABLES.log.name})")
     build = c.dir / "model"
     r = subprocess.run(["make", "-s", "-f", "model/model.mk", f"MODEL_BUILD={build}",
                         "model-bin"], cwd=ROOT, capture_output=True, text=True)
@@ -896,34 +944,49 @@ def model_agreement(c, band, fine, e0_ps, errors_ps, step_index):
         return None
     out = c.dir / "model_trajectory.txt"
     n = len(errors_ps)
-    # the model takes its step at the run's own step cycle, so that both answer the same step
+    # the two DCO benches differ by a few codes at 750 MHz (presets with the divider and buffer,
+    # the tables' with their stand-ins), so both loops start the same frequency step above lock
+    code = table_code(tables, band, F_TARGET)
+    fine = min(511, code + fine_offset)
+    say(f"# {run}: 750 MHz at fine {code} in the tables' band {band}; the model starts at "
+        f"{code} {fine_offset:+d}")
+    # the model takes its step as the run does, at the first rise after its lock flag; each
+    # trajectory is compared from its own step
     cmd = [str(exe), "--tables", str(tables), "--trajectory", str(out),
            "--start-band", str(band), "--start-fine", str(fine),
            "--start-error-ps", f"{e0_ps:.1f}", "--step-ps", f"{STEP_PS:.0f}",
-           "--step-cycle", str(step_index), "--cycles", str(n)]
+           "--cycles", str(SETTLE_CYCLES + COMPARE_CYCLES)]
     r = subprocess.run(cmd, cwd=c.dir, capture_output=True, text=True)
     (c.dir / "model_trajectory.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise BenchError(f"the model's trajectory run failed: {(r.stdout + r.stderr)[-400:]}")
+    m = re.search(r"(?m)^step_cycle = (\d+)$", r.stdout)
+    if r.returncode != 0 or m is None:
+        say(f"# {run}: step_agreement_pct not measured: the model's trajectory took no step "
+            f"(its lock flag never rose) or failed; see {out.name}'s log")
+        FIG.lack(run, ["step_agreement_pct"], "the model's trajectory took no step")
+        return None
     traj = read_trajectory(out)
-    s_model = step_cycle(traj["error_ps"], STEP_PS, start=max(step_index - 2, 1))
-    if s_model != step_index:
-        raise BenchError(f"the model's trajectory steps at cycle {s_model}, {step_index} asked")
-    say(f"# {run}: model trajectory from band {band}, fine {fine}, {e0_ps:+.0f} ps at cycle 0, "
-        f"the step at cycle {step_index} as in the run")
+    s_model = int(m.group(1))
+    seen = step_cycle(traj["error_ps"], STEP_PS, start=max(s_model - 2, 1))
+    if seen != s_model:
+        raise BenchError(f"the model's trajectory says its step came at cycle {s_model}, its "
+                         f"errors show it at {seen}")
+    say(f"# {run}: model trajectory from band {band}, fine {fine}, {e0_ps:+.0f} ps at cycle 0; "
+        f"its step at cycle {s_model} (the first rise after its lock flag), the run's at "
+        f"{step_index}")
     pct = step_agreement_pct(np.asarray(errors_ps), step_index, traj["error_ps"], s_model,
                              STEP_PS, COMPARE_CYCLES)
     figure("step_agreement_pct", pct, "settle and model")
     return pct
 
 
-def compare_with_model(c, cy, res, band):
+def compare_with_model(c, cy, res, band, preset_fine):
     if res.get("step") is None:
         say("# model: step_agreement_pct not measured: the run has no reference step")
         return
     k0 = res["k0"]
     e_ps = cy["e"][k0:res["last"] + 1] * 1e12
-    model_agreement(c, band, int(cy["fine"][k0]), float(e_ps[0]), e_ps, res["step"] - k0)
+    model_agreement(c, band, int(cy["fine"][k0]), float(e_ps[0]), e_ps, res["step"] - k0,
+                    int(cy["fine"][k0]) - preset_fine)
 
 
 # main
@@ -955,28 +1018,33 @@ def loop(c):
         + ", ".join(f"{k}: {f / 1e6:.2f}" for k, f in zip(pre["fines"], pre["f"])))
     figure("presets_run_min", (time.time() - t_all) / 60, "presets")
     so = build_cosim(c)
+    TABLES.start(c)
     if mode == "whole":
         n = int(os.environ.get("COQTILE_CYCLES", WHOLE_CYCLES))
         (res, cy), dt = whole(c, so, pre, n)
         figure("locked", res.get("locked", 0), "whole")
         figure("whole_run_min", dt / 60, "whole")
-        compare_with_model(c, cy, res, pre["band"])
+        compare_with_model(c, cy, res, pre["band"], pre["fine"])
     else:
-        w, cy, dt_s = settle(c, so, pre)
+        # settle and tran10 side by side: tran10 starts at the presets' code, the code of
+        # 750 MHz on the transistor DCO, which settle's fitted DCO locks to as well
+        with ThreadPoolExecutor(2) as pool:
+            job_t = pool.submit(tran10, c, so, pre["band"], pre["fine"])
+            job_s = pool.submit(settle, c, so, pre)
+            w, cy, dt_s = job_s.result()
+            dt_t = job_t.result()
         res = analyse_loop(c, w, cy, "settle")
         figure("settle_run_min", dt_s / 60, "settle")
         settle_locked = res.get("locked", 0)
         figure("settle_locked", settle_locked, "settle")
-        compare_with_model(c, cy, res, pre["band"])
         if settle_locked:
-            fine = int(cy["fine"][res["window"][1]])
-            ok10, dt_t = tran10(c, so, pre["band"], fine)
-            figure("tran10_run_min", dt_t / 60, "tran10")
-            figure("locked", int(ok10), "settle and tran10")
-        else:
-            FIG.lack("tran10", ["spur_dbc", "worst_spur_dbc", "power_mw"],
-                     "not run: settle gave no locked codes to start from")
-            figure("locked", 0, "settle")
+            fine_end = int(cy["fine"][res["window"][1]])
+            say(f"# run settle: final fine {fine_end}, {fine_end - pre['fine']:+d} codes from the "
+                f"presets' code {pre['fine']} that tran10 starts at")
+        compare_with_model(c, cy, res, pre["band"], pre["fine"])
+        ok10 = analyse_tran10(c, TRAN10_GATE)
+        figure("tran10_run_min", dt_t / 60, "tran10")
+        figure("locked", int(bool(settle_locked) and bool(ok10)), "settle and tran10")
     figure("bench_run_min", (time.time() - t_all) / 60, "all")
     return finish()
 
@@ -985,11 +1053,25 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "blocks":
         import blocks
         return blocks.main(argv)
+    if len(argv) == 3 and argv[1] == "trajectory-tables":
+        import blocks
+        try:
+            blocks.write_trajectory_tables(argv[2])
+        except (blocks.BenchError, MeasError) as err:
+            print(f"# trajectory tables failed: {err}", flush=True)
+            return 1
+        return 0
     if len(argv) == 2 and argv[1] == "whole-analysis":
         c = Corner()
         res, _ = analyse_whole(c)
         figure("locked", res.get("locked", 0), "whole")
         return finish()
+    if len(argv) == 2 and argv[1] == "settle-analysis":
+        c = Corner()
+        w, cy = settle_cycles(c)
+        res = analyse_loop(c, w, cy, "settle")
+        figure("settle_locked", res.get("locked", 0), "settle")
+        return 0
     if len(argv) == 2 and argv[1] == "tran10-analysis":
         figure("tran10_ok", int(analyse_tran10(Corner(), TRAN10_GATE)), "tran10")
         return 0

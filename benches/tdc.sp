@@ -1,4 +1,4 @@
-* tdc bench: every threshold of the TDC's transfer to within 1 ps, clock arrivals, power
+* tdc bench: every code of the TDC's transfer, the 1st, 16th and 32nd thresholds to 1 ps, clock arrivals, power
 .include $ROOT/cells/tdc.spice
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
@@ -44,161 +44,382 @@ xl28 q28 0 0 vdd vdd ql28 sky130_fd_sc_hd__inv_1
 xl29 q29 0 0 vdd vdd ql29 sky130_fd_sc_hd__inv_1
 xl30 q30 0 0 vdd vdd ql30 sky130_fd_sc_hd__inv_1
 xl31 q31 0 0 vdd vdd ql31 sky130_fd_sc_hd__inv_1
-* start every conversion's operating point near the comparators' precharged state; it takes
-* ~25 Newton iterations instead of ~180, and every latch starts at q = 0
+* every latch starts at q = 0; the operating point goes straight to gmin stepping, because at ff
+* plain Newton fails after 100 iterations (2.4 s an operating point against 0.5 s); bypass skips
+* devices whose terminals have not moved (40 % faster, the 16th threshold unchanged at tt)
 .nodeset
-+ v(xdut.xc0.x)=1.42 v(xdut.xc0.y)=1.40 v(xdut.xc0.tail)=1.36 v(q0)=0 v(xdut.qb0)=1.8
-+ v(xdut.xc1.x)=1.42 v(xdut.xc1.y)=1.40 v(xdut.xc1.tail)=1.36 v(q1)=0 v(xdut.qb1)=1.8
-+ v(xdut.xc2.x)=1.42 v(xdut.xc2.y)=1.40 v(xdut.xc2.tail)=1.36 v(q2)=0 v(xdut.qb2)=1.8
-+ v(xdut.xc3.x)=1.42 v(xdut.xc3.y)=1.40 v(xdut.xc3.tail)=1.36 v(q3)=0 v(xdut.qb3)=1.8
-+ v(xdut.xc4.x)=1.42 v(xdut.xc4.y)=1.40 v(xdut.xc4.tail)=1.36 v(q4)=0 v(xdut.qb4)=1.8
-+ v(xdut.xc5.x)=1.42 v(xdut.xc5.y)=1.40 v(xdut.xc5.tail)=1.36 v(q5)=0 v(xdut.qb5)=1.8
-+ v(xdut.xc6.x)=1.42 v(xdut.xc6.y)=1.40 v(xdut.xc6.tail)=1.36 v(q6)=0 v(xdut.qb6)=1.8
-+ v(xdut.xc7.x)=1.42 v(xdut.xc7.y)=1.40 v(xdut.xc7.tail)=1.36 v(q7)=0 v(xdut.qb7)=1.8
-+ v(xdut.xc8.x)=1.42 v(xdut.xc8.y)=1.40 v(xdut.xc8.tail)=1.36 v(q8)=0 v(xdut.qb8)=1.8
-+ v(xdut.xc9.x)=1.42 v(xdut.xc9.y)=1.40 v(xdut.xc9.tail)=1.36 v(q9)=0 v(xdut.qb9)=1.8
-+ v(xdut.xc10.x)=1.42 v(xdut.xc10.y)=1.40 v(xdut.xc10.tail)=1.36 v(q10)=0 v(xdut.qb10)=1.8
-+ v(xdut.xc11.x)=1.42 v(xdut.xc11.y)=1.40 v(xdut.xc11.tail)=1.36 v(q11)=0 v(xdut.qb11)=1.8
-+ v(xdut.xc12.x)=1.42 v(xdut.xc12.y)=1.40 v(xdut.xc12.tail)=1.36 v(q12)=0 v(xdut.qb12)=1.8
-+ v(xdut.xc13.x)=1.42 v(xdut.xc13.y)=1.40 v(xdut.xc13.tail)=1.36 v(q13)=0 v(xdut.qb13)=1.8
-+ v(xdut.xc14.x)=1.42 v(xdut.xc14.y)=1.40 v(xdut.xc14.tail)=1.36 v(q14)=0 v(xdut.qb14)=1.8
-+ v(xdut.xc15.x)=1.42 v(xdut.xc15.y)=1.40 v(xdut.xc15.tail)=1.36 v(q15)=0 v(xdut.qb15)=1.8
-+ v(xdut.xc16.x)=1.42 v(xdut.xc16.y)=1.40 v(xdut.xc16.tail)=1.36 v(q16)=0 v(xdut.qb16)=1.8
-+ v(xdut.xc17.x)=1.42 v(xdut.xc17.y)=1.40 v(xdut.xc17.tail)=1.36 v(q17)=0 v(xdut.qb17)=1.8
-+ v(xdut.xc18.x)=1.42 v(xdut.xc18.y)=1.40 v(xdut.xc18.tail)=1.36 v(q18)=0 v(xdut.qb18)=1.8
-+ v(xdut.xc19.x)=1.42 v(xdut.xc19.y)=1.40 v(xdut.xc19.tail)=1.36 v(q19)=0 v(xdut.qb19)=1.8
-+ v(xdut.xc20.x)=1.42 v(xdut.xc20.y)=1.40 v(xdut.xc20.tail)=1.36 v(q20)=0 v(xdut.qb20)=1.8
-+ v(xdut.xc21.x)=1.42 v(xdut.xc21.y)=1.40 v(xdut.xc21.tail)=1.36 v(q21)=0 v(xdut.qb21)=1.8
-+ v(xdut.xc22.x)=1.42 v(xdut.xc22.y)=1.40 v(xdut.xc22.tail)=1.36 v(q22)=0 v(xdut.qb22)=1.8
-+ v(xdut.xc23.x)=1.42 v(xdut.xc23.y)=1.40 v(xdut.xc23.tail)=1.36 v(q23)=0 v(xdut.qb23)=1.8
-+ v(xdut.xc24.x)=1.42 v(xdut.xc24.y)=1.40 v(xdut.xc24.tail)=1.36 v(q24)=0 v(xdut.qb24)=1.8
-+ v(xdut.xc25.x)=1.42 v(xdut.xc25.y)=1.40 v(xdut.xc25.tail)=1.36 v(q25)=0 v(xdut.qb25)=1.8
-+ v(xdut.xc26.x)=1.42 v(xdut.xc26.y)=1.40 v(xdut.xc26.tail)=1.36 v(q26)=0 v(xdut.qb26)=1.8
-+ v(xdut.xc27.x)=1.42 v(xdut.xc27.y)=1.40 v(xdut.xc27.tail)=1.36 v(q27)=0 v(xdut.qb27)=1.8
-+ v(xdut.xc28.x)=1.42 v(xdut.xc28.y)=1.40 v(xdut.xc28.tail)=1.36 v(q28)=0 v(xdut.qb28)=1.8
-+ v(xdut.xc29.x)=1.42 v(xdut.xc29.y)=1.40 v(xdut.xc29.tail)=1.36 v(q29)=0 v(xdut.qb29)=1.8
-+ v(xdut.xc30.x)=1.42 v(xdut.xc30.y)=1.40 v(xdut.xc30.tail)=1.36 v(q30)=0 v(xdut.qb30)=1.8
-+ v(xdut.xc31.x)=1.42 v(xdut.xc31.y)=1.40 v(xdut.xc31.tail)=1.36 v(q31)=0 v(xdut.qb31)=1.8
-.options method=trap
++ v(q0)=0 v(xdut.qb0)={vdd}
++ v(q1)=0 v(xdut.qb1)={vdd}
++ v(q2)=0 v(xdut.qb2)={vdd}
++ v(q3)=0 v(xdut.qb3)={vdd}
++ v(q4)=0 v(xdut.qb4)={vdd}
++ v(q5)=0 v(xdut.qb5)={vdd}
++ v(q6)=0 v(xdut.qb6)={vdd}
++ v(q7)=0 v(xdut.qb7)={vdd}
++ v(q8)=0 v(xdut.qb8)={vdd}
++ v(q9)=0 v(xdut.qb9)={vdd}
++ v(q10)=0 v(xdut.qb10)={vdd}
++ v(q11)=0 v(xdut.qb11)={vdd}
++ v(q12)=0 v(xdut.qb12)={vdd}
++ v(q13)=0 v(xdut.qb13)={vdd}
++ v(q14)=0 v(xdut.qb14)={vdd}
++ v(q15)=0 v(xdut.qb15)={vdd}
++ v(q16)=0 v(xdut.qb16)={vdd}
++ v(q17)=0 v(xdut.qb17)={vdd}
++ v(q18)=0 v(xdut.qb18)={vdd}
++ v(q19)=0 v(xdut.qb19)={vdd}
++ v(q20)=0 v(xdut.qb20)={vdd}
++ v(q21)=0 v(xdut.qb21)={vdd}
++ v(q22)=0 v(xdut.qb22)={vdd}
++ v(q23)=0 v(xdut.qb23)={vdd}
++ v(q24)=0 v(xdut.qb24)={vdd}
++ v(q25)=0 v(xdut.qb25)={vdd}
++ v(q26)=0 v(xdut.qb26)={vdd}
++ v(q27)=0 v(xdut.qb27)={vdd}
++ v(q28)=0 v(xdut.qb28)={vdd}
++ v(q29)=0 v(xdut.qb29)={vdd}
++ v(q30)=0 v(xdut.qb30)={vdd}
++ v(q31)=0 v(xdut.qb31)={vdd}
+.options method=trap noopiter bypass=1
 .control
 set noaskquit
 
-* supply value for the pulse sources, from the operating point
+* vectors made here, in the constant plot, outlive each analysis's plot
 let vdd_v = 0
+let tread = 0
+let dec = 0
+let df = 0
+let vh = 0
+let bad = 0
+let conv = 0
+let undecided = 0
+let phase = 0
+let ecur = 0
+let go = 0
+let run = 0
+let c = 0
+let found = 0
+let ea = 0
+let eb = 0
+let ca = 0
+let cb = 0
+let emin = 0
+let emax = 0
+let cmin = 0
+let cmax = 0
+let i = 0
+let s = 0
+let f = 0
+let wmax = 0
+let kw = 0
+let k = 0
+let j = 0
+let tr = 0
+let tfbv = 0
 let tstop = 0
+let code = 0
+let und = 0
+let amin = 0
+let tv = 0
+let tfb2 = 0
+let tq = 0
+let t_valid_ns = 0
+let split_skew_ps = 0
+let power_mw = 0
+let amax = 0
+let skew_max = 0
+let shift_max = 0
+let nmax = 0
+
+* supply, from the operating point
 op
 let vdd_v = v(vdd_s)
+let vh = vdd_v / 2
 destroy $curplot
-let lo = vector(32)*0 - 400e-12
-let hi = vector(32)*0 + 400e-12
-let seen = vector(33)*0
-let qv = vector(32)*0
-let conv = 0
-let code = 0
-let k = 0
-let kw = 0
-let wmax = 1
-let tfbv = 0
-let dir = 1
-let ecur = 0
-let sat = 0
-let bad = 0
 
-* coarse sweep from e = 0 outwards in 16 ps steps, on each side up to the first saturated code.
-* A code of 0 (32) puts every threshold above (below) e, so one saturated conversion a side is enough.
-* Each conversion runs 1.2 ns past fb's edge, which holds the latched code at ss.
-let dir = 1
-while dir gt -2
-  let ecur = 0
-  if dir lt 0
-    let ecur = -16e-12
+* per comparator k: the highest error read 0 and the lowest read 1 (+-1 ns: none yet)
+let lo = vector(32)*0 - 1e-9
+let hi = vector(32)*0 + 1e-9
+let seen = vector(33)*0
+let nmax = 160
+let ce = vector(160)*0
+let cc = vector(160)*0
+let qv = vector(32)*0
+let arr = vector(96)*0
+let codes = vector(3)*0 - 1
+let conv = 0
+let bad = 0
+let undecided = 0
+let tread = 2.7e-9
+let phase = 1
+let ecur = 0
+let go = 1
+save fb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ xdut.ck0 xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ck12 xdut.ck13 xdut.ck14 xdut.ck15
++ xdut.ck16 xdut.ck17 xdut.ck18 xdut.ck19 xdut.ck20 xdut.ck21 xdut.ck22 xdut.ck23 xdut.ck24 xdut.ck25 xdut.ck26 xdut.ck27 xdut.ck28 xdut.ck29 xdut.ck30 xdut.ck31
++ xdut.xc0.sa xdut.xc0.sb xdut.xc1.sa xdut.xc1.sb xdut.xc2.sa xdut.xc2.sb xdut.xc3.sa xdut.xc3.sb xdut.xc4.sa xdut.xc4.sb xdut.xc5.sa xdut.xc5.sb xdut.xc6.sa xdut.xc6.sb xdut.xc7.sa xdut.xc7.sb
++ xdut.xc8.sa xdut.xc8.sb xdut.xc9.sa xdut.xc9.sb xdut.xc10.sa xdut.xc10.sb xdut.xc11.sa xdut.xc11.sb xdut.xc12.sa xdut.xc12.sb xdut.xc13.sa xdut.xc13.sb xdut.xc14.sa xdut.xc14.sb xdut.xc15.sa xdut.xc15.sb
++ xdut.xc16.sa xdut.xc16.sb xdut.xc17.sa xdut.xc17.sb xdut.xc18.sa xdut.xc18.sb xdut.xc19.sa xdut.xc19.sb xdut.xc20.sa xdut.xc20.sb xdut.xc21.sa xdut.xc21.sb xdut.xc22.sa xdut.xc22.sb xdut.xc23.sa xdut.xc23.sb
++ xdut.xc24.sa xdut.xc24.sb xdut.xc25.sa xdut.xc25.sb xdut.xc26.sa xdut.xc26.sb xdut.xc27.sa xdut.xc27.sb xdut.xc28.sa xdut.xc28.sb xdut.xc29.sa xdut.xc29.sb xdut.xc30.sa xdut.xc30.sb xdut.xc31.sa xdut.xc31.sb
+
+* Every code first: each unseen code is aimed at between the nearest conversions below and above
+* it, in proportion to their codes, or a step beyond the last one outside them. A code whose
+* neighbours close to within 0.5 ps without it is counted missing. Then the 1st, 16th and 32nd
+* thresholds are halved to 1 ps brackets; every other threshold keeps the bracket its neighbouring
+* codes left (bracket_max_ps).
+while go gt 0
+  let run = 0
+  if conv eq 0
+    let run = 1
   end
-  let sat = 0
-  while sat lt 1
-    let tfbv = 400e-12 + ecur
-    let tstop = 1.6e-9 + ecur
-    alter @vfb[pulse] = [ 0 $&vdd_v $&tfbv 60p 60p 3n 5n ]
-    save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
+  while run eq 0
+    if phase eq 1
+      let c = 0
+      let found = 0
+      while found eq 0
+        if c gt 32
+          let found = 1
+        else
+          if seen[c] eq 0
+            let found = 1
+          else
+            let c = c + 1
+          end
+        end
+      end
+      if c gt 32
+        let phase = 2
+      else
+        let ea = -1
+        let eb = 1
+        let ca = -1
+        let cb = 33
+        let emin = 1
+        let emax = -1
+        let cmin = 0
+        let cmax = 0
+        let i = 0
+        while i lt conv
+          if cc[i] lt c
+            if ce[i] gt ea
+              let ea = ce[i]
+              let ca = cc[i]
+            end
+          end
+          if cc[i] gt c
+            if ce[i] lt eb
+              let eb = ce[i]
+              let cb = cc[i]
+            end
+          end
+          if ce[i] lt emin
+            let emin = ce[i]
+            let cmin = cc[i]
+          end
+          if ce[i] gt emax
+            let emax = ce[i]
+            let cmax = cc[i]
+          end
+          let i = i + 1
+        end
+        let s = 15e-12
+        if cmax gt cmin
+          let s = (emax - emin) / (cmax - cmin)
+        end
+        if ca ge 0
+          if cb le 32
+            if eb - ea lt 0.5e-12
+              let seen[c] = -1
+            else
+              let f = (c - ca) / (cb - ca)
+              if f lt 0.2
+                let f = 0.2
+              end
+              if f gt 0.8
+                let f = 0.8
+              end
+              let ecur = ea + f * (eb - ea)
+              let run = 1
+            end
+          else
+            let ecur = ea + (c - ca) * s
+            if c eq 32
+              let ecur = ecur + s
+            end
+            let run = 1
+          end
+        else
+          let ecur = eb - (cb - c) * s
+          if c eq 0
+            let ecur = ecur - s
+          end
+          let run = 1
+        end
+        if run gt 0
+          if abs(ecur) gt 450e-12
+            let seen[c] = -1
+            let bad = 1
+            let run = 0
+          end
+        end
+      end
+    end
+    if phase eq 2
+      let wmax = 1.001e-12
+      let kw = -1
+      let k = 0
+      while k lt 32
+        if k eq 0 | k eq 15 | k eq 31
+          if hi[k] - lo[k] gt wmax
+            let wmax = hi[k] - lo[k]
+            let kw = k
+          end
+        end
+        let k = k + 1
+      end
+      if kw lt 0
+        let run = 2
+      else
+        if hi[kw] gt 0.9e-9 | lo[kw] lt -0.9e-9
+          let bad = 1
+          let run = 2
+        else
+          let ecur = (lo[kw] + hi[kw]) / 2
+          let run = 1
+        end
+      end
+    end
+  end
+  if conv ge nmax
+    let bad = 1
+    let run = 2
+  end
+  if run eq 2
+    let go = 0
+  else
+
+    * One conversion from the operating point, fb's source ecur after ref's, read 2.7 ns after fb:
+    * fb and the comparator clocks stay high two DCO periods in the macro (2.67 ns at 750 MHz), and
+    * near its threshold a comparator follows the moving taps for over 1 ns before it latches.
+    let tr = 100e-12
+    if ecur lt 0
+      let tr = 100e-12 - ecur
+    end
+    let tfbv = tr + ecur
+    let tstop = tfbv + tread
+    alter @vref[pulse] = [ 0 $&vdd_v $&tr 60p 60p 4n 8n ]
+    alter @vfb[pulse] = [ 0 $&vdd_v $&tfbv 60p 60p 3n 8n ]
     tran 2p $&tstop 0 20p
+
+    * decided: q at a rail, and sa and sb a quarter of the supply apart on its side. One that
+    * leaned to 0 at its clock can hold sb near 0.75 V, sa near 1.6 V and q = 0 to the read.
     let code = 0
+    let und = 0
     let k = 0
     while k lt 32
       let qq = v(q$&k)
-      let qv[k] = qq[length(qq)-1] gt 0.9
+      let qf = qq[length(qq)-1]
+      set kn = "$&k"
+      let dd = v(xdut.xc{$kn}.sb) - v(xdut.xc{$kn}.sa)
+      let df = dd[length(dd)-1]
+      let qv[k] = qf gt vh
       let code = code + qv[k]
-      if qv[k] gt 0.5
+      let dec = 0
+      if df gt 0.25 * vdd_v
+        if qf gt 0.8 * vdd_v
+          let dec = 1
+        end
+      end
+      if df lt -0.25 * vdd_v
+        if qf lt 0.2 * vdd_v
+          let dec = 1
+        end
+      end
+      if dec eq 0
+        let und = 1
+        if ecur gt lo[k]
+          let lo[k] = ecur
+        end
         if ecur lt hi[k]
           let hi[k] = ecur
         end
       else
-        if ecur gt lo[k]
-          let lo[k] = ecur
+        if qv[k] gt 0.5
+          if ecur lt hi[k]
+            let hi[k] = ecur
+          end
+        else
+          if ecur gt lo[k]
+            let lo[k] = ecur
+          end
         end
       end
       let k = k + 1
     end
-    let seen[code] = 1
-    let conv = conv + 1
-    destroy $curplot
+    * a conversion with an undecided comparator is not counted as producing its code, and lies
+    * between the two codes it could become for the aim; the comparator's bracket closes on it
+    let ce[conv] = ecur
+    let cc[conv] = code
+    if und gt 0
+      let undecided = undecided + 1
+      let cc[conv] = code + 0.5
+    else
+      let seen[code] = 1
+    end
+
+    * clock arrivals at vdd/2 after fb's: the first conversion, the first at code 0 and at code 32
+    let j = -1
+    if conv eq 0
+      let j = 1
+    end
     if code eq 0
-      let sat = 1
+      if codes[0] lt 0
+        let j = 0
+      end
     end
     if code eq 32
-      let sat = 1
-    end
-    if abs(ecur) gt 380e-12
-      let sat = 1
-      let bad = 1
-    end
-    let ecur = ecur + dir*16e-12
-  end
-  let dir = dir - 2
-end
-
-* bisection: halve the widest bracket until every one is within 2 ps
-let wmax = 1
-while wmax gt 2.001e-12
-  let wmax = 0
-  let kw = 0
-  let k = 0
-  while k lt 32
-    if hi[k] - lo[k] gt wmax
-      let wmax = hi[k] - lo[k]
-      let kw = k
-    end
-    let k = k + 1
-  end
-  if wmax gt 2.001e-12
-    let ecur = (lo[kw] + hi[kw]) / 2
-    let tfbv = 400e-12 + ecur
-    let tstop = 1.6e-9 + ecur
-    alter @vfb[pulse] = [ 0 $&vdd_v $&tfbv 60p 60p 3n 5n ]
-    save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-    tran 2p $&tstop 0 20p
-    let code = 0
-    let k = 0
-    while k lt 32
-      let qq = v(q$&k)
-      let qv[k] = qq[length(qq)-1] gt 0.9
-      let code = code + qv[k]
-      if qv[k] gt 0.5
-        if ecur lt hi[k]
-          let hi[k] = ecur
-        end
-      else
-        if ecur gt lo[k]
-          let lo[k] = ecur
-        end
+      if codes[2] lt 0
+        let j = 2
       end
-      let k = k + 1
     end
-    let seen[code] = 1
+    if j ge 0
+      let codes[j] = code
+      let amin = 1e6
+      let amax = -1e6
+      let tfbm = -1
+      meas tran tfbm when v(fb)=$&vh rise=1
+      if tfbm lt 0
+        let bad = 1
+      end
+      let k = 0
+      while k lt 32
+        let tck = -1
+        meas tran tck when v(xdut.ck$&k)=$&vh rise=1
+        if tck lt 0
+          let bad = 1
+        end
+        let arr[32*j + k] = (tck - tfbm) * 1e12
+        if arr[32*j + k] lt amin
+          let amin = arr[32*j + k]
+        end
+        if arr[32*j + k] gt amax
+          let amax = arr[32*j + k]
+        end
+        let k = k + 1
+      end
+      if amax - amin gt skew_max
+        let skew_max = amax - amin
+      end
+    end
     let conv = conv + 1
     destroy $curplot
   end
 end
 
-* figures: threshold k+1 is the middle of comparator k's bracket (ps)
+* figures: threshold k+1 is the middle of comparator k's bracket (ps). The 1st, 16th and 32nd
+* are within 0.5 ps, so step_ps within 0.03 ps and span_ps and zero_ps within 0.5 ps. The others
+* are within half their bracket (up to bracket_max_ps / 2, about half a step), so step_min_ps,
+* step_max_ps and dnl_max_lsb are coarse.
 let th = (lo + hi) / 2 * 1e12
 let step_ps = (th[31] - th[0]) / 31
 let span_ps = th[31]
@@ -209,7 +430,9 @@ let zero_ps = th[15]
 let nseen = 0
 let k = 0
 while k lt 33
-  let nseen = nseen + seen[k]
+  if seen[k] gt 0
+    let nseen = nseen + 1
+  end
   let k = k + 1
 end
 let missing_codes = 33 - nseen
@@ -229,9 +452,10 @@ end
 let step_min_ps = smin
 let step_max_ps = smax
 let dnl_max_lsb = max(abs(smax/step_ps - 1), abs(smin/step_ps - 1))
-let bracket_max_ps = wmax * 1e12
+let bracket_max_ps = vecmax(hi - lo) * 1e12
 let conversions = conv
 print th
+print (hi - lo) * 1e12
 echo "step_ps = $&step_ps"
 echo "span_ps = $&span_ps"
 echo "missing_codes = $&missing_codes"
@@ -241,58 +465,14 @@ echo "step_max_ps = $&step_max_ps"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "bracket_max_ps = $&bracket_max_ps"
 echo "conversions = $&conversions"
+echo "undecided = $&undecided"
 
-* clock arrivals: every comparator's clock at vdd/2 after fb's, with every comparator resolving
-* low (e = -300 ps), the code at the zero (e = zero_ps) and every comparator resolving high (+300 ps)
-let vh = vdd_v / 2
-let arr = vector(96)*0
-let codes = vector(3)*0
-let skew_max = 0
-let shift_max = 0
-let j = 0
-while j lt 3
-  let ecur = (j - 1) * 300e-12
-  if j eq 1
-    let ecur = zero_ps * 1e-12
-  end
-  let tfbv = 400e-12 + ecur
-  let tstop = 1.6e-9 + ecur
-  alter @vfb[pulse] = [ 0 $&vdd_v $&tfbv 60p 60p 3n 5n ]
-  save fb xdut.ck0 xdut.ck1 xdut.ck2 xdut.ck3 xdut.ck4 xdut.ck5 xdut.ck6 xdut.ck7 xdut.ck8 xdut.ck9 xdut.ck10 xdut.ck11 xdut.ck12 xdut.ck13 xdut.ck14 xdut.ck15 xdut.ck16 xdut.ck17 xdut.ck18 xdut.ck19 xdut.ck20 xdut.ck21 xdut.ck22 xdut.ck23 xdut.ck24 xdut.ck25 xdut.ck26 xdut.ck27 xdut.ck28 xdut.ck29 xdut.ck30 xdut.ck31 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-  tran 2p $&tstop 0 20p
-  let tfbm = -1
-  meas tran tfbm when v(fb)=$&vh rise=1
-  if tfbm lt 0
+let k = 0
+while k lt 3
+  if codes[k] lt 0
     let bad = 1
   end
-  let code = 0
-  let amin = 1e6
-  let amax = -1e6
-  let k = 0
-  while k lt 32
-    let tck = -1
-    meas tran tck when v(xdut.ck$&k)=$&vh rise=1
-    if tck lt 0
-      let bad = 1
-    end
-    let a = (tck - tfbm) * 1e12
-    let arr[32*j + k] = a
-    if a lt amin
-      let amin = a
-    end
-    if a gt amax
-      let amax = a
-    end
-    let qq = v(q$&k)
-    let code = code + (qq[length(qq)-1] gt 0.9)
-    let k = k + 1
-  end
-  if amax - amin gt skew_max
-    let skew_max = amax - amin
-  end
-  let codes[j] = code
-  destroy $curplot
-  let j = j + 1
+  let k = k + 1
 end
 let c0 = codes[0]
 let c1 = codes[1]
@@ -304,9 +484,8 @@ while k lt 32
   let a1 = arr[32 + k]
   let a2 = arr[64 + k]
   echo "clock $&k $&a0 $&a1 $&a2"
-  let d = abs(arr[64 + k] - arr[k])
-  if d gt shift_max
-    let shift_max = d
+  if abs(a2 - a0) gt shift_max
+    let shift_max = abs(a2 - a0)
   end
   let k = k + 1
 end
@@ -316,7 +495,9 @@ echo "clock_skew_ps = $&clock_skew_ps"
 echo "clock_shift_ps = $&clock_shift_ps"
 echo "range_fault = $&bad"
 
-* power and code-valid time at 50 MHz: two conversions, e = +200 ps then -200 ps
+* power and code-valid time at 50 MHz: two conversions, e = +200 ps then -200 ps, power over the
+* second 20 ns cycle. The quiet current depends on the phase and settles over several ns (232 uA
+* at the operating point, 112 uA 2-2.7 ns after ref fell), so the cycle is simulated whole.
 alter @vref[pulse] = [ 0 $&vdd_v 400p 60p 60p 10n 20n ]
 alter @vfb[pulse] = [ 0 $&vdd_v 600p 60p 60p 3n 19.6n ]
 save fb vdd xdut.start xdut.startb vsup#branch q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23

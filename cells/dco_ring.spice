@@ -15,17 +15,22 @@ cw_r2 r2 vssa 155f
 cw_r3 r3 vssa 155f
 
 * header and foot
-* 2x min length for flicker, 8:1 copies of the coarse dac current onto both rails
-xmpd vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the coarse dac current onto both rails: 2:1 from the pmos diode, and through an nmos diode carrying twice
+* it, so the diodes carry 4x and 8x the first cut's current and their relative noise is lower. The header
+* is at 2x min length and the foot pair at l=1 for flicker; a foot at l=1.2 and 4x the width slowed the
+* rails' common mode (the frequency drifted for 15 ns from the operating point). The foot has 59 units for
+* the diode's 64, because the header loses ~7 % of its 2:1 at its low drain voltage: with a foot matched to
+* its diode the rails sat 0.1 V lower and the duty was 55 % at tt and 59 % at ff
+xmpd vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmph vsp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpm vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnd vn vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnt vsn vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2:1 copies of the fine dac current, so the fine unit is 4x the 8:1 unit for the same step
+xmpm vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnd vn vn vssa vssa sky130_fd_pr__nfet_01v8 w=3.3 l=1 m=64 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xmnt vsn vn vssa vssa sky130_fd_pr__nfet_01v8 w=3.3 l=1 m=59 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* 2:1 copies of the fine dac current onto both rails
 xmpdf vpf vpf vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmphf vsp vpf vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a quarter into mnd, which the foot multiplies by 8
-xmpmf vn vpf vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* twice into mnd, which the foot returns
+xmpmf vn vpf vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ~300 um of met2 rail each, taken as 0.45 of the device c (vsp ~270 fF with the ring pmos sources and the mph and
 * mphf drains, vsn ~170 fF)
 cw_vsp vsp vssa 120f
@@ -36,26 +41,30 @@ cw_vn vn vssa 10f
 cw_vpf vpf vssa 10f
 
 * coarse dac
-* base leg, always on, ~40 uA for the lowest band (~220 MHz at tt)
-xmb0 vp ibn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* band legs ~10 uA an lsb (~0.5 of the fine span, so adjacent bands overlap ~50 %)
-xlb0 nb0 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlb1 nb1 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 m=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xlb2 nb2 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xlb3 nb3 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 m=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xlb4 nb4 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 m=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* switches < 10 mV
-xsb0 vp band0 nb0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsb1 vp band1 nb1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsb2 vp band2 nb2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsb3 vp band3 nb3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsb4 vp band4 nb4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* legs at l=1.2 for flicker, each one device scaled in width (the kit draws mismatch per instance); at
+* l=2.4 a leg's drain took ~100 fC from vp when its band bit rose, and the first cycle after a band step
+* ran 30 % fast
+* base leg, always on, ~150 uA for the lowest band (~220 MHz at tt)
+xmb0 vp ibn vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1.2 m=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* band legs ~48 uA an lsb (~0.5 of the fine span, so adjacent bands overlap ~50 %); 1.33x the base leg's
+* width per unit gives the first cut's band step, whose narrow l=0.3 legs ran above their width ratio
+xlb0 nb0 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=10.6 l=1.2 m=1 ad=3.074 as=3.074 pd=21.78 ps=21.78
+xlb1 nb1 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=21.2 l=1.2 m=1 ad=6.148 as=6.148 pd=42.98 ps=42.98
+xlb2 nb2 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=42.4 l=1.2 m=1 ad=12.296 as=12.296 pd=85.38 ps=85.38
+xlb3 nb3 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=84.8 l=1.2 m=1 ad=24.592 as=24.592 pd=170.18 ps=170.18
+xlb4 nb4 ibn vssa vssa sky130_fd_pr__nfet_01v8 w=169.6 l=1.2 m=1 ad=49.184 as=49.184 pd=339.78 ps=339.78
+* switches 4x the first cut's for 4x its leg current: < 80 mV at band 31
+xsb0 vp band0 nb0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb1 vp band1 nb1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb2 vp band2 nb2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb3 vp band3 nb3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb4 vp band4 nb4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fine dac bias
 * every fine leg is one device at l=9 and w >= 7 um, all in one model bin of the kit, so that leg
 * currents scale with width and the kit draws mismatch on each leg's whole area
 * ~20 uA from ibp into a diode of 91 units: 0.22 uA a unit
-xmpf vbf ibp vdda vdda sky130_fd_pr__pfet_01v8 w=13.3 l=1 m=1 ad=3.86 as=3.86 pd=27.18 ps=27.18
+xmpf vbf ibp vdda vdda sky130_fd_pr__pfet_01v8 w=13.3 l=1 m=1 ad=3.857 as=3.857 pd=27.18 ps=27.18
 xmnf vbf vbf vssa vssa sky130_fd_pr__nfet_01v8 w=43 l=9 m=1 ad=12.47 as=12.47 pd=86.58 ps=86.58
 cw_vbf vbf vssa 15f
 * bits 0-3 run at 1/16 of the density on vbs, from a 16-unit leg copied 1:1 into a diode of 16 sub-units

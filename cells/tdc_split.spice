@@ -33,10 +33,11 @@ Xd3n vss leaf3 vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=
 Xd3p vdd leaf3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 cw_leaf3 leaf3 vss 5f  $ ~65 um met1
 
-* The stop path leaves out two line stages, which the comparators' ~80 ps decision stands for.
-* The decision does not scale with the line over the corners, so the 16th threshold rises by
-* ~26 ps from tt to ss, and this load on leaf 0 centres it between them.
-Xtrim vss x vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ~5 ps at tt: splits the zero's ~26 ps spread between tt and ss
+* The stop path leaves out two line stages, which the comparators' decision stands for. The
+* decision does not scale with the line over the corners, and read once latched the 16th
+* threshold falls by ~17 ps from tt to ss and rises by ~5 ps to ff; this load on leaf 0 centres
+* it between them.
+Xtrim vss x vss vss sky130_fd_pr__nfet_01v8 w=25.0 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ centres the zero, read once latched: +6 ps tt, -11 ss, +11 ff, 0 at ss -40 C
 
 * splitter, first level: inverter and an always-on transmission gate, coupled
 Xi1n xa x vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ as a line stage

@@ -15,6 +15,16 @@ phase's noise as one process scaled by the bias, so it is an upper bound when
 devices of opposite sensitivity share a node.  Then S_x = S_dxdt / (2 pi fm)^2
 and L(fm) = (f0 / fm)^2 S_dxdt(fm) / 2, in dBc/Hz.
 
+By source.  Each device's noise is its own process, so with P_d(f, x) its share
+of S(f, x) and s_d(x) = +-1 the sign of its path to g at phase x, the
+baseband term is summed over the devices instead:
+
+    S_dxdt(fm) = sum_d (mean_x s_d sqrt P_d(fm, x))^2
+                 + mean_x P_d(fw, x) - (mean_x s_d sqrt P_d(fw, x))^2
+
+A ring device that pulls a node up on one edge and down on the other then
+cancels in part, and independent devices add in power.
+
 Crossing.  A threshold circuit with input-referred noise v_n(f) at its trip
 point, crossed at slew SR, moves its output edge by sigma_t = sigma_v / SR,
 with sigma_v^2 the integral of v_n^2 over the circuit's noise bandwidth
@@ -43,6 +53,63 @@ def read_spectrum(path, name="onoise_spectrum"):
     return f, s
 
 
+def _read_whole(p):
+    """read_wrdata for `wrdata file all`, which repeats the frequency among the
+    vectors: a second frequency column equal to the first is dropped."""
+    if not p.is_file():
+        raise MeasError(f"{p}: no such file")
+    lines = [ln.split() for ln in p.read_text(encoding="ascii", errors="replace").splitlines()
+             if ln.strip()]
+    if len(lines) < 3:
+        raise MeasError(f"{p}: {max(len(lines) - 1, 0)} data rows, need at least 2")
+    names = [n.lower() for n in lines[0]]
+    if names[0] != "frequency":
+        raise MeasError(f"{p}: first column is '{names[0]}', expected 'frequency'")
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError:
+        raise MeasError(f"{p}: non-numeric field") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasError(f"{p}: rows do not match the {len(names)} names of the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{p}: non-finite value")
+    out = {}
+    for k, n in enumerate(names):
+        if n in out:
+            if n != "frequency" or not np.array_equal(out[n], data[:, k]):
+                raise MeasError(f"{p}: duplicate column '{n}'")
+            continue
+        out[n] = data[:, k]
+    if np.any(np.diff(out["frequency"]) <= 0):
+        raise MeasError(f"{p}: frequencies must rise")
+    return out
+
+
+def read_sources(path, tol=0.02):
+    """(frequency, {source: spectrum}) from a wrdata file of a whole noise plot
+    (`noise ... 1`, `wrdata file all`).  A source is a vector named onoise...
+    that is no other vector's component (its name and a suffix after '.' or
+    '_'); the sources' powers must add up to onoise_spectrum's within tol."""
+    d = _read_whole(Path(path))
+    f = d["frequency"]
+    if np.any(f <= 0):
+        raise MeasError(f"{path}: frequencies must be positive")
+    total = column(d, "onoise_spectrum") ** 2
+    names = {k for k in d if k.startswith("onoise") and k != "onoise_spectrum"}
+    out = {}
+    for k in names:
+        if not any(k[:i] in names for i, ch in enumerate(k) if ch in "._"):
+            out[k] = d[k]
+    if not out:
+        raise MeasError(f"{path}: no noise source beside onoise_spectrum")
+    if any(np.any(v < 0) for v in out.values()):
+        raise MeasError(f"{path}: negative noise density in a source")
+    parts = sum(v ** 2 for v in out.values())
+    if np.any(np.abs(parts - total) > tol * total):
+        raise MeasError(f"{path}: the sources' powers do not add up to onoise_spectrum")
+    return f, out
+
+
 def _loglog(f, s, x):
     if x < f[0] or x > f[-1]:
         raise MeasError(f"{x:.4g} Hz lies outside the spectrum ({f[0]:.4g}-{f[-1]:.4g} Hz)")
@@ -66,8 +133,34 @@ def dxdt_psd(f, psd, fm, fw):
     return low + folded
 
 
-def phase_noise(f, psd, f0, offsets, fw):
-    """L(fm) in dBc/Hz at each offset."""
+def dxdt_psd_sources(f, psd, sign, fm, fw):
+    """S_dxdt at offset fm (1/Hz) from psd[d, m, :], the share of g's PSD from
+    source d at phase m, and sign[d, m], the sign of that source's path to g."""
+    f = _check.as_float(f, "frequencies")
+    p = _check.as_float(psd, "noise PSD")
+    s = _check.as_float(sign, "signs")
+    if p.ndim != 3 or p.shape[2] != f.size or p.shape[1] < 2:
+        raise MeasError(f"noise PSD must be sources x phases x {f.size} frequencies, got {p.shape}")
+    if s.shape != p.shape[:2]:
+        raise MeasError(f"signs must be sources x phases {p.shape[:2]}, got {s.shape}")
+    if np.any(np.abs(s) != 1):
+        raise MeasError("every sign must be +1 or -1")
+    if np.any(p < 0):
+        raise MeasError("negative noise PSD")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasError("frequencies must be positive and rising")
+    total = 0.0
+    for rows, signs in zip(p, s):
+        at_m = np.array([_loglog(f, row, fm) for row in rows])
+        at_w = np.array([_loglog(f, row, fw) for row in rows])
+        total += np.mean(signs * np.sqrt(at_m)) ** 2
+        total += np.mean(at_w) - np.mean(signs * np.sqrt(at_w)) ** 2
+    return float(total)
+
+
+def phase_noise(f, psd, f0, offsets, fw, sign=None):
+    """L(fm) in dBc/Hz at each offset: from g's PSD a phase, or with sign given
+    from each source's share of it (dxdt_psd_sources)."""
     f0 = _check.scalar(f0, "carrier")
     if f0 <= 0:
         raise MeasError("carrier must be positive")
@@ -75,7 +168,10 @@ def phase_noise(f, psd, f0, offsets, fw):
     for fm in _check.as_float(offsets, "offsets").ravel():
         if fm <= 0:
             raise MeasError("offsets must be positive")
-        s = dxdt_psd(f, psd, fm, fw)
+        if sign is None:
+            s = dxdt_psd(f, psd, fm, fw)
+        else:
+            s = dxdt_psd_sources(f, psd, sign, fm, fw)
         out.append(10 * np.log10(max((f0 / fm) ** 2 * s / 2, 1e-300)))
     return np.array(out)
 

@@ -206,10 +206,11 @@ int main(int argc, char** argv) {
   const Tables& ff = corners[1];
 
   run("calibration_fails_out_of_range", [&](Scenario& s) {
-    // every band 40 % slower: the top band stops short of 750 MHz
+    // every band slowed alike, so that the top band stops at 700 MHz, short of 750 MHz
     Tables slow = ss;
+    const double scale = 700e6 / ss.dco_hz(31, 511);
     for (auto& rows : slow.dco)
-      for (auto& r : rows) r.second *= 0.55;
+      for (auto& r : rows) r.second *= scale;
     s.check(slow.dco_hz(31, 511) < 740e6, "the slowed table still reaches 750 MHz");
     auto loop = locked_at(s, slow, level_of_mhz(600));
     uint16_t st = loop->read(STATUS);

@@ -41,10 +41,13 @@ Loop::Loop(const Tables& tables, double duty) : tab_(&tables), duty_(duty) {
   dco_ = Dco(tab_->dco_settle_ns * 1e-9, tab_->dco_hz(code_band_, code_fine_));
   next_boundary_ = n_count_;
   schedule_divider();
-  set_phase_noise(true);
+  // a trajectory's tables carry no phase noise, and the trajectory runs without it
+  set_phase_noise(!tables.trajectory_only);
 }
 
 void Loop::set_phase_noise(bool on) {
+  if (on && tab_->trajectory_only)
+    throw std::runtime_error(tab_->file + " carries no phase noise (scope trajectory)");
   if (on && !noise_) noise_ = std::make_unique<FrequencyNoise>(tab_->dco_pn, noise_carrier_hz, tref_s, noise_seed);
   if (!on) noise_.reset();
   noise_y_ = 0;

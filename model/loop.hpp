@@ -44,6 +44,7 @@ class Loop {
   void set_phase_noise(bool on);
   // holds the noise at zero without losing its place (a quiet window for a settling figure)
   void pause_phase_noise(bool paused) { noise_paused_ = paused; }
+  bool phase_noise_paused() const { return noise_paused_; }
   void set_vdda_pct(double pct);
   void ramp_vdda_pct(double to_pct, double over_s);
   double vdda_pct() const { return vdda_at(t_); }

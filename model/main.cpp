@@ -16,7 +16,7 @@ using namespace coqtile;
 namespace {
 
 struct Options {
-  std::string tables, cold, hot, trajectory, plot_data;
+  std::string tables, cold, hot, trajectory, plot_data, trace;
   int from = 0, to = 0;
   bool rows = false;
   int start_band = -1, start_fine = -1;
@@ -54,7 +54,7 @@ int trajectory(const Tables& t, const Options& o) {
   std::ofstream out(o.trajectory);
   if (!out) throw std::runtime_error("cannot write " + o.trajectory);
   out << "# cycle error_ps fine code (model, tables " << t.file << ")\n";
-  long lock_since = -1, step_at = o.step_cycle;
+  long step_at = o.step_cycle;
   loop.ref_offset = [&](long k) {
     return (step_at >= 0 && k - first >= step_at) ? o.step_ps * 1e-12 : 0.0;
   };
@@ -62,9 +62,8 @@ int trajectory(const Tables& t, const Options& o) {
     loop.run_cycles(1);
     const Cycle& c = loop.last();
     long cycle = c.k - first;
-    if (c.lock && lock_since < 0) lock_since = cycle;
-    if (!c.lock) lock_since = -1;
-    if (o.step_cycle < 0 && step_at < 0 && lock_since >= 0 && cycle - lock_since + 1 >= 32) step_at = cycle + 1;
+    // as the loop bench: the step at the first reference rise after the logic's lock flag
+    if (o.step_cycle < 0 && step_at < 0 && c.lock) step_at = cycle + 1;
     char line[128];
     std::snprintf(line, sizeof line, "%ld %.3f %d %d\n", cycle, c.error_ps, c.fine, c.code);
     out << line;
@@ -74,7 +73,7 @@ int trajectory(const Tables& t, const Options& o) {
   if (step_at >= 0)
     std::printf("# trajectory: %.0f ps reference step at cycle %ld\nstep_cycle = %ld\n", o.step_ps, step_at, step_at);
   else
-    note("trajectory: lock did not hold 32 cycles, so no step was taken");
+    note("trajectory: the logic's lock flag never rose, so no step was taken");
   return step_at >= 0 ? 0 : 1;
 }
 
@@ -94,6 +93,7 @@ int main(int argc, char** argv) {
       else if (a == "--hot") o.hot = next();
       else if (a == "--rows") o.rows = true;
       else if (a == "--plot-data") o.plot_data = next();
+      else if (a == "--trace") o.trace = next();
       else if (a == "--from") o.from = std::stoi(next());
       else if (a == "--to") o.to = std::stoi(next());
       else if (a == "--trajectory") o.trajectory = next();
@@ -110,6 +110,8 @@ int main(int argc, char** argv) {
     if (o.trajectory.empty() && !o.rows && !o.from && !o.to)
       throw std::runtime_error("nothing to run: give --rows, --from and --to, or --trajectory");
     Tables t = read_tables(o.tables);
+    if (t.trajectory_only && (o.rows || o.from || o.to))
+      throw std::runtime_error(o.tables + " carries the trajectory's rows only (scope trajectory)");
 
     if (!o.trajectory.empty()) return trajectory(t, o);
 
@@ -118,7 +120,19 @@ int main(int argc, char** argv) {
         throw std::runtime_error("--from and --to take a level in MHz, 400..750 in steps of 50");
       auto loop = started(t, level_of_mhz(o.from), o.duty, o.start_limit);
       loop->pause_phase_noise(true);
+      std::ofstream trace;
+      if (!o.trace.empty()) {
+        trace.open(o.trace);
+        if (!trace) throw std::runtime_error("cannot write " + o.trace);
+        trace << "# time_us error_ps p band fine code lock wide (model, " << o.from << " -> " << o.to << " MHz, " << t.file << ")\n";
+        double t0 = loop->now();
+        loop->on_cycle = [&trace, t0](const Cycle& c) {
+          trace << (c.t_ref - t0) * 1e6 << " " << c.error_ps << " " << c.p << " " << c.band << " " << c.fine << " "
+                << c.code << " " << c.lock << " " << c.wide << "\n";
+        };
+      }
       Settle s = change_level(*loop, level_of_mhz(o.to));
+      loop->on_cycle = nullptr;
       if (s.us < 0) {
         missing("level_change_us", "did not settle under 50 ps within 600 cycles");
         ++failures;

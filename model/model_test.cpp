@@ -232,6 +232,27 @@ int main(int argc, char** argv) {
     garbled("a short line", text + "dco 3 128\n");
     garbled("a repeated line", text + "pfd_lead_ps 1\n");
     throws("tables refuse a missing file", [&] { read_tables(dir + "/model_test_no_such_file.txt"); });
+
+    // a trajectory's tables: without the level rows, only under "scope trajectory"
+    std::string bare = cut("p_latch");
+    for (auto key : {"dco_pn", "ref_jitter_ps", "dco_vdda_pct_per_pct"}) {
+      std::istringstream in(bare);
+      std::string out, line;
+      while (std::getline(in, line))
+        if (line.rfind(std::string(key) + " ", 0) != 0) out += line + "\n";
+      bare = out;
+    }
+    std::string path = dir + "/model_test_tables_trajectory.txt";
+    write(path, "scope trajectory\n" + bare);
+    try {
+      Tables tr = read_tables(path);
+      check("trajectory tables read without level rows", tr.trajectory_only);
+    } catch (const std::exception& e) {
+      check("trajectory tables read without level rows", false, e.what());
+    }
+    garbled("level rows left out without scope trajectory", bare);
+    garbled("an unknown scope", "scope partial\n" + bare);
+    garbled("a trajectory table with one p_latch bit", "scope trajectory\np_latch 0 1\n" + bare);
   }
 
   // DCO frequency noise against its own table: -30 dB/dec to 100 kHz, -20 dB/dec above

@@ -86,6 +86,11 @@ std::vector<double> jitter_grid() {
 }
 
 Transfer measure_transfer(Loop& loop, const std::vector<double>& hz, double amplitude_ps) {
+  // The transfer is fitted with the DCO's noise held at zero, because the modulation of six
+  // steps plus the noise crosses the ramp gear's 12 codes; the noise enters the jitter through
+  // the transfer measured this way.
+  bool paused = loop.phase_noise_paused();
+  loop.pause_phase_noise(true);
   Transfer out;
   uint16_t shifts = loop.read(EFFSHIFT);
   for (double f : hz) {
@@ -125,6 +130,7 @@ Transfer measure_transfer(Loop& loop, const std::vector<double>& hz, double ampl
     uint16_t now = loop.read(EFFSHIFT);
     if (now != shifts) ++out.shift_changes, shifts = now;
   }
+  loop.pause_phase_noise(paused);
   return out;
 }
 

@@ -52,7 +52,10 @@ Tables read_tables(const std::string& path) {
       {"kfine_khz", 1},       {"tdc_threshold", 2}, {"tdc_zero_ps", 1},
       {"pfd_lead_ps", 1},     {"div_fb_delay_ns", 1}, {"div_eoc_lead_ns", 1},
       {"p_latch", 2},         {"ref_rx_delay_ns", 1}, {"dco_pn", 2},
-      {"ref_jitter_ps", 1},   {"dco_vdda_pct_per_pct", 1}};
+      {"ref_jitter_ps", 1},   {"dco_vdda_pct_per_pct", 1}, {"scope", 1}};
+  // rows a trajectory never reads: a table with "scope trajectory" may leave them out
+  const std::set<std::string> level_rows = {"p_latch", "dco_pn", "ref_jitter_ps",
+                                            "dco_vdda_pct_per_pct"};
   std::set<std::string> seen;
   std::set<int> thresholds, latches;
   std::string text;
@@ -75,7 +78,10 @@ Tables read_tables(const std::string& path) {
     if (!repeatable && seen.count(key)) fail(path, line, "'" + key + "' given twice");
     seen.insert(key);
 
-    if (key == "corner") {
+    if (key == "scope") {
+      if (w[1] != "trajectory" && w[1] != "all") fail(path, line, "scope is 'trajectory' or 'all'");
+      t.trajectory_only = w[1] == "trajectory";
+    } else if (key == "corner") {
       t.corner = w[1];
       t.process = w[2];
       t.vdd = number(path, line, w[3]);
@@ -129,10 +135,14 @@ Tables read_tables(const std::string& path) {
     }
   }
 
-  for (auto& kv : fields)
-    if (!seen.count(kv.first)) fail(path, 0, "missing '" + kv.first + "'");
+  for (auto& kv : fields) {
+    if (kv.first == "scope" || seen.count(kv.first)) continue;
+    if (t.trajectory_only && level_rows.count(kv.first)) continue;
+    fail(path, 0, "missing '" + kv.first + "'");
+  }
   if (thresholds.size() != 32) fail(path, 0, "tdc_threshold needs all of 1..32");
-  if (latches.size() != 3) fail(path, 0, "p_latch needs bits 0, 1 and 2");
+  if (latches.size() != 3 && !(t.trajectory_only && latches.empty()))
+    fail(path, 0, "p_latch needs bits 0, 1 and 2");
   for (int k = 1; k < 32; ++k)
     if (t.tdc_threshold_ps[k] < t.tdc_threshold_ps[k - 1])
       fail(path, 0, "tdc thresholds must not fall (" + std::to_string(k) + " to " + std::to_string(k + 1) + ")");
@@ -143,7 +153,8 @@ Tables read_tables(const std::string& path) {
       fail(path, 0, "band " + std::to_string(b) + " needs dco rows at fine 0 and 511");
   }
   std::sort(t.dco_pn.begin(), t.dco_pn.end());
-  if (t.dco_pn.size() < 2) fail(path, 0, "dco_pn needs two offsets or more");
+  if (t.dco_pn.size() < 2 && !(t.trajectory_only && t.dco_pn.empty()))
+    fail(path, 0, "dco_pn needs two offsets or more");
   return t;
 }
 

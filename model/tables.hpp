@@ -10,6 +10,8 @@ struct Tables {
   std::string file;
   std::string corner, process;
   double vdd = 0, temp = 0;
+  // "trajectory": written for --trajectory alone, without the noise, p latch and supply rows
+  bool trajectory_only = false;
 
   static constexpr int bands = 32;
   static constexpr int fine_codes = 512;

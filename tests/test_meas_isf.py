@@ -28,7 +28,7 @@ def test_shifts_recovered_with_sign():
     e, kt = kicked_edges(shifts, [4, 9, 14, 19, 24], 30)
     got, period, rms = kick_shifts(e, kt)
     np.testing.assert_allclose(got, shifts, atol=1e-18)
-    assert period == pytest.approx(T, rel=1e-12)
+    assert period == pytest.approx(T, rel=1e-12, abs=0)
     assert rms < 1e-18
 
 

@@ -98,7 +98,10 @@ modulation fit, and the error transfer is the error fit over the modulation fit.
 grid runs from 0.2 to 6 MHz in 12 % steps. The -3 dB point is found by interpolation in log f
 and dB, and the peaking is the largest |H|. The modulation is faded out over one period after
 each frequency. Because the TDC quantizes, a smaller modulation reads a lower and more scattered
-bandwidth, and the modulation is kept well above a step for that reason.
+bandwidth, and the modulation is kept well above a step for that reason. The DCO's phase noise is
+held at zero while a transfer is measured. With the measured noise in the plant, the modulation's
+peak of about 11 codes plus the noise reached the ramp gear's 12 codes at ff, and part of the fit
+then ran in the wide gear. The noise enters the jitter through the transfer measured this way.
 
 A transfer is measured only in lock, and a run in which the sticky loss of lock is set is
 refused, so a bandwidth figure never comes from an unlocked loop. Each run prints the number of
@@ -151,7 +154,7 @@ from a noisy transient.
 
 ## Command line
 
-    coqtile_model --tables T.txt [--cold C.txt --hot H.txt] [--from A --to B] [--rows]
+    coqtile_model --tables T.txt [--cold C.txt --hot H.txt] [--from A --to B [--trace FILE]] [--rows]
                   [--duty PCT] [--plot-data DIR]
     coqtile_model --tables T.txt --trajectory OUT.txt --start-band B --start-fine F
                   --start-error-ps E --step-ps S --cycles N [--step-cycle C]
@@ -174,16 +177,21 @@ Errors in the command line or the tables exit with 2.
 | bw_hot_min_mhz, bw_hot_max_mhz, peaking_hot_db | start-up on the cold tables, a ramp to the hot tables at the drift slew of 10 C/ms (1000 blends of the two; 16.5 ms from -40 C to 125 C), 30000 cycles of tracking, transfer at 750 MHz, a level change to 600 MHz, up to 20000 cycles for lock, and its transfer; then the reverse |
 
 `--from A --to B` starts up at A and prints the settling time of one change to B, with the phase
-noise held at zero from the write.
+noise held at zero from the write. `--trace FILE` writes that change one cycle a line (time, error,
+p, band, fine, code, lock, wide).
 
 `--trajectory` runs the loop bench's settle start at N = 15, with the phase noise off, because the
 transistor run it is compared with has no device noise in time. The DCO is held at the given band
 and fine while the logic is configured as the loop bench's wrapper configures it (INDEX 7, LBAND,
 LFINE, LSHIFT with shifts 2 and 3, then CTRL with en and restore, tracking off). Cycle 0 is the
 first reference rise after the logic's eoc registers carry the restored codes, and the DCO phase
-is placed so that this rise sees the given error. The phase step moves the reference later by S,
-once lock has held 32 cycles (or at cycle C). One line a cycle is written:
-`cycle error_ps fine code`.
+is placed so that this rise sees the given error. The phase step moves the reference later by S
+at the first reference rise after the logic's lock flag, as the loop bench does (or at cycle C),
+and `step_cycle = N` is printed. One line a cycle is written: `cycle error_ps fine code`.
+
+The loop bench writes the trajectory's tables itself, under `scope trajectory`. Such tables may
+leave out the rows a trajectory never reads (p_latch, dco_pn, ref_jitter_ps,
+dco_vdda_pct_per_pct), and the model refuses any other run on them.
 
 ## Build and tests
 

@@ -23,3 +23,11 @@ and a 2 % overshoot decays over about 5 ns. Moving the switches to the drain sid
 its output and vdda, so the leg currents and `vbf` no longer move on a code change. The settling cases of
 `benches/dco_table.sp` at tt (schematic) then gave a band 7 -> 8 step within 2 % by 3.3 ns, and the fine step
 191 -> 448 within 2 % by 4.0 ns, with 88 % of the step in the first full cycle.
+
+**Quieter bias.** The noise redesign (see "blocks: DCO phase noise set by the bias path's noise") made the band
+legs carry 4x the current in long devices. With the legs at l=2.4, a leg whose band bit rose pulled about 100 fC
+from `vp` to charge its drain, so the first cycle after a band 7 -> 8 step at tt ran at 893 MHz against 679 MHz
+settled, and the larger legs' kick on `ibn` took the step to 2 % only after 8.9 ns. With the legs and the `ibn`
+diode at l=1.2 and the diode at 1.1 mA, the settling cases of `benches/dco_table.sp` at tt (schematic) give the
+band step within 2 % by 4.0 ns, with the first cycle 1 % fast (the first cut's was 1.3 % slow), and the fine
+step 191 -> 448 within 10 % by 3.4 ns and within 2 % by 4.8 ns.

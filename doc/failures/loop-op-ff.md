@@ -20,3 +20,9 @@ stepping, and the released ring started at once, which also saves the start-up k
 since lost its prelude (loop-run-time.md), and its deck in `signoff sim signoff/coqtile.toml loop
 --corner ff` carries the same `.ic`. Start without an operating point (`uic`) was tried and
 rejected: the bias lines start at 0 V and the ring stopped after 10 ns.
+
+Seen again in the presets deck (DCO, divider and output buffer) at ff once `dco_bias` gained
+its larger core and filtered ibp line: presets_b8 and presets_b12 stayed in the transient
+operating point for over 13 minutes (`signoff sim signoff/coqtile.toml loop --corner ff`). The
+presets deck now holds the ring and its output low in the same way (`.ic v(xdco.xring.r1)=0
+v(dco_out)=0`), and its four band runs took 12-16 s each at ff again.

@@ -45,3 +45,25 @@ Tried and rejected: trtol 7 (`set xtrtol=7`) ran the settle deck 2.2 times faste
 cycles), so the loop decks keep ngspice's trtol of 1. Device bypass (`.options bypass=1`) saved
 9 % on the first 40 ns of the tran10 deck; it is not used until its effect on the TDC's timing
 has been checked.
+
+Second round, after the CI run of the first round (loop bench 61, 57 and 82 CPU-minutes at tt, ss
+and ff; the whole `signoff run` 417 CPU-minutes, 117 minutes wall):
+
+- The preamble's seven reference rises come every 5 ns in place of every 20 ns. They only clock
+  the logic through reset, the register writes and the restore, and the first active rise keeps
+  its place in the count (FIRST_ACTIVE_RISE = 8), so every loop deck saves about 95 ns, a
+  quarter of tran10.
+- tran10 starts at the presets' 750 MHz code, the code of the transistor DCO that settle's
+  fitted DCO also locks to (settle ended one code from it at ff and on it at tt), so it runs
+  beside settle in a second ngspice process.
+- The model comparison's tables are the trajectory's only (`scope trajectory`: the DCO with five
+  fine codes at the bands around 750 MHz, its settling, the TDC thresholds, the divider, PFD and
+  receiver delays), made in a third process while settle and tran10 run, in place of the whole
+  blocks bench's tables (18-25 minutes a corner).
+- The TDC search of the blocks bench and the tdc bench take a third of their conversions
+  (tdc-bench-run-time.md).
+
+Measured (`signoff sim signoff/coqtile.toml loop --corner tt` and `--corner ff`, the 8-core
+machine at a load of 4-7): tt 15.2 minutes wall and 34 CPU-minutes (presets 1.4, tran10 11.1,
+settle 13.1, tables 8.5 with the TDC search before its rewrite); ff 28.4 minutes wall (presets
+2.3, tran10 16.2, settle 25.3).

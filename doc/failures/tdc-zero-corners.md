@@ -39,3 +39,13 @@ which none of the changes above gave.
 
 Under mismatch the zero spreads further: ten tt samples (`signoff sim signoff/coqtile.toml tdc
 --corner tt --samples 10`) give -19 to -1 ps (sigma 6.3 ps).
+
+**Read once latched.** The tdc bench and the blocks bench now read each conversion 2.7 ns after
+fb, when every comparator has latched (tdc-late-decision.md). Read that way, the trim of 4 um gave
+zero_ps -18.6 at tt, -36.6 at ss, -5.0 at ff and -26.5 at ss, -40 C, and the model's loop at ss
+then sat at -39 ps, so that 600 -> 550 MHz never stayed under 50 ps for 600 cycles
+(`coqtile_model --from 600 --to 550 --trace` on the ss tables of the blocks bench). The spread is
+now smaller than before, so the trim was raised: at 20 um the zero was +0.5, -18.3 and +9.5 ps, at
+25 um (kept) +5.5 ps at tt, -11.4 at ss, +10.8 at ff and 0 at ss, -40 C (`signoff sim
+signoff/coqtile.toml tdc --corner X`, and `--corner ss --at temp=-40`, schematic), with no missing
+code, steps 14.06, 18.37 and 10.85 ps and the span at ff 141.8 ps.
