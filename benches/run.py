@@ -76,6 +76,7 @@ LOCK_HOLD = 32
 WINDOW_DELAY = 30           # static error, spur and power from 30 cycles after the step
 WINDOW_CYCLES = 20
 COMPARE_CYCLES = 40
+STEP_CHECK_CYCLES = 10
 RUN_AFTER_STEP = WINDOW_DELAY + WINDOW_CYCLES + 1
 SETTLE_CYCLES = 150         # a run whose lock flag never rises ends here
 WHOLE_CYCLES = 165
@@ -575,11 +576,22 @@ def reference_step(c, w, cy):
     if "v(step_sel)" not in w or np.max(w["v(step_sel)"]) < c.vdd / 2:
         return None
     ts = crossings(w["time"], w["v(step_sel)"], c.vdd / 2, "rise")[0]
-    ref = cy["ref"]
+    ref = np.asarray(cy["ref"])
     s = int(np.searchsorted(ref, ts))
     if s >= len(ref):
         return None
-    jump = ref[s] - ref[s - 1] - TREF
+    # the receiver's delay moves by up to +-20 ps from cycle to cycle in the loop decks, so the
+    # step is read as the mean shift of ten rises after it against ten before it, from the
+    # reference's own grid
+    n = min(STEP_CHECK_CYCLES, s - first_active_index(cy), len(ref) - s)
+    if n < 3:
+        return s
+    k = np.arange(s - n, s + n)
+    grid = ref[s - n] + (k - (s - n)) * TREF
+    off = ref[s - n:s + n] - grid
+    jump = float(np.mean(off[n:]) - np.mean(off[:n]))
+    say(f"# step: {jump * 1e12:+.1f} ps at the detector, mean of {n} rises after it against "
+        f"{n} before; the single cycle's {(ref[s] - ref[s - 1] - TREF) * 1e12:+.1f} ps")
     if abs(jump - STEP_PS * 1e-12) > 20e-12:
         raise BenchError(f"the reference step at rise {s} measured {jump * 1e12:+.1f} ps at the "
                          f"detector, {STEP_PS:.0f} ps intended")

@@ -4,16 +4,46 @@ Each block is one hand-written subcircuit in cells/ on the kit's devices. This c
 
 ## DCO
 The DCO is a three-stage ring starved from both rails, biased by a beta multiplier (dco_bias)
-with a start-up leg, a kit resistor and kit MIM capacitors on its bias lines. The coarse DAC (a
-base leg and five binary band legs on ibn) sinks current from the PMOS diode vp, whose 8:1 copies
-feed the top rail and, through an NMOS diode, drain the bottom rail, so rises and falls are
-starved alike. The fine DAC sinks into its own diode vpf with 2:1 copies onto both rails. Its top
+with a start-up leg and a kit resistor. The ring's frequency follows its current, so the bias
+path's flicker noise is the DCO's phase noise. The core therefore runs at about 290 uA a branch
+with long (l = 2) devices, its PMOS gate line reaches ibp through a 3 kohm kit resistor into a
+120 pF MOS capacitor (0.36 us, so the bias is within 1 % about 3 us after a supply ramp, inside
+the logic's 256-cycle wait), and ibn is a separate 1.1 mA diode outside the core's loop, which
+the band legs' switching kicks settle on within a few ns. The coarse DAC (a base leg and five
+binary band legs on ibn, each one width-scaled device at l = 1.2) sinks current from the PMOS
+diode vp, whose 2:1 copies feed the top rail and, through an NMOS diode, drain the bottom rail, so
+rises and falls are starved alike. The foot has 59 units for its diode's 64, which keeps the
+duty near 50 % because the header loses a few per cent of its ratio at its low drain voltage. The fine DAC sinks into its own diode vpf with 2:1 copies onto both rails. Its top
 three bits switch seven equal 64-unit segments, bits 4-5 are binary legs on the same bias, and
 bits 0-3 are binary legs at 1/16 of the density on their own bias vbs. Every fine leg is steered
 to vpf or to vdda, so its current never stops and a code change moves no bias node. Every fine
 leg is one device of the same model bin (W >= 7 um, L = 9 um), because ngspice picks a bin from the
 whole width of a multi-finger device and evaluates it at the finger width. A restorer and two
 inverters square the third ring node into out.
+
+## TDC
+The TDC is a local passive interpolation converter with 32 comparators and a code range of
+about +-16 steps around zero error. ref's rise enters tdc_split, which gates it with en, passes it
+through a copy of the stop path's clock tree, and splits it into start and startb with a coupled
+inverter and always-on transmission gate. tdc_line holds two coupled lines of eight stages, one
+carrying the rising and one the falling edge. The first stage is a tri-state pair (after the
+thesis cited in the cell), which also holds both lines while en is low, and an untapped front
+stage gives the start edge the line's own shape before the first tap. Between adjacent stage
+nodes, ladders of res_high_po resistors interpolate four taps a stage, so that the tap pairs
+(tp, tn) cross one after the other at about a quarter of a stage delay apart.
+
+fb's rise enters tdc_stop through the same gate and splitter, a replica of line stages 1-5 and
+a clock tree of four leaves, which clocks all 32 comparators together. Each tdc_comp is a StrongARM
+on one tap pair, followed by two equal inverters and a NOR SR latch, so that q[k] is high when
+the rising line had passed tap k at the clock. The code is the number of high q bits, and zero
+error sits between the 16th and 17th thresholds. The stop path leaves out two line stages, which
+the comparators' decision stands for, and a load on one leaf of the start tree (tdc_split's trim)
+centres the zero over the corners.
+
+A comparator whose taps are close at its clock does not decide at once. Its internal nodes hover
+for up to 2 ns while the taps move on, and the latch follows the later state. The logic reads the
+code at refb, long after every comparator has latched, so the tdc bench reads each conversion
+2.7 ns after fb (doc/failures/tdc-late-decision.md).
 
 ## Divider
 The divider is a Vaucher chain of three 2/3 cells and a retime flop, N = 8 + 4 p2 + 2 p1 + p0.

@@ -67,3 +67,12 @@ Measured (`signoff sim signoff/coqtile.toml loop --corner tt` and `--corner ff`,
 machine at a load of 4-7): tt 15.2 minutes wall and 34 CPU-minutes (presets 1.4, tran10 11.1,
 settle 13.1, tables 8.5 with the TDC search before its rewrite); ff 28.4 minutes wall (presets
 2.3, tran10 16.2, settle 25.3).
+
+The settle deck's 1 ns step cap costs precision at the detector: the reference's period at the
+receiver's output varies by up to +-20 ps from cycle to cycle in settle (tt and ss, CI run of
+a235ad9), where tran10, with its 27 ps cap, holds it within +-0.6 ps. It is numerical, not the
+receiver's. The CI run's tt loop bench stopped on it: the single stepped cycle read +78.8 ps of
+the 100 ps step. The bench now reads the step as the mean shift of ten rises after it against
+ten before (+95.3 ps on the same waveform). The static error is a mean over 20 cycles and the
+model comparison an RMS over 40, so each carries a few ps of this; a finer cap near the
+reference's edges is open.
