@@ -153,8 +153,8 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The fine DAC's units are in weak inversion: the 255 -> 256 step has a 4 LSB sigma.
      - high
      - Segmented top bits, steered legs, every leg one device of one model bin.
-     - dco_fine: least step 262, 296 and 144 kHz at tt, ss and ff, 141 kHz in the worst of 10
-       samples (CI run).
+     - dco_fine: least step 248, 281 and 195 kHz at tt, ss and ff, 150 kHz in the worst of 10
+       samples (CI run, with the bias path redesigned for flicker).
    * - F2
      - The TDC netlists were written by a generator with no hierarchy for a layout to match.
      - medium
@@ -167,12 +167,18 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - NOR latch behind equal inverters, untapped front stage.
      - Cause: the comparator latch's memory and the line's first stage. Both rows met, no reversed
        threshold at ss, -40 C (CI run; ss, -40 C by `signoff sim ... tdc --corner ss --at
-       temp=-40`, doc/failures/tdc-dnl-pairs.md).
+       temp=-40`, doc/failures/tdc-dnl-pairs.md). The benches now read the code once latched,
+       2.7 ns after fb (comparators near threshold decide up to 2 ns late), and the start-tree
+       trim was re-set on that reading: zero +5.5, -11.4 and +10.8 ps at tt, ss and ff, 0 at ss,
+       -40 C (doc/failures/tdc-late-decision.md, tdc-zero-corners.md).
    * - F4
      - CI cost does not survive a 2-core machine.
      - high
      - Shorter settle run, minimal block pass, faults on short benches.
-     - `.ci/run` prints wall and CPU minutes. Open: over budget (pending ci-time).
+     - `.ci/run` prints wall and CPU minutes: 44.8 and 50.9 minutes wall, 229 and 261 CPU-minutes
+       in two clean-clone runs (was 117 and 417) after the loop bench's 5 ns preamble, tran10 and
+       the trajectory tables beside settle, and the TDC search's rewrite. Open: over the 200
+       CPU-minutes (pending ci-time).
    * - F5
      - The README's first command took 3.5 hours.
      - low
@@ -192,7 +198,8 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The CI power figure had clk_out's gate closed.
      - medium
      - The CI power figure comes from cycles with clk_out running.
-     - 5.14 mW with clk_out running into the spine, its edges counted in the window (CI run, tt).
+     - 10.8 mW with clk_out running into the spine, its edges counted in the window (CI run, tt;
+       5.1 mW before the DCO's bias path was redesigned for flicker).
    * - F9
      - No 2 MHz loop holds lock through an abrupt 5 % vdda step.
      - medium
@@ -204,5 +211,6 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - Saturated acquisition winds up, -658 ps at ss and -546 ps at ff.
      - high
      - A frequency step when the code first comes into range, from the code's slope.
-     - Largest excursion +198, +204 and +191 ps at cycle 1 from the +300 ps start, lock at
-       cycles 9, 28 and 19 at tt, ss and ff (CI run, settle).
+     - Largest excursion +194, +215 and +193 ps at cycle 1 from the +300 ps start, lock at
+       cycles 25 and 27 at tt and ss (CI run, settle); at ff the logic flags lock but the bench's
+       lock test fails on settle's numerical wobble (pending lock).

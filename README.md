@@ -29,49 +29,54 @@ event-driven loop model, built around the Verilated logic, is in `model/`.
 ## Results
 
 Every figure is a simulation of the schematic (transistors with estimated wire loads; nothing
-is drawn or extracted yet) or of the loop model. The runs are
-`.ci/run` on a clean clone of commit 56a8450 ("CI run", read from its bench logs), the loop
-model's runs on provisional tables ("model run"), and the blocks bench's own estimate.
+is drawn or extracted yet) or of the loop model fed by the schematic's block benches. The runs
+are `.ci/run` on a clean clone of commit f6be3c2 ("CI run", read from its bench logs) and
+`make crossings` (runs/). At ff the loop bench prints its figures but exits non-zero, because
+settle's static error is not measured there, so the sign-off takes none of them; they are given
+here as printed.
 The limits are the locked ones. A miss, and every part not yet built, is listed in
 `signoff/pending`.
 
 | row | limit | tt | ss | ff | run, kind |
 |---|---|---|---|---|---|
-| DCO lowest frequency (dco_fmin) | <= 390 MHz | 215.7 | 246.3 | 207.0 | CI run, dco bench, schematic |
-| DCO highest frequency (dco_fmax) | >= 770 MHz | 1497.8 | 1320.3 | 1810.1 | CI run, dco bench, schematic |
-| DCO band overlap (dco_overlap) | >= 25 % | 54.1 | 61.7 | 44.5 | CI run, dco bench, schematic |
-| DCO fine step at 750 MHz | 150-250 kHz (target) | 201.2 | 202.5 | 208.9 | CI run, dco bench, schematic |
-| least fine step at the carries, nominal (dco_fine_monotonic_corners) | >= 20 kHz | 262 | 296 | 144 | CI run, dco_fine deck, schematic |
-| least fine step, 10 mismatch samples at tt (dco_fine_monotonic) | >= 20 kHz | 141 (worst sample) | | | CI run, dco_fine deck, schematic |
-| TDC step (tdc_step) | <= 30 ps at ss | 14.07 | 18.65 | 10.90 | CI run, tdc bench, schematic |
-| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 213 | 267 | 159 | CI run, tdc bench, schematic |
-| TDC zero offset | within 15 ps (target) | -11 | +15 | -5 | CI run, tdc bench, schematic |
-| TDC missing codes, nominal (tdc_missing_codes_corners) | 0 | 0 | 0 | 0 | CI run, tdc bench, schematic |
-| TDC missing codes, 10 mismatch samples at tt (tdc_missing_codes) | 0 | 0 in every sample | | | CI run, tdc bench, schematic |
-| loop locked (lock_tt, lock) | locked | 1, lock cycle 9 | 1, lock cycle 28 | 1, lock cycle 19 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10 (all transistors) |
-| largest excursion after the +300 ps start | - | +198 ps, cycle 1 | +204 ps, cycle 1 | +191 ps, cycle 1 | CI run, settle, schematic |
-| static phase error (static_phase_error) | <= 50 ps | 8.7 | 14.8 | 1.2 | CI run, settle, schematic |
-| 100 ps reference step: peak, cycles back within 2 steps | - | 105 ps, 10 | 120 ps, 16 | 107 ps, 8 | CI run, settle, schematic |
-| model against transistors on the step (model_agreement) | <= 20 % | 11.6 | 9.3 | 5.5 | CI run, settle and model |
+| DCO lowest frequency (dco_fmin) | <= 390 MHz | 204.1 | 232.2 | 203.6 | CI run, dco bench, schematic |
+| DCO highest frequency (dco_fmax) | >= 770 MHz | 1466 | 1382 | 1619 | CI run, dco bench, schematic |
+| DCO band overlap (dco_overlap) | >= 25 % | 55.5 | 55.0 | 56.3 | CI run, dco bench, schematic |
+| DCO fine step at 750 MHz | 150-250 kHz (target) | 189.9 | 193.3 | 205.7 | CI run, dco bench, schematic |
+| least fine step at the carries, nominal (dco_fine_monotonic_corners) | >= 20 kHz | 248 | 281 | 195 | CI run, dco_fine deck, schematic |
+| least fine step, 10 mismatch samples at tt (dco_fine_monotonic) | >= 20 kHz | 150 (worst sample) | | | CI run, dco_fine deck, schematic |
+| DCO phase noise at 1 MHz (design target -92 dBc/Hz at ss) | - | -88.6 | **-89.6** | -87.5 | CI run, blocks bench (ISF and .noise, estimate), schematic |
+| TDC step (tdc_step) | <= 30 ps at ss | 14.06 | 18.37 | 10.85 | CI run, tdc bench, schematic |
+| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 194 | 271 | 142 | CI run, tdc bench, schematic |
+| TDC zero, read once latched | within 15 ps (target) | +5.5 | -11.4 | +10.8 | CI run, tdc bench, schematic |
+| TDC missing codes, nominal and 10 samples (tdc_missing_codes, _corners) | 0 | 0, 0 in every sample | 0 | 0 | CI run, tdc bench, schematic |
+| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.13 / 2.70 | 1.52 / 2.84 | 1.10 / 2.32 | CI run, blocks bench, model |
+| peaking (peaking) | <= 1.5 dB | 0.58 | 0.66 | 0.67 | CI run, blocks bench, model |
+| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.19 | 0.23 | 0.35 | CI run, blocks bench, model |
+| level change after a drift band step (level_settle_drift) | <= 4 us | 0.99 | 0.67 | 0.33 | CI run, blocks bench, model |
+| drift band step in lock (band_step_error) | <= 50 ps | 32.9 | 32.0 | 31.6 | CI run, blocks bench, model |
+| cold trim, hot plant (bw_hot_min / bw_hot_max) | 1-3 MHz | 1.64 / 2.37 | 1.28 / 1.58 | 1.91 / 2.63 | CI run, blocks bench, model |
+| peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.72 | 0.83 | 0.64 | CI run, blocks bench, model |
+| random jitter, 10 kHz-25 MHz (jitter) | <= 15 ps at ss | 17.7 | **15.96** | 42.3 | CI run, blocks bench, model (estimate; DCO 15.9 ps at ss) |
+| cold start, eight levels | ~3 ms (target) | 11.1 ms | 11.1 ms | 11.1 ms | CI run, blocks bench, model |
+| loop locked (lock_tt, lock) | locked | 1, lock cycle 25 | 1, lock cycle 27 | **0**: lock flag at cycle 97, bench's lock test failed | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10 (all transistors) |
+| static phase error (static_phase_error) | <= 50 ps | 9.3 | 9.0 | not measured (+12.6 mean) | CI run, settle, schematic |
+| 100 ps reference step: peak, cycles back within 2 steps | - | 99 ps, 13 | 123 ps, 13 | | CI run, settle, schematic |
+| model against transistors on the step (model_agreement) | <= 20 % | 7.9 | 13.2 | 13.1 (printed, not taken) | CI run, settle and model |
 | ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, schematic |
-| reference spur (ref_spur) | <= -35 dBc | -47.0 | -45.7 | -44.3 | CI run, tran10, schematic |
-| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 5.14 | | | CI run, tran10, schematic |
-| logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | logic bench, model on the ss and ff tables |
-| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.53 / 2.25 | 1.28 / 2.41 | 1.82 / 2.40 | model run, provisional tables |
-| peaking (peaking) | <= 1.5 dB | 0.91 | 0.83 | 1.09 | model run, provisional tables |
-| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.21 | 0.25 | 0.67 | model run, provisional tables |
-| level change after a drift band step (level_settle_drift) | <= 4 us | 1.33 | 1.43 | 1.65 | model run, provisional tables |
-| drift band step in lock (band_step_error) | <= 50 ps | 19.5 | 46.5 | 35.8 | model run, provisional tables |
-| cold trim, hot plant (bw_hot_min / bw_hot_max, peaking_hot) | 1-3 MHz, 1.5 dB | | 1.48 / 2.07, 0.95 | | model run, provisional tables |
-| random jitter, 10 kHz-25 MHz (jitter) | <= 15 ps at ss | | 9.67 | | model run (estimate), provisional tables |
-| DCO phase noise at 1 MHz (design target -92 dBc/Hz at ss) | - | -71.3 | **-72.5** | -70.4 | blocks bench estimate (ISF and .noise), schematic |
+| reference spur (ref_spur) | <= -35 dBc | -51.0 | -53.0 | -37.2 (printed, not taken) | CI run, tran10, schematic |
+| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 10.8 | | | CI run, tran10, schematic |
+| logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | CI run, logic bench, model on the ss and ff tables |
 
-The "model run" rows were made on provisional tables typed in from recorded runs
-(`tests/cases/tables_tt.txt`, `tables_ss_provisional.txt`, `tables_ff_provisional.txt` and
-`tables_ss_cold.txt` say which) and are recorded in `runs/model-provisional-*.txt`. On the tables that the blocks bench measures at each
-corner, the DCO's estimated phase noise is about 20 dB above its budget, dominated by flicker in
-the bias, and the model's start-up then never flags lock, so no model row is measured from
-them yet (doc/failures/blocks-dco-bias-flicker.md). Those rows stay in `signoff/pending`.
+The model rows now come from the tables that the blocks bench measures at each corner. The
+DCO's bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large
+ibn diode), which brought its phase noise from about -72 to -89.6 dBc/Hz at 1 MHz at ss, 2.4 dB
+short of the budget, so the jitter misses by about 1 ps (doc/failures/blocks-dco-bias-flicker.md).
+The DCO now draws about 8.5 mW. At ff the settle run locks (the logic's lock flag rises and the
+step is answered), but the bench's own lock test fails on a numerical wobble of the receiver's
+trip under settle's 1 ns step cap (doc/failures/loop-run-time.md). At the crossings
+(`make crossings`), the TDC holds every row, and the DCO's lowest band starts at 399.8 MHz at ff,
+125 C and 1.71 V, above the 390 MHz row.
 
 ![DCO tuning at tt](doc/plots/dco_tuning_tt.png) ![phase noise by source](doc/plots/phase_noise_by_source.png)
 ![level change 600 -> 750 -> 600](doc/plots/level_change_600_750_600.png) ![first transistor loop at tt](doc/plots/lock_tt.png)
@@ -83,14 +88,16 @@ them yet (doc/failures/blocks-dco-bias-flicker.md). Those rows stay in `signoff/
 
 `make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
 thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
-model's start-up, trim, bandwidth, level changes and jitter, about 20 minutes of ngspice a corner.
-`make test` takes about 110 minutes on 8 cores.
+model's start-up, trim, bandwidth, level changes and jitter, about 15 minutes of ngspice a corner.
+`make test` takes about 52 minutes on 8 cores (the sign-off run 51 minutes wall and 261
+CPU-minutes in the CI run).
 
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
 through d_cosim) from the preset start until 51 cycles after its reference step. It takes about
 3.8 s of ngspice a simulated ns, so about three hours a corner; `CYCLES=N` caps the run. Its
 output is recorded in `runs/loop-CORNER-CYCLES.txt`. `make logic-bench` runs the logic bench and
-the reset test alone (about a minute), and `make divider-pstep` the divider's p-step records.
+the reset test alone (about a minute), `make divider-pstep` the divider's p-step records, and
+`make crossings` the dco, dco_fine and tdc benches at the crossings beyond the three corners.
 
 ## Tools
 

@@ -74,5 +74,14 @@ a235ad9), where tran10, with its 27 ps cap, holds it within +-0.6 ps. It is nume
 receiver's. The CI run's tt loop bench stopped on it: the single stepped cycle read +78.8 ps of
 the 100 ps step. The bench now reads the step as the mean shift of ten rises after it against
 ten before (+95.3 ps on the same waveform). The static error is a mean over 20 cycles and the
-model comparison an RMS over 40, so each carries a few ps of this; a finer cap near the
-reference's edges is open.
+model comparison an RMS over 40, so each carries a few ps of this.
+
+At ff the same wobble fails the bench's own lock test in settle: single cycles read 25-27 ps
+above the mean error (+14 ps), where the test allows two TDC steps (21.9 ps), so the lock and
+static-error rows are not measured there although the logic flagged lock (CI run of a235ad9).
+The receiver's and fb's edges are themselves finely sampled (7-10 ps apart), and the divided
+phase advances by one fb cycle to within 1.5e-4 each cycle, so the spread is in the receiver's
+trip: its Schmitt trigger meets the pad's 0.5 ns ramp with steps of up to 100-200 ps under the
+1 ns cap, and its regeneration carries the step's error into the output edge. Open: breakpoint
+sources whose pulse corners fall every 50 ps over the ramp (placed with the train, as the step's
+copy is), which would bound the steps there as tran10's 27 ps cap does.
