@@ -318,14 +318,20 @@ def band_for(table, f_target):
     full = [b for b in table if len(table[b]) == len(FINES)]
     band = min(full, key=lambda b: abs(table[b][256] - f_target))
     f = [table[band][x] for x in FINES]
-    coef = np.polyfit(FINES, f, 2)
-    roots = [r.real for r in np.roots(coef - np.array([0, 0, f_target]))
-             if abs(r.imag) < 1e-9 and 0 <= r.real <= 511]
-    if not roots:
+    coef, root = fine_for(FINES, f, f_target)
+    if root is None:
         raise BenchError(f"{f_target / 1e6:.0f} MHz lies outside band {band} "
                          f"({f[0] / 1e6:.1f}-{f[-1] / 1e6:.1f} MHz)")
-    fine = int(round(roots[0]))
-    return band, fine, float(np.polyval(np.polyder(coef), roots[0]))
+    return band, int(round(root)), float(np.polyval(np.polyder(coef), root))
+
+
+def fine_for(fines, freqs, f_target):
+    """The quadratic through one band's (fine, Hz) points, and the fine code in 0..511 where
+    it gives f_target (None when it gives it nowhere there)."""
+    coef = np.polyfit(fines, freqs, 2)
+    roots = [r.real for r in np.roots(coef - np.array([0, 0, f_target]))
+             if abs(r.imag) < 1e-9 and 0 <= r.real <= 511]
+    return coef, (roots[0] if roots else None)
 
 
 def say_table(table, run):

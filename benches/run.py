@@ -51,7 +51,7 @@ from meas.phase import (error_trajectory, largest_excursion, read_trajectory,  #
 from meas.lock import clock_running, lock_state  # noqa: E402
 from meas.spur import ref_spur, worst_spur  # noqa: E402
 from meas.power import mean_power_mw  # noqa: E402
-from blocks import spiceinit  # noqa: E402  (one .spiceinit for runs side by side)
+from blocks import fine_for, spiceinit  # noqa: E402
 
 FREF = 50e6
 TREF = 1.0 / FREF
@@ -911,7 +911,6 @@ class TablesRun:
 TABLES = TablesRun()
 
 
-
 def table_code(path, band, f_target):
     """The fine code of f_target in band from the model's tables (quadratic through the band's
     rows), as the model will find it."""
@@ -923,15 +922,13 @@ def table_code(path, band, f_target):
     if len(rows) < 3:
         raise BenchError(f"{path}: band {band} has {len(rows)} dco rows, three needed")
     x, f = np.array(rows).T
-    coef = np.polyfit(x, f, 2)
-    roots = [r.real for r in np.roots(coef - np.array([0, 0, f_target]))
-             if abs(r.imag) < 1e-9 and 0 <= r.real <= 511]
-    if not roots:
+    _, root = fine_for(x, f, f_target)
+    if root is None:
         raise BenchError(f"{path}: {f_target / 1e6:.0f} MHz lies outside band {band}")
-    return int(round(roots[0]))
+    return int(round(root))
 
 
-def model_agreement(c, band, fine, e0_ps, errors_ps, step_index, fine_offset):
+def model_agreement(c, band, e0_ps, errors_ps, step_index, fine_offset):
     """step_agreement_pct: the C++ model's --trajectory from the run's own start (band, the
     fine code fine_offset above the tables' 750 MHz code as the run starts fine_offset above
     the presets', first error), against the run's error trajectory (ps, from the first active
@@ -955,7 +952,6 @@ def model_agreement(c, band, fine, e0_ps, errors_ps, step_index, fine_offset):
             f"{(r.stdout + r.stderr)[-400:]!r}")
         return None
     out = c.dir / "model_trajectory.txt"
-    n = len(errors_ps)
     # the two DCO benches differ by a few codes at 750 MHz (presets with the divider and buffer,
     # the tables' with their stand-ins), so both loops start the same frequency step above lock
     code = table_code(tables, band, F_TARGET)
@@ -997,7 +993,7 @@ def compare_with_model(c, cy, res, band, preset_fine):
         return
     k0 = res["k0"]
     e_ps = cy["e"][k0:res["last"] + 1] * 1e12
-    model_agreement(c, band, int(cy["fine"][k0]), float(e_ps[0]), e_ps, res["step"] - k0,
+    model_agreement(c, band, float(e_ps[0]), e_ps, res["step"] - k0,
                     int(cy["fine"][k0]) - preset_fine)
 
 
