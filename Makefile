@@ -3,6 +3,8 @@
 #   make test                                          builds from source, runs the tests and the sign-off (what CI runs)
 #   make loop [CORNER=tt|ss|ff] [CYCLES=165]            the whole transistor loop at a corner, hours (see README); it ends 51
 #                                                      reference cycles after its step (the first rise after the lock flag), CYCLES caps it
+#   make level-change [CORNER=tt|ss|ff]                one level change 600 -> 750 MHz, every block on transistors,
+#                                                      started in lock at 600 MHz (design review R6), about an hour; runs/
 #   make logic-bench                                   the logic bench around the model, and the Icarus reset test
 #   make cosim                                         the Verilated loop logic for ngspice's d_cosim
 #   make divider-pstep                                 the divider's p-step records at ss and ff (runs/)
@@ -17,7 +19,7 @@ JOBS   ?= 4
 BUILD  ?= build
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(abspath $(BUILD)/logic))
 
-.PHONY: all model loop test meas-test model-test logic-bench signoff cosim divider-pstep crossings deck clean
+.PHONY: all model loop level-change test meas-test model-test logic-bench signoff cosim divider-pstep crossings deck clean
 
 all: test
 
@@ -37,6 +39,17 @@ loop:
 	  { echo "--- the loop bench's log ($(BUILD)/loop/$(CORNER)/spec/loop/$(CORNER)/command.log)"; \
 	    cat $(BUILD)/loop/$(CORNER)/spec/loop/$(CORNER)/command.log; } >> runs/loop-$(CORNER)-$(CYCLES).txt; \
 	  exit $$rc
+
+# one level change on transistors; output and the bench's own log recorded in runs/, failures too.
+# signoff sim exits non-zero here because the loop bench's rows are not measured in this mode,
+# so the target's status is the bench's own verdict, level_change_ok = 1 in its log
+level-change:
+	@mkdir -p runs
+	COQTILE_LOOP=level signoff sim signoff/coqtile.toml loop --corner $(CORNER) \
+	  --out $(BUILD)/level/$(CORNER) 2>&1 | tee runs/level-change-$(CORNER).txt; \
+	  log=$(BUILD)/level/$(CORNER)/spec/loop/$(CORNER)/command.log; \
+	  { echo "--- the loop bench's log ($$log)"; cat $$log; } >> runs/level-change-$(CORNER).txt; \
+	  grep -q '^level_change_ok = 1$$' $$log
 
 logic-bench:
 	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(LOGIC_DIR)/model logic-bench-model

@@ -7,9 +7,12 @@
     COQTILE_LOOP=whole benches/run.py loop
                                    the whole transistor loop (`make loop`); COQTILE_CYCLES caps
                                    its length in reference cycles
+    COQTILE_LOOP=level benches/run.py loop
+                                   one level change on transistors, 600 -> 750 MHz
+                                   (`make level-change`, design review R6)
     benches/run.py whole-analysis  the analysis alone of a whole run's waveform left in
-                                   $SIGNOFF_DIR, no simulation (settle-analysis and
-                                   tran10-analysis: settle's and tran10's)
+                                   $SIGNOFF_DIR, no simulation (settle-analysis,
+                                   tran10-analysis and level-analysis: those runs')
 
 The loop bench runs at the corner the sign-off tool gives, takes the kit models from
 $SIGNOFF_HEADER and the leaf cells from $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints
@@ -29,6 +32,8 @@ Runs (architecture, "Benches and the model"):
            each cycle, a correction of the right sign, reference spur and power.
   tables   the model's trajectory tables (benches/blocks.py), beside settle and tran10.
   whole    every block on transistors from the preset start, stepped and ended as settle.
+  level    every block on transistors, started in lock at 600 MHz; the presets switch to
+           750 MHz's level, which the cosim wrapper writes as a level change.
 """
 import os
 import re
@@ -79,8 +84,14 @@ COMPARE_CYCLES = 40
 STEP_CHECK_CYCLES = 10
 RUN_AFTER_STEP = WINDOW_DELAY + WINDOW_CYCLES + 1
 SETTLE_CYCLES = 150         # a run whose lock flag never rises ends here
+SETTLE_TRTOL = 3            # settle's xtrtol, with its breakpoint grid (loop-run-time.md)
 WHOLE_CYCLES = 165
 TRAN10_CYCLES = 10
+TRAN10_TRTOL = 3            # 1.4x faster than trtol 1 at ff; ring 0.02 % slower (loop-run-time.md)
+LEVEL_FROM = 600e6          # the level change run (design review R6): 600 MHz (N = 12) ...
+LEVEL_START_PS = 40.0       # ... started in lock there, as tran10 is at 750 MHz
+LEVEL_BEFORE = 15           # the presets switch to 750 MHz before active rise 15
+LEVEL_AFTER = 35            # and the run goes on 35 cycles
 ROW_FIGURES = ("locked", "static_phase_error_ps", "spur_dbc", "worst_spur_dbc", "power_mw")
 
 
@@ -168,6 +179,16 @@ def ngspice(c, name, text, stops=False):
     return out, dt
 
 
+def driver(c, name, circuit, control, trtol):
+    """A deck in two files: the circuit (no .control) in NAME_circuit.sp, and the returned
+    driver that sets xtrtol, reads the circuit and runs control. With XSPICE devices in a
+    circuit ngspice takes trtol = 1 unless xtrtol is set before the circuit is read (`-D` on
+    the command line does not reach it)."""
+    (c.dir / f"{name}_circuit.sp").write_text(circuit)
+    return (f"* {name}: driver of {name}_circuit.sp\n.control\n"
+            f"set xtrtol={trtol}\nsource {name}_circuit.sp\n" + control + ".endc\n.end\n")
+
+
 def parse_values(out):
     vals = {}
     for ln in out.splitlines():
@@ -205,7 +226,7 @@ def bits(value, n):
 
 # presets
 
-def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13):
+def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13, f_target=F_TARGET, wave_tag=""):
     """DCO + divider (N = 15) + output buffer on transistors, one transient a fine code, the
     period timed over DCO rises r1..r2 (the bias lines settle in about 5 ns). With divider_run
     the first code runs 50 ns, two divider cycles, for the divider's delays."""
@@ -219,7 +240,7 @@ def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13):
         fb = bits(f, 9)
         for i in range(9):
             ctrl.append(f"alter vfine{i} = {c.vdd * fb[i]}")
-        short = 4e-9 + (r2 + 1) / F_TARGET * 1.1
+        short = 4e-9 + (r2 + 1) / f_target * 1.1
         tr = 50e-9 if divider_run and k == 0 else short
         ctrl.append(f"tran 5p {tr:.4e} 0 25p")
         ctrl.append(f"meas tran v_t1_{k} when v(dco_out)={c.vdd / 2} rise={r1}")
@@ -227,7 +248,7 @@ def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13):
         ctrl.append(f"print v_t1_{k} v_t2_{k}")
         if divider_run and k == 0:
             ctrl.append("set wr_singlescale\nset wr_vecnames\noption numdgt=12")
-            ctrl.append("wrdata presets_wave.txt v(dco_out) v(eoc) v(fb)")
+            ctrl.append(f"wrdata presets_wave{wave_tag}.txt v(dco_out) v(eoc) v(fb)")
         ctrl.append("reset")
     return (f"* coqtile presets: DCO, divider and output buffer, band {band}\n"
             + models(c) + parents("dco", "divider") + supplies(c)
@@ -236,6 +257,9 @@ def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13):
               "fine7 fine8 dco_out vdda vssa dco\n"
             + "xdiv dco_out p0 p1 p2 eoc fb vdd vss divider\n"
             + "xob dco_out clk_en clk_out vdd vss outbuf\n"
+            + "* decoupling as in the macro, 200 pF on vdd and 100 pF on vdda: without it the ring's\n"
+            + "* current through 1 nH ran the DCO 0.15-0.2 % fast (loop-presets-decap.md)\n"
+            + "xdc1 vdd vss decap\nxdc2 vdd vss decap\nxdc3 vdda vssa decap\n"
             + "* the clock spine: 3-section RC, 300 fF, 50 ohm (architecture, outbuf)\n"
             + "rw1 clk_out sp1 16.7\ncw1 sp1 0 100f\nrw2 sp1 sp2 16.7\ncw2 sp2 0 100f\n"
               "rw3 sp2 sp3 16.7\ncw3 sp3 0 100f\n"
@@ -249,6 +273,8 @@ def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13):
 
 
 def freq_at(c, band, fines, name, **kw):
+    if kw.get("divider_run"):
+        kw["wave_tag"] = name[len("presets_curve"):]
     out, _ = ngspice(c, name, presets_deck(c, band, fines, **kw))
     v = parse_values(out)
     f = []
@@ -262,50 +288,52 @@ def freq_at(c, band, fines, name, **kw):
     return np.array(f)
 
 
-def nearest_band(seen):
-    """The band whose fine-256 frequency is nearest 750 MHz, when it is bracketed by measured
+def nearest_band(seen, f_target=F_TARGET):
+    """The band whose fine-256 frequency is nearest f_target, when it is bracketed by measured
     neighbours (or at an end of the range); else the neighbour to measure next."""
-    best = min(seen, key=lambda b: abs(seen[b] - F_TARGET))
-    side = best + 1 if seen[best] < F_TARGET else best - 1
+    best = min(seen, key=lambda b: abs(seen[b] - f_target))
+    side = best + 1 if seen[best] < f_target else best - 1
     if side < 0 or side > 31 or side in seen:
         return best, None
     return None, side
 
 
-def measure_presets(c):
-    """Band of 750 MHz nearest mid-fine: bands 8 and 12 at fine 256 in one run, a linear
-    estimate between them, then bands next to it until 750 MHz is bracketed. Then the band's
-    curve at five fine codes, fitted by a quadratic, and the divider's delays."""
+def measure_presets(c, f_target=F_TARGET, tag=""):
+    """Band of f_target (750 MHz) nearest mid-fine: bands 8 and 12 at fine 256 in one run, a
+    linear estimate between them, then bands next to it until f_target is bracketed. Then the
+    band's curve at five fine codes, fitted by a quadratic, and the divider's delays (N = 15).
+    tag names the runs of another target."""
     probe = {}
+    kw = dict(f_target=f_target)
     for b in (8, 12):
-        probe[b] = freq_at(c, b, [256], f"presets_b{b}")[0]
+        probe[b] = freq_at(c, b, [256], f"presets_b{b}{tag}", **kw)[0]
     slope = (probe[12] - probe[8]) / 4
     if slope <= 0:
         raise BenchError(f"band 12 ({probe[12] / 1e6:.1f} MHz) is not above band 8 "
                          f"({probe[8] / 1e6:.1f} MHz)")
-    guess = int(np.clip(round(8 + (F_TARGET - probe[8]) / slope), 0, 31))
+    guess = int(np.clip(round(8 + (f_target - probe[8]) / slope), 0, 31))
     if guess not in probe:
-        probe[guess] = freq_at(c, guess, [256], f"presets_b{guess}")[0]
+        probe[guess] = freq_at(c, guess, [256], f"presets_b{guess}{tag}", **kw)[0]
     for _ in range(31):
-        band, nxt = nearest_band(probe)
+        band, nxt = nearest_band(probe, f_target)
         if band is not None:
             break
-        probe[nxt] = freq_at(c, nxt, [256], f"presets_b{nxt}")[0]
+        probe[nxt] = freq_at(c, nxt, [256], f"presets_b{nxt}{tag}", **kw)[0]
     else:
-        raise BenchError("the band search did not bracket 750 MHz")
+        raise BenchError(f"the band search did not bracket {f_target / 1e6:.0f} MHz")
     fines = [0, 128, 256, 384, 511]
-    f = freq_at(c, band, fines, "presets_curve", divider_run=True)
+    f = freq_at(c, band, fines, f"presets_curve{tag}", divider_run=True, **kw)
     coef = np.polyfit(fines, f, 2)
-    roots = np.roots(coef - np.array([0, 0, F_TARGET]))
+    roots = np.roots(coef - np.array([0, 0, f_target]))
     roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.5 <= r.real <= 511.5]
     if not roots:
-        raise BenchError(f"750 MHz is outside band {band}'s fine span "
+        raise BenchError(f"{f_target / 1e6:.0f} MHz is outside band {band}'s fine span "
                          f"({f[0] / 1e6:.1f}-{f[-1] / 1e6:.1f} MHz)")
     fine = int(round(roots[0]))
     kfine = float(np.polyval(np.polyder(coef), fine))
 
     # divider delays from the first fine code's waveform
-    w = read_wrdata(c.dir / "presets_wave.txt")
+    w = read_wrdata(c.dir / f"presets_wave{tag}.txt")
     t = w["time"]
     half = c.vdd / 2
     clk = crossings(t, w["v(dco_out)"], half, "rise")
@@ -354,12 +382,18 @@ def build_cosim(c):
     return so[0]
 
 
-def logic_deck(c, so, band, fine, p=7, hold=0):
-    """The loop logic through d_cosim, and its bridges (20 ps delays and edges)."""
+def preset_bits(p, band, fine):
+    return ([("pp%d" % i, v) for i, v in enumerate(bits(p, 3))]
+            + [("pb%d" % i, v) for i, v in enumerate(bits(band, 5))]
+            + [("pf%d" % i, v) for i, v in enumerate(bits(fine, 9))])
+
+
+def logic_deck(c, so, band, fine, p=7, hold=0, change=None):
+    """The loop logic through d_cosim, and its bridges (20 ps delays and edges). change:
+    (p, band, fine) of a level that the presets switch to at a time set by `alter` (the
+    sources vlc_*), which the wrapper writes as a level change."""
     h = c.vdd / 2
-    pre = ([("pp%d" % i, v) for i, v in enumerate(bits(p, 3))]
-           + [("pb%d" % i, v) for i, v in enumerate(bits(band, 5))]
-           + [("pf%d" % i, v) for i, v in enumerate(bits(fine, 9))])
+    pre = preset_bits(p, band, fine)
     ins = (["lg_refb", "rst_a", "lg_eoc", "lg_lead"] + Q + ["hold_a", "byp_a"]
            + [n for n, _ in pre])
     assert len(ins) == 55
@@ -372,7 +406,13 @@ def logic_deck(c, so, band, fine, p=7, hold=0):
          f"vrst rst_a 0 pwl(0 0 3n 0 3.05n {c.vdd})",
          f"vhold hold_a 0 {c.vdd * hold}",
          "vbyp byp_a 0 0"]
-    s += [f"v{n} {n} 0 {c.vdd * v}" for n, v in pre]
+    if change is None:
+        s += [f"v{n} {n} 0 {c.vdd * v}" for n, v in pre]
+    else:
+        s.append("* presets of the level changed to: steps parked at 1 s until placed")
+        for (n, v), (_, v2) in zip(pre, preset_bits(*change)):
+            s.append(f"v{n} {n} 0 {c.vdd * v}" if v == v2 else
+                     f"vlc_{n} {n} 0 pulse({c.vdd * v} {c.vdd * v2} 1 20p 20p 1 2)")
     s.append(f"aadc [{' '.join(ins)}] [{' '.join(din)}] adcb")
     s.append(f"alogic [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] mlogic")
     s.append(f"adac [{' '.join(dout)}] [{' '.join(OUT_NETS)}] dacb")
@@ -384,18 +424,42 @@ def preamble_rises():
     return [FIRST_RISE + k * PRE_PERIOD for k in range(FIRST_ACTIVE_RISE - 1)]
 
 
-def reference_lines(c, step=False):
+# settle's breakpoint grid: with its 1 ns step cap, the receiver's Schmitt trigger met the
+# pad's 0.5 ns ramp with steps of 100-200 ps and its output edge moved by up to +-27 ps from
+# cycle to cycle, even with the ramp's corners as breakpoints (doc/failures/loop-run-time.md).
+# Pulse sources with no load put a breakpoint every EDGE_GRID over the ramp and the receiver's
+# trip, from EDGE_LEAD before the ramp opens, in every reference cycle.
+EDGE_GRID = 50e-12
+EDGE_LEAD = 100e-12
+EDGE_SOURCES = 5             # four corners each: 20 breakpoints over 0.95 ns
+
+
+def edge_grid_lines(td):
+    """Settle's breakpoint sources, for a train whose ramp opens at td, and a PWL source with
+    the same grid over the preamble's rises (the placement reads the receiver's delay on the
+    last of them)."""
+    g = EDGE_GRID
+    pts = []
+    for t in preamble_rises():
+        t0 = t - EDGE / 2 - EDGE_LEAD
+        pts += [(t0 + j * g, j % 2) for j in range(4 * EDGE_SOURCES)]
+    return ("".join(f"vbp{k} bp{k} 0 pulse(0 1 {td - EDGE_LEAD + 4 * k * g:.6e} {g:.1e} {g:.1e}"
+                    f" {g:.1e} {TREF:.4e})\n" for k in range(EDGE_SOURCES))
+            + "vbp_pre bp_pre 0 pwl(0 0 " + " ".join(f"{t:.6e} {v}" for t, v in pts) + ")\n")
+
+
+def reference_lines(c, step=False, td=1.0):
     """ref_in: a 50 ohm source with 0.5 ns edges into a 1 pF pad, 50 % duty. The preamble
     rises clock the logic through reset and the restore; the train that follows starts with
-    rise FIRST_ACTIVE_RISE - 1 at a time set by `alter` at the deck's stop (until then its
-    delay is 1 s). With step, a copy of the train 100 ps later takes over at the first
+    rise FIRST_ACTIVE_RISE - 1, its source's ramp opening at td: placed by the prelude run
+    (settle), or parked at 1 s until `alter` places it at the deck's stop (tran10 and the
+    whole loop). With step, a copy of the train 100 ps later takes over at the first
     reference rise after the logic's lock flag rises, and a timer counts cycles from there."""
     pts = [(0.0, 0.0)]
     for t in preamble_rises():
         pts += [(t - EDGE / 2, 0.0), (t + EDGE / 2, 1.0), (t + PRE_PERIOD / 2 - EDGE / 2, 1.0),
                 (t + PRE_PERIOD / 2 + EDGE / 2, 0.0)]
     pre = " ".join(f"{t:.6e} {v * c.vdd:.4f}" for t, v in pts)
-    td = 1.0
     pulse = f"{EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.4e} {TREF:.4e}"
     s = ["* reference: 50 ohm source with 0.5 ns edges into a 1 pF pad",
          f"vref_pre ref_pre 0 pwl({pre})",
@@ -435,30 +499,45 @@ def step_stop():
     return f"stop when v(step_timer) > {(0.25 * TREF + RUN_AFTER_STEP * TREF + 11e-9) / TREF:.4f}\n"
 
 
-def placement(c, ref_net, fb_net, e0, step, t_end=None):
-    """Control lines that, at the deck's stop after the preamble, place the train so that fb
-    is e0 late at the first active comparison: fb's next rises from its last two before the
-    stop, the receiver's delay from the last preamble rise."""
+def placement_stop():
+    """The time at which the train is placed, after the preamble."""
     pre = preamble_rises()
-    t_stop = max(pre[-1] + PRE_PERIOD / 2 + 1e-9, 50e-9)
+    return max(pre[-1] + PRE_PERIOD / 2 + 1e-9, 50e-9)
+
+
+def placement_measures(c, ref_net, fb_net, e0):
+    """Control lines that, run on the preamble's waveform, find place_td, the time at which
+    the train's source opens its ramp so that fb is e0 late at the first active comparison:
+    fb's next rises from its last two before the stop, the receiver's delay from the last
+    preamble rise."""
+    pre = preamble_rises()
+    t_stop = placement_stop()
     h = c.vdd / 2
+    return [f"meas tran place_ref when v({ref_net})={h} rise={len(pre)}",
+            f"meas tran place_fb2 when v({fb_net})={h} rise=last",
+            "let place_to = place_fb2 - 5n",
+            f"meas tran place_fb1 when v({fb_net})={h} rise=last to=$&place_to",
+            "let place_period = place_fb2 - place_fb1",
+            f"let place_rx = place_ref - {pre[-1]:.6e}",
+            # rise FIRST_ACTIVE_RISE - 1 opens the train, a cycle or more after the preamble's
+            # last rise so that the logic's start-up never gets a short cycle; the next rise
+            # meets fb's chosen rise
+            f"let place_m = ceil(({max(pre[-1] + TREF, t_stop + 1.5e-9) + TREF:.6e} + {e0:.4e}"
+            " + place_rx - place_fb2) / place_period)",
+            f"let place_first = place_fb2 + place_m * place_period - {e0:.4e} - place_rx - {TREF:.6e}",
+            f"let place_td = place_first - {EDGE / 2:.3e}",
+            "print place_ref place_fb1 place_fb2 place_rx place_first place_td"]
+
+
+def placement(c, ref_net, fb_net, e0, step, t_end=None):
+    """For the transistor decks: control lines that place the train by `alter` at the deck's
+    stop after the preamble, and resume. After `resume` ngspice (45) keeps no breakpoints at
+    the sources' corners, so these decks rely on their 27 ps step cap over the edges; settle,
+    with its 1 ns cap, places its train by a prelude run instead (settle)."""
     pulse = f"{EDGE:.3e} {EDGE:.3e} {TREF / 2 - EDGE:.4e} {TREF:.4e}"
-    s = [f"meas tran place_ref when v({ref_net})={h} rise={len(pre)}",
-         f"meas tran place_fb2 when v({fb_net})={h} rise=last",
-         "let place_to = place_fb2 - 5n",
-         f"meas tran place_fb1 when v({fb_net})={h} rise=last to=$&place_to",
-         "let place_period = place_fb2 - place_fb1",
-         f"let place_rx = place_ref - {pre[-1]:.6e}",
-         # rise FIRST_ACTIVE_RISE - 1 opens the train, a cycle or more after the preamble's
-         # last rise so that the logic's start-up never gets a short cycle; the next rise
-         # meets fb's chosen rise
-         f"let place_m = ceil(({max(pre[-1] + TREF, t_stop + 1.5e-9) + TREF:.6e} + {e0:.4e}"
-         " + place_rx - place_fb2) / place_period)",
-         f"let place_first = place_fb2 + place_m * place_period - {e0:.4e} - place_rx - {TREF:.6e}",
-         f"let place_td = place_first - {EDGE / 2:.3e}",
-         "print place_ref place_fb1 place_fb2 place_rx place_first",
-         "delete all",
-         f"alter @vref_a[pulse] = [ 0 {c.vdd} $&place_td {pulse} ]"]
+    s = placement_measures(c, ref_net, fb_net, e0) + [
+        "delete all",
+        f"alter @vref_a[pulse] = [ 0 {c.vdd} $&place_td {pulse} ]"]
     if step:
         s += [f"let place_ts = place_td + {STEP_PS * 1e-12:.3e}",
               f"let place_tc = place_td + {0.75 * TREF:.4e}",
@@ -467,7 +546,7 @@ def placement(c, ref_net, fb_net, e0, step, t_end=None):
               step_stop().strip()]
     if t_end is not None:
         s += [f"let place_end = place_first + {t_end:.6e}", "stop when time > $&place_end"]
-    return f"stop when time > {t_stop:.6e}\n", "\n".join(s) + "\n"
+    return f"stop when time > {placement_stop():.6e}\n", "\n".join(s) + "\n"
 
 
 def top_instance(gate="lg_clk_en"):
@@ -488,9 +567,13 @@ def wave_lines(name, nets):
         f"wrdata {name}_wave.txt {' '.join(nets)}\n")
 
 
-def transistor_deck(c, so, name, band, fine, e0, t_cap, step, t_end=None, gate=None):
+def transistor_deck(c, so, name, band, fine, e0, t_cap, step, t_end=None, gate=None, p=7,
+                    change=None, trtol=1):
     """The whole macro on transistors with the logic through d_cosim. gate: a time at which
-    the bench opens clk_out's gate itself (None: the logic's clk_en drives it)."""
+    the bench opens clk_out's gate itself (None: the logic's clk_en drives it). change:
+    (p, band, fine, cycles): the presets switch to that level 5 ns after active rise
+    `cycles` - 1, and from the next refb the wrapper writes a level change. trtol: above 1,
+    the deck is a driver that sets xtrtol (see driver)."""
     tmax = 1.0 / (50 * F_TARGET)    # 50 steps a DCO cycle at 750 MHz (knowhow)
     nets = ([f"v({n})" for n in LOGIC_NETS + ["ref_in", "clk_out", "xtop.ref", "xtop.fb",
                                               "xtop.dco_out"]]
@@ -498,23 +581,35 @@ def transistor_deck(c, so, name, band, fine, e0, t_cap, step, t_end=None, gate=N
             + (["v(gate_en)"] if gate is not None else []))
     save, write = wave_lines(name, nets)
     first_stop, place = placement(c, "xtop.ref", "xtop.fb", e0, step, t_end)
+    if change is not None:
+        # active rise k comes at place_first + (k + 1) TREF; the switch comes 5 ns after
+        # active rise cycles - 1, ahead of its refb (the reference's fall)
+        place += f"let place_lc = place_first + {(change[3] + 0.25) * TREF:.6e}\n"
+        for (n, v), (_, v2) in zip(preset_bits(p, fine=fine, band=band),
+                                   preset_bits(*change[:3])):
+            if v != v2:
+                place += (f"alter @vlc_{n}[pulse] = [ {c.vdd * v} {c.vdd * v2} $&place_lc "
+                          "20p 20p 1 2 ]\n")
     gate_lines = ""
     if gate is not None:
         gate_lines = ("* clk_out's gate opened by the bench through logic_io and outbuf's synchroniser,\n"
                       "* as the logic's clk_en opens it at its lock flag\n"
                       f"vgate gate_en 0 pwl(0 0 {gate:.4e} 0 {gate + 20e-12:.4e} {c.vdd})\n")
-    return (f"* {name}: the macro on transistors, the logic through d_cosim\n"
-            + models(c) + parents("tdc", "divider", "dco", "coqtile")
-            + supplies(c) + reference_lines(c, step)
-            + top_instance("gate_en" if gate is not None else "lg_clk_en") + gate_lines
-            + logic_deck(c, so, band, fine)
-            + "* the ring and its output held low while the operating point is found: without it\n"
-            + "* the ring's mid-rail point leaves the divider, PFD and TDC latches metastable and the\n"
-            + "* operating point fails at ff (doc/failures/loop-op-ff.md); released at t = 0\n"
-            + ".ic v(xtop.xdco.xring.r1)=0 v(xtop.dco_out)=0\n"
-            + ".options method=trap klu\n.control\n" + save + first_stop
-            + f"tran 2p {t_cap:.4e} 0 {tmax:.3e}\n" + place + "resume\n" + write
-            + ".endc\n.end\n")
+    circuit = (f"* {name}: the macro on transistors, the logic through d_cosim\n"
+               + models(c) + parents("tdc", "divider", "dco", "coqtile")
+               + supplies(c) + reference_lines(c, step)
+               + top_instance("gate_en" if gate is not None else "lg_clk_en") + gate_lines
+               + logic_deck(c, so, band, fine, p=p, change=None if change is None else change[:3])
+               + "* the ring and its output held low while the operating point is found: without it\n"
+               + "* the ring's mid-rail point leaves the divider, PFD and TDC latches metastable and the\n"
+               + "* operating point fails at ff (doc/failures/loop-op-ff.md); released at t = 0\n"
+               + ".ic v(xtop.xdco.xring.r1)=0 v(xtop.dco_out)=0\n"
+               + ".options method=trap klu\n")
+    control = (save + first_stop + f"tran 2p {t_cap:.4e} 0 {tmax:.3e}\n" + place + "resume\n"
+               + write)
+    if trtol != 1:
+        return driver(c, name, circuit + ".end\n", control, trtol)
+    return circuit + ".control\n" + control + ".endc\n.end\n"
 
 
 # analysis
@@ -580,9 +675,9 @@ def reference_step(c, w, cy):
     s = int(np.searchsorted(ref, ts))
     if s >= len(ref):
         return None
-    # the receiver's delay moves by up to +-20 ps from cycle to cycle in the loop decks, so the
-    # step is read as the mean shift of ten rises after it against ten before it, from the
-    # reference's own grid
+    # the step is read as the mean shift of ten rises after it against ten before it, from the
+    # reference's own grid (before settle had its breakpoint grid, the receiver's delay moved
+    # by up to +-27 ps from cycle to cycle there: loop-run-time.md)
     n = min(STEP_CHECK_CYCLES, s - first_active_index(cy), len(ref) - s)
     if n < 3:
         return s
@@ -723,31 +818,49 @@ def spur_and_power(c, w, ref, k_from, k_to, k0, run):
 
 def settle(c, so, pre):
     """The loop from the preset start with a behavioural DCO and divider fitted to this
-    corner's presets run; every other block on transistors."""
+    corner's presets run; every other block on transistors. A prelude run of the preamble
+    alone places the train; the run itself then goes through without a stop, so that the
+    reference's pulse corners stay breakpoints (doc/failures/loop-run-time.md)."""
     band, fine0 = pre["band"], pre["fine"] + FINE_START_OFFSET
     kf = float(np.polyval(np.polyder(pre["coef"]), pre["fine"]))
     f0 = float(np.polyval(pre["coef"], pre["fine"])) - kf * pre["fine"]
     t_cap = preamble_rises()[-1] + (SETTLE_CYCLES + 2) * TREF
     params = " ".join([f"f0_{b}={f0:.6e}" for b in range(32)]
                       + [f"kf_{b}={kf:.6e}" for b in range(32)])
-    nets = ([f"v({n})" for n in LOGIC_NETS + ["ref", "fb", "step_sel", "step_timer"]]
-            + ["v(xbdco.psi)", "v(xbdco.nh)"])
-    save, write = wave_lines("settle", nets)
-    first_stop, place = placement(c, "ref", "fb", PHASE_START_PS * 1e-12, True)
-    text = ("* settle: the loop with a behavioural DCO and divider fitted to this corner\n"
-            + models(c) + parents("tdc") + f".include {ROOT / 'benches' / 'behav_dco_div.sp'}\n"
-            + supplies(c, ("vdd",)) + reference_lines(c, True)
+
+    def deck(name, td, control):
+        return driver(c, name, (
+            "* settle: the loop with a behavioural DCO and divider fitted to this corner\n"
+            + models(c) + parents("tdc")
+            + f".include {ROOT / 'benches' / 'behav_dco_div.sp'}\n"
+            + supplies(c, ("vdd",)) + reference_lines(c, True, td)
+            + "* breakpoints over each reference rise (EDGE_GRID)\n" + edge_grid_lines(td)
             + detector_blocks()
             + "* decoupling as in the macro: 200 pF on vdd\nxdc1 vdd vss decap\nxdc2 vdd vss decap\n"
             + "xbdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6"
               " fine7 fine8 p0 p1 p2 lg_eoc fb vdd vss bdco_div\n"
             + f"+ psi0=-0.5 tdiv={pre['d_fb']:.4e} tedge=40p tstart=1n n0={N_LOOP} {params}\n"
             + logic_deck(c, so, band, fine0)
-            + ".options method=trap klu\n.control\n" + save + first_stop
-            + f"tran 2p {t_cap:.4e} 0 1n\n" + place + "resume\n" + write + ".endc\n.end\n")
-    _, dt = ngspice(c, "settle", text, stops=True)
+            + ".options method=trap klu\n.end\n"), control, SETTLE_TRTOL)
+
+    # the prelude: the preamble alone, the same circuit up to the placement's stop, with a
+    # 20 ps step cap: under the 1 ns cap, with no TDC activity yet to shorten the steps, fb's
+    # edges in the preamble came out up to 50 ps off the behavioural divider's own phase at ss
+    # (the first error read +425 ps against the 300 asked, loop-run-time.md)
+    out, dt_p = ngspice(c, "settle_place", deck("settle_place", 1.0, (
+        "save v(ref) v(fb)\n"
+        f"tran 2p {placement_stop():.6e} 0 20p\n"
+        + "\n".join(placement_measures(c, "ref", "fb", PHASE_START_PS * 1e-12)) + "\n")))
+    vals = parse_values(out)
+    if "place_td" not in vals:
+        raise BenchError("run settle_place printed no place_td; see settle_place.log")
+    nets = ([f"v({n})" for n in LOGIC_NETS + ["ref", "fb", "step_sel", "step_timer"]]
+            + ["v(xbdco.psi)", "v(xbdco.nh)"])
+    save, write = wave_lines("settle", nets)
+    _, dt = ngspice(c, "settle", deck("settle", vals["place_td"], (
+        save + step_stop() + f"tran 2p {t_cap:.4e} 0 1n\n" + write)), stops=True)
     w, cy = settle_cycles(c)
-    return w, cy, dt
+    return w, cy, dt + dt_p
 
 
 def settle_cycles(c):
@@ -784,7 +897,8 @@ def tran10(c, so, band, fine):
     run = "tran10"
     t_cap = preamble_rises()[-1] + (TRAN10_CYCLES + 5) * TREF
     text = transistor_deck(c, so, run, band, fine, TRAN10_START_PS * 1e-12, t_cap, False,
-                           t_end=(TRAN10_CYCLES + 1) * TREF + 11e-9, gate=TRAN10_GATE)
+                           t_end=(TRAN10_CYCLES + 1) * TREF + 11e-9, gate=TRAN10_GATE,
+                           trtol=TRAN10_TRTOL)
     _, dt = ngspice(c, run, text, stops=True)
     return dt
 
@@ -804,10 +918,14 @@ def analyse_tran10(c, gate):
     count_ok = int(all(n == N_LOOP for n in counts))
     figure("count_ok", count_ok, run)
 
-    # the correction: fb late (codes above 15.5) must move fine up, fb early down; over the
-    # ten cycles the net fine move has the sign of the mean code offset and the first move
-    # the sign of the offset of the cycle before it; a loop already centred (mean offset under
-    # one code) holds fine within two codes
+    # the correction: fb late (codes above 15.5) must move fine up, fb early down. The first
+    # move has the sign of the offset of the cycle before it, and the net move over the ten
+    # cycles is not against the mean offset; a loop already centred (mean offset under one
+    # code) holds fine within two codes. Started in lock, the proportional part's move
+    # returns once the error crosses zero, so the net move may be nil (tt), and in wide gear
+    # the error swings through zero within the ten cycles (ss: +37 to -65 ps): neither a net
+    # move with the offset's sign nor a shrinking error marks a right correction there
+    # (loop-presets-decap.md).
     e = cy["e"][k0:k0 + TRAN10_CYCLES]
     fines = cy["fine"][k0:k0 + TRAN10_CYCLES + 1]
     say(f"# run {run}: error by cycle (ps): {' '.join(f'{x * 1e12:+.0f}' for x in e)}")
@@ -818,10 +936,13 @@ def analyse_tran10(c, gate):
     moves = np.flatnonzero(np.diff(fines[:TRAN10_CYCLES]) != 0)
     if abs(np.mean(off)) >= 1:
         first_ok = len(moves) > 0 and np.sign(fines[moves[0] + 1] - fines[moves[0]]) == np.sign(off[moves[0]])
-        sign_ok = int(np.sign(fines[-2] - fines[0]) == np.sign(np.mean(off)) and first_ok)
+        net = np.sign(fines[-2] - fines[0])
+        sign_ok = int(bool(first_ok) and net in (0, np.sign(np.mean(off))))
     else:
         sign_ok = int(np.max(np.abs(fines[:TRAN10_CYCLES] - fines[0])) <= 2)
-    say(f"# run {run}: mean code offset {np.mean(off):+.2f}, net fine move {fines[-2] - fines[0]:+d}")
+    say(f"# run {run}: mean code offset {np.mean(off):+.2f}, net fine move {fines[-2] - fines[0]:+d}, "
+        f"mean |error| {np.mean(np.abs(e[:3])) * 1e12:.1f} ps over the first three cycles, "
+        f"{np.mean(np.abs(e[-3:])) * 1e12:.1f} ps over the last three")
     figure("correction_sign_ok", sign_ok, run)
     say(f"# run {run}: clk_out's gate opened by the bench at {gate * 1e9:.1f} ns (the logic's "
         f"clk_en follows its lock flag, 32 cycles in)")
@@ -877,6 +998,77 @@ def analyse_whole(c):
     if rest:
         FIG.lack(run, rest, "the run ended out of lock, short of the windows")
     return res, cy
+
+
+# the level change (design review R6)
+
+def level_change(c, so, pre_to):
+    """The whole macro on transistors, started in lock at LEVEL_FROM (N = 12) from that
+    level's presets; before active rise LEVEL_BEFORE the presets switch to 750 MHz's level
+    (N = 15) and the cosim wrapper writes it as software would (INDEX, LBAND, LFINE, LSHIFT,
+    then CTRL.level with en), so that the logic changes level while the macro runs."""
+    pre = measure_presets(c, LEVEL_FROM, "_600")
+    figure("level_from_band", pre["band"], "presets_600")
+    figure("level_from_fine", pre["fine"], "presets_600")
+    p_from, p_to = int(round(LEVEL_FROM / FREF)) - 8, N_LOOP - 8
+    n = LEVEL_BEFORE + LEVEL_AFTER
+    t_cap = preamble_rises()[-1] + (n + 5) * TREF
+    text = transistor_deck(c, so, "level", pre["band"], pre["fine"], LEVEL_START_PS * 1e-12,
+                           t_cap, False, t_end=(n + 1) * TREF + 11e-9, p=p_from,
+                           change=(p_to, pre_to["band"], pre_to["fine"], LEVEL_BEFORE))
+    _, dt = ngspice(c, "level", text, stops=True)
+    figure("level_run_min", dt / 60, "level")
+    return analyse_level(c, p_from + 8, N_LOOP)
+
+
+def analyse_level(c, n_from, n_to):
+    """Per cycle from the first active rise: error, TDC code, p, band and fine at refb, and
+    the DCO cycles in every fb period (the divider's modulus in use). The change passes when
+    every fb period counts n_from or n_to, the count goes to n_to once and stays, and the
+    error ends under 50 ps for the last ten cycles."""
+    run = "level"
+    w = read_wrdata(c.dir / f"{run}_wave.txt")
+    cy = cycles_from_wave(c, w, "xtop.ref", "xtop.fb", "xtop.dco_out")
+    k0 = first_active_index(cy)
+    t, h = w["time"], c.vdd / 2
+    ref, fb, dco = np.asarray(cy["ref"]), np.asarray(cy["fb"]), np.asarray(cy["dco"])
+    refb = crossings(t, w["v(lg_refb)"], h, "rise")
+
+    def bus(name, width, ts):
+        return sum(int(np.interp(ts, t, w[f"v(lg_{name}{i})"]) > h) << i for i in range(width))
+
+    last = min(len(ref) - 1, k0 + LEVEL_BEFORE + LEVEL_AFTER)
+    rows = []
+    for k in range(k0, last):
+        later = refb[refb > ref[k]]
+        ts = later[0] - 0.2e-9 if len(later) else t[-1]
+        rows.append((k - k0, cy["e"][k] * 1e12, int(cy["code"][k]), bus("p", 3, ts),
+                     bus("band", 5, ts), int(cy["fine"][k]),
+                     int(np.interp(ts, t, w["v(lg_locked)"]) > h),
+                     int(np.interp(ts, t, w["v(lg_wide)"]) > h)))
+    say(f"# run {run}: cycle, error (ps), code, p, band, fine, lock, wide at each refb:")
+    for r in rows:
+        say("#   " + " ".join(f"{x:+.1f}" if isinstance(x, float) else str(x) for x in r))
+    fbs = fb[(fb > ref[k0] - 0.5 * TREF) & (fb < ref[last])]
+    counts = [int(np.sum((dco >= a) & (dco < b))) for a, b in zip(fbs[:-1], fbs[1:])]
+    say(f"# run {run}: DCO cycles in each fb period from the first active rise: {counts}")
+    odd = sum(1 for x in counts if x not in (n_from, n_to))
+    figure("level_odd_counts", odd, run)
+    to = [i for i, x in enumerate(counts) if x == n_to]
+    held = bool(to) and all(x == n_to for x in counts[to[0]:])
+    figure("level_count_switched", int(held), run)
+    sw = LEVEL_BEFORE
+    e = np.array([r[1] for r in rows])
+    figure("level_error_before_ps", float(np.max(np.abs(e[max(0, sw - 5):sw]))), run)
+    figure("level_max_error_ps", float(np.max(np.abs(e[sw:]))), run)
+    under = np.abs(e) < 50.0
+    settle = next((j for j in range(sw, len(e)) if under[j:].all()), None)
+    if settle is not None and len(e) - settle >= 10:
+        figure("level_settle_cycles", settle - sw, run)
+        figure("level_settle_us", (settle - sw) * TREF * 1e6, run)
+    else:
+        FIG.lack(run, ["level_settle_us"], "the error was not under 50 ps for the run's last ten cycles")
+    return int(odd == 0 and held and "level_settle_us" in FIG.values)
 
 
 # the model comparison
@@ -1010,8 +1202,8 @@ def finish():
 
 def loop(c):
     mode = os.environ.get("COQTILE_LOOP", "split")
-    if mode not in ("split", "whole"):
-        raise BenchError(f"COQTILE_LOOP={mode}: expected 'whole' or unset")
+    if mode not in ("split", "whole", "level"):
+        raise BenchError(f"COQTILE_LOOP={mode}: expected 'whole', 'level' or unset")
     t_all = time.time()
     say(f"# coqtile loop bench at {c.name}, {c.vdd} V; mode {mode}")
     check_first_active_rise()
@@ -1026,6 +1218,11 @@ def loop(c):
         + ", ".join(f"{k}: {f / 1e6:.2f}" for k, f in zip(pre["fines"], pre["f"])))
     figure("presets_run_min", (time.time() - t_all) / 60, "presets")
     so = build_cosim(c)
+    if mode == "level":
+        ok = level_change(c, so, pre)
+        figure("level_change_ok", ok, "level")
+        figure("bench_run_min", (time.time() - t_all) / 60, "all")
+        return 0 if ok else 1
     TABLES.start(c)
     if mode == "whole":
         n = int(os.environ.get("COQTILE_CYCLES", WHOLE_CYCLES))
@@ -1080,6 +1277,10 @@ def main(argv):
         res = analyse_loop(c, w, cy, "settle")
         figure("settle_locked", res.get("locked", 0), "settle")
         return 0
+    if len(argv) == 2 and argv[1] == "level-analysis":
+        ok = analyse_level(Corner(), int(round(LEVEL_FROM / FREF)), N_LOOP)
+        figure("level_change_ok", ok, "level")
+        return 0 if ok else 1
     if len(argv) == 2 and argv[1] == "tran10-analysis":
         figure("tran10_ok", int(analyse_tran10(Corner(), TRAN10_GATE)), "tran10")
         return 0

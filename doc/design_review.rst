@@ -63,7 +63,12 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - p, band and fine registered on eoc, p ordered against band and fine from the divider's
        measured behaviour.
      - p loads one eoc ahead of band and fine, from the divider p-step records (runs/); logic bench
-       600 <-> 750 and 550 <-> 600 pass. A transistor level change is not built (pending).
+       600 <-> 750 and 550 <-> 600 pass. One level change on transistors, `make level-change
+       CORNER=tt` (runs/level-change-tt.txt, schematic, every block on transistors, started in
+       lock at 600 MHz, the level written by the d_cosim wrapper as software would): every fb
+       period counts 12 and then 15, with no other count; the largest error -205 ps in the cycle of
+       the switch (TDC at code 0 for three cycles); under 50 ps from 24 cycles after the presets
+       switched (15 after p, band and fine moved), 0.48 us.
    * - R7
      - Drift ran fine out of range, and a re-search swept the running tile's clock.
      - high

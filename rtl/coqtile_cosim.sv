@@ -11,7 +11,9 @@
 // After reset the presets are written into level p_preset (fine with a zero fraction, narrow
 // shifts a1 = 2, a2 = 3), one write a refb, and then CTRL with en, restore and fstep (track off,
 // hold and bypass from din). The presets drive p, band and fine until the logic's eoc registers
-// leave their reset value.
+// leave their reset value. When p_preset later changes, the same writes go to the new level and
+// CTRL is written with en and that level, restore clear: a level change while the loop runs,
+// as software would make it (the level change bench, design review R6).
 // FIRST_ACTIVE_RISE = 8: with rst_n rising at 3 ns, reference rise 8 (counted from 0) is the
 // first whose TDC code the loop acts on. Its correction reaches the DCO two to four eoc later,
 // through the handshake or, once two codes are in range, directly.
@@ -42,6 +44,8 @@ module coqtile_cosim #(
 
   logic        rst_clk_n, follow;
   logic [2:0]  step;
+  logic [2:0]  p_run;    // the level last written to CTRL
+  logic        change;   // the writes under way are a level change
   logic        reg_we;
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
@@ -50,14 +54,25 @@ module coqtile_cosim #(
 
   rst_sync u_rs (.clk(clk), .rst_n(rst_n), .rst_n_sync(rst_clk_n));
 
-  // preset writes, then CTRL again whenever hold or bypass change
+  // preset writes, then CTRL again whenever hold or bypass change; a new p_preset starts the
+  // writes again as a level change
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
       step        <= '0;
       mode_hold   <= 1'b0;
       mode_bypass <= 1'b0;
+      p_run       <= '0;
+      change      <= 1'b0;
     end else begin
       if (step != 3'd5) step <= step + 3'd1;
+      else if (p_preset != p_run) begin
+        step   <= '0;
+        change <= 1'b1;
+      end
+      if (step == 3'd4) begin
+        p_run  <= p_preset;
+        change <= 1'b0;
+      end
       if (step == 3'd4 || (step == 3'd5 && reg_we)) begin
         mode_hold   <= hold;
         mode_bypass <= bypass;
@@ -73,10 +88,14 @@ module coqtile_cosim #(
       3'd1: begin reg_addr = 4'd3; reg_wdata = {11'd0, band_preset}; end
       3'd2: begin reg_addr = 4'd4; reg_wdata = {fine_preset, 7'd0}; end
       3'd3: begin reg_addr = 4'd5; reg_wdata = {8'd0, 4'd3, 4'd2}; end
+      3'd4: begin
+        reg_addr  = 4'd0;
+        reg_wdata = {7'd0, FSTEP, 1'b0, !change, bypass, hold, 1'b1, p_preset};
+      end
       default: begin
         reg_addr  = 4'd0;
-        reg_wdata = {7'd0, FSTEP, 1'b0, 1'b1, bypass, hold, 1'b1, p_preset};
-        if (step == 3'd5) reg_we = (hold != mode_hold) || (bypass != mode_bypass);
+        reg_wdata = {7'd0, FSTEP, 1'b0, 1'b1, bypass, hold, 1'b1, p_run};
+        reg_we    = (hold != mode_hold) || (bypass != mode_bypass);
       end
     endcase
   end

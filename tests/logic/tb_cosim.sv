@@ -1,6 +1,10 @@
 `timescale 1ns / 1ps
 // the wrapper's preset start: band 20, fine 250 + 20 at N = 15, fb 300 ps late at the first
-// active rise; checks the codes before it, the first move and lock
+// active rise; checks the codes before it, the first move and lock. At rise 200 the presets
+// switch to 600 MHz (N = 12, band 14, fine 100), which the wrapper writes as a level change
+// (the transistor level change run uses the same path): p must follow within ten rises and the
+// error end under 50 ps. The new level's integrator takes the running level's drift since the
+// restore (-20 codes here: the start was 20 codes off), so the change swings to about 490 ps.
 module tb_cosim;
   parameter real LSB = 14.0;
   localparam int FIRST_ACTIVE_RISE = 8;
@@ -20,6 +24,12 @@ module tb_cosim;
   localparam logic [2:0] P0 = 3'd7;
   localparam logic [4:0] B0 = 5'd20;
   localparam logic [8:0] F0 = 9'd270;
+  localparam int CHANGE_RISE = 200;
+  logic [2:0] p_set = P0;
+  logic [4:0] b_set = B0;
+  logic [8:0] f_set = F0;
+  int p_rise = -1;
+  real err_end = 0.0;
 
   always_comb begin
     din = '0;
@@ -28,9 +38,9 @@ module tb_cosim;
     din[2] = eoc;
     din[3] = lead;
     din[35:4] = q;
-    din[40:38] = P0;
-    din[45:41] = B0;
-    din[54:46] = F0;
+    din[40:38] = p_set;
+    din[45:41] = b_set;
+    din[54:46] = f_set;
   end
 
   coqtile_cosim dut (.din_hi(din[54:32]), .din_lo(din[31:0]), .dout(dout));
@@ -61,6 +71,8 @@ module tb_cosim;
     end
     if (rise >= FIRST_ACTIVE_RISE && err_ps < err_min) err_min = err_ps;
     if (dout[19] && lock_rise < 0) lock_rise = rise;
+    if (rise > CHANGE_RISE && p == 3'd4 && p_rise < 0) p_rise = rise;
+    if (rise > 480 && (err_ps > err_end || -err_ps > err_end)) err_end = err_ps < 0 ? -err_ps : err_ps;
     if ($test$plusargs("trace"))
       $display("rise %0d code %0d err %0.1f fine %0d wide %0d lock %0d", rise, code, err_ps, fine, dout[20], dout[19]);
   end
@@ -99,6 +111,22 @@ module tb_cosim;
     if (!dout[20] == 1'b0) begin failures++; $display("# still wide gear at rise 200"); end
     $display("lock_rise = %0d", lock_rise);
     $display("largest_undershoot_ps = %0.1f", err_min);
+    // the level change: presets switched 6 ns after rise CHANGE_RISE, 4 ns before refb rises
+    #5;
+    p_set = 3'd4;
+    b_set = 5'd14;
+    f_set = 9'd100;
+    wait (rise == 500);
+    #1;
+    if (p != 3'd4) begin failures++; $display("# p %0d after the level change, 4 wanted", p); end
+    if (p_rise < 0 || p_rise > CHANGE_RISE + 10) begin
+      failures++;
+      $display("# p reached 4 at rise %0d, the presets switched after rise %0d", p_rise, CHANGE_RISE);
+    end
+    if (!dout[19]) begin failures++; $display("# no lock flag at rise 500"); end
+    if (err_end > 50.0) begin failures++; $display("# error %0.1f ps over rises 481-500", err_end); end
+    $display("level_change_p_rise = %0d (presets switched after rise %0d)", p_rise, CHANGE_RISE);
+    $display("level_change_error_end_ps = %0.1f", err_end);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -95,7 +95,10 @@ CPU-minutes in the CI run).
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
 through d_cosim) from the preset start until 51 cycles after its reference step. It takes about
 3.8 s of ngspice a simulated ns, so about three hours a corner; `CYCLES=N` caps the run. Its
-output is recorded in `runs/loop-CORNER-CYCLES.txt`. `make logic-bench` runs the logic bench and
+output is recorded in `runs/loop-CORNER-CYCLES.txt`. `make level-change CORNER=tt` runs one level change
+on transistors: every block, started in lock at 600 MHz, the presets switched to 750 MHz's level,
+which the d_cosim wrapper writes as software would (about an hour and a half; recorded in
+`runs/level-change-CORNER.txt`). `make logic-bench` runs the logic bench and
 the reset test alone (about a minute), `make divider-pstep` the divider's p-step records, and
 `make crossings` the dco, dco_fine and tdc benches at the crossings beyond the three corners.
 

@@ -288,8 +288,10 @@ reg_rdata follows reg_addr combinationally. Level registers are addressed by IND
 rtl/coqtile_cosim.sv keeps the deck's bit map. After rst_n it writes, one write a refb, INDEX =
 p_preset, LBAND = band_preset, LFINE = fine_preset with a zero fraction, LSHIFT = (2, 3), and
 then CTRL with en, restore, fstep, track off and hold and bypass from din; later changes of hold
-and bypass rewrite CTRL. Until the logic's eoc registers leave their reset value it drives the
-presets on p, band and fine. With rst_n rising at 3 ns, reference rise 8 (counted from 0) is
+and bypass rewrite CTRL. When p_preset later changes, it makes the same four writes for the new
+level and then writes CTRL with en and that level and restore clear: a level change while the
+loop runs, as software makes one (`make level-change`). Until the logic's eoc registers leave
+their reset value it drives the presets on p, band and fine. With rst_n rising at 3 ns, reference rise 8 (counted from 0) is
 the first whose TDC code the loop acts on (FIRST_ACTIVE_RISE = 8); the first correction reaches
 the DCO two to four eoc later, through the handshake or, once two codes are in range, directly.
 
@@ -298,7 +300,7 @@ the DCO two to four eoc later, through the handshake or, once two codes are in r
 | target (tests/logic/logic.mk) | what | result |
 |---|---|---|
 | reset-test | coqtile_logic through reset in Icarus, every input driven, 39 output bits at all 16 read addresses | unknown_outputs = 0 |
-| unit-cosim | the wrapper's preset start against the plant (N = 15, fine + 20, 300 ps late) | FIRST_ACTIVE_RISE checked, lock at rise 55, largest undershoot -34.3 ps |
+| unit-cosim | the wrapper's preset start against the plant (N = 15, fine + 20, 300 ps late), then at rise 200 presets of 600 MHz (N = 12) written as a level change | FIRST_ACTIVE_RISE checked, lock at rise 55, largest undershoot -34.3 ps; p at 4 from rise 209, error 11.5 ps over rises 481-500 |
 | unit-count | the eoc counter at known rates, 64 to 8192 cycles | within one count |
 | unit-trim | shift ladder, ladder steps, serial divider | known answers |
 | unit-cross | handshake with eoc at every phase of refb, direct mode | no load of a moving code, two to three eoc latency |

@@ -76,12 +76,63 @@ the 100 ps step. The bench now reads the step as the mean shift of ten rises aft
 ten before (+95.3 ps on the same waveform). The static error is a mean over 20 cycles and the
 model comparison an RMS over 40, so each carries a few ps of this.
 
-At ff the same wobble fails the bench's own lock test in settle: single cycles read 25-27 ps
+At ff the same wobble failed the bench's own lock test in settle: single cycles read 25-27 ps
 above the mean error (+14 ps), where the test allows two TDC steps (21.9 ps), so the lock and
-static-error rows are not measured there although the logic flagged lock (CI run of a235ad9).
-The receiver's and fb's edges are themselves finely sampled (7-10 ps apart), and the divided
-phase advances by one fb cycle to within 1.5e-4 each cycle, so the spread is in the receiver's
-trip: its Schmitt trigger meets the pad's 0.5 ns ramp with steps of up to 100-200 ps under the
-1 ns cap, and its regeneration carries the step's error into the output edge. Open: breakpoint
-sources whose pulse corners fall every 50 ps over the ramp (placed with the train, as the step's
-copy is), which would bound the steps there as tran10's 27 ps cap does.
+static-error rows were not measured there although the logic flagged lock (CI runs of a235ad9
+and f6be3c2).
+
+Third round: the cause of the wobble, and settle at trtol 3.
+
+- Cause. After `stop` and `resume`, ngspice 45 keeps no breakpoint at any source's corners: a
+  pulse source 20 ns long with 50 ps edges, run with a 1 ns cap, got time points at 5.000,
+  5.005, 5.015, 5.035, 5.050 ns ... around its first edge, and none within 400 ps of the edges
+  at 25 and 45 ns once the run had stopped at 10 ns and resumed (with or without an `alter`);
+  without the stop every period's edges were breakpoints. Every loop deck placed its train by
+  `alter` at a stop after the preamble, so in settle the 1 ns cap alone bounded the steps over
+  the reference's ramp.
+- Runs: the settle deck at ff from a CI run's folder, 40 cycles each, the train's delay written
+  into the deck in place of the stop (same placement), the reference's period at the detector
+  cycle to cycle:
+
+| settle deck variant (ff, 40 cycles) | period spread rms / max (ps) | time points |
+|---|---|---|
+| stop, alter, resume (as in CI), trtol 1 | 8.5 / 26.6 | 13,869 |
+| the same with breakpoint sources placed by `alter` | 8.5 / 26.6 (no change) | 13,869 |
+| the same, trtol 3 / trtol 7 | 23.7 / 60.5, 102 / 272 | 8,700, 6,060 |
+| the same, bypass=1 (trtol 1 / 3) | 7.9 / 25.8, 28.9 / 64.6 | 15,196, 8,963 |
+| no stop: ramp corners as breakpoints, trtol 1 | 0.78 / 3.6 | 15,175 |
+| no stop, bypass=1, trtol 1 | 6.2 / 16.5 | 17,045 |
+| no stop, breakpoints every 50 ps over the ramp, trtol 1 | 0.03 / 0.13 | 17,388 |
+| no stop, breakpoints every 50 ps over the ramp, trtol 3 | 0.04 / 0.19 | 12,330 |
+
+  The TDC codes against the error had no inversion in any of them (36-37 cycles in range), and
+  the threshold between codes 17 and 18 read 31-33 ps in each.
+- Fix (benches/run.py, settle): a prelude run of the preamble alone (the same circuit, with the
+  train parked) measures the placement; the run itself is then written with the train's delay
+  and goes through with no stop but its end. Five unloaded pulse sources put a breakpoint every
+  50 ps from 100 ps before each reference ramp for 0.95 ns (the ramp, the receiver's trip and the
+  TDC lines), and the run takes trtol 3 (`set xtrtol=3` before the circuit is read: ngspice
+  takes trtol 1 whenever XSPICE devices are present, and `-D xtrtol=3` on the command line did
+  not reach it). tran10 and the whole loop keep the stop and `alter` (no prelude of the
+  transistor preamble, about 15 % of tran10): their 27 ps cap holds the spread to 0.6 ps.
+- The first such runs started 224 ps (tt) and 425 ps (ss) late against the 300 ps asked. The
+  prelude read the receiver's delay on the last preamble rise with no grid over it, and fb's
+  rises in the preamble, under the 1 ns cap with no TDC activity yet to shorten the steps, came
+  out up to 50 ps off the behavioural divider's own phase (at ss the fb periods read 19.865 ns
+  where the DCO's 753.67 MHz gives 19.903 ns; in the loop, after 150 ns, fb stays within 1.4,
+  0.7 and 0.4 ps of that phase at ss, tt and ff). The grid now covers the preamble's rises too (a
+  PWL source with a corner every 50 ps over each), and the prelude runs with a 20 ps cap (83 s in
+  place of 34 at ss): the starts read +303 ps at tt and +299.5 ps at ss (settle's first cycles,
+  the loop bench's folders driven alone).
+- Measured (`signoff sim signoff/coqtile.toml loop --corner ff`, the machine at a load of 6-12,
+  before the preamble grid): settle locks at ff (lock cycle 13, the step at cycle 50 where it came
+  at cycle 97-98 in the CI runs, mean error +10.9 and +15.2 ps with spreads of 12.0 and 11.8 ps
+  over the window in two runs), its ngspice time 1,286 and 1,405 s against 1,977 s in the CI run
+  of f6be3c2; at tt 1,263 s (1,455 s).
+- tran10 at trtol 3 too (the same driver deck): the ff tran10 deck of a CI-like run, rerun with
+  xtrtol 3 beside the bench's own at trtol 1, took 13.2 minutes against 18.5; the count (N = 15
+  in all ten cycles), the correction, and the power (11.32 mW both) were the same, the spur
+  -36.7 against -37.2 dBc (that run started 8 codes from lock, loop-presets-decap.md), the
+  reference's period at the detector spread 1.15 ps rms against 0.65, and the ring ran 0.02 %
+  slower (the error grew 4 ps a cycle more over the first cycles). The whole loop (`make loop`)
+  and the level change keep trtol 1.

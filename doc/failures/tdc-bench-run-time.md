@@ -50,3 +50,12 @@ under a load of 4-8 from other runs, CPU time):
 
 **Open.** tdc_cor stays above its 1.5-minute share: reading every code takes about 35 conversions
 of about 3 s each, and the read at 2.7 ns makes each half again as long as before.
+
+**Tried and rejected (CI time, later).** A first look 1.5 ns after fb, ending the conversion there
+when every comparator had regenerated to its rails (sa and sb 0.9 of the supply apart, q on the
+same side), else resuming to 2.7 ns. On the blocks bench's search at tt (60 conversions, a copy
+of its Tdc class driven alone) 3 conversions ended at the first look, and only 4 had every
+comparator that far apart even at 2.7 ns: a comparator far from its threshold commonly rests
+with one side floating part-way (the state described in tdc-late-decision.md), so a read that
+ends early could not be told safe. The thresholds came out the same to 0.01 ps and the time the
+same (386 and 390 s), so the change was not kept.
