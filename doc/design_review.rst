@@ -180,10 +180,12 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - CI cost does not survive a 2-core machine.
      - high
      - Shorter settle run, minimal block pass, faults on short benches.
-     - `.ci/run` prints wall and CPU minutes: 44.8 and 50.9 minutes wall, 229 and 261 CPU-minutes
-       in two clean-clone runs (was 117 and 417) after the loop bench's 5 ns preamble, tran10 and
-       the trajectory tables beside settle, and the TDC search's rewrite. Open: over the 200
-       CPU-minutes (pending ci-time).
+     - `.ci/run` prints wall and CPU minutes: 117 minutes and 417 CPU-minutes at first; 50.9 and
+       261 after the loop bench's 5 ns preamble, tran10 and the trajectory tables beside settle,
+       and the TDC search's rewrite; 38.3 and 209.1 (clean clone of b3ef795) once settle's reference
+       edges were breakpoints (it locks sooner at ff), with settle and tran10 at trtol 3
+       (doc/failures/loop-run-time.md). The wall is met; the CPU is 9 minutes over (pending
+       ci-time).
    * - F5
      - The README's first command took 3.5 hours.
      - low
@@ -216,6 +218,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - Saturated acquisition winds up, -658 ps at ss and -546 ps at ff.
      - high
      - A frequency step when the code first comes into range, from the code's slope.
-     - Largest excursion +194, +215 and +193 ps at cycle 1 from the +300 ps start, lock at
-       cycles 25 and 27 at tt and ss (CI run, settle); at ff the logic flags lock but the bench's
-       lock test fails on settle's numerical wobble (pending lock).
+     - Whole transistor loop from the +300 ps start, fine + 20 codes (`make loop`, runs/loop-ss-120.txt
+       and runs/loop-ff-120.txt): largest excursion +206 and +230 ps at cycle 1, undershoot to -197 ps
+       at ss (cycle 13) and none at ff (least error -1 ps before the step), lock at cycles 31 and 9. Settle runs (`signoff sim
+       signoff/coqtile.toml loop --corner tt` and `ff`, the benches of commit b3ef795):
+       +206 and +193 ps at cycle 1, lock at cycles 3 and 13; settle locks at ff now that its
+       reference edges are breakpoints (doc/failures/loop-run-time.md).

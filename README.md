@@ -30,10 +30,9 @@ event-driven loop model, built around the Verilated logic, is in `model/`.
 
 Every figure is a simulation of the schematic (transistors with estimated wire loads; nothing
 is drawn or extracted yet) or of the loop model fed by the schematic's block benches. The runs
-are `.ci/run` on a clean clone of commit f6be3c2 ("CI run", read from its bench logs) and
-`make crossings` (runs/). At ff the loop bench prints its figures but exits non-zero, because
-settle's static error is not measured there, so the sign-off takes none of them; they are given
-here as printed.
+are `.ci/run` on a clean clone of commit b3ef795 ("CI run", read from its bench logs), `make loop`
+at ss and ff and `make level-change` at tt (runs/, the benches of 9c08c03 and b3ef795), and
+`make crossings` (runs/).
 The limits are the locked ones. A miss, and every part not yet built, is listed in
 `signoff/pending`.
 
@@ -59,22 +58,28 @@ The limits are the locked ones. A miss, and every part not yet built, is listed 
 | peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.72 | 0.83 | 0.64 | CI run, blocks bench, model |
 | random jitter, 10 kHz-25 MHz (jitter) | <= 15 ps at ss | 17.7 | **15.96** | 42.3 | CI run, blocks bench, model (estimate; DCO 15.9 ps at ss) |
 | cold start, eight levels | ~3 ms (target) | 11.1 ms | 11.1 ms | 11.1 ms | CI run, blocks bench, model |
-| loop locked (lock_tt, lock) | locked | 1, lock cycle 25 | 1, lock cycle 27 | **0**: lock flag at cycle 97, bench's lock test failed | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10 (all transistors) |
-| static phase error (static_phase_error) | <= 50 ps | 9.3 | 9.0 | not measured (+12.6 mean) | CI run, settle, schematic |
-| 100 ps reference step: peak, cycles back within 2 steps | - | 99 ps, 13 | 123 ps, 13 | | CI run, settle, schematic |
-| model against transistors on the step (model_agreement) | <= 20 % | 7.9 | 13.2 | 13.1 (printed, not taken) | CI run, settle and model |
+| loop locked (lock_tt, lock) | locked | 1, lock cycle 3 | 1, lock cycle 27 | 1, lock cycle 13 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10, schematic |
+| static phase error (static_phase_error) | <= 50 ps | 15.4 | 9.6 | 18.7 | CI run, settle, schematic |
+| 100 ps reference step: peak, cycles back within 2 steps | - | 111 ps, 13 | 121 ps, 12 | 103 ps, 8 | CI run, settle, schematic |
+| model against transistors on the step (model_agreement) | <= 20 % | 6.6 | 8.6 | 7.4 | CI run, settle and model |
 | ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, schematic |
-| reference spur (ref_spur) | <= -35 dBc | -51.0 | -53.0 | -37.2 (printed, not taken) | CI run, tran10, schematic |
-| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 10.8 | | | CI run, tran10, schematic |
+| reference spur (ref_spur) | <= -35 dBc | -59.0 | -54.4 | -55.3 | CI run, tran10, schematic |
+| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 10.8 | 10.4 | 11.3 | CI run, tran10, schematic |
+| whole loop on transistors from the preset start: lock cycle, static error, spur, power | - | not recorded with this logic | 31, 9.6 ps, -62.0 dBc, 10.4 mW | 9, 26.6 ps, -60.3 dBc, 11.3 mW | `make loop CYCLES=120`, runs/, schematic |
+| the same run against the model (the row holds settle's) | <= 20 % | | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic and model |
+| one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | CI run, logic bench, model on the ss and ff tables |
 
 The model rows now come from the tables that the blocks bench measures at each corner. The
 DCO's bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large
 ibn diode), which brought its phase noise from about -72 to -89.6 dBc/Hz at 1 MHz at ss, 2.4 dB
 short of the budget, so the jitter misses by about 1 ps (doc/failures/blocks-dco-bias-flicker.md).
-The DCO now draws about 8.5 mW. At ff the settle run locks (the logic's lock flag rises and the
-step is answered), but the bench's own lock test fails on a numerical wobble of the receiver's
-trip under settle's 1 ns step cap (doc/failures/loop-run-time.md). At the crossings
+The DCO now draws about 8.5 mW. The settle run now locks at every corner: after the deck's stop
+and resume, ngspice kept no breakpoints at the reference's edges, and the receiver's trip under
+the 1 ns step cap moved by up to 27 ps from cycle to cycle; settle now places its reference by a
+prelude run and puts a breakpoint every 50 ps over each edge (doc/failures/loop-run-time.md).
+tran10 starts in lock since the presets deck has the macro's decoupling
+(doc/failures/loop-presets-decap.md). At the crossings
 (`make crossings`), the TDC holds every row, and the DCO's lowest band starts at 399.8 MHz at ff,
 125 C and 1.71 V, above the 390 MHz row.
 
@@ -89,7 +94,7 @@ trip under settle's 1 ns step cap (doc/failures/loop-run-time.md). At the crossi
 `make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
 thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
 model's start-up, trim, bandwidth, level changes and jitter, about 15 minutes of ngspice a corner.
-`make test` takes about 52 minutes on 8 cores (the sign-off run 51 minutes wall and 261
+`make test` takes about 39 minutes on 8 cores (the sign-off run 38.3 minutes wall and 209
 CPU-minutes in the CI run).
 
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
