@@ -586,13 +586,19 @@ NEAR = range(11, 20)
 
 def tdc_search(t, tol_anchor, near, far):
     """The brackets of tdc_thresholds on converter t, the mean step, and the
-    conversions the codes took."""
+    conversions the codes took. far None leaves the thresholds outside the
+    anchors and NEAR in the brackets the codes left."""
     t.codes()
     n_codes = len(t.conversions)
     lo, hi = t.refine(tol_anchor, only=ANCHORS)
     step = (hi[31] + lo[31] - hi[0] - lo[0]) / 62
     t.refine(near * step, only=NEAR)
-    lo, hi = t.refine(far * step)
+    if far is not None:
+        lo, hi = t.refine(far * step)
+    else:
+        lo, hi = t.brackets()
+        if not (np.all(np.isfinite(lo)) and np.all(np.isfinite(hi))):
+            raise BenchError(f"run tdc_{t.tag}: a threshold has no bracket after the codes")
     return lo, hi, step, n_codes
 
 
@@ -601,7 +607,8 @@ def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1):
     (which brackets each threshold by the codes beside it), then the 1st,
     16th and 32nd halved to tol_anchor, the 12th to 20th (the codes the
     loop visits in lock and after a 100 ps step) to `near` of a mean step
-    and the rest to `far`.  So the step, span and zero are within 1 ps, the
+    and the rest to `far` (far None: as the codes left them, within about a
+    step).  So the step, span and zero are within 1 ps, the
     thresholds near the zero within about a quarter of a step (4 ps at tt)
     and the others within about half a step; the transient's own error is
     about 2 ps (the 16th moved 1.9 ps between 20 and 10 ps time steps)."""
@@ -609,7 +616,8 @@ def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1):
     try:
         lo, hi, step, n_codes = tdc_search(t, tol_anchor, near, far)
         width = hi - lo
-        miss, total = t.check(0.5 * (lo + hi), 0.5 * far * step)
+        tol = 0.5 * far * step if far is not None else 0.5 * float(np.max(width))
+        miss, total = t.check(0.5 * (lo + hi), tol)
     finally:
         t.close()
     th = 0.5 * (lo + hi)
@@ -618,7 +626,7 @@ def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1):
         f"halving; thresholds 1, 16, 32 within {tol_anchor * 0.5e12:.1f} ps, 12-20 within "
         f"{np.max(width[list(NEAR)]) * 0.5e12:.1f} ps, the rest within {np.max(width) * 0.5e12:.1f} "
         f"ps; {und} conversions with an undecided comparator; {miss} of {total} comparator "
-        f"decisions disagree with the thresholds by more than {far * step * 0.5e12:.1f} ps")
+        f"decisions disagree with the thresholds by more than {tol * 1e12:.1f} ps")
     return th
 
 
@@ -1261,7 +1269,9 @@ def write_trajectory_tables(path):
     band, fine, kf = band_for(tab, F_TOP)
     r.update(dco=tab, kfine=kf)
     r["settle"], _ = dco_extras(c, band, fine)
-    r["th"] = tdc_thresholds(c, c.temp, "cor")
+    # the thresholds outside 12-20 as the codes left them (within about a step): the loop's
+    # trajectory meets them only in acquisition and at the step's peak
+    r["th"] = tdc_thresholds(c, c.temp, "cor", far=None)
     r["d_fb"], r["d_eoc"] = divider_delays(c, band, fine)
     r["pfd"] = pfd_lead(c)
     r["rx"], _, _ = ref_rx(c)

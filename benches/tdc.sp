@@ -10,6 +10,8 @@ xf1 f0 0 0 vdd vdd f1 sky130_fd_sc_hd__inv_2
 xf2 f1 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
 ven en_s 0 {vdd}
 ren en_s en 1k
+* the kit's mismatch switch, read once: a mismatch sample's only row is missing codes
+vmm mm_s 0 {MC_MM_SWITCH}
 xdut ref fb en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd 0 tdc
 * each q loaded by a kit inverter standing in for the logic's register input
 xl0 q0 0 0 vdd vdd ql0 sky130_fd_sc_hd__inv_1
@@ -130,11 +132,13 @@ let amax = 0
 let skew_max = 0
 let shift_max = 0
 let nmax = 0
+let mm = 0
 
 * supply, from the operating point
 op
 let vdd_v = v(vdd_s)
 let vh = vdd_v / 2
+let mm = v(mm_s)
 destroy $curplot
 
 * per comparator k: the highest error read 0 and the lowest read 1 (+-1 ns: none yet)
@@ -265,6 +269,13 @@ while go gt 0
       end
     end
     if phase eq 2
+      * a mismatch sample ends with the codes: its rows read missing codes alone, so the
+      * anchors' halving (about 13 of 46-49 conversions) is left to the nominal runs
+      if mm gt 0.5
+        let run = 2
+      end
+    end
+    if phase eq 2 & run eq 0
       let wmax = 1.001e-12
       let kw = -1
       let k = 0
@@ -456,6 +467,9 @@ let bracket_max_ps = vecmax(hi - lo) * 1e12
 let conversions = conv
 print th
 print (hi - lo) * 1e12
+if mm gt 0.5
+  echo "mismatch sample: thresholds 1, 16 and 32 not halved; step_ps, span_ps and zero_ps are read from the brackets the codes left (within bracket_max_ps)"
+end
 echo "step_ps = $&step_ps"
 echo "span_ps = $&span_ps"
 echo "missing_codes = $&missing_codes"

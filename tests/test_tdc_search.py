@@ -70,3 +70,30 @@ def test_a_code_out_of_reach_fails():
     t = FakeTdc(np.sort(th))
     with pytest.raises(blocks.BenchError):
         t.codes()
+
+
+@pytest.mark.parametrize("step,zero", [(14e-12, -19e-12), (10.8e-12, -5e-12)])
+def test_far_none_keeps_the_anchors_and_near_and_leaves_the_rest_within_a_step(step, zero):
+    th = thresholds(step, zero, 0.3 * step, 4)
+    full = FakeTdc(th)
+    blocks.tdc_search(full, 2e-12, 0.55, 1.1)
+    t = FakeTdc(th)
+    lo, hi, got_step, _ = blocks.tdc_search(t, 2e-12, 0.55, None)
+    err = np.abs(0.5 * (lo + hi) - th)
+    assert np.all(err[list(blocks.ANCHORS)] <= 1e-12 + 1e-15)
+    assert np.all(err[list(blocks.NEAR)] <= 0.275 * got_step + 1e-15)
+    assert np.all(err <= got_step)
+    assert len(t.conversions) < len(full.conversions)
+
+
+def test_far_none_refuses_a_threshold_with_no_bracket():
+    th = thresholds(14e-12, 0, 0, 5)
+    t = FakeTdc(th)
+    blocks.tdc_search(t, 2e-12, 0.55, None)
+    # a converter whose conversions never read code 0: threshold 1 has no lower bracket, which
+    # the anchors' halving refuses before the brackets are read (only the end thresholds can
+    # lack a bracket once every code has been aimed at)
+    t.conversions = [(e, q, u) for e, q, u in t.conversions if q.sum() > 0]
+    t.codes = lambda: None
+    with pytest.raises(blocks.BenchError):
+        blocks.tdc_search(t, 2e-12, 0.55, None)

@@ -191,7 +191,10 @@ and `step_cycle = N` is printed. One line a cycle is written: `cycle error_ps fi
 
 The loop bench writes the trajectory's tables itself, under `scope trajectory`. Such tables may
 leave out the rows a trajectory never reads (p_latch, dco_pn, ref_jitter_ps,
-dco_vdda_pct_per_pct), and the model refuses any other run on them.
+dco_vdda_pct_per_pct), and the model refuses any other run on them. Their TDC thresholds 12-20
+are halved to about a quarter of a step as the blocks bench's are; the others stay in the
+brackets the codes left (within about a step), since the trajectory meets them only in
+acquisition and at the step's peak.
 
 ## Build and tests
 

@@ -136,3 +136,6 @@ Third round: the cause of the wobble, and settle at trtol 3.
   reference's period at the detector spread 1.15 ps rms against 0.65, and the ring ran 0.02 %
   slower (the error grew 4 ps a cycle more over the first cycles). The whole loop (`make loop`)
   and the level change keep trtol 1.
+- Tried and rejected: settle at trtol 5 and 7 with the grid (the same 40 cycles at ff): the
+  reference's period spread 0.25 and 0.14 ps, but the TDC codes against the error had 3 and 24
+  inversions (none at trtol 3), for 12 and 19 % fewer time points. Settle keeps trtol 3.

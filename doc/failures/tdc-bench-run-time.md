@@ -59,3 +59,12 @@ comparator that far apart even at 2.7 ns: a comparator far from its threshold co
 with one side floating part-way (the state described in tdc-late-decision.md), so a read that
 ends early could not be told safe. The thresholds came out the same to 0.01 ps and the time the
 same (386 and 390 s), so the change was not kept.
+
+**Mismatch samples end with the codes (CI time).** A mismatch sample's only row is missing
+codes, which the codes' pass decides; the halving of thresholds 1, 16 and 32 to 1 ps serves the
+step and span rows, which hold at the corners alone. The deck reads the kit's mismatch switch
+(MC_MM_SWITCH) at its operating point and, in a sample, ends after the codes, saying in its log
+that its step, span and zero are then read from the codes' brackets. `signoff sim
+signoff/coqtile.toml tdc --corner tt --samples 2`: the nominal run unchanged (47 conversions,
+step 14.06 ps, span 193.5 ps, zero +5.5 ps), the samples 37 and 36 conversions (about 50 before),
+no missing code.
