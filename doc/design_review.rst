@@ -184,7 +184,8 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
        261 after the loop bench's 5 ns preamble, tran10 and the trajectory tables beside settle,
        and the TDC search's rewrite; 38.3 and 209.1 (clean clone of b3ef795) once settle's reference
        edges were breakpoints (it locks sooner at ff), with settle and tran10 at trtol 3
-       (doc/failures/loop-run-time.md). The wall is met; the CPU is 9 minutes over (pending
+       (doc/failures/loop-run-time.md); 41.7 and 238.3 (f4d0216, less work, on a machine 26 %
+       slower by the blocks bench's own CPU time). The wall is met; the CPU is not (pending
        ci-time).
    * - F5
      - The README's first command took 3.5 hours.

@@ -30,7 +30,7 @@ event-driven loop model, built around the Verilated logic, is in `model/`.
 
 Every figure is a simulation of the schematic (transistors with estimated wire loads; nothing
 is drawn or extracted yet) or of the loop model fed by the schematic's block benches. The runs
-are `.ci/run` on a clean clone of commit b3ef795 ("CI run", read from its bench logs), `make loop`
+are `.ci/run` on a clean clone of commit f4d0216 ("CI run", read from its bench logs), `make loop`
 at ss and ff and `make level-change` at tt (runs/, the benches of 9c08c03 and b3ef795), and
 `make crossings` (runs/).
 The limits are the locked ones. A miss, and every part not yet built, is listed in
@@ -61,7 +61,7 @@ The limits are the locked ones. A miss, and every part not yet built, is listed 
 | loop locked (lock_tt, lock) | locked | 1, lock cycle 3 | 1, lock cycle 27 | 1, lock cycle 13 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10, schematic |
 | static phase error (static_phase_error) | <= 50 ps | 15.4 | 9.6 | 18.7 | CI run, settle, schematic |
 | 100 ps reference step: peak, cycles back within 2 steps | - | 111 ps, 13 | 121 ps, 12 | 103 ps, 8 | CI run, settle, schematic |
-| model against transistors on the step (model_agreement) | <= 20 % | 6.6 | 8.6 | 7.4 | CI run, settle and model |
+| model against transistors on the step (model_agreement) | <= 20 % | 6.9 | 8.6 | 7.4 | CI run, settle and model |
 | ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, schematic |
 | reference spur (ref_spur) | <= -35 dBc | -59.0 | -54.4 | -55.3 | CI run, tran10, schematic |
 | power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 10.8 | 10.4 | 11.3 | CI run, tran10, schematic |
@@ -94,8 +94,8 @@ tran10 starts in lock since the presets deck has the macro's decoupling
 `make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
 thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
 model's start-up, trim, bandwidth, level changes and jitter, about 15 minutes of ngspice a corner.
-`make test` takes about 39 minutes on 8 cores (the sign-off run 38.3 minutes wall and 209
-CPU-minutes in the CI run).
+`make test` takes about 40-45 minutes on 8 cores (the sign-off run 41.7 minutes wall and 238
+CPU-minutes in the CI run; 38.3 and 209 in that of b3ef795, on the same machine running faster).
 
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
 through d_cosim) from the preset start until 51 cycles after its reference step. It takes about
