@@ -55,8 +55,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - A level change restored the search's mid-code fine, 7-18 us to settle.
      - high
      - The locked integrator, with its fraction, is stored per level and loaded on entry.
-     - level_settle 0.21-0.67 us (model run, provisional tables); logic bench level-change cases
-       pass. Open on measured tables.
+     - level_settle 0.19, 0.23 and 0.35 us at tt, ss and ff, level_settle_drift 0.99, 0.67 and
+       0.33 us (CI run of f4d0216, model on the blocks bench's measured tables); logic bench
+       level-change cases pass.
    * - R6
      - A level change stepped the phase at the divider boundary (0.5-6 ns).
      - high
@@ -212,9 +213,11 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - No 2 MHz loop holds lock through an abrupt 5 % vdda step.
      - medium
      - A 5 % ramp over 10 us is held; an abrupt step is flagged and relocked without a search.
-     - A ramp gear holds the ramp in lock at tt, ss and ff; the abrupt step is flagged and
-       relocked (model runs, provisional tables). The plan's 40 ps
-       used the -3 dB point for the natural frequency, 0.39 MHz in narrow gear.
+     - On the tables the blocks bench measures (CI run of f4d0216, model): the ramp is held at tt
+       and ss (largest error 178.9 and 247.6 ps) but not at ff (172.5 ps, lock lost; pending
+       f9-ramp-ff); the abrupt step is flagged and relocked with clk_out running at all three
+       (after 764, 114 and 794 cycles). On the provisional tables the ramp was held at all three.
+       The plan's 40 ps used the -3 dB point for the natural frequency, 0.39 MHz in narrow gear.
    * - F10
      - Saturated acquisition winds up, -658 ps at ss and -546 ps at ff.
      - high
