@@ -88,7 +88,8 @@ SETTLE_TRTOL = 3            # settle's xtrtol, with its breakpoint grid (loop-ru
 WHOLE_CYCLES = 165
 TRAN10_CYCLES = 10
 TRAN10_TRTOL = 3            # 1.4x faster than trtol 1 at ff; ring 0.02 % slower (loop-run-time.md)
-LEVEL_FROM = 600e6          # the level change run (design review R6): 600 MHz (N = 12) ...
+LEVEL_FROM = 600e6          # the level change run (design review R6): 600 MHz ...
+LEVEL_N_FROM = int(round(LEVEL_FROM / FREF))   # ... N = 12
 LEVEL_START_PS = 40.0       # ... started in lock there, as tran10 is at 750 MHz
 LEVEL_BEFORE = 15           # the presets switch to 750 MHz before active rise 15
 LEVEL_AFTER = 35            # and the run goes on 35 cycles
@@ -273,8 +274,6 @@ def presets_deck(c, band, fines, divider_run=False, r1=5, r2=13, f_target=F_TARG
 
 
 def freq_at(c, band, fines, name, **kw):
-    if kw.get("divider_run"):
-        kw["wave_tag"] = name[len("presets_curve"):]
     out, _ = ngspice(c, name, presets_deck(c, band, fines, **kw))
     v = parse_values(out)
     f = []
@@ -322,7 +321,7 @@ def measure_presets(c, f_target=F_TARGET, tag=""):
     else:
         raise BenchError(f"the band search did not bracket {f_target / 1e6:.0f} MHz")
     fines = [0, 128, 256, 384, 511]
-    f = freq_at(c, band, fines, f"presets_curve{tag}", divider_run=True, **kw)
+    f = freq_at(c, band, fines, f"presets_curve{tag}", divider_run=True, wave_tag=tag, **kw)
     coef = np.polyfit(fines, f, 2)
     roots = np.roots(coef - np.array([0, 0, f_target]))
     roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.5 <= r.real <= 511.5]
@@ -1010,7 +1009,7 @@ def level_change(c, so, pre_to):
     pre = measure_presets(c, LEVEL_FROM, "_600")
     figure("level_from_band", pre["band"], "presets_600")
     figure("level_from_fine", pre["fine"], "presets_600")
-    p_from, p_to = int(round(LEVEL_FROM / FREF)) - 8, N_LOOP - 8
+    p_from, p_to = LEVEL_N_FROM - 8, N_LOOP - 8
     n = LEVEL_BEFORE + LEVEL_AFTER
     t_cap = preamble_rises()[-1] + (n + 5) * TREF
     text = transistor_deck(c, so, "level", pre["band"], pre["fine"], LEVEL_START_PS * 1e-12,
@@ -1018,7 +1017,7 @@ def level_change(c, so, pre_to):
                            change=(p_to, pre_to["band"], pre_to["fine"], LEVEL_BEFORE))
     _, dt = ngspice(c, "level", text, stops=True)
     figure("level_run_min", dt / 60, "level")
-    return analyse_level(c, p_from + 8, N_LOOP)
+    return analyse_level(c, LEVEL_N_FROM, N_LOOP)
 
 
 def analyse_level(c, n_from, n_to):
@@ -1278,7 +1277,7 @@ def main(argv):
         figure("settle_locked", res.get("locked", 0), "settle")
         return 0
     if len(argv) == 2 and argv[1] == "level-analysis":
-        ok = analyse_level(Corner(), int(round(LEVEL_FROM / FREF)), N_LOOP)
+        ok = analyse_level(Corner(), LEVEL_N_FROM, N_LOOP)
         figure("level_change_ok", ok, "level")
         return 0 if ok else 1
     if len(argv) == 2 and argv[1] == "tran10-analysis":
