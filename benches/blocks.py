@@ -584,13 +584,13 @@ ANCHORS = (0, 15, 31)
 NEAR = range(11, 20)
 
 
-def tdc_search(t, tol_anchor, near, far):
+def tdc_search(t, tol_anchor, near, far, anchors=ANCHORS):
     """The brackets of tdc_thresholds on converter t, the mean step, and the
     conversions the codes took. far None leaves the thresholds outside the
     anchors and NEAR in the brackets the codes left."""
     t.codes()
     n_codes = len(t.conversions)
-    lo, hi = t.refine(tol_anchor, only=ANCHORS)
+    lo, hi = t.refine(tol_anchor, only=anchors)
     step = (hi[31] + lo[31] - hi[0] - lo[0]) / 62
     t.refine(near * step, only=NEAR)
     if far is not None:
@@ -602,7 +602,7 @@ def tdc_search(t, tol_anchor, near, far):
     return lo, hi, step, n_codes
 
 
-def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1):
+def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1, anchors=ANCHORS):
     """The 32 thresholds, each the middle of its bracket: every code read
     (which brackets each threshold by the codes beside it), then the 1st,
     16th and 32nd halved to tol_anchor, the 12th to 20th (the codes the
@@ -611,10 +611,11 @@ def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1):
     step).  So the step, span and zero are within 1 ps, the
     thresholds near the zero within about a quarter of a step (4 ps at tt)
     and the others within about half a step; the transient's own error is
-    about 2 ps (the 16th moved 1.9 ps between 20 and 10 ps time steps)."""
+    about 2 ps (the 16th moved 1.9 ps between 20 and 10 ps time steps).
+    anchors names the thresholds halved to tol_anchor."""
     t = Tdc(c, temp, tag)
     try:
-        lo, hi, step, n_codes = tdc_search(t, tol_anchor, near, far)
+        lo, hi, step, n_codes = tdc_search(t, tol_anchor, near, far, anchors)
         width = hi - lo
         tol = 0.5 * far * step if far is not None else 0.5 * float(np.max(width))
         miss, total = t.check(0.5 * (lo + hi), tol)
@@ -623,7 +624,8 @@ def tdc_thresholds(c, temp, tag, tol_anchor=2e-12, near=0.55, far=1.1):
     th = 0.5 * (lo + hi)
     und = sum(int(x[2].any()) for x in t.conversions)
     say(f"# run tdc_{tag}: {n_codes} conversions for the codes and {len(t.conversions) - n_codes} "
-        f"halving; thresholds 1, 16, 32 within {tol_anchor * 0.5e12:.1f} ps, 12-20 within "
+        f"halving; thresholds {', '.join(str(k + 1) for k in anchors)} within "
+        f"{tol_anchor * 0.5e12:.1f} ps, 12-20 within "
         f"{np.max(width[list(NEAR)]) * 0.5e12:.1f} ps, the rest within {np.max(width) * 0.5e12:.1f} "
         f"ps; {und} conversions with an undecided comparator; {miss} of {total} comparator "
         f"decisions disagree with the thresholds by more than {tol * 1e12:.1f} ps")
@@ -1095,7 +1097,7 @@ def table_lines(c, temp, r, note, scope="all"):
         out.append(f"scope {scope}")
     out.append(f"corner {c.name} {c.process} {c.vdd:g} {temp:g}")
     for b in range(32):
-        for fc, fr in sorted(r["dco"][b].items()):
+        for fc, fr in sorted(r["dco"].get(b, {}).items()):
             out.append(f"dco {b} {fc} {fr / 1e6:.4f}")
     out.append(f"dco_settle_ns {r['settle'] * 1e9:.4f}")
     out.append(f"kfine_khz {r['kfine'] / 1e3:.3f}")
@@ -1157,7 +1159,8 @@ def p_latch(c, table):
     netlist = with_kit_cells(c, Path(pstep.DECK).read_text(), "pstep_netlist.spice")
     try:
         res = pstep.measure_pstep(str(c.header), str(netlist), str(c.dir), c.vdd,
-                                  targets=targets, codes=codes, log=say)
+                                  targets=targets, codes=codes, log=say,
+                                  n_counts=pstep.FIRST_ROUND_COUNTS)
         lines = pstep.table_lines(res)
     except pstep.PstepError as err:
         raise BenchError(f"the divider's p-step bench: {err}")
@@ -1258,27 +1261,44 @@ def write_tables(path):
     Path(path).write_text(table_lines(c, c.temp, r, [ESTIMATE]))
 
 
-def write_trajectory_tables(path):
-    """What the model's --trajectory reads, measured afresh at the corner: the DCO with five
-    fine codes at the bands around 750 MHz and fine 0 and 511 elsewhere, its settling, the
-    TDC thresholds, and the divider, PFD and receiver delays."""
+def read_curve(path):
+    """A band's `dco BAND FINE MHZ` lines, as a table of that band alone."""
+    tab = {}
+    for ln in Path(path).read_text().splitlines():
+        w = ln.split()
+        try:
+            if len(w) != 4 or w[0] != "dco":
+                raise ValueError
+            tab.setdefault(int(w[1]), {})[int(w[2])] = float(w[3]) * 1e6
+        except ValueError:
+            raise BenchError(f"{path}: unreadable line {ln!r}") from None
+    if len(tab) != 1 or sorted(next(iter(tab.values()))) != list(FINES):
+        raise BenchError(f"{path}: one band at fine {', '.join(map(str, FINES))} expected")
+    return tab
+
+
+def write_trajectory_tables(path, curve):
+    """What the model's --trajectory reads at the corner: the DCO curve of the band of 750 MHz
+    that the loop bench's presets measured (with the divider and output buffer, the curve that
+    settle's DCO is fitted to), and, measured here, its settling, the TDC thresholds, and the
+    divider, PFD and receiver delays."""
     c = Corner()
     r = {}
-    tab = dco_table(c, c.temp, "cor", full=(0.9 * F_TOP, 1.1 * F_TOP))
-    say_table(tab, "dco_cor")
+    tab = read_curve(curve)
+    say_table(tab, "presets")
     band, fine, kf = band_for(tab, F_TOP)
     r.update(dco=tab, kfine=kf)
     r["settle"], _ = dco_extras(c, band, fine)
     # the thresholds outside 12-20 as the codes left them (within about a step): the loop's
-    # trajectory meets them only in acquisition and at the step's peak
-    r["th"] = tdc_thresholds(c, c.temp, "cor", far=None)
+    # trajectory meets them only in acquisition and at the step's peak. The 1st and 32nd are
+    # not halved, because no row here reads the step or the span
+    r["th"] = tdc_thresholds(c, c.temp, "cor", far=None, anchors=(15,))
     r["d_fb"], r["d_eoc"] = divider_delays(c, band, fine)
     r["pfd"] = pfd_lead(c)
     r["rx"], _, _ = ref_rx(c)
     Path(path).write_text(table_lines(c, c.temp, r, [
-        "for the model's trajectory at 750 MHz: five fine codes at the bands reaching into "
-        f"{0.9 * F_TOP / 1e6:.0f}-{1.1 * F_TOP / 1e6:.0f} MHz, fine 0 and 511 elsewhere"],
-        scope="trajectory"))
+        f"for the model's trajectory at 750 MHz: the dco rows are the loop bench's presets curve "
+        f"of band {band} alone"], scope="trajectory"))
 
 
 def bench():

@@ -83,8 +83,8 @@ repeat 6
     alter vb2 dc = $&v2
     alter vb3 dc = $&v3
     alter vb4 dc = $&v4
-    * 30 ns holds eight cycles after 5 ns down to ~320 MHz, and a slower band is below 750 MHz anyway
-    tran 12p 30n 0 12p
+    * 20 ns holds eight cycles after 5 ns down to ~530 MHz, and a slower band is below 750 MHz anyway
+    tran 20p 20n 0 20p
     let ta = -1
     let tb = -1
     meas tran ta when v(out)=0.9 rise=1 from=5n
@@ -152,7 +152,7 @@ alter vb4 dc = $&v4
 * is common to both codes of a carry and drops out of the step; the period is the mean of eight
 * 32-cycle spans from 12 ns, and the time step is fixed for the whole band
 let fref = $fband
-let tmx = 1/(60*1.15*fref)
+let tmx = 1/(50*1.1*fref)
 set tmax = "$&tmx"
 set fprev = "$&fref"
 * the known-answer sine steps +200 kHz at each carry but +30 kHz at the second, -50 kHz at the fourth and

@@ -38,6 +38,9 @@ TARGETS_HZ = (750e6, 400e6)    # the ends of the output range: least and most ti
 SEARCH_FINE = 256
 SEARCH_LEAD_NS = 8.0           # DCO start-up, left out of the search's periods
 N_COUNTS = 24                  # counts simulated after start-up
+# the first time through the four steps (at eoc 2, 6, 10 and 14) with the count after the last;
+# the blocks bench stops there, the design bench goes round once more
+FIRST_ROUND_COUNTS = 18
 START_NS = 12.0                # DCO start-up, left out
 STEPS = ("011->100", "100->011", "100->111", "111->100")
 WINDOW = (-2, 4)               # counts recorded around a step, from the eoc that registers it
@@ -302,8 +305,8 @@ def analyse_wave(path, vdd, t0=START_NS * 1e-9):
     return res
 
 
-def run_step(header, netlist, workdir, vdd, band, fine, f_guess, tag):
-    t_stop = START_NS * 1e-9 + N_COUNTS * 13.0 / f_guess
+def run_step(header, netlist, workdir, vdd, band, fine, f_guess, tag, n_counts=N_COUNTS):
+    t_stop = START_NS * 1e-9 + n_counts * 13.0 / f_guess
     tmax = 1.0 / (50 * f_guess)
     name = f"pstep_{tag}"
     dt = ngspice(workdir, name, deck_text(header, netlist, band, fine, t_stop, tmax,
@@ -317,7 +320,8 @@ def run_step(header, netlist, workdir, vdd, band, fine, f_guess, tag):
     return res
 
 
-def measure_pstep(header, netlist, workdir, vdd, targets=TARGETS_HZ, codes=None, log=print):
+def measure_pstep(header, netlist, workdir, vdd, targets=TARGETS_HZ, codes=None, log=print,
+                  n_counts=N_COUNTS):
     """The p-step bench at the corner the header gives, one run a DCO frequency. codes maps a
     target to a known (band, fine) and skips its band search.
 
@@ -333,7 +337,8 @@ def measure_pstep(header, netlist, workdir, vdd, targets=TARGETS_HZ, codes=None,
         else:
             band, f_found = find_band(header, netlist, workdir, vdd, f, log)
             fine = SEARCH_FINE
-        res = run_step(header, netlist, workdir, vdd, band, fine, f_found, f"{f / 1e6:.0f}")
+        res = run_step(header, netlist, workdir, vdd, band, fine, f_found, f"{f / 1e6:.0f}",
+                       n_counts)
         log(f"# run {res['run']}: band {band} fine {fine}, {res['f_mhz']:.1f} MHz, "
             f"{res['seconds']:.0f} s of ngspice")
         runs.append(res)

@@ -30,7 +30,8 @@ Runs (architecture, "Benches and the model"):
   tran10   every block on transistors, started in lock at the presets' 750 MHz code with fb
            40 ps late, beside settle, ten reference cycles with clk_out running: the count N
            each cycle, a correction of the right sign, reference spur and power.
-  tables   the model's trajectory tables (benches/blocks.py), beside settle and tran10.
+  tables   the model's trajectory tables (benches/blocks.py), beside settle and tran10: the
+           presets' band curve, the DCO's settling, TDC thresholds, divider, PFD and receiver.
   whole    every block on transistors from the preset start, stepped and ended as settle.
   level    every block on transistors, started in lock at 600 MHz; the presets switch to
            750 MHz's level, which the cosim wrapper writes as a level change.
@@ -1081,11 +1082,14 @@ class TablesRun:
         self.proc = None
         self.log = None
 
-    def start(self, c):
+    def start(self, c, pre):
         self.log = c.dir / "tables.log"
+        curve = c.dir / "presets_curve.txt"
+        curve.write_text("".join(f"dco {pre['band']} {k} {f / 1e6:.4f}\n"
+                                 for k, f in zip(pre["fines"], pre["f"])))
         fh = open(self.log, "w")
         self.proc = subprocess.Popen([sys.executable, str(Path(__file__).resolve()),
-                                      "trajectory-tables", str(c.dir / "tables.txt")],
+                                      "trajectory-tables", str(c.dir / "tables.txt"), str(curve)],
                                      cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
         fh.close()
 
@@ -1132,8 +1136,8 @@ def model_agreement(c, band, e0_ps, errors_ps, step_index, fine_offset):
         say(f"# {run}: step_agreement_pct not measured: the tables could not be made; "
             f"see {TABLES.log}")
         return None
-    say(f"# {run}: tables.txt measured at this corner by the blocks bench's trajectory tables "
-        f"(log {TABLES.log.name})")
+    say(f"# {run}: tables.txt made at this corner from the presets curve and the blocks bench's "
+        f"trajectory runs (log {TABLES.log.name})")
     build = c.dir / "model"
     r = subprocess.run(["make", "-s", "-f", "model/model.mk", f"MODEL_BUILD={build}",
                         "model-bin"], cwd=ROOT, capture_output=True, text=True)
@@ -1143,8 +1147,8 @@ def model_agreement(c, band, e0_ps, errors_ps, step_index, fine_offset):
             f"{(r.stdout + r.stderr)[-400:]!r}")
         return None
     out = c.dir / "model_trajectory.txt"
-    # the two DCO benches differ by a few codes at 750 MHz (presets with the divider and buffer,
-    # the tables' with their stand-ins), so both loops start the same frequency step above lock
+    # the tables' dco rows are the presets curve, so this is the presets' code; both loops
+    # start the same frequency step above their lock code
     code = table_code(tables, band, F_TARGET)
     fine = min(511, code + fine_offset)
     say(f"# {run}: 750 MHz at fine {code} in the tables' band {band}; the model starts at "
@@ -1222,7 +1226,7 @@ def loop(c):
         figure("level_change_ok", ok, "level")
         figure("bench_run_min", (time.time() - t_all) / 60, "all")
         return 0 if ok else 1
-    TABLES.start(c)
+    TABLES.start(c, pre)
     if mode == "whole":
         n = int(os.environ.get("COQTILE_CYCLES", WHOLE_CYCLES))
         (res, cy), dt = whole(c, so, pre, n)
@@ -1257,10 +1261,10 @@ def main(argv):
     if len(argv) >= 2 and argv[1] == "blocks":
         import blocks
         return blocks.main(argv)
-    if len(argv) == 3 and argv[1] == "trajectory-tables":
+    if len(argv) == 4 and argv[1] == "trajectory-tables":
         import blocks
         try:
-            blocks.write_trajectory_tables(argv[2])
+            blocks.write_trajectory_tables(argv[2], argv[3])
         except (blocks.BenchError, MeasError) as err:
             print(f"# trajectory tables failed: {err}", flush=True)
             return 1

@@ -38,7 +38,10 @@ Loop::Loop(const Tables& tables, double duty) : tab_(&tables), duty_(duty) {
   code_fine_ = top_->fine;
   n_count_ = 8 + code_p_;
   p_history_.assign(2, code_p_);
-  dco_ = Dco(tab_->dco_settle_ns * 1e-9, tab_->dco_hz(code_band_, code_fine_));
+  // a trajectory's tables hold the band it forces before its first cycle, and perhaps not the
+  // reset band, so the DCO idles on a band the tables have until then
+  int idle_band = tab_->has_band(code_band_) ? code_band_ : tab_->first_band();
+  dco_ = Dco(tab_->dco_settle_ns * 1e-9, tab_->dco_hz(idle_band, code_fine_));
   next_boundary_ = n_count_;
   schedule_divider();
   // a trajectory's tables carry no phase noise, and the trajectory runs without it

@@ -36,6 +36,9 @@ int trajectory(const Tables& t, const Options& o) {
   loop.set_phase_noise(false);
   loop.force_codes(level, o.start_band, o.start_fine);
   loop.run_cycles(2);
+  // fb held far late while the level loads: the TDC reads 32, so the filter leaves the restored
+  // codes as they are until cycle 0 (an error in range would move fine in the load's cycle)
+  loop.seed_error_at_next_rise(2000);
   loop.write(INDEX, level);
   loop.write(LBAND, o.start_band);
   loop.write(LFINE, lfine_word(o.start_fine));

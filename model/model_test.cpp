@@ -250,6 +250,32 @@ int main(int argc, char** argv) {
     } catch (const std::exception& e) {
       check("trajectory tables read without level rows", false, e.what());
     }
+    // a trajectory's tables with the one band it runs in (band 10's rows alone)
+    std::string one_band;
+    {
+      std::istringstream in(bare);
+      std::string line;
+      while (std::getline(in, line))
+        if (line.rfind("dco ", 0) != 0 || line.rfind("dco 10 ", 0) == 0) one_band += line + "\n";
+    }
+    path = dir + "/model_test_tables_one_band.txt";
+    write(path, "scope trajectory\n" + one_band);
+    try {
+      Tables tr = read_tables(path);
+      check("trajectory tables read with one band", tr.has_band(10) && !tr.has_band(9) && tr.first_band() == 10);
+      near("the one band's rows read back", tr.dco_hz(10, 192), t.dco_hz(10, 192), 1e-12);
+      throws("a band the trajectory tables lack has no frequency", [&] { tr.dco_hz(9, 256); });
+    } catch (const std::exception& e) {
+      check("trajectory tables read with one band", false, e.what());
+    }
+    garbled("a band left out without scope trajectory", one_band);
+    {
+      std::istringstream in(bare);
+      std::string none, line;
+      while (std::getline(in, line))
+        if (line.rfind("dco ", 0) != 0) none += line + "\n";
+      garbled("trajectory tables with no dco rows", "scope trajectory\n" + none);
+    }
     garbled("level rows left out without scope trajectory", bare);
     garbled("an unknown scope", "scope partial\n" + bare);
     garbled("a trajectory table with one p_latch bit", "scope trajectory\np_latch 0 1\n" + bare);

@@ -146,12 +146,17 @@ Tables read_tables(const std::string& path) {
   for (int k = 1; k < 32; ++k)
     if (t.tdc_threshold_ps[k] < t.tdc_threshold_ps[k - 1])
       fail(path, 0, "tdc thresholds must not fall (" + std::to_string(k) + " to " + std::to_string(k + 1) + ")");
+  int bands_given = 0;
   for (int b = 0; b < Tables::bands; ++b) {
     auto& rows = t.dco[b];
     std::sort(rows.begin(), rows.end());
+    // a trajectory's tables may carry only the bands it runs in
+    if (rows.empty() && t.trajectory_only) continue;
     if (rows.size() < 2 || rows.front().first != 0 || rows.back().first != 511)
       fail(path, 0, "band " + std::to_string(b) + " needs dco rows at fine 0 and 511");
+    ++bands_given;
   }
+  if (bands_given == 0) fail(path, 0, "no dco rows");
   std::sort(t.dco_pn.begin(), t.dco_pn.end());
   if (t.dco_pn.size() < 2 && !(t.trajectory_only && t.dco_pn.empty()))
     fail(path, 0, "dco_pn needs two offsets or more");
@@ -183,6 +188,7 @@ double Tables::dco_hz(int band, double fine) const {
   band = std::clamp(band, 0, bands - 1);
   fine = std::clamp(fine, 0.0, 511.0);
   const auto& rows = dco[band];
+  if (rows.empty()) throw std::runtime_error(file + ": band " + std::to_string(band) + " has no dco rows");
   for (size_t i = 1; i < rows.size(); ++i) {
     if (fine <= rows[i].first || i + 1 == rows.size()) {
       double x0 = rows[i - 1].first, x1 = rows[i].first;
@@ -191,6 +197,12 @@ double Tables::dco_hz(int band, double fine) const {
     }
   }
   return rows.back().second;
+}
+
+int Tables::first_band() const {
+  for (int b = 0; b < bands; ++b)
+    if (!dco[b].empty()) return b;
+  throw std::runtime_error(file + ": no dco rows");
 }
 
 int Tables::tdc_code(double error_ps) const {

@@ -30,8 +30,11 @@ struct Tables {
   double ref_jitter_ps = 0;
   double dco_vdda_pct_per_pct = 0;
 
-  // DCO frequency in Hz, linear between the rows of a band
+  // DCO frequency in Hz, linear between the rows of a band; throws for a band with no rows
   double dco_hz(int band, double fine) const;
+  bool has_band(int band) const { return band >= 0 && band < bands && !dco[band].empty(); }
+  // the lowest band with rows
+  int first_band() const;
   // thresholds below e
   int tdc_code(double error_ps) const;
   // mean step over the 32 thresholds

@@ -97,3 +97,20 @@ def test_far_none_refuses_a_threshold_with_no_bracket():
     t.codes = lambda: None
     with pytest.raises(blocks.BenchError):
         blocks.tdc_search(t, 2e-12, 0.55, None)
+
+
+@pytest.mark.parametrize("step,zero", [(14e-12, -19e-12), (18.4e-12, -37e-12), (10.8e-12, -5e-12)])
+def test_the_zero_alone_as_anchor_keeps_it_and_near(step, zero):
+    th = thresholds(step, zero, 0.3 * step, 6)
+    all_three = FakeTdc(th)
+    blocks.tdc_search(all_three, 2e-12, 0.55, None)
+    t = FakeTdc(th)
+    lo, hi, got_step, _ = blocks.tdc_search(t, 2e-12, 0.55, None, anchors=(15,))
+    err = np.abs(0.5 * (lo + hi) - th)
+    assert err[15] <= 1e-12 + 1e-15
+    assert np.all(err[list(blocks.NEAR)] <= 0.275 * got_step + 1e-15)
+    # the end thresholds keep the brackets of the codes' search, which reach past code 0 and 32
+    assert np.all(err[1:31] <= got_step)
+    assert np.all(err[[0, 31]] <= 2 * got_step)
+    assert abs(got_step - (th[31] - th[0]) / 31) < 0.1 * step
+    assert len(t.conversions) < len(all_three.conversions)

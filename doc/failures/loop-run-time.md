@@ -139,3 +139,45 @@ Third round: the cause of the wobble, and settle at trtol 3.
 - Tried and rejected: settle at trtol 5 and 7 with the grid (the same 40 cycles at ff): the
   reference's period spread 0.25 and 0.14 ps, but the TDC codes against the error had 3 and 24
   inversions (none at trtol 3), for 12 and 19 % fewer time points. Settle keeps trtol 3.
+
+Fourth round: the benches beside the transistor runs. The clean-clone runs of f4d0216 and ab7069d
+read 238 and 375.6 CPU-minutes for the same work on the same kind of machine, so this round cuts
+work and counts it by the runs' own ngspice times taken side by side on one day. The runs at tt
+(`signoff sim signoff/coqtile.toml BENCH --corner tt`, this machine at a load of 5-8) put the
+loop bench at 50.8 CPU-minutes (settle 1,430 s of ngspice, tran10 906 s, presets 143 s, the
+settle prelude 88 s, the trajectory tables about 530 s), the blocks bench at 26.3 (the divider's
+p-step run 461 s, tdc_cor 352 s, dco_cor 198 s, the ISF 127 s, the cold and hot DCO and TDC
+tables 334 s), a tdc run at 4.6 and a dco_fine run at 3.0.
+
+- The model comparison's DCO rows are the presets' band curve (five fine codes with the divider
+  and output buffer, the curve settle's DCO is fitted to) in place of a DCO table of its own, and
+  its TDC search halves only the 16th threshold to 1 ps (the 1st and 32nd serve the step and span
+  rows, which this bench does not print). The model's trajectory reads tables of one band, and
+  holds fb 2 ns late while the level loads, so that the restored codes reach cycle 0 unmoved
+  whatever the DCO idled at before (its trajectory on full tables is unchanged to the last
+  digit). The tables took 224 s of CPU against about 530 s (46 conversions against 57);
+  step_agreement_pct on the same settle waveform at tt read 6.5 % against 6.9 %, and the model's
+  step now falls on the run's cycle (48) where it fell three cycles later.
+- The blocks bench's p-step run stops after the first pass through its four steps (18 counts
+  in place of 24, 24 % less simulated time); `make divider-pstep` keeps the design bench's 24.
+  At tt: the same latch counts (1, 1, 1), every step present, no wrong count, 226 s (alone, at a
+  lower load) against 461 s in the blocks run.
+- dco_fine: the band search's probes run 20 ns at a 20 ps cap (eight cycles down to 530 MHz,
+  and a slower band reads as below 750 MHz as before) in place of 30 ns at 12 ps, and the code
+  runs take 55 steps a cycle at the band's frequency in place of 69: 152 s against 183 s of CPU
+  at tt. The seven steps moved by at most 6.4 kHz (248.1 to 241.7 kHz at the carry into 192),
+  the known-answer sine read -49.996 kHz against -50.105.
+- Tried and rejected: a longer step cap in the TDC conversions. Threshold 16 and 24 bisected to
+  0.06 ps at tt on the tdc bench's circuit, nine conversions each:
+
+| conversion's step cap | threshold 16 (ps) | threshold 24 (ps) | time points | ngspice time |
+|---|---|---|---|---|
+| 10 ps | 5.04 | 122.20 | 5,577 | 176 s |
+| 20 ps (the benches') | 5.90 | 122.20 | 3,035 | 110 s |
+| 50 ps | 10.74 | 126.06 | 1,612 | 75 s |
+| 100 ps | 1.21 | 129.50 | 1,309 | 61 s |
+| 100 ps, trtol 1 | 6.68 | 125.64 | 2,060 | 97 s |
+
+  Against the 10 ps cap the benches' 20 ps reads within 0.9 ps; the longer caps move the
+  thresholds by up to 7 ps, half a step, for at most 45 % of the time, and with trtol 1 they stay
+  within 3.4 ps for 12 % of it. The benches keep the 20 ps cap.
