@@ -155,13 +155,16 @@ tables 334 s), a tdc run at 4.6 and a dco_fine run at 3.0.
   rows, which this bench does not print). The model's trajectory reads tables of one band, and
   holds fb 2 ns late while the level loads, so that the restored codes reach cycle 0 unmoved
   whatever the DCO idled at before (its trajectory on full tables is unchanged to the last
-  digit). The tables took 224 s of CPU against about 530 s (46 conversions against 57);
-  step_agreement_pct on the same settle waveform at tt read 6.5 % against 6.9 %, and the model's
-  step now falls on the run's cycle (48) where it fell three cycles later.
+  digit). The tables took 224 s of CPU against about 530 s (46 conversions against 57). The
+  loop bench at tt then read step_agreement_pct 7.4 % (6.9 % before), the model's step falling
+  on the run's cycle (48) where it fell three cycles later; its other figures were unchanged, and
+  it took 44.1 CPU-minutes against 50.8 (the machine less loaded too: the presets' runs took 112 s
+  against 143 s).
 - The blocks bench's p-step run stops after the first pass through its four steps (18 counts
   in place of 24, 24 % less simulated time); `make divider-pstep` keeps the design bench's 24.
-  At tt: the same latch counts (1, 1, 1), every step present, no wrong count, 226 s (alone, at a
-  lower load) against 461 s in the blocks run.
+  At tt: the same latch counts (1, 1, 1), every step present, no wrong count, 227 s against
+  461 s. The blocks bench at tt printed every figure as before and took 22.1 CPU-minutes against
+  26.1.
 - dco_fine: the band search's probes run 20 ns at a 20 ps cap (eight cycles down to 530 MHz,
   and a slower band reads as below 750 MHz as before) in place of 30 ns at 12 ps, and the code
   runs take 55 steps a cycle at the band's frequency in place of 69: 152 s against 183 s of CPU
