@@ -83,8 +83,8 @@ repeat 6
     alter vb2 dc = $&v2
     alter vb3 dc = $&v3
     alter vb4 dc = $&v4
-    * 20 ns holds eight cycles after 5 ns down to ~530 MHz, and a slower band is below 750 MHz anyway
-    tran 20p 20n 0 20p
+    * 30 ns holds eight cycles after the first rise past 5 ns down to ~360 MHz, and a slower band is below 750 MHz anyway
+    tran 20p 30n 0 20p
     let ta = -1
     let tb = -1
     meas tran ta when v(out)=0.9 rise=1 from=5n

@@ -165,11 +165,15 @@ tables 334 s), a tdc run at 4.6 and a dco_fine run at 3.0.
   At tt: the same latch counts (1, 1, 1), every step present, no wrong count, 227 s against
   461 s. The blocks bench at tt printed every figure as before and took 22.1 CPU-minutes against
   26.1.
-- dco_fine: the band search's probes run 20 ns at a 20 ps cap (eight cycles down to 530 MHz,
-  and a slower band reads as below 750 MHz as before) in place of 30 ns at 12 ps, and the code
-  runs take 55 steps a cycle at the band's frequency in place of 69: 152 s against 183 s of CPU
+- dco_fine: the band search's probes run at a 20 ps cap in place of 12 ps, and the code runs take
+  55 steps a cycle at the band's frequency in place of 69: 144-152 s against 183 s of CPU a run
   at tt. The seven steps moved by at most 6.4 kHz (248.1 to 241.7 kHz at the carry into 192),
-  the known-answer sine read -49.996 kHz against -50.105.
+  the known-answer sine read -49.996 kHz against -50.105, and the ten mismatch samples' least
+  step is 151.2 kHz. The probes were first cut to 20 ns as well, which holds eight cycles only
+  above about 600 MHz once the first rise may come a period after 5 ns: in the clean-clone CI
+  run of 6b6997a three of the ten samples probed band 7 below that, the probe's ninth rise was
+  not reached, and the failed measure voided those runs (row dco_fine_monotonic unmeasured).
+  The probes are back at 30 ns.
 - Tried and rejected: a longer step cap in the TDC conversions. Threshold 16 and 24 bisected to
   0.06 ps at tt on the tdc bench's circuit, nine conversions each:
 
