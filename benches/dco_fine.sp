@@ -152,7 +152,7 @@ alter vb4 dc = $&v4
 * is common to both codes of a carry and drops out of the step; the period is the mean of eight
 * 32-cycle spans from 12 ns, and the time step is fixed for the whole band
 let fref = $fband
-let tmx = 1/(50*1.1*fref)
+let tmx = 1/(60*1.15*fref)
 set tmax = "$&tmx"
 set fprev = "$&fref"
 * the known-answer sine steps +200 kHz at each carry but +30 kHz at the second, -50 kHz at the fourth and

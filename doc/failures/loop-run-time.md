@@ -165,15 +165,24 @@ tables 334 s), a tdc run at 4.6 and a dco_fine run at 3.0.
   At tt: the same latch counts (1, 1, 1), every step present, no wrong count, 227 s against
   461 s. The blocks bench at tt printed every figure as before and took 22.1 CPU-minutes against
   26.1.
-- dco_fine: the band search's probes run at a 20 ps cap in place of 12 ps, and the code runs take
-  55 steps a cycle at the band's frequency in place of 69: 144-152 s against 183 s of CPU a run
-  at tt. The seven steps moved by at most 6.4 kHz (248.1 to 241.7 kHz at the carry into 192),
-  the known-answer sine read -49.996 kHz against -50.105, and the ten mismatch samples' least
-  step is 151.2 kHz. The probes were first cut to 20 ns as well, which holds eight cycles only
-  above about 600 MHz once the first rise may come a period after 5 ns: in the clean-clone CI
-  run of 6b6997a three of the ten samples probed band 7 below that, the probe's ninth rise was
-  not reached, and the failed measure voided those runs (row dco_fine_monotonic unmeasured).
-  The probes are back at 30 ns.
+- dco_fine: the band search's probes run at a 20 ps cap in place of 12 ps (their figure only
+  orders bands against 750 MHz). Two further cuts were tried and taken back:
+  - Probes of 20 ns hold eight cycles only above about 600 MHz once the first rise may come a
+    period after 5 ns: in the clean-clone CI run of 6b6997a three of the ten mismatch samples
+    probed band 7 below that, the ninth rise was not reached, and the failed measure voided
+    those runs (row dco_fine_monotonic unmeasured). The probes stay 30 ns long.
+  - Code runs at 55 steps a cycle in place of 69 took 144-152 s against 183 s a run at tt and
+    moved the seven steps there by at most 6.4 kHz, but at ff by up to 26 kHz. The same ff deck
+    (CI run of 6b6997a) read, carry by carry from 64 to 448:
+
+| steps a cycle | steps at the seven carries, ff (kHz) | least |
+|---|---|---|
+| 55 | 213.3 243.2 195.3 210.1 206.0 177.8 217.0 | 177.8 |
+| 69 (the bench's) | 194.7 220.4 198.1 217.3 200.9 203.5 196.7 | 194.7 |
+| 92 | 193.2 195.5 197.5 208.7 203.3 204.2 201.5 | 193.2 |
+
+    The least step, which the rows read, holds within 1.5 kHz from 69 to 92 steps, so the code
+    runs keep 69; the carry into 128 still reads 25 kHz high there.
 - Tried and rejected: a longer step cap in the TDC conversions. Threshold 16 and 24 bisected to
   0.06 ps at tt on the tdc bench's circuit, nine conversions each:
 
