@@ -38,7 +38,9 @@ def dco_tuning():
 
 
 def lock_transient():
-    runs = sorted((ROOT / "runs").glob("loop-tt-*.txt"))
+    # the longest recorded run (runs/loop-tt-CYCLES.txt)
+    runs = sorted((ROOT / "runs").glob("loop-tt-*.txt"),
+                  key=lambda p: int(re.sub(r"\D", "", p.stem.split("-")[-1]) or 0))
     if not runs:
         sys.exit("no runs/loop-tt-*.txt")
     text = runs[-1].read_text()
