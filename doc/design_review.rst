@@ -186,8 +186,11 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
        and the TDC search's rewrite; 38.3 and 209.1 (clean clone of b3ef795) once settle's reference
        edges were breakpoints (it locks sooner at ff), with settle and tran10 at trtol 3
        (doc/failures/loop-run-time.md); 41.7 and 238.3 (f4d0216, less work, on a machine 26 %
-       slower by the blocks bench's own CPU time). The wall is met; the CPU is not (pending
-       ci-time).
+       slower by the blocks bench's own CPU time); 67.1 and 375.6 for ab7069d. After the
+       fourth round's cuts (the model comparison's tables on the presets curve, the blocks bench's
+       p-step run cut to one pass, dco_fine's probes), 69.9 and 367.2 (6b6997a) and 76.0 and 386.3
+       (1f19ac9) on a day when the blocks bench alone took 22.1 CPU-minutes at tt and 28.6 inside
+       the CI run. Neither the wall nor the CPU is met (pending ci-time).
    * - F5
      - The README's first command took 3.5 hours.
      - low
