@@ -10,6 +10,8 @@
 #   make divider-pstep                                 the divider's p-step records at ss and ff (runs/)
 #   make crossings                                     dco, dco_fine and tdc at the crossings (signoff/crossings.toml), recorded in runs/
 #   make deck DECK=benches/blk_X.sp [CORNER=]          a design deck with the corner's kit header
+#   make tdc-gds                                       draws the TDC lines (build/gds) and runs signoff's drc, lvs and
+#                                                      extraction on them; make tdc-png redraws doc/plots/tdc_line_layout.png
 CORNER ?= tt
 CYCLES ?= 165
 FROM   ?= 600
@@ -17,9 +19,12 @@ TO     ?= 750
 PY     ?= python3
 JOBS   ?= 4
 BUILD  ?= build
+GDS_DIR ?= build/gds
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(abspath $(BUILD)/logic))
 
-.PHONY: all model loop level-change test meas-test model-test logic-bench signoff cosim divider-pstep crossings deck clean
+.PHONY: all model loop level-change test meas-test model-test logic-bench signoff cosim divider-pstep crossings deck clean \
+        tdc-draw tdc-gds tdc-png
 
 all: test
 
@@ -27,12 +32,12 @@ cosim:
 	$(MAKE) -f benches/cosim.mk BUILD=$(BUILD)/cosim
 
 # blocks bench through the sign-off tool's simulator, so that models and corner are the tool's
-model:
+model: tdc-draw
 	COQTILE_FROM=$(FROM) COQTILE_TO=$(TO) signoff sim signoff/coqtile.toml blocks --corner $(CORNER) \
 	  --out $(BUILD)/model/$(CORNER)
 
 # whole transistor loop; output and the bench's own log recorded in runs/, failures too
-loop:
+loop: tdc-draw
 	@mkdir -p runs
 	set -o pipefail; COQTILE_LOOP=whole COQTILE_CYCLES=$(CYCLES) signoff sim signoff/coqtile.toml loop --corner $(CORNER) \
 	  --out $(BUILD)/loop/$(CORNER) 2>&1 | tee runs/loop-$(CORNER)-$(CYCLES).txt; rc=$$?; \
@@ -43,7 +48,7 @@ loop:
 # one level change on transistors; output and the bench's own log recorded in runs/, failures too.
 # signoff sim exits non-zero here because the loop bench's rows are not measured in this mode,
 # so the target's status is the bench's own verdict, level_change_ok = 1 in its log
-level-change:
+level-change: tdc-draw
 	@mkdir -p runs
 	COQTILE_LOOP=level signoff sim signoff/coqtile.toml loop --corner $(CORNER) \
 	  --out $(BUILD)/level/$(CORNER) 2>&1 | tee runs/level-change-$(CORNER).txt; \
@@ -60,7 +65,7 @@ divider-pstep:
 	$(PY) benches/pstep.py --corner ff --record runs/divider-pstep-ff.txt
 
 # corners beyond the sign-off's three, once outside CI; the table and the run's output are recorded
-crossings:
+crossings: tdc-draw
 	@mkdir -p runs
 	set -o pipefail; signoff sim signoff/crossings.toml dco dco_fine tdc -j $(JOBS) --out $(BUILD)/crossings 2>&1 \
 	  | tee $(BUILD)/crossings.out; rc=$$?; \
@@ -77,9 +82,23 @@ meas-test:
 model-test:
 	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(abspath $(BUILD)/model-test) model-test
 
-signoff:
+# the drawn TDC lines; the path is the one signoff/*.toml name
+tdc-draw:
+	@mkdir -p $(GDS_DIR)
+	rm -f $(GDS_DIR)/tdc_line.gds
+	TDC_GDS_DIR=$(GDS_DIR) magic -dnull -noconsole -rcfile $(MAGICRC) layout/tdc_line.tcl > $(GDS_DIR)/magic.log 2>&1 \
+	  || { cat $(GDS_DIR)/magic.log; exit 1; }
+	@test -s $(GDS_DIR)/tdc_line.gds || { cat $(GDS_DIR)/magic.log; echo "tdc-draw: no GDS written"; exit 1; }
+
+tdc-gds: tdc-draw
+	signoff run signoff/tdc_line.toml --only drc,lvs,pex
+
+tdc-png: tdc-draw
+	$(PYTHON_EXE) layout/plot_gds.py $(GDS_DIR)/tdc_line.gds doc/plots/tdc_line_layout.png
+
+signoff: tdc-draw
 	signoff lock
-	signoff run signoff/coqtile.toml
+	signoff run signoff/tdc_line.toml; rc=$$?; signoff run signoff/coqtile.toml && exit $$rc
 
 test: cosim meas-test model-test signoff
 

@@ -1257,7 +1257,17 @@ def loop(c):
     return finish()
 
 
+def netlist_origin():
+    """Which cells of $SIGNOFF_NETLIST are extracted layouts, for the log."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not os.path.isfile(path):
+        return
+    drawn = re.findall(r"(?m)^\* (\S+), extracted by Magic$", Path(path).read_text(errors="replace"))
+    say(f"# netlist {path}: extracted {', '.join(drawn) if drawn else 'none'}; every other cell schematic")
+
+
 def main(argv):
+    netlist_origin()
     if len(argv) >= 2 and argv[1] == "blocks":
         import blocks
         return blocks.main(argv)

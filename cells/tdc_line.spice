@@ -19,22 +19,14 @@ Xcfn fout rout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xcfp fout rout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ladders
-XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.4  $ ~370 ohm: a stage's last step stays ~0.8x its first
-XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-cw_p0 p0 vss 1.0f  $ tap, ~13 um met1 at ~0.075 fF/um
-cw_p1 p1 vss 1.0f  $ tap, ~13 um met1
-cw_p2 p2 vss 1.0f  $ tap, ~13 um met1
-cw_n0 n0 vss 1.0f  $ tap, ~13 um met1
-cw_n1 n1 vss 1.0f  $ tap, ~13 um met1
-cw_n2 n2 vss 1.0f  $ tap, ~13 um met1
-cw_rout rout vss 0.8f  $ stage node, ~10 um met1
-cw_fout fout vss 0.8f  $ stage node, ~10 um met1
+XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.52  $ ~398 ohm, the least drawn length: a stage's last step stays ~0.8x its first
+XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.52
 .ends tdc_stage1
 
 .subckt tdc_stage rin fin rout fout p0 p1 p2 n0 n1 n2 vdd vss
@@ -50,22 +42,14 @@ Xcfn fout rout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xcfp fout rout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ladders
-XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.4  $ ~370 ohm: a stage's last step stays ~0.8x its first
-XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-cw_p0 p0 vss 1.0f  $ tap, ~13 um met1 at ~0.075 fF/um
-cw_p1 p1 vss 1.0f  $ tap, ~13 um met1
-cw_p2 p2 vss 1.0f  $ tap, ~13 um met1
-cw_n0 n0 vss 1.0f  $ tap, ~13 um met1
-cw_n1 n1 vss 1.0f  $ tap, ~13 um met1
-cw_n2 n2 vss 1.0f  $ tap, ~13 um met1
-cw_rout rout vss 0.8f  $ stage node, ~10 um met1
-cw_fout fout vss 0.8f  $ stage node, ~10 um met1
+XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.52  $ ~398 ohm, the least drawn length: a stage's last step stays ~0.8x its first
+XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.52
 .ends tdc_stage
 
 .subckt tdc_line start startb en tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14
@@ -90,21 +74,4 @@ x9 tp27 tn27 tp31 tn31 tp28 tp29 tp30 tn28 tn29 tn30 vdd vss tdc_stage
 x10 tp31 tn31 r10 f10 dp10_0 dp10_1 dp10_2 dn10_0 dn10_1 dn10_2 vdd vss tdc_stage
 x11 r10 f10 r11 f11 dp11_0 dp11_1 dp11_2 dn11_0 dn11_1 dn11_2 vdd vss tdc_stage
 
-* stage-node taps' runs to their comparators
-cw_tp3 tp3 vss 1.0f  $ ~13 um met1
-cw_tn3 tn3 vss 1.0f  $ ~13 um met1
-cw_tp7 tp7 vss 1.0f  $ ~13 um met1
-cw_tn7 tn7 vss 1.0f  $ ~13 um met1
-cw_tp11 tp11 vss 1.0f  $ ~13 um met1
-cw_tn11 tn11 vss 1.0f  $ ~13 um met1
-cw_tp15 tp15 vss 1.0f  $ ~13 um met1
-cw_tn15 tn15 vss 1.0f  $ ~13 um met1
-cw_tp19 tp19 vss 1.0f  $ ~13 um met1
-cw_tn19 tn19 vss 1.0f  $ ~13 um met1
-cw_tp23 tp23 vss 1.0f  $ ~13 um met1
-cw_tn23 tn23 vss 1.0f  $ ~13 um met1
-cw_tp27 tp27 vss 1.0f  $ ~13 um met1
-cw_tn27 tn27 vss 1.0f  $ ~13 um met1
-cw_tp31 tp31 vss 1.0f  $ ~13 um met1
-cw_tn31 tn31 vss 1.0f  $ ~13 um met1
 .ends tdc_line

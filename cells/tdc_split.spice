@@ -37,7 +37,7 @@ cw_leaf3 leaf3 vss 5f  $ ~65 um met1
 * decision does not scale with the line over the corners, and read once latched the 16th
 * threshold falls by ~17 ps from tt to ss and rises by ~5 ps to ff; this load on leaf 0 centres
 * it between them.
-Xtrim vss x vss vss sky130_fd_pr__nfet_01v8 w=25.0 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ centres the zero, read once latched: +6 ps tt, -11 ss, +11 ff, 0 at ss -40 C
+Xtrim vss x vss vss sky130_fd_pr__nfet_01v8 w=30.0 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ centres the zero, read once latched, extracted lines: +2 ps tt, -13 ss, +15 ff
 
 * splitter, first level: inverter and an always-on transmission gate, coupled
 Xi1n xa x vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ as a line stage

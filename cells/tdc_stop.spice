@@ -14,22 +14,23 @@ Xcrn rout fout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xcrp rout fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcfn fout rout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcfp fout rout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-cw_p0 p0 vss 1.0f  $ tap, ~13 um met1 at ~0.075 fF/um
-cw_p1 p1 vss 1.0f  $ tap, ~13 um met1
-cw_p2 p2 vss 1.0f  $ tap, ~13 um met1
-cw_n0 n0 vss 1.0f  $ tap, ~13 um met1
-cw_n1 n1 vss 1.0f  $ tap, ~13 um met1
-cw_n2 n2 vss 1.0f  $ tap, ~13 um met1
-cw_rout rout vss 0.8f  $ stage node, ~10 um met1
-cw_fout fout vss 0.8f  $ stage node, ~10 um met1
+XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.52
+cw_p0 p0 vss 1.4f  $ tap as drawn in tdc_line (make tdc-gds, extracted): heads, run to the edge, its neighbours
+cw_p1 p1 vss 1.4f
+cw_p2 p2 vss 1.4f
+cw_n0 n0 vss 1.4f
+cw_n1 n1 vss 1.4f
+cw_n2 n2 vss 1.4f
+cw_rout rout vss 4.15f  $ stage node as drawn: tracks, spine, heads, run to the edge
+cw_fout fout vss 4.15f
+cw_rf rout fout 1.2f  $ the drawn r and f runs side by side
 .ends tdc_rep_stage1
 
 .subckt tdc_rep_stage rin fin rout fout p0 p1 p2 n0 n1 n2 vdd vss
@@ -41,22 +42,23 @@ Xcrn rout fout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xcrp rout fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcfn fout rout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcfp fout rout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.4
-XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.4
-cw_p0 p0 vss 1.0f  $ tap, ~13 um met1 at ~0.075 fF/um
-cw_p1 p1 vss 1.0f  $ tap, ~13 um met1
-cw_p2 p2 vss 1.0f  $ tap, ~13 um met1
-cw_n0 n0 vss 1.0f  $ tap, ~13 um met1
-cw_n1 n1 vss 1.0f  $ tap, ~13 um met1
-cw_n2 n2 vss 1.0f  $ tap, ~13 um met1
-cw_rout rout vss 0.8f  $ stage node, ~10 um met1
-cw_fout fout vss 0.8f  $ stage node, ~10 um met1
+XRp0 rin p0 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp1 p0 p1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp2 p1 p2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRp3 p2 rout vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn0 fin n0 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn1 n0 n1 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=0.52
+XRn3 n2 fout vss sky130_fd_pr__res_high_po_1p41 l=0.52
+cw_p0 p0 vss 1.4f  $ tap as drawn in tdc_line (make tdc-gds, extracted): heads, run to the edge, its neighbours
+cw_p1 p1 vss 1.4f
+cw_p2 p2 vss 1.4f
+cw_n0 n0 vss 1.4f
+cw_n1 n1 vss 1.4f
+cw_n2 n2 vss 1.4f
+cw_rout rout vss 4.15f  $ stage node as drawn: tracks, spine, heads, run to the edge
+cw_fout fout vss 4.15f
+cw_rf rout fout 1.2f  $ the drawn r and f runs side by side
 .ends tdc_rep_stage
 
 * tree leaf: eight comparator clocks
@@ -110,10 +112,6 @@ xr2 rr1 rf1 rp3 rn3 rp0 rp1 rp2 rn0 rn1 rn2 vdd vss tdc_rep_stage
 xr3 rp3 rn3 rp7 rn7 rp4 rp5 rp6 rn4 rn5 rn6 vdd vss tdc_rep_stage
 xr4 rp7 rn7 rr4 rf4 rdp4_0 rdp4_1 rdp4_2 rdn4_0 rdn4_1 rdn4_2 vdd vss tdc_rep_stage
 xr5 rr4 rf4 rr5 rf5 rdp5_0 rdp5_1 rdp5_2 rdn5_0 rdn5_1 rdn5_2 vdd vss tdc_rep_stage
-cw_rp3 rp3 vss 1.0f  $ ~13 um met1, as the line's run to a comparator
-cw_rn3 rn3 vss 1.0f  $ ~13 um met1
-cw_rp7 rp7 vss 1.0f  $ ~13 um met1
-cw_rn7 rn7 vss 1.0f  $ ~13 um met1
 
 * comparator inputs on the replica taps
 Xldp0 vss rp0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as tdc_comp's input device

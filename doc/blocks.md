@@ -40,6 +40,25 @@ error sits between the 16th and 17th thresholds. The stop path leaves out two li
 the comparators' decision stands for, and a load on one leaf of the start tree (tdc_split's trim)
 centres the zero over the corners.
 
+tdc_line is drawn (layout/tdc_line.tcl, `make tdc-gds`; 88 x 23 um) and every bench that
+uses the TDC simulates its extraction (capacitance only). Each stage is one tile 7.56 um wide:
+its p ladder lies above the wells and its n ladder below, four res_high_po columns each, joined
+head to head so that every tap and stage node has a head on the tile's edge. The taps run
+straight on metal 2 to the top edge (tp) and the bottom edge (tn), 1.89 um apart in tap order,
+for the comparators. Between the ladders one row of devices holds the two stage inverters and
+the coupling pair, nmos under the well and pmos in it. A stage node's run crosses one tile on a
+metal-2 track and drops from its ladder heads on a metal-3 spine at the tile's edge; the r and f
+nodes take the upper and lower track in turn from stage to stage, so that a node never changes
+track. The ladder segments are drawn at the least length that passes the kit's rules (l = 0.52,
+about 398 ohm). Extracted, a tap carries about 2.1 fF and a stage node about 6.7 fF, of which
+1.2 fF is to the other line's node, and the line runs 1.20-1.21 times slower than the schematic
+with its former wire estimates (doc/failures/tdc-layout-wire-loads.md). tdc_stop's replica stages
+carry loads taken from this extraction, so that the stop path keeps pace with the drawn line.
+
+![the drawn TDC lines](plots/tdc_line_layout.png)
+
+The plot is drawn from the GDS by layout/plot_gds.py (`make tdc-png`).
+
 A comparator whose taps are close at its clock does not decide at once. Its internal nodes hover
 for up to 2 ns while the taps move on, and the latch follows the later state. The logic reads the
 code at refb, long after every comparator has latched, so the tdc bench reads each conversion
