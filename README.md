@@ -9,8 +9,9 @@ DAC. The loop logic calibrates every level at start-up (band search and fine set
 gain trim), filters the TDC error in a proportional-integral filter with two gears, keeps the
 gain trimmed while it tracks, follows drift by band steps and changes levels from stored codes.
 The analog blocks are hand-written SPICE subcircuits on the kit's devices, one block to a file
-in `cells/`; the logic is SystemVerilog in `rtl/`; the benches are in `benches/`, and the C++
-event-driven loop model, built around the Verilated logic, is in `model/`.
+in `cells/`; the TDC's delay lines are also drawn (`layout/`, Magic) and simulated extracted in
+every bench that uses the TDC; the logic is SystemVerilog in `rtl/`; the benches are in
+`benches/`, and the C++ event-driven loop model, built around the Verilated logic, is in `model/`.
 
 ```
  ref_in -[ref_rx]-+- ref --+-[tdc_split + copy of stop tree]- start/startb -[tdc_line: front stage + 8 coupled
@@ -99,6 +100,9 @@ locks at cycle 16 and holds its step (runs/loop-tt-120.txt). At the crossings
 `make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
 thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
 model's start-up, trim, bandwidth, level changes and jitter, 22-28 CPU-minutes a corner.
+`make tdc-gds` draws the TDC lines with Magic (layout/tdc_line.tcl, build/gds/tdc_line.gds) and
+runs signoff's drc, lvs and extraction of them from `signoff/tdc_line.toml`; every other target
+that simulates the TDC draws the lines first. `make tdc-png` redraws the layout plot.
 `make test` takes 40-80 minutes on 8 cores, as the machine's speed goes: the sign-off run took
 76.0 minutes wall and 386 CPU-minutes in the CI run, and 38.3 and 209 in that of b3ef795, both
 over the budget of 45 minutes and 200 CPU-minutes (signoff/pending, ci-time).
@@ -118,20 +122,22 @@ the reset test alone (about a minute), `make divider-pstep` the divider's p-step
 `make test` needs the project's sign-off command, `signoff`, which judges every figure against
 the locked limits. Only a run whose last line is **SIGNOFF PASS** is signed off; while any row
 stands in `signoff/pending`, the verdict is at best SIGNOFF OPEN, which is not a sign-off. The
-rest: ngspice 45 with XSPICE d_cosim, Verilator 5, Icarus Verilog, g++, the sky130A kit under
-`$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the Debian and Python packages),
-and matplotlib for the plots.
+rest: ngspice 45 with XSPICE d_cosim, Verilator 5, Icarus Verilog, Magic and Netgen, g++, the
+sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the Debian and
+Python packages), matplotlib for the plots, and KLayout's Python module (`$PYTHON_EXE`) for the
+layout plot.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | cells/ | one subcircuit a block; leaves listed in `signoff/coqtile.toml`, parents (tdc, divider, dco, coqtile) included by the decks |
+| layout/ | the drawn TDC lines' layout script (Magic) and its plot |
 | rtl/ | the loop logic and its d_cosim wrapper |
 | model/ | the C++ loop model, its tests and the logic bench |
 | benches/ | the dco, dco_fine and tdc decks, `run.py` (loop bench) and `blocks.py` (blocks bench), behavioural blocks for the settle run, design decks `blk_*.sp` |
 | meas/ | measurement code, tested in tests/ |
 | tests/ | measurement tests, the logic's unit benches and reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
-| signoff/ | the configuration, the copy of the locked limits, and `pending` |
+| signoff/ | the configurations (`coqtile.toml`, every row; `tdc_line.toml`, the drawn lines; `crossings.toml`, outside CI), the copy of the locked limits, and `pending` |
 | runs/ | recorded runs (whole loop, divider p-step, DCO table), failures too |
 | doc/ | the blocks (`blocks.md`), the logic (`logic.md`) and the model (`model.md`); the design review (`design_review.rst`), failure notes (`failures/`) and plots (`plots/`) |

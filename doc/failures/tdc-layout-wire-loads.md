@@ -35,8 +35,21 @@ clocks came three replica stages too early for the slower line and the zero move
 
 **Fix.** Ladder segments are drawn at l = 0.52 (0.36 um body, 398 ohm, under the 400 ohm of R8),
 in the schematic too, and in the replica. The schematic loses its `cw` wire loads, since every
-bench simulates the extracted lines. The replica's loads follow the extraction: 4.4 fF on a
+bench simulates the extracted lines. The replica's loads follow the extraction: 4.15 fF on a
 stage node with 1.2 fF between its r and f nodes, 1.4 fF on a tap, the taps' neighbours counted
-at about half since they switch within a step of each other. A first try at the extracted totals
-(5.5 fF, 2.1 fF) overshot to a zero of -35 ps. With the final loads the tdc bench at tt reads a
-step of 17.2 ps, span 252 ps, no missing code, and a zero of -5.0 ps.
+at about half since they switch within a step of each other. The start-tree trim (tdc_split)
+then centres the zero over the corners. tdc bench (`signoff sim ... tdc --samples 0`, extracted
+lines) on the way:
+
+| replica stage / tap load, trim | zero tt (ps) | zero ss (ps) | zero ff (ps) |
+|---|---|---|---|
+| schematic estimates 0.8 / 1.0 fF, 25 um | +61.4 | | |
+| extracted totals 5.5 + 1.2 / 2.1 fF, 25 um | -35.0 | | |
+| 4.4 + 1.2 / 1.4 fF, 25 um | -5.0 | -22.0 | +8.5 |
+| 4.15 + 1.2 / 1.4 fF, 25 um | -4.2 | -19.6 | +9.5 |
+| 4.15 + 1.2 / 1.4 fF, 30 um | +2.0 | -12.6 | +14.5 |
+
+With the last line the tdc bench reads steps of 17.1, 22.3 and 13.4 ps and spans of 243, 332 and
+180 ps at tt, ss and ff, with no missing code (schematic before: 14.1, 18.4, 10.9 ps). The zero's
+spread over the corners, 27 ps, is 5 ps wider than on the schematic, which leaves ff at the edge
+of its 15 ps target.
