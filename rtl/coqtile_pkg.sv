@@ -35,9 +35,10 @@ package coqtile_pkg;
   // (ss, level 7, G = 0.13, random phase, pre-trim shifts)
   localparam int LOCK_TIMEOUT  = 4096;
 
-  // gain trim: 10 codes of motion, D from 1 doubling up to 8, 80 cycles at most a run
+  // gain trim: 10 codes of motion, D from 1 doubling up to 8, 24 cycles at most a run. Over
+  // longer runs the DCO's flicker moves the phase by codes and the trim by up to 2x.
   localparam int TRIM_CODES    = 10;
-  localparam int TRIM_MAX      = 80;
+  localparam int TRIM_MAX      = 24;
   localparam int TRIM_D_MAX    = 8;
 
   // tracking trim: square wave half period and correlation block, reference cycles

@@ -140,7 +140,8 @@ are averaged:
 
     G = 5 (1/Tu + 1/Td) / D,   alpha_target = 0.15 / G
 
-D starts at 1 and doubles (after relocking) while a run takes more than 80 cycles. The shifts are
+D starts at 1 and doubles (after relocking) while a run takes more than 24 cycles, because over
+longer runs the DCO's flicker noise moves the phase by several codes (doc/failures/logic-trim-noise.md). The shifts are
 the nearest pair on the ladder 1, 1.0625, 1.125, 1.25, 1.5 per octave (geometric midpoints),
 which keeps the narrow g = alpha G within 0.13-0.17 before measurement error. G, the shifts and
 the locked integrator (with its fraction) are stored for the level.
