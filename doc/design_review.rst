@@ -80,10 +80,14 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
    * - R8
      - The TDC step had no room at ss once extracted.
      - high
-     - Minimum-length line devices, ladder segments of at most 400 ohm, nominal missing-code row at
-       every corner.
-     - tdc rows met on the schematic at tt, ss and ff and in 10 samples (CI run). The
-       extracted stage waits for the drawn lines (pending tdc-layout).
+     - Minimum-length line devices, ladder segments of at most 400 ohm (drawn at l = 0.52, 398
+       ohm), nominal missing-code row at every corner; the stop path's replica stages loaded as the
+       extraction gives.
+     - The lines drawn and extracted (``make tdc-gds``, ``signoff/tdc_line.toml``: drc, lvs and
+       extraction clean, line tap step 19.2 / 24.7 / 15.0 ps at tt / ss / ff against the 26 ps
+       budget at ss), 1.20-1.21 times the schematic with its former wire estimates
+       (doc/failures/tdc-layout-wire-loads.md). tdc rows on the extracted lines: step 22.3 ps at
+       ss, span 180 ps at ff, no missing code at any corner or in 10 samples (CI run of 5cf1a22).
    * - R9
      - The DCO's top band had 10 % margin against extraction slowdown.
      - high

@@ -29,15 +29,16 @@ every bench that uses the TDC; the logic is SystemVerilog in `rtl/`; the benches
 
 ## Results
 
-Every figure is a simulation of the schematic (transistors with estimated wire loads; nothing
-is drawn or extracted yet) or of the loop model fed by the schematic's block benches. The runs
-are `.ci/run` on a clean clone of commit 1f19ac9 ("CI run", read from its bench logs), the
-dco_fine deck of e889121 run by `signoff sim signoff/coqtile.toml dco_fine` at each corner and
-in its ten samples (the CI run's deck took its code runs at 55 steps a cycle, since taken back),
-`make loop` at tt, ss and ff and `make level-change` at tt (runs/, the benches of ab7069d,
-9c08c03 and b3ef795), and `make crossings` (runs/).
-The limits are the locked ones. A miss, and every part not yet built, is listed in
-`signoff/pending`.
+The TDC's delay lines (tdc_line) are drawn, and every bench that uses the TDC (tdc, blocks,
+loop) simulates their extraction (Magic, capacitance only); every other block is a simulation of
+its schematic (transistors with estimated wire loads), and the model rows come from the loop model
+fed by those block benches. "extracted lines" below marks a figure that rests on the drawn lines.
+The runs are `.ci/run` on a clean clone of commit 5cf1a22 ("CI run", read from its bench logs and
+`build/signoff/*/spec/values.csv`; both configurations, `signoff/tdc_line.toml` SIGNOFF PASS and
+`signoff/coqtile.toml` SIGNOFF OPEN), `make loop` at tt, ss and ff and `make level-change` at tt
+(runs/, the benches of ab7069d, 9c08c03 and b3ef795, schematic lines), and `make crossings`
+(runs/, schematic lines). The limits are the locked ones. A miss, and every part not yet built,
+is listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run, kind |
 |---|---|---|---|---|---|
@@ -45,49 +46,50 @@ The limits are the locked ones. A miss, and every part not yet built, is listed 
 | DCO highest frequency (dco_fmax) | >= 770 MHz | 1466 | 1382 | 1619 | CI run, dco bench, schematic |
 | DCO band overlap (dco_overlap) | >= 25 % | 55.5 | 55.0 | 56.3 | CI run, dco bench, schematic |
 | DCO fine step at 750 MHz | 150-250 kHz (target) | 189.9 | 193.3 | 205.7 | CI run, dco bench, schematic |
-| least fine step at the carries, nominal (dco_fine_monotonic_corners) | >= 20 kHz | 249 | 281 | 195 | signoff sim of e889121, dco_fine deck, schematic |
-| least fine step, 10 mismatch samples at tt (dco_fine_monotonic) | >= 20 kHz | 150 (worst sample) | | | signoff sim of e889121, dco_fine deck, schematic |
+| least fine step at the carries, nominal (dco_fine_monotonic_corners) | >= 20 kHz | 249 | 281 | 195 | CI run, dco_fine deck, schematic |
+| least fine step, 10 mismatch samples at tt (dco_fine_monotonic) | >= 20 kHz | 150 (worst sample) | | | CI run, dco_fine deck, schematic |
 | DCO phase noise at 1 MHz (design target -92 dBc/Hz at ss) | - | -88.6 | **-89.6** | -87.5 | CI run, blocks bench (ISF and .noise, estimate), schematic |
-| TDC step (tdc_step) | <= 30 ps at ss | 14.06 | 18.37 | 10.85 | CI run, tdc bench, schematic |
-| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 194 | 271 | 142 | CI run, tdc bench, schematic |
-| TDC zero, read once latched | within 15 ps (target) | +5.5 | -11.4 | +10.8 | CI run, tdc bench, schematic |
-| TDC missing codes, nominal and 10 samples (tdc_missing_codes, _corners) | 0 | 0, 0 in every sample | 0 | 0 | CI run, tdc bench, schematic |
-| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.13 / 2.70 | 1.52 / 2.84 | 1.10 / 2.32 | CI run, blocks bench, model |
-| peaking (peaking) | <= 1.5 dB | 0.58 | 0.66 | 0.67 | CI run, blocks bench, model |
-| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.19 | 0.23 | 0.35 | CI run, blocks bench, model |
-| level change after a drift band step (level_settle_drift) | <= 4 us | 0.99 | 0.67 | 0.33 | CI run, blocks bench, model |
-| drift band step in lock (band_step_error) | <= 50 ps | 32.9 | 32.0 | 31.6 | CI run, blocks bench, model |
-| cold trim, hot plant (bw_hot_min / bw_hot_max) | 1-3 MHz | 1.64 / 2.37 | 1.28 / 1.58 | 1.91 / 2.63 | CI run, blocks bench, model |
-| peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.72 | 0.83 | 0.64 | CI run, blocks bench, model |
-| random jitter, 10 kHz-25 MHz (jitter at ss, jitter_corners at tt and ff) | <= 15 ps | **17.7** | **15.96** | **42.3** | CI run, blocks bench, model (estimate, sum by source; DCO 15.9 ps at ss) |
+| drawn lines: drc, lvs, extraction; mean tap step, comparator input loads (line_tap_step) | clean; 10-26 ps | clean; 19.2 | 24.7 | 15.0 | CI run, `signoff/tdc_line.toml`, extracted |
+| TDC step (tdc_step) | <= 30 ps at ss | 17.14 | 22.32 | 13.36 | CI run, tdc bench, extracted lines |
+| TDC span, smaller side (tdc_span) | >= 100 ps at ff | 243 | 332 | 180 | CI run, tdc bench, extracted lines |
+| TDC zero, read once latched | within 15 ps (target) | +2.0 | -12.6 | +14.5 | CI run, tdc bench, extracted lines |
+| TDC missing codes, nominal and 10 samples (tdc_missing_codes, _corners) | 0 | 0, 0 in every sample | 0 | 0 | CI run, tdc bench, extracted lines |
+| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.85 / 2.71 | 1.25 / 2.59 | 1.38 / 2.21 | CI run, blocks bench, model (extracted lines' TDC) |
+| peaking (peaking) | <= 1.5 dB | 0.75 | 0.72 | 0.58 | CI run, blocks bench, model |
+| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.19 | 0.19 | 0.23 | CI run, blocks bench, model |
+| level change after a drift band step (level_settle_drift) | <= 4 us | 0.65 | 0.55 | 0.23 | CI run, blocks bench, model |
+| drift band step in lock (band_step_error) | <= 50 ps | 37.5 | 35.9 | 30.5 | CI run, blocks bench, model |
+| cold trim, hot plant (bw_hot_min / bw_hot_max) | 1-3 MHz | 1.32 / 2.03 | 1.21 / 1.88 | 1.51 / 2.51 | CI run, blocks bench, model |
+| peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.74 | 0.67 | 0.65 | CI run, blocks bench, model |
+| random jitter, 10 kHz-25 MHz (jitter at ss, jitter_corners at tt and ff) | <= 15 ps | **20.2** | **15.85** | **26.2** | CI run, blocks bench, model (estimate, sum by source; DCO 15.8 ps at ss) |
 | spur in lock with tracking on (lock_spur) | <= -35 dBc | not measured yet | | | the model's in-lock time run is not built |
 | level change after a trim at another temperature (level_settle_hot) | <= 4 us | not measured yet | | | the model prints these cases as notes only |
 | cold start, eight levels | ~3 ms (target) | 11.1 ms | 11.1 ms | 11.1 ms | CI run, blocks bench, model |
-| loop locked (lock_tt, lock) | locked | 1, lock cycle 3 | 1, lock cycle 27 | 1, lock cycle 13 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors) and tran10, schematic |
-| static phase error (static_phase_error) | <= 50 ps | 15.4 | 9.6 | 18.7 | CI run, settle, schematic |
-| 100 ps reference step: peak, cycles back within 2 steps | - | 111 ps, 13 | 121 ps, 12 | 103 ps, 8 | CI run, settle, schematic |
-| model against transistors on the step (model_agreement) | <= 20 % | 7.4 | 11.0 | 7.1 | CI run, settle and model |
-| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, schematic |
-| reference spur (ref_spur) | <= -35 dBc | -59.0 | -54.4 | -55.3 | CI run, tran10, schematic |
-| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 10.8 | 10.4 | 11.3 | CI run, tran10, schematic |
-| whole loop on transistors from the preset start: lock cycle, static error, spur, power | - | 16, 4.9 ps, -64.7 dBc, 10.8 mW | 31, 9.6 ps, -62.0 dBc, 10.4 mW | 9, 26.6 ps, -60.3 dBc, 11.3 mW | `make loop CYCLES=120`, runs/, schematic |
-| the same run against the model (the row holds settle's) | <= 20 % | 13.7 | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic and model |
-| one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic |
+| loop locked (lock_tt, lock) | locked | 1, lock cycle 21 | 1, lock cycle 35 | 1, lock cycle 5 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors, extracted lines) and tran10 |
+| static phase error (static_phase_error) | <= 50 ps | 16.8 | 7.6 | 15.7 | CI run, settle, extracted lines |
+| 100 ps reference step: peak, cycles back within 2 steps | - | 113 ps, 13 | 121 ps, 11 | 100 ps, 8 | CI run, settle, extracted lines |
+| model against transistors on the step (model_agreement) | <= 20 % | 8.6 | 13.2 | 8.7 | CI run, settle and model |
+| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, extracted lines |
+| reference spur (ref_spur) | <= -35 dBc | -59.2 | -59.5 | -56.4 | CI run, tran10, extracted lines |
+| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 10.8 | 10.4 | 11.4 | CI run, tran10, extracted lines |
+| whole loop on transistors from the preset start: lock cycle, static error, spur, power | - | 16, 4.9 ps, -64.7 dBc, 10.8 mW | 31, 9.6 ps, -62.0 dBc, 10.4 mW | 9, 26.6 ps, -60.3 dBc, 11.3 mW | `make loop CYCLES=120`, runs/, schematic lines |
+| the same run against the model (the row holds settle's) | <= 20 % | 13.7 | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic lines and model |
+| one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic lines |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | CI run, logic bench, model on the ss and ff tables |
 
-The model rows now come from the tables that the blocks bench measures at each corner. The
-DCO's bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large
-ibn diode), which brought its phase noise from about -72 to -89.6 dBc/Hz at 1 MHz at ss, 2.4 dB
-short of the budget, so the jitter misses by about 1 ps (doc/failures/blocks-dco-bias-flicker.md).
-The DCO now draws about 8.5 mW. The settle run now locks at every corner: after the deck's stop
-and resume, ngspice kept no breakpoints at the reference's edges, and the receiver's trip under
-the 1 ns step cap moved by up to 27 ps from cycle to cycle; settle now places its reference by a
-prelude run and puts a breakpoint every 50 ps over each edge (doc/failures/loop-run-time.md).
-tran10 starts in lock since the presets deck has the macro's decoupling
-(doc/failures/loop-presets-decap.md). The whole transistor loop at tt, with the current logic,
-locks at cycle 16 and holds its step (runs/loop-tt-120.txt). At the crossings
-(`make crossings`), the TDC holds every row, and the DCO's lowest band starts at 399.8 MHz at ff,
-125 C and 1.71 V, above the 390 MHz row.
+The model rows come from the tables that the blocks bench measures at each corner. The DCO's
+bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large ibn
+diode), which brought its phase noise from about -72 to -89.6 dBc/Hz at 1 MHz at ss, 2.4 dB short
+of the budget, so the jitter misses by 0.85 ps at ss and by more at tt and ff
+(doc/failures/blocks-dco-bias-flicker.md). The DCO draws about 8.5 mW.
+
+The drawn lines carry more wiring than the schematic's estimates (2.1 fF a tap, 6.7 fF a stage
+node), so the TDC step grew from 14.1 to 17.1 ps at tt and from 18.4 to 22.3 ps at ss, within
+the 30 ps row; the stop path's replica stages now carry loads taken from the extraction and the
+start trim re-centres the zero (doc/failures/tdc-layout-wire-loads.md). With the new TDC tables
+the gain trim's short runs at D = 1 let the DCO's flicker put one level at 3.12 MHz; the trim now
+doubles D until a run takes at most 24 cycles (doc/failures/logic-trim-noise.md). The whole
+transistor loop runs and the crossings in runs/ were recorded before the lines were drawn.
 
 ![DCO tuning at tt](doc/plots/dco_tuning_tt.png) ![phase noise by source](doc/plots/phase_noise_by_source.png)
 ![level change 600 -> 750 -> 600](doc/plots/level_change_600_750_600.png) ![whole transistor loop at tt](doc/plots/lock_tt.png)
@@ -103,9 +105,9 @@ model's start-up, trim, bandwidth, level changes and jitter, 22-28 CPU-minutes a
 `make tdc-gds` draws the TDC lines with Magic (layout/tdc_line.tcl, build/gds/tdc_line.gds) and
 runs signoff's drc, lvs and extraction of them from `signoff/tdc_line.toml`; every other target
 that simulates the TDC draws the lines first. `make tdc-png` redraws the layout plot.
-`make test` takes 40-80 minutes on 8 cores, as the machine's speed goes: the sign-off run took
-76.0 minutes wall and 386 CPU-minutes in the CI run, and 38.3 and 209 in that of b3ef795, both
-over the budget of 45 minutes and 200 CPU-minutes (signoff/pending, ci-time).
+`make test` takes 40-80 minutes on 8 cores, as the machine's speed goes: the sign-off run (both
+configurations) took 64.6 minutes wall and 378 CPU-minutes in the CI run, and 38.3 and 209 in
+that of b3ef795, both over the budget of 45 minutes and 200 CPU-minutes (signoff/pending, ci-time).
 
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
 through d_cosim) from the preset start until 51 cycles after its reference step. It takes about
