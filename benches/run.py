@@ -1267,8 +1267,8 @@ def netlist_origin():
 
 
 def main(argv):
-    netlist_origin()
     if len(argv) >= 2 and argv[1] == "blocks":
+        netlist_origin()
         import blocks
         return blocks.main(argv)
     if len(argv) == 4 and argv[1] == "trajectory-tables":
@@ -1300,6 +1300,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] != "loop":
         print(__doc__)
         return 2
+    netlist_origin()
     return loop(Corner())
 
 

@@ -91,16 +91,18 @@ proc gate_head {gx ty} {
     via1 $px $ty
 }
 
-# inverter: nmos and pmos on one gate, drains strapped in m1 through the gap
-proc inverter {gx wn wp tg td} {
+# inverter: nmos and pmos on one gate, drains strapped in m1 through the gap; with two gates a
+# stack whose rail-side gate is drawn by the caller
+proc inverter {gx wn wp tg td {ngate 1}} {
     global n_top p_bot vss_hi vdd_lo
     set nb [expr {$n_top-$wn}]
     set pt [expr {$p_bot+$wp}]
-    stack n $gx $nb $n_top 1
-    stack p $gx $p_bot $pt 1
+    set xs [expr {$gx-0.22-0.4*($ngate-1)}]
+    stack n $gx $nb $n_top $ngate
+    stack p $gx $p_bot $pt $ngate
     r poly [expr {$gx-0.075}] [expr {$nb-0.13}] [expr {$gx+0.075}] [expr {$pt+0.13}]
-    column n [expr {$gx-0.22}] $nb $n_top [expr {$vss_hi-0.1}]
-    column p [expr {$gx-0.22}] $p_bot $pt [expr {$vdd_lo+0.1}]
+    column n $xs $nb $n_top [expr {$vss_hi-0.1}]
+    column p $xs $p_bot $pt [expr {$vdd_lo+0.1}]
     column n [expr {$gx+0.22}] $nb $n_top $p_bot
     column p [expr {$gx+0.22}] $p_bot $pt $n_top
     gate_head $gx $tg
@@ -109,21 +111,11 @@ proc inverter {gx wn wp tg td} {
 
 # tri-state inverter (stage 1): enable devices on the rail side, input next to the output
 proc tristate {gx wn wp tg td} {
-    global n_top p_bot vss_hi vdd_lo en_lo enb_hi
-    set nb [expr {$n_top-$wn}]
-    set pt [expr {$p_bot+$wp}]
+    global n_top p_bot en_lo enb_hi
+    inverter $gx $wn $wp $tg $td 2
     set ge [expr {$gx-0.4}]
-    stack n $gx $nb $n_top 2
-    stack p $gx $p_bot $pt 2
-    r poly [expr {$gx-0.075}] [expr {$nb-0.13}] [expr {$gx+0.075}] [expr {$pt+0.13}]
     r poly [expr {$ge-0.075}] $en_lo [expr {$ge+0.075}] [expr {$n_top+0.13}]
     r poly [expr {$ge-0.075}] [expr {$p_bot-0.13}] [expr {$ge+0.075}] $enb_hi
-    column n [expr {$gx-0.62}] $nb $n_top [expr {$vss_hi-0.1}]
-    column p [expr {$gx-0.62}] $p_bot $pt [expr {$vdd_lo+0.1}]
-    column n [expr {$gx+0.22}] $nb $n_top $p_bot
-    column p [expr {$gx+0.22}] $p_bot $pt $n_top
-    gate_head $gx $tg
-    via1 [expr {$gx+0.22}] $td
 }
 
 # res_high_po 1p41, l = 0.52 (a 0.36 um body, the least that passes poly.1a), heads as the kit's generator draws them
