@@ -23,7 +23,7 @@ GDS_DIR ?= build/gds
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(abspath $(BUILD)/logic))
 
-.PHONY: all model loop level-change test meas-test model-test logic-bench signoff cosim divider-pstep crossings deck clean \
+.PHONY: all model loop level-change test docs meas-test model-test logic-bench signoff cosim divider-pstep crossings deck clean \
         tdc-draw tdc-gds tdc-png
 
 all: test
@@ -69,7 +69,7 @@ crossings: tdc-draw
 	@mkdir -p runs
 	set -o pipefail; signoff sim signoff/crossings.toml dco dco_fine tdc -j $(JOBS) --out $(BUILD)/crossings 2>&1 \
 	  | tee $(BUILD)/crossings.out; rc=$$?; \
-	  { echo "# crossings: signoff sim signoff/crossings.toml dco dco_fine tdc (schematic), written by make crossings"; \
+	  { echo "# crossings: signoff sim signoff/crossings.toml dco dco_fine tdc (the TDC lines extracted, every other block schematic), written by make crossings"; \
 	    echo; cat $(BUILD)/crossings/spec/table.md; echo; echo "--- the run's output"; cat $(BUILD)/crossings.out; } \
 	  > runs/crossings.txt; exit $$rc
 
@@ -101,6 +101,43 @@ signoff: tdc-draw
 	signoff run signoff/tdc_line.toml; rc=$$?; signoff run signoff/coqtile.toml && exit $$rc
 
 test: cosim meas-test model-test signoff
+	$(MAKE) docs
+
+# the kit's tables, the plots and the datasheet, all from the sign-off run just made
+docs:
+	$(MAKE) kit
+	$(MAKE) plots
+	$(MAKE) datasheet
+
+# doc/datasheet.md from a finished sign-off run: make datasheet [RUN="CI run of abc1234"]
+# [DATASHEET_FROM=build/signoff] [RUN_COMMIT=abc1234] [DATASHEET_KIT=kit]
+DATASHEET_FROM ?= $(BUILD)/signoff
+DATASHEET_KIT  ?= kit
+RUN_COMMIT     ?= $(shell git rev-parse --short HEAD)
+.PHONY: datasheet
+datasheet:
+	$(PY) doc/make_datasheet.py $(DATASHEET_FROM) --kit $(DATASHEET_KIT) --commit '$(RUN_COMMIT)' \
+	  $(if $(RUN),--run '$(RUN)') --out doc/datasheet.md
+
+# doc/plots/*.png but the layout's, from a finished sign-off run and the model on its tables:
+# make plots [PLOTS_FROM=build/signoff/coqtile] [RUN="CI run of abc1234"], with matplotlib
+PLOTS_FROM  ?= $(BUILD)/signoff/coqtile
+PLOTS_BUILD ?= $(BUILD)/plots
+.PHONY: plots
+plots:
+	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(abspath $(PLOTS_BUILD))/model model-bin
+	$(PY) doc/plots/make_plots.py $(PLOTS_FROM) --model $(PLOTS_BUILD)/model/coqtile_model --work $(PLOTS_BUILD) \
+	  --run '$(if $(RUN),$(RUN),sign-off run at commit $(shell git rev-parse --short HEAD))'
+
+# kit/levels.md and kit/startup.md from the three corners' tables of a finished sign-off run:
+# make kit [KIT_FROM=build/signoff/coqtile] [RUN="CI run of abc1234"]
+KIT_FROM  ?= $(BUILD)/signoff/coqtile
+KIT_BUILD ?= $(BUILD)/kit
+.PHONY: kit
+kit:
+	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(abspath $(KIT_BUILD))/model model-bin
+	$(PY) kit/make_kit.py --model $(KIT_BUILD)/model/coqtile_model --signoff $(KIT_FROM) --out kit \
+	  --run '$(if $(RUN),$(RUN),sign-off run at commit $(shell git rev-parse --short HEAD))'
 
 clean:
 	rm -rf $(BUILD)

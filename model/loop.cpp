@@ -56,7 +56,12 @@ void Loop::set_phase_noise(bool on) {
   noise_y_ = 0;
 }
 
-Loop::~Loop() { top_->final(); }
+// the model erases its scopes through the thread's current context, which is the newest one
+// built, not its own, when loops are destroyed out of order
+Loop::~Loop() {
+  Verilated::threadContextp(ctx_.get());
+  top_->final();
+}
 
 void Loop::eval() { top_->eval(); }
 

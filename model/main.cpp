@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "coqtile/pll_model.hpp"
 #include "loop.hpp"
 #include "rows.hpp"
 #include "runs.hpp"
@@ -19,6 +20,7 @@ struct Options {
   std::string tables, cold, hot, trajectory, plot_data, trace;
   int from = 0, to = 0;
   bool rows = false;
+  int kit_mhz = 0;
   int start_band = -1, start_fine = -1;
   double start_error_ps = 300, step_ps = 100, duty = 0.5;
   long cycles = 0, step_cycle = -1;
@@ -26,6 +28,9 @@ struct Options {
 };
 
 int failures = 0;
+
+constexpr long kit_lock_limit = 4096;
+constexpr long kit_average_cycles = 1024;
 
 int trajectory(const Tables& t, const Options& o) {
   if (o.start_band < 0 || o.start_fine < 0 || o.cycles <= 0)
@@ -80,6 +85,78 @@ int trajectory(const Tables& t, const Options& o) {
   return step_at >= 0 ? 0 : 1;
 }
 
+// start-up by phase, then every level's calibration and its lock, one `kit_*` line each
+int kit(const Options& o) {
+  PllModel pll(o.tables, o.duty);
+  const Tables& t = pll.tables();
+  if (t.trajectory_only) throw std::runtime_error(o.tables + " carries the trajectory's rows only (scope trajectory)");
+  StartupPhases ph = timed_start(pll, o.kit_mhz, o.start_limit);
+  std::printf("# kit: start-up at %d MHz, tables %s, corner %s %s %g V %g C (model)\n", o.kit_mhz, t.file.c_str(),
+              t.corner.c_str(), t.process.c_str(), t.vdd, t.temp);
+  std::printf("kit_corner %s %g %g\n", t.corner.c_str(), t.vdd, t.temp);
+  std::printf("kit_phase bias %ld\n", ph.bias);
+  for (int level = 0; level < 8; ++level) {
+    const LevelPhases& l = ph.level[level];
+    std::printf("kit_phase level %d band %ld fine %ld lock %ld trim %ld steps %ld\n", level, l.band, l.fine, l.lock,
+                l.trim, l.steps);
+  }
+  std::printf("kit_phase first_lock %ld\nkit_phase total %ld\n", ph.first_lock, ph.total());
+
+  // the calibration as start-up left it, before any level is left
+  struct Calibration {
+    int n, band, a1, a2;
+    double fine, gain;
+    int step_up, step_down;
+  };
+  std::vector<Calibration> cal;
+  for (int level = 0; level < 8; ++level) {
+    uint16_t shift = pll.read("LSHIFT", level);
+    cal.push_back({pll.read("LEVELN", level), pll.read("LBAND", level), shift & 15, (shift >> 4) & 15,
+                   pll.read("LFINE", level) / 128.0, pll.read("LGAIN", level) / 4096.0, pll.read("LSTEPUP", level),
+                   pll.read("LSTEPDN", level)});
+  }
+  uint16_t failed_levels = pll.read("STATUS") >> 8;
+
+  int bad = 0;
+  for (int level = 0; level < 8; ++level) {
+    const Calibration& c = cal[level];
+    int mhz = 400 + 50 * level;
+    // a flagged level is a result of the calibration, not a failure of the run
+    if (failed_levels & (1 << level)) {
+      note("kit: level " + std::to_string(level) + " is flagged in cal_fail (model)");
+      std::printf("kit_level %d n %d band %d fine %.3f cal_fail 1\n", level, c.n, c.band, c.fine);
+      continue;
+    }
+    if (pll.last().p != level && !pll.change_level(mhz))
+      throw std::runtime_error("the logic refused " + std::to_string(mhz) + " MHz");
+    if (pll.run_until_locked(kit_lock_limit) < 0) {
+      note("kit: no lock at " + std::to_string(mhz) + " MHz within " + std::to_string(kit_lock_limit) + " cycles (model)");
+      ++bad;
+      continue;
+    }
+
+    // mean DCO frequency over the averaging window, lock held throughout
+    double sum = 0;
+    bool held = true;
+    for (long k = 0; k < kit_average_cycles; ++k) {
+      pll.run_cycles(1);
+      sum += pll.last().f_dco;
+      held = held && pll.lock();
+    }
+    if (!held) {
+      note("kit: lock not held at " + std::to_string(mhz) + " MHz (model)");
+      ++bad;
+    }
+    Shifts s{c.a1, c.a2};
+    double g_tables = s.alpha() * plant_gain(t, c.band, c.fine, c.n);
+    std::printf("kit_level %d n %d band %d fine %.3f a1 %d a2 %d gain %.4f g %.4f g_tables %.4f step_up %d "
+                "step_down %d mhz %.4f divide %d held %d cal_fail 0\n",
+                level, c.n, c.band, c.fine, c.a1, c.a2, c.gain, s.alpha() * c.gain, g_tables, c.step_up, c.step_down,
+                sum / kit_average_cycles / 1e6, pll.divide_ratio(), held ? 1 : 0);
+  }
+  return bad ? 1 : 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -107,11 +184,17 @@ int main(int argc, char** argv) {
       else if (a == "--step-cycle") o.step_cycle = std::stol(next());
       else if (a == "--cycles") o.cycles = std::stol(next());
       else if (a == "--duty") o.duty = std::stod(next()) / 100.0;
+      else if (a == "--kit") o.kit_mhz = std::stoi(next());
       else throw std::runtime_error("unknown option " + a);
     }
     if (o.tables.empty()) throw std::runtime_error("--tables is required");
-    if (o.trajectory.empty() && !o.rows && !o.from && !o.to)
-      throw std::runtime_error("nothing to run: give --rows, --from and --to, or --trajectory");
+    if (o.trajectory.empty() && !o.rows && !o.from && !o.to && !o.kit_mhz)
+      throw std::runtime_error("nothing to run: give --rows, --from and --to, --trajectory or --kit");
+    if (o.kit_mhz) {
+      if (o.rows || o.from || o.to || !o.trajectory.empty())
+        throw std::runtime_error("--kit runs alone");
+      return kit(o);
+    }
     Tables t = read_tables(o.tables);
     if (t.trajectory_only && (o.rows || o.from || o.to))
       throw std::runtime_error(o.tables + " carries the trajectory's rows only (scope trajectory)");

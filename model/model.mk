@@ -1,4 +1,4 @@
-# make -s -f model/model.mk MODEL_BUILD=DIR model-bin | logic-bench-model | model-test
+# make -s -f model/model.mk MODEL_BUILD=DIR model-bin | logic-bench-model | model-test | kit-lib | kit-example
 # Run from the project root. Everything is built inside MODEL_BUILD.
 MODEL_BUILD ?= build/model
 RTL_DIR     ?= rtl
@@ -15,10 +15,16 @@ VLIB     := $(OBJ)/Vcoqtile_logic__ALL.a
 VINC     := -I$(OBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
 
 LOOP_SRC := model/dco.cpp model/loop.cpp model/rows.cpp model/runs.cpp model/tables.cpp model/measure.cpp model/noise.cpp
-HEADERS  := $(wildcard model/*.hpp)
+HEADERS  := $(wildcard model/*.hpp) $(wildcard kit/include/coqtile/*.hpp)
+KIT_INC  := -Ikit/include -Imodel
+KIT_SRC  := model/pll_model.cpp
+KIT_LIB  := $(MODEL_BUILD)/libcoqtile_model.a
+KIT_OBJ  := $(MODEL_BUILD)/kit-obj
 
-.PHONY: model-bin logic-bench-model model-test
+.PHONY: model-bin logic-bench-model model-test kit-lib kit-example
 model-bin: $(MODEL_BUILD)/coqtile_model
+kit-lib: $(KIT_LIB)
+kit-example: $(MODEL_BUILD)/level_change
 
 $(VLIB): $(RTL_SRC) model/model.mk
 	@mkdir -p $(MODEL_BUILD)
@@ -29,8 +35,23 @@ $(VLIB): $(RTL_SRC) model/model.mk
 	  Vcoqtile_logic__ALL.a libverilated.a >> $(MODEL_BUILD)/verilator.log 2>&1 \
 	  || { tail -30 $(MODEL_BUILD)/verilator.log; exit 1; }
 
-$(MODEL_BUILD)/coqtile_model: $(VLIB) model/main.cpp $(LOOP_SRC) $(HEADERS)
-	@$(CXX) $(CXXFLAGS) $(VINC) -o $@ model/main.cpp $(LOOP_SRC) $(VLIB) $(OBJ)/libverilated.a -lpthread
+$(MODEL_BUILD)/coqtile_model: $(VLIB) model/main.cpp $(LOOP_SRC) $(KIT_SRC) $(HEADERS)
+	@$(CXX) $(CXXFLAGS) $(VINC) $(KIT_INC) -o $@ model/main.cpp $(LOOP_SRC) $(KIT_SRC) $(VLIB) $(OBJ)/libverilated.a -lpthread
+
+# one archive for an integrator: the model, its API and the Verilated logic with its runtime
+$(KIT_LIB): $(VLIB) $(LOOP_SRC) $(KIT_SRC) $(HEADERS)
+	@rm -rf $(KIT_OBJ) $@
+	@mkdir -p $(KIT_OBJ)
+	@for f in $(LOOP_SRC) $(KIT_SRC); do \
+	  $(CXX) $(CXXFLAGS) $(VINC) $(KIT_INC) -c $$f -o $(KIT_OBJ)/$$(basename $$f .cpp).o || exit 1; done
+	@cd $(KIT_OBJ) && ar x $(abspath $(VLIB)) && ar x $(abspath $(OBJ)/libverilated.a)
+	@ar crs $@ $(KIT_OBJ)/*.o
+
+$(MODEL_BUILD)/api_test: model/api_test.cpp $(KIT_LIB)
+	@$(CXX) $(CXXFLAGS) $(KIT_INC) -o $@ model/api_test.cpp $(KIT_LIB) -lpthread
+
+$(MODEL_BUILD)/level_change: kit/example/level_change.cpp $(KIT_LIB)
+	@$(CXX) $(CXXFLAGS) $(KIT_INC) -o $@ kit/example/level_change.cpp $(KIT_LIB) -lpthread
 
 $(MODEL_BUILD)/logic_bench: $(VLIB) model/logic_bench.cpp $(LOOP_SRC) $(HEADERS)
 	@$(CXX) $(CXXFLAGS) $(VINC) -o $@ model/logic_bench.cpp $(LOOP_SRC) $(VLIB) $(OBJ)/libverilated.a -lpthread
@@ -42,5 +63,6 @@ $(MODEL_BUILD)/model_test: model/model_test.cpp model/dco.cpp model/measure.cpp 
 logic-bench-model: $(MODEL_BUILD)/logic_bench
 	@$(MODEL_BUILD)/logic_bench tests/cases/tables_ss.txt tests/cases/tables_ff.txt
 
-model-test: $(MODEL_BUILD)/model_test
+model-test: $(MODEL_BUILD)/model_test $(MODEL_BUILD)/api_test $(MODEL_BUILD)/level_change
 	@$(MODEL_BUILD)/model_test tests/cases $(MODEL_BUILD)
+	@$(MODEL_BUILD)/api_test tests/cases

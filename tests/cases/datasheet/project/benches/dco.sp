@@ -1,0 +1,3 @@
+* dco bench stand-in
+xdco b0 f0 out vdda vssa dco
+.end
