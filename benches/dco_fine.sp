@@ -168,15 +168,16 @@ foreach code $codes
   end
   let fk = kats[$idx]
   alter vkat sin = [ 0.9 0.9 $&fk ]
-  * 40 cycles after 12 ns of the slower of the sine and the DCO, taken at 0.95 of its last frequency
-  * (0.75 of the search's for fine 0)
+  * 40 cycles after 12 ns of the slower of the sine and the DCO, each taken at 0.95 of its frequency
+  * (the DCO at 0.75 of the search's for fine 0); the sine's own margin matters where the DCO runs
+  * above it
   if $idx = 0
     let fslow = 0.75*$fprev
   else
     let fslow = 0.95*$fprev
   end
-  if fk < fslow
-    let fslow = fk
+  if 0.95*fk < fslow
+    let fslow = 0.95*fk
   end
   let tst = 12e-9 + 40/fslow
   tran $tmax $&tst 0 $tmax
