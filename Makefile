@@ -6,6 +6,7 @@
 #   make level-change [CORNER=tt|ss|ff]                one level change 600 -> 750 MHz, every block on transistors,
 #                                                      started in lock at 600 MHz (design review R6), about an hour; runs/
 #   make logic-bench                                   the logic bench around the model, and the Icarus reset test
+#   make flow                                          the logic through the kit's OpenROAD flow, routed in build/flow; runs/flow.txt
 #   make cosim                                         the Verilated loop logic for ngspice's d_cosim
 #   make divider-pstep                                 the divider's p-step records at ss and ff (runs/)
 #   make crossings                                     dco, dco_fine and tdc at the crossings (signoff/crossings.toml), recorded in runs/
@@ -59,6 +60,14 @@ level-change: tdc-draw
 logic-bench:
 	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(LOGIC_DIR)/model logic-bench-model
 	$(MAKE) -s -f tests/logic/logic.mk LOGIC_BUILD=$(LOGIC_DIR)/reset reset-test
+
+# the logic's routed run and its figures, recorded in runs/, failures too; NUM_CORES (default 2)
+# goes to the flow
+.PHONY: flow
+flow:
+	@mkdir -p runs
+	set -o pipefail; { echo "# flow: python3 flow/run.py $(BUILD)/flow, written by make flow"; \
+	  $(PY) flow/run.py $(BUILD)/flow 2>&1; } | tee runs/flow.txt
 
 divider-pstep:
 	$(PY) benches/pstep.py --corner ss --record runs/divider-pstep-ss.txt

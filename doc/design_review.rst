@@ -125,7 +125,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The eoc set-up window is 5.2-6.4 ns at 60 % reference duty, not 7 ns.
      - medium
      - The flow constrains the direct path from the latest ref fall to the earliest eoc.
-     - Logic bench at 40 % and 60 % duty passes. The flow constraint is not built (pending).
+     - Logic bench at 40 % and 60 % duty passes. The constraint is in flow/coqtile.sdc (eoc 5.24 ns
+       after refb) and timed by `make flow` (runs/flow.txt), not by the CI run (pending). The same
+       flow found the TDC code's own path 37 ns short (doc/failures/logic-tdc-path-timing.md).
    * - S6
      - Out of phase lock, eoc can capture a half-changed fine code.
      - high

@@ -9,16 +9,26 @@ module tdc_decode (
   logic [33:0] qx;  // qx[i+1] = q[i]
   logic [31:0] qm;
   logic [5:0]  c;   // ones after bubble correction, 0..32
+  logic [1:0]  s1 [16];
+  logic [2:0]  s2 [8];
+  logic [3:0]  s3 [4];
+  logic [4:0]  s4 [2];
 
   assign qx = {1'b0, q, 1'b1};
 
   // bubbles: majority of three neighbours
-  always_comb begin
+  always_comb
     for (int i = 0; i < 32; i++)
       qm[i] = (qx[i] & qx[i+1]) | (qx[i] & qx[i+2]) | (qx[i+1] & qx[i+2]);
-    c = 6'd0;
-    for (int i = 0; i < 32; i++)
-      c = c + {5'd0, qm[i]};
+
+  // ones counted in a tree of five levels; a running sum is 32 adders deep, about 20 ns at the
+  // slow corner, and the code has about 5 ns before refb
+  always_comb begin
+    for (int i = 0; i < 16; i++) s1[i] = {1'b0, qm[2*i]} + {1'b0, qm[2*i+1]};
+    for (int i = 0; i < 8; i++)  s2[i] = {1'b0, s1[2*i]} + {1'b0, s1[2*i+1]};
+    for (int i = 0; i < 4; i++)  s3[i] = {1'b0, s2[2*i]} + {1'b0, s2[2*i+1]};
+    for (int i = 0; i < 2; i++)  s4[i] = {1'b0, s3[2*i]} + {1'b0, s3[2*i+1]};
+    c = {1'b0, s4[0]} + {1'b0, s4[1]};
   end
 
   assign code = c;

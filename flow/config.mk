@@ -1,0 +1,41 @@
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+PROJECT  := $(abspath $(FLOW_DIR)/..)
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = coqtile_logic
+export DESIGN_NICKNAME = coqtile
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(addprefix $(PROJECT)/rtl/,coqtile_pkg.sv rst_sync.sv tdc_decode.sv pi_filter.sv \
+                         lock_detect.sv seq_divide.sv eoc_count.sv code_cross.sv coqtile_logic.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE     = $(FLOW_DIR)/coqtile.sdc
+export COQTILE_SDC  = $(FLOW_DIR)/coqtile.sdc
+
+# without -noabc the adders become slow ripple chains
+export SYNTH_ARGS = -noabc
+
+# slow and fast corners in every repair; the typical Liberty is read only for power
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.6
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export POST_GLOBAL_PLACE_TCL  = $(FLOW_DIR)/ports.tcl
+
+# ports: kit buf_1 at every input and output, as cells/logic_io.spice models them
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
+
+# repair after the tree in post_cts.tcl, with the SDC read again and clocks propagated
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP = 1
+
+export OR_SEED   = 42
+export NUM_CORES ?= 2
+export TMPDIR    = /tmp

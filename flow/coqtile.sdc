@@ -1,0 +1,60 @@
+current_design coqtile_logic
+
+# clocks
+create_clock -name clk -period 20 [get_ports clk]
+
+# eoc's rise is placed 5.24 ns after refb's, which times the direct code crossing (the clk
+# registers behind p_d, band_d, fine_d and direct_x into the eoc registers) from the latest ref
+# fall at 60 % duty (12 ns after ref's rise) to the earliest eoc at 400 MHz (20 ns less 2.5 ns
+# less fb's largest in-range lead of 0.26 ns). At 750 MHz the same sum gives 6.41 ns.
+create_clock -name eoc -period 20 -waveform {5.24 15.24} [get_ports eoc]
+
+if {[info exists ::clock_tree_built]} {
+  set_propagated_clock [all_clocks]
+}
+
+# derates
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# ports as cells/logic_io.spice has them
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [concat [get_ports eoc] [all_inputs -no_clocks]]
+set_load 0.005 [all_outputs]
+
+# a band leg's switch gate is about 0.75 fF, and band k switches 4 x 2^k legs
+for {set k 0} {$k < 5} {incr k} {
+  set_load [expr {0.00075 * 4 * (1 << $k)}] [get_ports "band\[$k\]"]
+}
+
+# the TDC code and the PFD sign stand 2.7 ns after fb, which is within 0.26 ns of ref's rise
+# while the code is in range, and refb rises 8 ns after ref at the earliest (40 % duty). The next
+# code can start to move 7.74 ns after the latest refb.
+set_input_delay -max 15.0 -clock clk [get_ports {q[*] lead}]
+set_input_delay -min 7.7 -clock clk [get_ports {q[*] lead}]
+
+# register port: 6 ns each way on the tile's side, so the read mux keeps 8 ns
+set_input_delay -max 6.0 -clock clk [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
+set_input_delay -min 1.0 -clock clk [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
+set_output_delay -max 6.0 -clock clk [get_ports {reg_rdata[*] tdc_en clk_en lock busy cal_fail wide}]
+set_output_delay -min 0.0 -clock clk [get_ports {reg_rdata[*] tdc_en clk_en lock busy cal_fail wide}]
+
+# p2 is read about three DCO periods before the end of the count after eoc, 15 ns after eoc at
+# 400 MHz; the codes must stand 10 ns after eoc
+set_output_delay -max 10.0 -clock eoc [get_ports {p[*] band[*] fine[*]}]
+set_output_delay -min 0.0 -clock eoc [get_ports {p[*] band[*] fine[*]}]
+
+# asynchronous crossings: each two-flop synchroniser's first stage (request, search gate,
+# acknowledgement, count) and the reset's release get 5 ns of data path, so the first stage
+# keeps most of a reference cycle to resolve. The count is read only once it has stood still.
+set async_clk_to_eoc [get_pins {u_cross.req1*/D u_count.g1*/D}]
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk] -to $async_clk_to_eoc
+set_false_path -hold -from [get_clocks clk] -to $async_clk_to_eoc
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks eoc] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks eoc] -to [get_clocks clk]
+
+set_input_delay 0.0 -clock clk [get_ports rst_n]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]

@@ -91,13 +91,13 @@ the gain trim's short runs at D = 1 let the DCO's flicker put one level at 3.12 
 doubles D until a run takes at most 24 cycles (doc/failures/logic-trim-noise.md). The whole
 transistor loop runs and the crossings in runs/ were recorded before the lines were drawn.
 
-![DCO tuning at tt](doc/plots/dco_tuning_tt.png) ![phase noise by source](doc/plots/phase_noise_by_source.png)
-![level change 600 -> 750 -> 600](doc/plots/level_change_600_750_600.png) ![whole transistor loop at tt](doc/plots/lock_tt.png)
+![DCO tuning](doc/plots/dco_tuning.png) ![phase noise by source at ss](doc/plots/phase_noise_by_source.png)
+![level change 600 -> 750 -> 600](doc/plots/level_change_600_750_600.png) ![settle run at tt](doc/plots/lock_tt.png)
 
 ## Commands
 
     make model     # block benches at the corner, tables, the C++ loop model (CORNER=tt|ss|ff, FROM=600, TO=750)
-    make test      # builds from source, runs the tests and the sign-off (what CI runs)
+    make test      # builds from source, runs the tests and the sign-off (what CI runs), then the datasheet
 
 `make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
 thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
@@ -119,13 +119,22 @@ which the d_cosim wrapper writes as software would (about an hour and a half; re
 the reset test alone (about a minute), `make divider-pstep` the divider's p-step records, and
 `make crossings` the dco, dco_fine and tdc benches at the crossings beyond the three corners.
 
+`make flow` takes the loop logic through the kit's stock OpenROAD flow (sky130hd, slow and fast
+corners, 5 % derate; flow/) and prints its slack, route violations and power; the sign-off runs
+the same script as its `flow` bench. After a whole sign-off run, `make datasheet RUN="..."` writes
+doc/datasheet.md from signoff's own reports (doc/make_datasheet.py), `make kit` writes the
+integration kit's level and start-up tables from the run's tables (kit/make_kit.py), and `make
+plots` redraws the plots in doc/plots/ from the same run. The integration kit (kit/) holds the
+pin list, the register map, the level and start-up tables and the model's C++ API with an
+example and its test.
+
 ## Tools
 
 `make test` needs the project's sign-off command, `signoff`, which judges every figure against
 the locked limits. Only a run whose last line is **SIGNOFF PASS** is signed off; while any row
 stands in `signoff/pending`, the verdict is at best SIGNOFF OPEN, which is not a sign-off. The
-rest: ngspice 45 with XSPICE d_cosim, Verilator 5, Icarus Verilog, Magic and Netgen, g++, the
-sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the Debian and
+rest: ngspice 45 with XSPICE d_cosim, Verilator 5, Icarus Verilog, Magic and Netgen, Yosys and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, g++, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest (`.ci/run` installs the Debian and
 Python packages), matplotlib for the plots, and KLayout's Python module (`$PYTHON_EXE`) for the
 layout plot.
 
@@ -136,10 +145,12 @@ layout plot.
 | cells/ | one subcircuit a block; leaves listed in `signoff/coqtile.toml`, parents (tdc, divider, dco, coqtile) included by the decks |
 | layout/ | the drawn TDC lines' layout script (Magic) and its plot |
 | rtl/ | the loop logic and its d_cosim wrapper |
+| flow/ | the logic's OpenROAD flow: configuration, constraints and the script the `flow` bench runs |
+| kit/ | the integration kit: pins, registers, level and start-up tables, the model's C++ API and example |
 | model/ | the C++ loop model, its tests and the logic bench |
 | benches/ | the dco, dco_fine and tdc decks, `run.py` (loop bench) and `blocks.py` (blocks bench), behavioural blocks for the settle run, design decks `blk_*.sp` |
 | meas/ | measurement code, tested in tests/ |
 | tests/ | measurement tests, the logic's unit benches and reset test (tests/logic), planted faults (tests/faults), test inputs (tests/cases) |
 | signoff/ | the configurations (`coqtile.toml`, every row; `tdc_line.toml`, the drawn lines; `crossings.toml`, outside CI), the copy of the locked limits, and `pending` |
 | runs/ | recorded runs (whole loop, divider p-step, DCO table), failures too |
-| doc/ | the blocks (`blocks.md`), the logic (`logic.md`) and the model (`model.md`); the design review (`design_review.rst`), failure notes (`failures/`) and plots (`plots/`) |
+| doc/ | the datasheet (`datasheet.md`, generated) and its generator, the blocks (`blocks.md`), the logic (`logic.md`) and the model (`model.md`); the design review (`design_review.rst`), failure notes (`failures/`) and plots (`plots/`) |
