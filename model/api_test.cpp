@@ -4,23 +4,15 @@
 #include <stdexcept>
 #include <string>
 
+#include "check.hpp"
 #include "coqtile/pll_model.hpp"
 #include "runs.hpp"
 
 using namespace coqtile;
+using test::check;
+using test::throws;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(const std::string& name, bool ok, const std::string& detail = "") {
-  if (ok) {
-    ++passed;
-  } else {
-    ++failed;
-    std::printf("# FAIL %s %s\n", name.c_str(), detail.c_str());
-  }
-}
 
 void equal(const std::string& name, long got, long want) {
   check(name, got == want, "(got " + std::to_string(got) + ", want " + std::to_string(want) + ")");
@@ -30,16 +22,6 @@ void within(const std::string& name, double got, double low, double high) {
   char b[160];
   std::snprintf(b, sizeof b, "(got %.6g, want %.6g..%.6g)", got, low, high);
   check(name, std::isfinite(got) && got >= low && got <= high, b);
-}
-
-void throws(const std::string& name, const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const std::exception&) {
-    check(name, true);
-    return;
-  }
-  check(name, false, "(no error raised)");
 }
 
 // mean DCO frequency over n cycles, and whether lock held throughout
@@ -187,6 +169,5 @@ int main(int argc, char** argv) {
   within("restore at 750 MHz: cycles to lock", pll.run_until_locked(4096), 1, 4096);
   locked_at(pll, "750 MHz restored", 750);
 
-  std::printf("%d passed, %d failed\n", passed, failed);
-  return failed ? 1 : 0;
+  return test::summary();
 }

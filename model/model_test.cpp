@@ -7,41 +7,23 @@
 #include <string>
 #include <vector>
 
+#include "check.hpp"
 #include "dco.hpp"
 #include "measure.hpp"
 #include "noise.hpp"
 #include "tables.hpp"
 
 using namespace coqtile;
+using test::check;
+using test::throws;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(const std::string& name, bool ok, const std::string& detail = "") {
-  if (ok) {
-    ++passed;
-  } else {
-    ++failed;
-    std::printf("# FAIL %s %s\n", name.c_str(), detail.c_str());
-  }
-}
 
 void near(const std::string& name, double got, double want, double rel) {
   bool ok = std::isfinite(got) && std::abs(got - want) <= rel * std::abs(want);
   char b[160];
   std::snprintf(b, sizeof b, "(got %.6g, want %.6g)", got, want);
   check(name, ok, b);
-}
-
-void throws(const std::string& name, const std::function<void()>& f) {
-  try {
-    f();
-  } catch (const std::exception&) {
-    check(name, true);
-    return;
-  }
-  check(name, false, "(no error raised)");
 }
 
 std::vector<TransferPoint> second_order(double fn, double zeta, double f_lo, double f_hi, int n) {
@@ -362,6 +344,5 @@ int main(int argc, char** argv) {
     check("clear resets the counts", old.foreign() == 0 && old.loads() == 0);
   }
 
-  std::printf("%d passed, %d failed\n", passed, failed);
-  return failed ? 1 : 0;
+  return test::summary();
 }
