@@ -33,12 +33,14 @@ The TDC's delay lines (tdc_line) are drawn, and every bench that uses the TDC (t
 loop) simulates their extraction (Magic, capacitance only); every other block is a simulation of
 its schematic (transistors with estimated wire loads), and the model rows come from the loop model
 fed by those block benches. "extracted lines" below marks a figure that rests on the drawn lines.
-The runs are `.ci/run` on a clean clone of commit 5cf1a22 ("CI run", read from its bench logs and
+The runs are `.ci/run` on a clean clone of commit ed2d855 ("CI run", read from its bench logs and
 `build/signoff/*/spec/values.csv`; both configurations, `signoff/tdc_line.toml` SIGNOFF PASS and
-`signoff/coqtile.toml` SIGNOFF OPEN), `make loop` at tt, ss and ff and `make level-change` at tt
-(runs/, the benches of ab7069d, 9c08c03 and b3ef795, schematic lines), and `make crossings`
-(runs/, schematic lines). The limits are the locked ones. A miss, and every part not yet built,
-is listed in `signoff/pending`.
+`signoff/coqtile.toml` SIGNOFF OPEN; every figure below equals that of the CI run of 5cf1a22),
+`make loop` at tt, ss and ff and `make level-change` at tt (runs/, the benches of ab7069d, 9c08c03
+and b3ef795, schematic lines), `make crossings` (runs/, extracted lines) and the logic's flow
+(runs/flow.txt, routed). The limits are the locked ones. A miss, and every part not yet built, is
+listed in `signoff/pending`. doc/datasheet.md holds every locked row with its figure at each
+corner, its margin, its run and its kind, generated from the CI run's reports.
 
 | row | limit | tt | ss | ff | run, kind |
 |---|---|---|---|---|---|
@@ -76,6 +78,7 @@ is listed in `signoff/pending`.
 | the same run against the model (the row holds settle's) | <= 20 % | 13.7 | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic lines and model |
 | one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic lines |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | CI run, logic bench, model on the ss and ff tables |
+| routed logic: setup and hold slack, route violations (flow_setup, flow_hold, flow_violations) | >= 0, >= 0, 0 | **-34.9 ns**, +0.130 ns after global route; **21,365** after two router passes | | | runs/flow.txt (the flow script, slow and fast Liberty, 5 % derate), routed, not in the CI run |
 
 The model rows come from the tables that the blocks bench measures at each corner. The DCO's
 bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large ibn
@@ -89,7 +92,11 @@ the 30 ps row; the stop path's replica stages now carry loads taken from the ext
 start trim re-centres the zero (doc/failures/tdc-layout-wire-loads.md). With the new TDC tables
 the gain trim's short runs at D = 1 let the DCO's flicker put one level at 3.12 MHz; the trim now
 doubles D until a run takes at most 24 cycles (doc/failures/logic-trim-noise.md). The whole
-transistor loop runs and the crossings in runs/ were recorded before the lines were drawn.
+transistor loop runs in runs/ were recorded before the lines were drawn.
+
+The crossings beyond the three corners (runs/crossings.txt) hold every TDC and DCO row but one:
+at ff and 125 C the DCO's lowest band runs at 399.8 MHz (1.71 V) and 423.2 MHz (1.89 V), so 400 MHz
+has no band there and the start-up flags it in cal_fail (doc/failures/dco-lowest-band-hot.md).
 
 ![DCO tuning](doc/plots/dco_tuning.png) ![phase noise by source at ss](doc/plots/phase_noise_by_source.png)
 ![level change 600 -> 750 -> 600](doc/plots/level_change_600_750_600.png) ![settle run at tt](doc/plots/lock_tt.png)
@@ -106,7 +113,7 @@ model's start-up, trim, bandwidth, level changes and jitter, 22-28 CPU-minutes a
 runs signoff's drc, lvs and extraction of them from `signoff/tdc_line.toml`; every other target
 that simulates the TDC draws the lines first. `make tdc-png` redraws the layout plot.
 `make test` takes 40-80 minutes on 8 cores, as the machine's speed goes: the sign-off run (both
-configurations) took 64.6 minutes wall and 378 CPU-minutes in the CI run, and 38.3 and 209 in
+configurations) took 69.8 minutes wall and 347 CPU-minutes in the CI run, and 38.3 and 209 in
 that of b3ef795, both over the budget of 45 minutes and 200 CPU-minutes (signoff/pending, ci-time).
 
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
@@ -120,8 +127,10 @@ the reset test alone (about a minute), `make divider-pstep` the divider's p-step
 `make crossings` the dco, dco_fine and tdc benches at the crossings beyond the three corners.
 
 `make flow` takes the loop logic through the kit's stock OpenROAD flow (sky130hd, slow and fast
-corners, 5 % derate; flow/) and prints its slack, route violations and power; the sign-off runs
-the same script as its `flow` bench. After a whole sign-off run, `make datasheet RUN="..."` writes
+corners, 5 % derate; flow/), prints its slack, route violations and power and records them in
+runs/flow.txt. It is not yet a bench of the sign-off run: the logic misses setup by about 35 ns at
+the slow corner on the TDC code's path into the PI filter, and the router does not converge in two
+hours (signoff/pending, doc/failures/logic-tdc-path-timing.md). After a whole sign-off run, `make datasheet RUN="..."` writes
 doc/datasheet.md from signoff's own reports (doc/make_datasheet.py), `make kit` writes the
 integration kit's level and start-up tables from the run's tables (kit/make_kit.py), and `make
 plots` redraws the plots in doc/plots/ from the same run. The integration kit (kit/) holds the

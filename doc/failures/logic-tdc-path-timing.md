@@ -22,6 +22,10 @@ thermometer codes in Icarus, logic bench 0 failures in 19 scenarios). Synthesise
 before placement at ss with the input delay set to 0, the q-to-fine path went from 45.3 to
 44.5 ns: the filter's arithmetic, not the count, holds most of it.
 
+**Attempt 3.** Synthesis through ABC's speed script (the flow's default, without -noabc) on the
+logic before the count tree: 50.8 ns on the same pre-placement timing, against 45.3 ns with
+-noabc, so the flow keeps -noabc.
+
 **Open.** The path needs a register between the code and the filter's sums, which is one more
 cycle of loop delay (the characteristic and the gear and trim targets change with it), or the
 filter moved into the eoc domain with about 14.5 ns from the code to the earliest eoc and its sums
