@@ -551,11 +551,11 @@ What is not met yet, or not built yet, as the project's pending list gives it.
 | `coqtile:spec:jitter_corners` | 20.2 ps at tt and 26.2 ps at ff against 15 (sum by source, model on the blocks bench's tables, CI runs of 5cf1a22 and ed2d855, extracted TDC lines; 17.7 and 42.3 in the CI run of f4d0216): the same DCO phase noise as the jitter row through the loop's error transfer at 750 MHz, whose bandwidth moves with the gain trim's result at that level; the in-lock time run that the row also reads is not built yet |
 | `coqtile:spec:lock_spur` | the blocks bench prints no lock_spur_dbc: the model's in-lock time run with the tracking trim on, which gives it, is not built yet |
 | `coqtile:spec:level_settle_hot` | the blocks bench prints no level_settle_hot_us: the model runs the warm and cold level changes as notes only (3.2-9.1 us in the review's reading), not yet as a row |
-| `coqtile:spec:flow_setup` | -34.9 ns after global route (least setup slack, slow and fast corners, 5 % derate; flow/run.py as the flow bench runs it, logic before the count tree, runs/flow.txt; -35.4 ns after the clock tree's repair in an earlier run): the TDC code has about 5.3 ns from its latches to refb, and the decode, shifts, two 36-bit sums and clamps of the PI filter take about 42 ns at ss, 100 C, 1.6 V. Three attempts recorded (doc/failures/logic-tdc-path-timing.md): the flow's repair, the count of ones as a tree (45.3 -> 44.5 ns before placement), synthesis through ABC (50.8 ns). The path needs a register or the filter in the eoc domain, a change of the loop's architecture; the flow is not a bench of the CI run (flow) |
+| `coqtile:spec:flow_setup` | -34.9 ns after global route (least setup slack, slow and fast corners, 5 % derate; flow/run.py as the flow bench runs it, logic before the count tree, runs/flow.txt; -32.9 ns at the end of the repair behind the clock tree in an earlier run): the TDC code has about 5.3 ns from its latches to refb, and the decode, shifts, two 36-bit sums and clamps of the PI filter take about 42 ns at ss, 100 C, 1.6 V. Three attempts recorded (doc/failures/logic-tdc-path-timing.md): the flow's repair, the count of ones as a tree (45.3 -> 44.5 ns before placement), synthesis through ABC (50.8 ns). The path needs a register or the filter in the eoc domain, a change of the loop's architecture; register to register the gain trim's arithmetic into the shifts in use also misses by 18.7 ns at the slow corner; the flow is not a bench of the CI run (flow) |
 | `coqtile:spec:flow_hold` | +0.130 ns after global route and the flow's hold repair (runs/flow.txt), not from a routed database: the detailed router did not finish (flow_violations), and the flow is not a bench of the CI run (flow) |
 | `coqtile:spec:flow_violations` | 21,365 after the detailed router's second pass (27,003 after the first, mostly met1 shorts; runs/flow.txt), stopped in the third after two hours: 25,800 cells at 40 % utilisation, a quarter of them the repair's buffers on paths 35 ns short; not attempted on its own yet, as the setup fix changes the netlist |
-| `flow` | built (flow/, `make flow`, runs/flow.txt) but not a bench of signoff/coqtile.toml: the run to global route takes about 36 minutes and 68 CPU-minutes on two cores and the detailed router over two hours without converging, which the CI run's budget (ci-time) cannot hold; the routed logic's power (the flow script's figure at typical Liberty with a stated activity) is therefore not measured and not added to the loop's power row, which holds the transistor blocks alone (10.8 mW at tt against 70) |
-| `eoc-setup-duty` | second review S5: the direct path from the latest ref fall at 60 % duty to the earliest eoc is constrained (flow/coqtile.sdc, eoc 5.24 ns after refb) and timed by `make flow` (runs/flow.txt), not by the CI run (flow) |
+| `flow` | built (flow/, `make flow`, runs/flow.txt) but not a bench of signoff/coqtile.toml: the run to global route takes about 36 minutes and 68 CPU-minutes on two cores and the detailed router over two hours without converging, which the CI run's budget (ci-time) cannot hold; the flow script's power estimate at tt on placement parasitics, not routed, is 10.3 mW (0.1 transitions a cycle on every net), and the boundary loads at that stage exceed cells/logic_io.spice on q1 (5.9 fF, its input buffer upsized by the repair) and on the outputs' wires (up to 2.9 fF, none modelled); the routed logic's power (the flow script's figure at typical Liberty with a stated activity) is therefore not measured and not added to the loop's power row, which holds the transistor blocks alone (10.8 mW at tt against 70) |
+| `eoc-setup-duty` | second review S5: the direct path from the latest ref fall at 60 % duty to the earliest eoc is constrained (flow/coqtile.sdc, eoc 5.24 ns after refb) and timed by `make flow` only (flow): it misses by 6.4 ns at the slow corner after global route (lv through the level select and the lfine read into u_cross.fine; +1.1 ns at tt after the tree), doc/failures/logic-tdc-path-timing.md |
 | `fault-circuit-2` | circuit fault that moves a model row, not built: the model rows come from the blocks bench (24-30 CPU-minutes a corner in the CI run of 1f19ac9), so a fault rerun at three corners does not fit the 200 CPU-minute budget, which the run already misses (ci-time), and the one row at a single corner (jitter, ss) is itself unmet |
 | `corner-closure` | crossings (make crossings, runs/crossings.txt, the TDC lines extracted, every other block schematic, after the dco_fine deck's timing fix): the TDC rows hold at all five (step at most 22.7 ps, span at least 185 ps, no missing code), the DCO's highest frequency, overlap and least fine step hold, but the lowest band's fine 0 is 399.8 MHz at ff, 125 C, 1.71 V and 423.2 MHz at ff, 125 C, 1.89 V against 390, so 400 MHz has no band there (the model's start-up on the blocks bench's ff hot tables flags it in cal_fail, kit/startup.md); one attempt (base leg 32 -> 24 um) brought it to 339.7 MHz but stopped the 650 MHz level's start-up at ss in the model and was taken back (doc/failures/dco-lowest-band-hot.md); Kfine at 750 MHz falls to 98 kHz at ss, -40 C and rises to 409 kHz at ff, 125 C, 1.89 V |
 | `ci-time` | the whole signoff run is over its budget of 45 minutes wall and 200 CPU-minutes on 8 cores: the clean-clone CI run of ed2d855 (both configurations, the flow not among its benches) read 69.8 minutes and 347.4 CPU-minutes (74.2 minutes for the whole of make test with the kit, plots and datasheet), that of 5cf1a22 64.6 and 378.1, and the earlier runs of the fourth round 69.9 and 367.2 (6b6997a) and 76.0 and 386.3 (1f19ac9), against 67.1 and 375.6 for ab7069d before the round's cuts and 38.3 / 209.1 and 41.7 / 238.3 for b3ef795 and f4d0216 on faster days. Run alone on the same day, the blocks bench at tt took 22.1 CPU-minutes and the loop bench 44.1, against 28.6 and about 60 inside the CI run, so eight runs at once cost about a third more CPU each. The round's cuts (doc/failures/loop-run-time.md, fourth round) took about 300 s a corner from the loop bench's trajectory tables, about 230 s a corner from the blocks bench's p-step run and the band probes' cap from dco_fine; three more were tried and taken back (20 ns probes, 55 steps a cycle in dco_fine, longer TDC step caps). Of a run today: the loop bench about 45 % (settle 32-38 minutes a corner, tran10 18-23), the blocks bench about 22 %, the tdc bench's 13 runs with the tap fault's 3 about 17 %, dco_fine's 13 with its fault's 3 about 10 %. Most of that is fixed by the locked rows and the specification's check (settle to 51 cycles after a step once lock has held 32, ten cycles on transistors, ten samples of two benches, three corners, a fault rerun at every corner of its row). A 2-core machine was not tried: half of 386 CPU-minutes is 193 minutes, past CI's 120, and fewer runs at once would cost less each, by an amount not measured |
