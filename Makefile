@@ -123,6 +123,9 @@ docs:
 DATASHEET_FROM ?= $(BUILD)/signoff
 DATASHEET_KIT  ?= kit
 RUN_COMMIT     ?= $(shell git rev-parse --short HEAD)
+RUN_LABEL       = $(if $(RUN),$(RUN),sign-off run at commit $(RUN_COMMIT))
+# one model binary serves the kit's tables and the plots
+DOCS_MODEL     ?= $(abspath $(BUILD))/docs/model
 .PHONY: datasheet
 datasheet:
 	$(PY) doc/make_datasheet.py $(DATASHEET_FROM) --kit $(DATASHEET_KIT) --commit '$(RUN_COMMIT)' \
@@ -134,19 +137,18 @@ PLOTS_FROM  ?= $(BUILD)/signoff/coqtile
 PLOTS_BUILD ?= $(BUILD)/plots
 .PHONY: plots
 plots:
-	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(abspath $(PLOTS_BUILD))/model model-bin
-	$(PY) doc/plots/make_plots.py $(PLOTS_FROM) --model $(PLOTS_BUILD)/model/coqtile_model --work $(PLOTS_BUILD) \
-	  --run '$(if $(RUN),$(RUN),sign-off run at commit $(shell git rev-parse --short HEAD))'
+	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(DOCS_MODEL) model-bin
+	$(PY) doc/plots/make_plots.py $(PLOTS_FROM) --model $(DOCS_MODEL)/coqtile_model --work $(PLOTS_BUILD) \
+	  --run '$(RUN_LABEL)'
 
 # kit/levels.md and kit/startup.md from the three corners' tables of a finished sign-off run:
 # make kit [KIT_FROM=build/signoff/coqtile] [RUN="CI run of abc1234"]
 KIT_FROM  ?= $(BUILD)/signoff/coqtile
-KIT_BUILD ?= $(BUILD)/kit
 .PHONY: kit
 kit:
-	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(abspath $(KIT_BUILD))/model model-bin
-	$(PY) kit/make_kit.py --model $(KIT_BUILD)/model/coqtile_model --signoff $(KIT_FROM) --out kit \
-	  --run '$(if $(RUN),$(RUN),sign-off run at commit $(shell git rev-parse --short HEAD))'
+	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(DOCS_MODEL) model-bin
+	$(PY) kit/make_kit.py --model $(DOCS_MODEL)/coqtile_model --signoff $(KIT_FROM) --out kit \
+	  --run '$(RUN_LABEL)'
 
 clean:
 	rm -rf $(BUILD)
