@@ -21,8 +21,8 @@ module tdc_decode (
     for (int i = 0; i < 32; i++)
       qm[i] = (qx[i] & qx[i+1]) | (qx[i] & qx[i+2]) | (qx[i+1] & qx[i+2]);
 
-  // ones counted in a tree of five levels; a running sum is 32 adders deep, about 20 ns at the
-  // slow corner, and the code has about 5 ns before refb
+  // ones counted in a tree of five levels, not a running sum 32 adders deep, because the code
+  // has about 5 ns before refb
   always_comb begin
     for (int i = 0; i < 16; i++) s1[i] = {1'b0, qm[2*i]} + {1'b0, qm[2*i+1]};
     for (int i = 0; i < 8; i++)  s2[i] = {1'b0, s1[2*i]} + {1'b0, s1[2*i+1]};
