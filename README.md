@@ -73,12 +73,12 @@ corner, its margin, its run and its kind, generated from the CI run's reports.
 | model against transistors on the step (model_agreement) | <= 20 % | 8.6 | 13.2 | 8.7 | CI run, settle and model |
 | ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, extracted lines |
 | reference spur (ref_spur) | <= -35 dBc | -59.2 | -59.5 | -56.4 | CI run, tran10, extracted lines |
-| power with clk_out driving the 300 fF spine (power) | <= 70 mW at tt | 10.8 | 10.4 | 11.4 | CI run, tran10, extracted lines |
+| power of the transistor blocks with clk_out driving the 300 fF spine (power) | <= 66 mW at tt | 10.8 | 10.4 | 11.4 | CI run, tran10, extracted lines |
 | whole loop on transistors from the preset start: lock cycle, static error, spur, power | - | 16, 4.9 ps, -64.7 dBc, 10.8 mW | 31, 9.6 ps, -62.0 dBc, 10.4 mW | 9, 26.6 ps, -60.3 dBc, 11.3 mW | `make loop CYCLES=120`, runs/, schematic lines |
 | the same run against the model (the row holds settle's) | <= 20 % | 13.7 | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic lines and model |
 | one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic lines |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | CI run, logic bench, model on the ss and ff tables |
-| routed logic: setup and hold slack, route violations (flow_setup, flow_hold, flow_violations) | >= 0, >= 0, 0 | **-34.9 ns**, +0.130 ns after global route; **21,365** after two router passes | | | runs/flow.txt (the flow script, slow and fast Liberty, 5 % derate), routed, not in the CI run |
+| routed logic: setup and hold slack, route violations, power (flow_setup, flow_hold, flow_violations, logic_power) | >= 0, >= 0, 0, <= 4 mW at tt | **-34.9 ns**, +0.130 ns after global route; **21,365** after two router passes; power not measured | | | runs/flow.txt (the flow script, slow and fast Liberty, 5 % derate), routed, not in the CI run |
 
 The model rows come from the tables that the blocks bench measures at each corner. The DCO's
 bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large ibn
