@@ -287,7 +287,8 @@ int main(int argc, char** argv) {
     }, 5000);
     s.check(placed, "eoc never came within 0.1 ns after the clock");
     loop->offered().clear();
-    loop->write(CTRL, ctrl);
+    // released into a level change, so that p and band cross while eoc sits on the clock
+    loop->write(CTRL, (ctrl & ~7u) | level_of_mhz(600));
     int prev = loop->last().fine;
     int worst = 0;
     loop->run_until([&](const Cycle& cy) {
@@ -296,7 +297,7 @@ int main(int argc, char** argv) {
       return false;
     }, 400);
     const OfferedCodes& o = loop->offered();
-    std::printf("# %s: %ld code loads after release, %ld not offered by the clk side, largest fine move a "
+    std::printf("# %s: %ld p and band loads after release, %ld not offered by the clk side, largest fine move a "
                 "cycle %d\n", s.name.c_str(), o.loads(), o.foreign(), worst);
     s.check(o.loads() > 0, "no code was loaded after the release");
     if (o.foreign())

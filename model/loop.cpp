@@ -148,7 +148,8 @@ void Loop::on_eoc(double t) {
   t_eoc_fall_ = t + std::max(0.2e-9, 0.5 * tab_->div_eoc_lead_ns * 1e-9);
 
   int p = top_->p, band = top_->band, fine = top_->fine;
-  offered_.load({p, band, fine});
+  // fine is the eoc side's own; p and band only ever come from a request's held word
+  offered_.load({p, band, 0});
   if (forced_ && ((p == force_p_ && band == force_band_ && fine == force_fine_) || release_next_eoc_)) forced_ = false;
   release_next_eoc_ = false;
   p_history_.push_front(forced_ ? force_p_ : p);
@@ -161,6 +162,11 @@ void Loop::on_eoc(double t) {
   code_fine_ = fine;
   update_dco_target(t);
   if (!passed) schedule_divider();
+}
+
+void Loop::drive_detector() {
+  top_->lead = pfd_up_ ? true : pfd_dn_ ? false : lead_;
+  top_->q = q_code_ >= 32 ? 0xffffffffu : ((1u << q_code_) - 1u);
 }
 
 void Loop::on_fb(double t) {
@@ -184,6 +190,8 @@ void Loop::on_fb(double t) {
     pfd_dn_ = true;
     pfd_t_fb_ = t;
   }
+  // the comparators fire on fb: the eoc side reads this code at the next eoc
+  drive_detector();
 
   // next count, each p bit from the eoc its latch count names
   int p_next = 0;
@@ -201,13 +209,13 @@ void Loop::on_fb(double t) {
 void Loop::clk_edge(bool rising) {
   if (rising) {
     bool lead_out = pfd_up_ ? true : pfd_dn_ ? false : lead_;
-    top_->lead = lead_out;
-    top_->q = q_code_ >= 32 ? 0xffffffffu : ((1u << q_code_) - 1u);
+    drive_detector();
     top_->clk = 1;
     eval();
     t_clk_rise_ = t_;
-    offered_.offer({top_->rootp->coqtile_logic__DOT__p_d, top_->rootp->coqtile_logic__DOT__band_d,
-                    top_->rootp->coqtile_logic__DOT__fine_d});
+    // a load's p lands an eoc ahead of its band
+    offered_.offer({top_->rootp->coqtile_logic__DOT__x_p, code_band_, 0});
+    offered_.offer({top_->rootp->coqtile_logic__DOT__x_p, top_->rootp->coqtile_logic__DOT__x_band, 0});
 
     last_.k = k_next_ - 1;
     last_.t_ref = ref_rise_time(k_next_ - 1);
@@ -291,6 +299,7 @@ bool Loop::run_until(const std::function<bool(const Cycle&)>& done, long limit) 
         pfd_up_ = true;
         pfd_t_ref_ = t_next;
       }
+      drive_detector();
       ++k_next_;
       clk_ = false;
       clk_edge(false);

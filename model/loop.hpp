@@ -87,6 +87,7 @@ class Loop {
   void eval();
   void clk_edge(bool rising);
   void on_fb(double t);
+  void drive_detector();
   void on_eoc(double t);
   void update_dco_target(double t);
   void schedule_divider();

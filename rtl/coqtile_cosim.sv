@@ -107,10 +107,10 @@ module coqtile_cosim #(
     .clk_en(dout[18]), .lock(dout[19]), .busy(busy), .cal_fail(cal_fail), .wide(dout[20])
   );
 
-  // presets until the logic's eoc registers have left their reset value (their first load
-  // carries the restored codes) or equal the presets
+  // presets until the logic's band and fine have left their reset value (their first load
+  // carries the restored codes, an eoc after its p) or equal the presets
   logic follow_q, loaded;
-  assign loaded = step == 3'd5 && ({p_logic, band_logic, fine_logic} != '0
+  assign loaded = step == 3'd5 && ({band_logic, fine_logic} != '0
                   || {p_logic, band_logic, fine_logic} == {p_preset, band_preset, fine_preset});
   assign follow = follow_q || loaded;
 

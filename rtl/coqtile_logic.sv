@@ -66,23 +66,34 @@ module coqtile_logic
   logic        startup_done, first_lock, lock_timed;
 
   // loop
-  logic              sat, inr_prev, direct, loop_run, closed;
-  logic signed [6:0] e2, e2_prev;
+  logic              sat, loop_run;
+  logic signed [6:0] e2;
   logic [5:0]        code;
-  logic              sat_prev, sat_prev2;
+  logic [31:0]       q_r;
+  logic              lead_r;
   logic [2:0]        run_p;
   logic [4:0]        run_band;
-  logic [8:0]        fine_filter, fine_dither, trim_fine;
+  logic [8:0]        trim_fine;
   logic [3:0]        eff_a1, eff_a2;
-  logic              f_load, f_load_r, f_upd;
-  logic signed [IW-1:0] f_load_value, f_load_value_r, integ;
+  logic signed [IW-1:0] integ;
   logic              ld_restart, ld_clear, settled, lol, settling, changing;
   logic              allow_narrow;
-  logic [2:0]        p_d /* verilator public_flat_rd */, p_x;
-  logic [4:0]        band_d /* verilator public_flat_rd */, band_x;
-  logic [8:0]        fine_d /* verilator public_flat_rd */, fine_x, fine_eff;
-  logic              direct_q, busy_q;
-  logic              do_load, lc_request, quiet, locking, fstep_done, drift_armed;
+  logic              do_load, lc_request, quiet, locking, drift_armed;
+
+  // requests to the eoc side: what it should hold, and loads and band steps as events
+  logic [1:0]        w_mode;
+  logic [2:0]        w_p;
+  logic [4:0]        w_band;
+  logic [8:0]        w_fine;
+  logic              rearm_t, clear_t, bypass_prev;
+  logic [1:0]        ev_op;
+  logic              ev_pending, ev_entry, ev_free, send, ctl_differs, x_busy, fresh;
+  logic [2:0]        ev_p;
+  logic [4:0]        ev_band;
+  logic signed [IW-1:0] ev_value;
+  logic signed [EW-1:0] snap_integ;
+  logic signed [23:0]   snap_sum_e, snap_sum_u;
+  logic              snap_done, snap_clear_seen;
 
   // a level's load
   logic [2:0]           ln_eff;
@@ -95,7 +106,6 @@ module coqtile_logic
   logic                 walk_go;
   logic [15:0]          alpha_scaled;
   logic [7:0]           shifts_new;
-  logic              cc_busy;
 
   // gain trim
   logic [3:0]        trim_d;
@@ -111,14 +121,8 @@ module coqtile_logic
   logic [3:0]         dwell;
 
   // tracking trim
-  logic              dith, dith_on;
+  logic              dith_on;
   logic [10:0]       dith_wait;
-  logic [3:0]        dith_t;
-  logic              d_hist;
-  logic [1:0]        on_hist;
-  logic [8:0]        u_hist0;
-  logic signed [23:0] sum_e, sum_u;
-  logic [14:0]       track_n;
   logic [15:0]       g_now, r_inv;
   logic [1:0]        tph;
 
@@ -186,52 +190,63 @@ module coqtile_logic
     return best;
   endfunction
 
-  // TDC code and error
-  tdc_decode u_dec (.q(q), .lead(lead), .sat(sat), .e2(e2), .code(code));
-
-  always_ff @(posedge clk or negedge rst_clk_n)
-    if (!rst_clk_n) tdc_en <= 1'b0;
-    else            tdc_en <= en;
-
-  // loop closed: the filter acts on the code; closed also covers the open-loop trim and the
-  // p lead of a level change, whose codes are in range
-  assign loop_run = (state == S_LOCK) || (state == S_RUN && !hold && !bypass);
-  assign closed   = loop_run || state == S_TRIM || ((state == S_LOAD || state == S_WALK) && !hold && !bypass);
-
-  // direct crossing after two codes in range
-  assign direct = closed && !sat && inr_prev;
-
+  // the code as refb reads it: captured with no logic before the register, decoded after
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
-      inr_prev    <= 1'b0;
-      e2_prev     <= '0;
-      sat_prev    <= 1'b0;
-      sat_prev2   <= 1'b0;
+      tdc_en <= 1'b0;
+      q_r    <= '0;
+      lead_r <= 1'b0;
     end else begin
-      inr_prev    <= closed && !sat && !ld_restart;
-      e2_prev     <= e2;
-      // a restore start counts as a range entry: its first two codes set the frequency
-      sat_prev    <= sat && loop_run || do_load && first_load;
-      sat_prev2   <= sat_prev;
+      tdc_en <= en;
+      q_r    <= q;
+      lead_r <= lead;
     end
 
-  code_cross u_cross (
-    .clk(clk), .rst_clk_n(rst_clk_n), .eoc(eoc), .rst_eoc_n(rst_eoc_n), .direct(direct),
-    .p_d(p_d), .band_d(band_d), .fine_d(fine_d), .p_x(p_x), .band_x(band_x), .fine_x(fine_x),
-    .busy(cc_busy), .p(p), .band(band), .fine(fine)
+  tdc_decode u_dec (.q(q_r), .lead(lead_r), .sat(sat), .e2(e2), .code(code));
+
+  assign loop_run = (state == S_LOCK) || (state == S_RUN && !hold && !bypass);
+
+  // the eoc side
+  logic                 apply, x_wide, x_fstep_arm, x_entry, x_dither, x_rearm, x_track_clear;
+  logic [1:0]           x_op, x_mode;
+  logic [2:0]           x_p /* verilator public_flat_rd */;
+  logic [4:0]           x_band /* verilator public_flat_rd */;
+  logic [8:0]           x_fine;
+  logic signed [IW-1:0] x_value;
+  logic [7:0]           x_shifts;
+  logic signed [EW-1:0] e_integ;
+  logic signed [23:0]   e_sum_e, e_sum_u;
+  logic                 e_track_done;
+
+  xfer u_xfer (
+    .clk(clk), .rst_clk_n(rst_clk_n), .eoc(eoc), .rst_eoc_n(rst_eoc_n),
+    .send(send), .op(ev_pending ? ev_op : OP_CTL), .mode(w_mode),
+    .p(ev_pending ? ev_p : w_p), .band(ev_pending ? ev_band : w_band), .fine(w_fine),
+    .value(ev_value), .shifts({eff_a2, eff_a1}), .wide(wide), .fstep_arm(fstep && !quiet),
+    .entry(ev_entry), .dither(dith_on), .rearm(rearm_t), .track_clear(clear_t),
+    .busy(x_busy), .fresh(fresh), .integ(snap_integ), .sum_e(snap_sum_e), .sum_u(snap_sum_u),
+    .track_done(snap_done), .track_seen(snap_clear_seen),
+    .apply(apply), .x_op(x_op), .x_mode(x_mode), .x_p(x_p), .x_band(x_band), .x_fine(x_fine),
+    .x_value(x_value), .x_shifts(x_shifts), .x_wide(x_wide), .x_fstep_arm(x_fstep_arm),
+    .x_entry(x_entry), .x_dither(x_dither), .x_rearm(x_rearm), .x_track_clear(x_track_clear),
+    .e_integ(e_integ), .e_sum_e(e_sum_e), .e_sum_u(e_sum_u), .e_track_done(e_track_done)
   );
+
+  loop_filter u_filter (
+    .eoc(eoc), .rst_n(rst_eoc_n), .q(q), .lead(lead),
+    .apply(apply), .x_op(x_op), .x_mode(x_mode), .x_p(x_p), .x_band(x_band), .x_fine(x_fine),
+    .x_value(x_value), .x_shifts(x_shifts), .x_wide(x_wide), .x_fstep_arm(x_fstep_arm),
+    .x_entry(x_entry), .x_dither(x_dither), .x_rearm(x_rearm), .x_track_clear(x_track_clear),
+    .p(p), .band(band), .fine(fine), .integ(e_integ), .sum_e(e_sum_e), .sum_u(e_sum_u),
+    .track_done(e_track_done)
+  );
+
+  assign integ = IW'(snap_integ);
 
   eoc_count u_count (.clk(clk), .rst_clk_n(rst_clk_n), .eoc(eoc), .rst_eoc_n(rst_eoc_n),
                      .gate(gate), .count(count));
 
-  // filter and gears
   assign allow_narrow = lgain[lv] != 16'd0 || restore;
-  assign f_upd = loop_run;
-
-  pi_filter u_pi (
-    .clk(clk), .rst_n(rst_clk_n), .upd(f_upd), .load(f_load), .load_value(f_load_value),
-    .wide(wide), .a1(eff_a1), .a2(eff_a2), .e2(e2), .integ(integ), .fine(fine_filter)
-  );
 
   lock_detect u_lock (
     .clk(clk), .rst_n(rst_clk_n), .valid(loop_run), .e2(e2), .sat(sat),
@@ -240,38 +255,43 @@ module coqtile_logic
     .locked(lock), .locking(locking), .lol(lol)
   );
 
-  // codes offered to the crossing
+  // what the eoc side should hold
   always_comb begin
-    fine_dither = fine_filter;
-    if (dith_on) fine_dither = dith ? fine_add(fine_filter, 1) : fine_add(fine_filter, -1);
-    p_d    = run_p;
-    band_d = run_band;
-    fine_d = fine_dither;
+    w_mode = M_RUN;
+    w_p    = run_p;
+    w_band = run_band;
+    w_fine = '0;
     case (state)
-      S_IDLE, S_FAIL: begin
-        p_d    = p_x;
-        band_d = band_x;
-        fine_d = fine_x;
-      end
+      S_IDLE, S_FAIL, S_LOAD, S_WALK: w_mode = M_HOLD;
       S_BIAS, S_BAND, S_BAND_PICK, S_FINE, S_STEP, S_STEP_UP, S_STEP_DN, S_NEXT: begin
-        p_d    = lv;
-        band_d = s_band;
-        fine_d = s_fine;
+        w_mode = M_OPEN;
+        w_p    = lv;
+        w_band = s_band;
+        w_fine = s_fine;
       end
-      S_TRIM, S_TRIM_G, S_TRIM_ALPHA: fine_d = trim_fine;
-      S_RUN, S_LOAD, S_WALK:
-        if (hold) begin
-          p_d    = p_x;
-          band_d = band_x;
-          fine_d = fine_x;
-        end else if (bypass) begin
-          p_d    = lv;
-          band_d = lband[lv];
-          fine_d = lfine[lv][15:7];
+      S_TRIM, S_TRIM_G, S_TRIM_ALPHA: begin
+        w_mode = M_OPEN;
+        w_fine = trim_fine;
+      end
+      S_RUN:
+        if (hold) w_mode = M_HOLD;
+        else if (bypass) begin
+          w_mode = M_OPEN;
+          w_p    = lv;
+          w_band = lband[lv];
+          w_fine = lfine[lv][15:7];
         end
       default: ;
     endcase
   end
+
+  // a request goes whenever the eoc side's word differs from the wanted one, loads and steps first
+  assign ctl_differs = x_mode != w_mode || x_shifts != {eff_a2, eff_a1} || x_wide != wide
+                       || x_fstep_arm != (fstep && !quiet) || x_dither != dith_on
+                       || x_rearm != rearm_t || x_track_clear != clear_t
+                       || (w_mode == M_OPEN && {x_p, x_band, x_fine} != {w_p, w_band, w_fine});
+  assign send    = !x_busy && (ev_pending || ctl_differs);
+  assign ev_free = !ev_pending;
 
   assign trim_fine = trim_dir ? fine_add(trim_f, -int'(trim_d)) : fine_add(trim_f, int'(trim_d));
 
@@ -286,9 +306,9 @@ module coqtile_logic
   end
 
   always_ff @(posedge clk or negedge rst_clk_n)
-    if (!rst_clk_n)        acc_live <= '0;
-    else if (startup_done) acc_live <= acc_base + 16'(moved15 >>> 12);
-    else                   acc_live <= '0;
+    if (!rst_clk_n)                 acc_live <= '0;
+    else if (!startup_done)         acc_live <= '0;
+    else if (fresh)                 acc_live <= acc_base + 16'(moved15 >>> 12);
 
   // a level's integrator on loading: its stored fine plus the drift since it was stored,
   // by N / 15. A start or restore moves at most one band; a level change walks the band
@@ -322,71 +342,10 @@ module coqtile_logic
     shifts_new   = (r_inv == 16'd4096) ? lshift[ln_eff] : shifts_for(alpha_scaled);
   end
 
-  // the fine the DCO ran on between the last two reference rises: a direct crossing is in
-  // effect from the next eoc, a handshake's once it has been acknowledged
-  always_ff @(posedge clk or negedge rst_clk_n)
-    if (!rst_clk_n) begin
-      direct_q <= 1'b0;
-      busy_q   <= 1'b0;
-      fine_eff <= '0;
-    end else begin
-      direct_q <= direct;
-      busy_q   <= cc_busy;
-      if (do_load)                              fine_eff <= 9'((i_new_c + HALF) >>> FRAC);
-      else if (direct_q)                         fine_eff <= fine_d;
-      else if (busy_q && !cc_busy)               fine_eff <= fine_x;
-    end
-
-  // frequency step at range entry: the code's slope through the fine in effect, by
-  // G = 0.15 / alpha (6.6875 alpha)
-  logic signed [IW-1:0] slope_fx, fstep_value;
-  logic signed [7:0]    de2;
-  logic                 fstep_now;
-
-  assign de2 = 8'(e2) - 8'(e2_prev);
-
-  always_comb begin
-    slope_fx    = $signed(IW'(de2)) * $signed(IW'(107)) <<< (FRAC - 5);
-    // if/else: a ?: with '0 would make the shift logical
-    fstep_value = $signed(IW'({1'b0, fine_eff})) <<< FRAC;
-    if (eff_a1 != SH_OFF) fstep_value = fstep_value + (slope_fx >>> eff_a1);
-    if (eff_a2 != SH_OFF) fstep_value = fstep_value + (slope_fx >>> eff_a2);
-  end
-
-  // not after a level change or band step: their own transient is not a frequency error
-  assign fstep_now = fstep && wide && loop_run && !sat && !sat_prev && sat_prev2
-                     && !ld_restart && !quiet && !fstep_done;
-
-  // once an acquisition: with G_est below half the plant's G a second step would overshoot more
-  always_ff @(posedge clk or negedge rst_clk_n)
-    if (!rst_clk_n)                  fstep_done <= 1'b0;
-    else if (ld_restart || lol)      fstep_done <= 1'b0;
-    else if (fstep_now)              fstep_done <= 1'b1;
-
-  // tracking dither and its history
-  always_ff @(posedge clk or negedge rst_clk_n)
-    if (!rst_clk_n) begin
-      dith    <= 1'b0;
-      dith_t  <= '0;
-      d_hist  <= '0;
-      on_hist <= '0;
-      u_hist0 <= '0;
-    end else begin
-      if (dith_t == 4'(TRACK_HALF - 1)) begin
-        dith_t <= '0;
-        dith   <= !dith;
-      end else dith_t <= dith_t + 4'd1;
-      d_hist  <= dith;
-      on_hist <= {on_hist[0], dith_on};
-      u_hist0 <= fine_d;
-    end
-
   // load of a level (restore start, end of start-up, level change)
   assign lc_request = state == S_RUN && en && req_level != lv && !fail[req_level] && !hold
-                      && !bypass;
-  assign do_load = (state == S_IDLE && en && restore)
-                   || (state == S_LOAD && (first_load
-                       || (direct || (!cc_busy && p_x == ln)) && timer + 16'd1 >= 16'(P_LEAD)));
+                      && !bypass && fresh && ev_free;
+  assign do_load = ev_free && (state == S_IDLE && en && restore || state == S_LOAD);
 
   logic [7:0] track_target;
   logic [15:0] r_next;
@@ -397,10 +356,10 @@ module coqtile_logic
   assign out_low      = (integ >>> FRAC) < IW'(DRIFT_LOW) && run_band != 5'd0;
   // out of lock too, when the code is saturated with the sign that pushes fine further out
   // (an abrupt drift beyond the band's span, design review F9)
-  assign drift_window = state == S_RUN && loop_run && !settling && !fstep_now
-                        && (lock || sat && (out_high && lead || out_low && !lead));
+  assign drift_window = state == S_RUN && loop_run && !settling && fresh
+                        && (lock || sat && (out_high && lead_r || out_low && !lead_r));
   assign drift_step   = drift_window && (out_high || out_low) && drift_armed
-                        && dwell == 4'(DRIFT_DWELL - 1) && !lc_request;
+                        && dwell == 4'(DRIFT_DWELL - 1) && !lc_request && ev_free;
 
   // hysteresis: after a step, fine must come back inside 96..415 before the next one
   always_ff @(posedge clk or negedge rst_clk_n)
@@ -408,20 +367,6 @@ module coqtile_logic
     else if (drift_step) drift_armed <= 1'b0;
     else if ((integ >>> FRAC) >= IW'(DRIFT_LOW + 32) && (integ >>> FRAC) <= IW'(DRIFT_HIGH - 32))
       drift_armed <= 1'b1;
-
-  // integrator loads that act at this edge, so the codes they set cross at the next
-  always_comb begin
-    f_load       = 1'b1;
-    f_load_value = f_load_value_r;
-    if (do_load)                      f_load_value = i_new_c;
-    else if (state == S_RUN && bypass)
-      f_load_value = $signed(IW'({1'b0, lfine[lv]})) <<< (FRAC - 7);
-    else if (drift_step)
-      f_load_value = out_high ? clamp_i(integ - ($signed(IW'(lstepup[lv])) <<< FRAC))
-                              : clamp_i(integ + ($signed(IW'(lstepdn[lv])) <<< FRAC));
-    else if (fstep_now)               f_load_value = clamp_i(fstep_value);
-    else                              f_load = f_load_r;
-  end
 
   // sequencer and registers
   always_ff @(posedge clk or negedge rst_clk_n)
@@ -473,8 +418,15 @@ module coqtile_logic
       run_band      <= '0;
       eff_a1        <= PRE_A1;
       eff_a2        <= PRE_A2;
-      f_load_r       <= 1'b0;
-      f_load_value_r <= '0;
+      ev_pending    <= 1'b0;
+      ev_op         <= OP_CTL;
+      ev_p          <= '0;
+      ev_band       <= '0;
+      ev_value      <= '0;
+      ev_entry      <= 1'b0;
+      rearm_t       <= 1'b0;
+      clear_t       <= 1'b0;
+      bypass_prev   <= 1'b0;
       ld_restart    <= 1'b0;
       ld_clear      <= 1'b0;
       settling      <= 1'b0;
@@ -499,9 +451,6 @@ module coqtile_logic
       first_load    <= 1'b1;
       dith_on       <= 1'b0;
       dith_wait     <= '0;
-      sum_e         <= '0;
-      sum_u         <= '0;
-      track_n       <= '0;
       tph           <= '0;
       g_now         <= '0;
       r_inv         <= 16'd4096;
@@ -509,7 +458,9 @@ module coqtile_logic
       div_num       <= '0;
       div_den       <= '0;
     end else begin
-      f_load_r   <= 1'b0;
+      if (send && ev_pending) ev_pending <= 1'b0;
+      if (ld_restart || lol) rearm_t <= !rearm_t;
+      bypass_prev <= bypass && state == S_RUN;
       ld_restart <= 1'b0;
       ld_clear   <= 1'b0;
       div_start  <= 1'b0;
@@ -551,7 +502,7 @@ module coqtile_logic
       // count phases of the band, fine and step searches
       if (state == S_BAND || state == S_BAND_PICK || state == S_FINE || state == S_STEP) begin
         case (cph)
-          C_WAIT: if (!cc_busy && {p_x, band_x, fine_x} == {p_d, band_d, fine_d}) begin
+          C_WAIT: if (!x_busy && !ctl_differs && ev_free) begin
             cph   <= C_SETTLE;
             timer <= '0;
           end
@@ -663,8 +614,12 @@ module coqtile_logic
               end else begin
                 run_p        <= lv;
                 run_band     <= s_band;
-                f_load_r       <= 1'b1;
-                f_load_value_r <= clamp_i(IW'({1'b0, (count <= 16'(FINE_CYCLES) ? s_fine : f_acc)})
+                ev_pending   <= 1'b1;
+                ev_op        <= OP_LOAD;
+                ev_p         <= lv;
+                ev_band      <= s_band;
+                ev_entry     <= 1'b0;
+                ev_value     <= clamp_i(IW'({1'b0, (count <= 16'(FINE_CYCLES) ? s_fine : f_acc)})
                                         + IW'(1) <<< FRAC);
                 ld_restart   <= 1'b1;
                 ld_clear     <= 1'b1;
@@ -680,7 +635,7 @@ module coqtile_logic
         // lock in wide gear from the counted fine
         S_LOCK: begin
           timer <= timer + 16'd1;
-          if (lock && !ld_restart && !ld_clear) begin
+          if (lock && !ld_restart && !ld_clear && fresh) begin
             state        <= S_TRIM;
             ld_clear     <= 1'b1;
             i_locked     <= integ;
@@ -698,7 +653,11 @@ module coqtile_logic
         // gain trim: loop open, fine at its locked value +D, then -D, 10 codes timed each way
         S_TRIM: begin
           trim_t <= trim_t + 8'd1;
-          if (!trim_started) begin
+          // a run's first change counts only once its fine is on the DCO
+          if (!trim_started && (x_busy || ctl_differs || !ev_free)) begin
+            trim_c <= code;
+            trim_t <= '0;
+          end else if (!trim_started) begin
             if (!sat && (trim_dir ? code > trim_c : code < trim_c)) begin
               trim_started <= 1'b1;
               trim_c       <= code;
@@ -720,15 +679,21 @@ module coqtile_logic
               state     <= S_TRIM_G;
             end
           end
-          if (sat || trim_t == 8'(TRIM_MAX)) begin
+          // the turn reaches the DCO a few cycles late, so the code may saturate between
+          // the runs; inside a run it may not
+          if (sat && trim_started || trim_t == 8'(TRIM_MAX)) begin
             if (trim_d == 4'(TRIM_D_MAX)) begin
               fail[lv] <= 1'b1;
               state    <= S_NEXT;
             end else begin
               // too slow or out of range: relock and trim with twice the step
               trim_d       <= trim_d << 1;
-              f_load_r       <= 1'b1;
-              f_load_value_r <= i_locked;
+              ev_pending   <= 1'b1;
+              ev_op        <= OP_LOAD;
+              ev_p         <= run_p;
+              ev_band      <= run_band;
+              ev_entry     <= 1'b0;
+              ev_value     <= i_locked;
               ld_restart   <= 1'b1;
               ld_clear     <= 1'b1;
               timer        <= '0;
@@ -830,11 +795,7 @@ module coqtile_logic
         end
 
         // p first; band, fine and shifts P_LEAD crossings later (do_load)
-        S_LOAD:
-          if (!first_load) begin
-            run_p <= ln;
-            if (direct || (!cc_busy && p_x == ln)) timer <= timer + 16'd1;
-          end
+        S_LOAD: ;
 
         S_RUN: begin
           // a start that never locks flags its level
@@ -857,6 +818,16 @@ module coqtile_logic
             acc_base     <= acc_live;
           end else if (hold) ld_restart <= 1'b1;
 
+          // the loop starts again from the level's registers when bypass ends
+          if (bypass_prev && !bypass && !hold) begin
+            ev_pending <= 1'b1;
+            ev_op      <= OP_LOAD;
+            ev_p       <= lv;
+            ev_band    <= lband[lv];
+            ev_entry   <= 1'b0;
+            ev_value   <= $signed(IW'({1'b0, lfine[lv]})) <<< (FRAC - 7);
+          end
+
           // drift: a band step once fine has stayed outside DRIFT_LOW..DRIFT_HIGH
           if (drift_window) begin
             if (out_high || out_low) dwell <= dwell + 4'd1;
@@ -867,12 +838,20 @@ module coqtile_logic
             ld_restart <= 1'b1;
             settling   <= 1'b1;
             quiet      <= 1'b1;
+            ev_pending  <= 1'b1;
+            ev_op       <= OP_STEP;
+            ev_p        <= run_p;
+            ev_entry    <= 1'b0;
             if (out_high) begin
               run_band    <= run_band + 5'd1;
               band_offset <= band_offset + ($signed(IW'(lstepup[lv])) <<< FRAC);
+              ev_band     <= run_band + 5'd1;
+              ev_value    <= -($signed(IW'(lstepup[lv])) <<< FRAC);
             end else begin
               run_band    <= run_band - 5'd1;
               band_offset <= band_offset - ($signed(IW'(lstepdn[lv])) <<< FRAC);
+              ev_band     <= run_band - 5'd1;
+              ev_value    <= $signed(IW'(lstepdn[lv])) <<< FRAC;
             end
           end
 
@@ -893,33 +872,23 @@ module coqtile_logic
           if (!lock || settling || ld_restart) dith_wait <= '0;
           else if (!dith_wait[10])             dith_wait <= dith_wait + 11'd1;
 
-          // tracking trim: correlate the code's first difference with the square wave
-          // two cycles back, normalised by the applied fine's own correlation. The sums
-          // pause (not restart) through band steps and saturated codes, so that a block
-          // completes while the tile warms; a level load clears them.
+          // tracking trim: the eoc side correlates the code's first difference with the
+          // square wave DITHER_LAG eoc back, and the applied fine with it. The sums pause
+          // (not restart) through band steps and saturated codes, so that a block completes
+          // while the tile warms; a level load clears them.
           case (tph)
             2'd0:
-              if (dith_on && on_hist == 2'b11 && loop_run && !sat && !sat_prev) begin
-                sum_e   <= d_hist ? sum_e + 24'(de2) : sum_e - 24'(de2);
-                sum_u   <= d_hist ? sum_u + 24'({1'b0, u_hist0})
-                                     : sum_u - 24'({1'b0, u_hist0});
-                track_n <= track_n + 15'd1;
-                if (track_n == 15'(TRACK_CYCLES - 1)) begin
-                  track_n <= '0;
-                  tph     <= 2'd1;
-                end
-              end
+              if (snap_done && snap_clear_seen == clear_t && fresh) tph <= 2'd1;
             2'd1: begin
-              div_num   <= (sum_e < 0 && sum_u > 0) ? 32'(-sum_e) << 11 : 32'd0;
-              div_den   <= sum_u;
+              div_num   <= (snap_sum_e < 0 && snap_sum_u > 0) ? 32'(-snap_sum_e) << 11 : 32'd0;
+              div_den   <= snap_sum_u;
               div_start <= 1'b1;
               tph       <= 2'd2;
             end
             2'd2:
               if (div_done && !div_start) begin
-                sum_e <= '0;
-                sum_u <= '0;
-                tph   <= 2'd0;
+                clear_t <= !clear_t;
+                tph     <= 2'd0;
                 if (div_q != 16'd0 && div_q != 16'hffff) begin
                   g_now <= div_q;
                   if (lgain[lv] == 16'd0) lgain[lv] <= div_q;
@@ -971,6 +940,12 @@ module coqtile_logic
 
       // level load
       if (do_load) begin
+        ev_pending   <= 1'b1;
+        ev_op        <= OP_LOAD;
+        ev_p         <= ln_eff;
+        ev_band      <= b_new;
+        ev_value     <= i_new_c;
+        ev_entry     <= first_load;
         lv           <= ln_eff;
         ln           <= ln_eff;
         run_p        <= ln_eff;
@@ -990,10 +965,7 @@ module coqtile_logic
         lock_timed   <= first_load;
         timer        <= '0;
         dwell        <= '0;
-        track_n      <= '0;
         tph          <= '0;
-        sum_e        <= '0;
-        sum_u        <= '0;
         state        <= S_RUN;
       end
 

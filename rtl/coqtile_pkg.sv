@@ -1,10 +1,30 @@
 `timescale 1ns / 1ps
 package coqtile_pkg;
 
-  // integrator fraction bits: exact for e = 0.5 code through the longest beta shift (14 + 6)
-  localparam int FRAC = 22;
-  // 14 integer bits: the band offset of a drift of many bands (about 290 codes a band)
+  // integrator fraction bits: exact for e = 0.5 code through the longest beta shift (9 + 7)
+  localparam int FRAC = 16;
+  // 14 integer bits on the clk side: the band offset of a drift of many bands (about 290 codes
+  // a band); the eoc integrator holds 10
   localparam int IW   = 14 + FRAC;
+  localparam int EW   = 10 + FRAC;
+
+  // alpha's shifts: G spans 0.1-1.1 codes a fine code, so a1 needs 0-3; a2 is a1 + 1 .. a1 + 4
+  localparam logic [3:0] A1_MAX = 4'd5;
+  localparam logic [3:0] A2_MAX = 4'd9;
+
+  // requests from clk to eoc
+  localparam logic [1:0] OP_CTL  = 2'd0;
+  localparam logic [1:0] OP_LOAD = 2'd1;
+  localparam logic [1:0] OP_STEP = 2'd2;
+
+  // eoc side's mode: codes frozen, codes as requested, loop closed
+  localparam logic [1:0] M_HOLD = 2'd0;
+  localparam logic [1:0] M_OPEN = 2'd1;
+  localparam logic [1:0] M_RUN  = 2'd2;
+
+  // a fine code loaded on eoc m sets the count from fb m to fb m + 1, whose code the eoc side
+  // reads at m + 2 against the one read at m + 1
+  localparam int DITHER_LAG = 2;
 
   // a shift of SH_OFF drops its term
   localparam logic [3:0] SH_OFF = 4'd15;
@@ -74,8 +94,8 @@ package coqtile_pkg;
     for (int i = 0; i < 16; i++) if (alpha[i]) k = i;
     below = 6'((alpha << (15 - k)) >> 9);
     m = {1'b1, below};
-    if (alpha == 16'd0 || k < 12 - 14) begin
-      a1 = 4'd14;
+    if (alpha == 16'd0 || k < 12 - 5) begin
+      a1 = A1_MAX;
       a2 = SH_OFF;
     end else if (k > 12) begin
       a1 = 4'd0;
@@ -92,11 +112,11 @@ package coqtile_pkg;
         a1 = a1 - 4'd1;
         a2 = SH_OFF;
       end
-      if (a1 > 4'd14) begin
-        a1 = 4'd14;
+      if (a1 > A1_MAX) begin
+        a1 = A1_MAX;
         a2 = SH_OFF;
       end
-      if (a2 != SH_OFF && a2 > 4'd14) a2 = SH_OFF;
+      if (a2 != SH_OFF && a2 > A2_MAX) a2 = SH_OFF;
     end
     return {a2, a1};
   endfunction
@@ -113,11 +133,11 @@ package coqtile_pkg;
       else if (a1 != 4'd0) begin a1 = a1 - 4'd1; a2 = SH_OFF; end
     end else begin
       if (d == 4'd5) begin
-        if (a1 < 4'd13) begin a1 = a1 + 4'd1; a2 = a1 + 4'd1; end
+        if (a1 < A1_MAX) begin a1 = a1 + 4'd1; a2 = a1 + 4'd1; end
       end else if (d < 4'd4)     a2 = a2 + 4'd1;
       else                       a2 = SH_OFF;
     end
-    if (a2 != SH_OFF && a2 > 4'd14) a2 = SH_OFF;
+    if (a2 != SH_OFF && a2 > A2_MAX) a2 = SH_OFF;
     return {a2, a1};
   endfunction
 

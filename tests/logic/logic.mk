@@ -12,7 +12,7 @@ RTL_PKG     := $(LOGIC_ROOT)/rtl/coqtile_pkg.sv
 RTL_LOGIC   := $(RTL_PKG) $(filter-out $(RTL_PKG) %/coqtile_cosim.sv,$(sort $(wildcard $(LOGIC_ROOT)/rtl/*.sv)))
 RTL_ALL     := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard $(LOGIC_ROOT)/rtl/*.sv)))
 T           := $(LOGIC_ROOT)/tests/logic
-UNITS       := cosim count trim cross startup run
+UNITS       := cosim count trim xfer startup run
 
 .PHONY: reset-test unit-tests $(addprefix unit-,$(UNITS))
 
@@ -55,6 +55,6 @@ unit-trim:
 	$(call compile,trim,$(RTL_LOGIC) $(T)/tb_trim.sv)
 	@$(VVP) -n $(LOGIC_BUILD)/trim.vvp | grep -v 'finish called'
 
-unit-cross:
-	$(call compile,cross,$(RTL_LOGIC) $(T)/tb_cross.sv)
-	@$(VVP) -n $(LOGIC_BUILD)/cross.vvp | grep -v 'finish called'
+unit-xfer:
+	$(call compile,xfer,$(RTL_LOGIC) $(T)/tb_xfer.sv)
+	@$(VVP) -n $(LOGIC_BUILD)/xfer.vvp | grep -v 'finish called'

@@ -1,13 +1,16 @@
 `timescale 1ns / 1ps
 // the wrapper's preset start: band 20, fine 250 + 20 at N = 15, fb 300 ps late at the first
-// active rise; checks the codes before it, the first move and lock. At rise 200 the presets
+// active rise; checks the codes before it, the first move and lock. The restore's request
+// leaves on the refb of rise 8 and lands on the third eoc after it, band and the integrator an
+// eoc later; with eoc about 1 ns ahead of each rise here, the first code the filter acts on is
+// that of rise 12. At rise 200 the presets
 // switch to 600 MHz (N = 12, band 14, fine 100), which the wrapper writes as a level change
-// (the transistor level change run uses the same path): p must follow within ten rises and the
+// (the transistor level change run uses the same path): p must follow within sixteen rises and the
 // error end under 50 ps. The new level's integrator takes the running level's drift since the
 // restore (-20 codes here: the start was 20 codes off), so the change swings to about 490 ps.
 module tb_cosim;
   parameter real LSB = 14.0;
-  localparam int FIRST_ACTIVE_RISE = 8;
+  localparam int FIRST_ACTIVE_RISE = 12;
   logic ref_clk = 0, rst_n = 0;
   logic eoc, lead;
   logic [31:0] q;
@@ -77,14 +80,14 @@ module tb_cosim;
       $display("rise %0d code %0d err %0.1f fine %0d wide %0d lock %0d", rise, code, err_ps, fine, dout[20], dout[19]);
   end
 
-  // the integrator holds the restored fine through refb rise FIRST_ACTIVE_RISE - 1 and moves
-  // on the code of rise FIRST_ACTIVE_RISE; the DCO's fine moves within four eoc
+  // the integrator holds the restored fine until the eoc ahead of rise FIRST_ACTIVE_RISE + 1,
+  // which acts on the code of rise FIRST_ACTIVE_RISE; the DCO's fine moves on the same eoc
   int moved_rise = -1, dco_rise = -1;
   logic restored = 1'b0;
   logic [8:0] dco_fine;
   always @(posedge ref_clk) begin
     #10.5;
-    if (dut.u_logic.integ == (64'(F0) <<< coqtile_pkg::FRAC)) restored = 1'b1;
+    if (dut.u_logic.u_filter.integ == (64'(F0) <<< coqtile_pkg::FRAC)) restored = 1'b1;
     else if (restored && moved_rise < 0) moved_rise = rise;
   end
 
@@ -97,11 +100,11 @@ module tb_cosim;
   initial begin
     wait (rise == FIRST_ACTIVE_RISE + 5);
     #1;
-    if (moved_rise != FIRST_ACTIVE_RISE) begin
+    if (moved_rise != FIRST_ACTIVE_RISE + 1) begin
       failures++;
       $display("# the integrator first moved on rise %0d", moved_rise);
     end
-    if (dco_rise < FIRST_ACTIVE_RISE + 1 || dco_rise > FIRST_ACTIVE_RISE + 4) begin
+    if (dco_rise != FIRST_ACTIVE_RISE + 1) begin
       failures++;
       $display("# the DCO's fine first moved at rise %0d to %0d", dco_rise, dco_fine);
     end
@@ -119,7 +122,8 @@ module tb_cosim;
     wait (rise == 500);
     #1;
     if (p != 3'd4) begin failures++; $display("# p %0d after the level change, 4 wanted", p); end
-    if (p_rise < 0 || p_rise > CHANGE_RISE + 10) begin
+    // five writes, the walk and the load's request through three eoc
+    if (p_rise < 0 || p_rise > CHANGE_RISE + 16) begin
       failures++;
       $display("# p reached 4 at rise %0d, the presets switched after rise %0d", p_rise, CHANGE_RISE);
     end

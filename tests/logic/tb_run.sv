@@ -104,8 +104,9 @@ module tb_run;
     repeat (2) @(posedge ref_clk);
     if (!clk_en) fail("clk_en low after lock");
 
-    // hold: codes held, no loss of lock flagged
+    // hold: codes held once the request has crossed, no loss of lock flagged
     write(4'd0, 16'h01d8 | 16'd7);
+    repeat (4) @(posedge ref_clk);
     b0 = band;
     f0 = fine;
     repeat (120) begin

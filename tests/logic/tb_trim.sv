@@ -56,10 +56,11 @@ module tb_trim;
     expect_pair(0.22, 4'd2, SH_OFF);    // 0.88 of 0.25 is nearer 0.25 than 0.1875
     expect_pair(1.6, 4'd0, 4'd1);       // above the top rung: 1.5
 
-    // every alpha from 0.02 to 1.5 lands within the ladder's half step
+    // every alpha from 0.035 to 1.5 lands within the ladder's half step (a1 stops at A1_MAX,
+    // 2^-5, below G's range of 0.1-1.1)
     for (int i = 0; i <= 300; i++) begin
       real a, got;
-      a   = 0.02 * (1.5 / 0.02) ** (i / 300.0);
+      a   = 0.035 * (1.5 / 0.035) ** (i / 300.0);
       got = alpha_r(shifts_for(16'($rtoi(a * 4096.0 + 0.5))));
 
       if (got / a > 1.16 || got / a < 0.86) begin
@@ -79,9 +80,9 @@ module tb_trim;
         end
       end
 
-    // a step up then down returns; up raises alpha, down lowers it (a1 up to 9, where the
-    // ladder still has its four rungs below SH_OFF)
-    for (int a1 = 0; a1 < 10; a1++)
+    // a step up then down returns; up raises alpha, down lowers it (a1 below A1_MAX, where
+    // the ladder still has a rung below)
+    for (int a1 = 0; a1 < int'(A1_MAX); a1++)
       for (int d = 1; d <= 5; d++) begin
         logic [7:0] s, u, w;
         s = {(d == 5) ? SH_OFF : 4'(a1 + d), 4'(a1)};
