@@ -25,10 +25,11 @@ bref ref 0 v = v(refa)*u({t0+(kstep-1)*tref+0.75*tref}-time) + v(refs)*u(time-{t
 brefb refb 0 v = {vdd} - v(ref)
 
 * ---- start: 750 MHz = 300 + 20*20 + 0.2*250 -> band 20, fine 250; preset fine 270 (754 MHz)
-* The filter first takes cycle k0 = 8 (the d_cosim wrapper's FIRST_ACTIVE_RISE, after reset
-* and the restore); fb's rise in cycle k0 is set e0 = 300 ps after ref's. The DCO starts at
+* The filter first takes cycle k0 = 12 (the restore's request leaves on the refb of rise 8, the
+* wrapper's RESTORE_REQ_RISE, and lands four eoc later, each about 1 ns ahead of a rise here);
+* fb's rise in cycle k0 is set e0 = 300 ps after ref's. The DCO starts at
 * tstart, when the preset codes have crossed the bridges (the codes are zero at t = 0).
-.param nmod=15 bandp=20 finep=270 e0=300p k0=8 tdiv=150p
+.param nmod=15 bandp=20 finep=270 e0=300p k0=12 tdiv=150p
 .param fpre={300e6+20e6*bandp+0.2e6*finep}
 .param tstart=100p
 .param psi0v={-(fpre*(t0+tr/2+k0*tref+e0-tdiv-tstart)/nmod - k0)}

@@ -64,9 +64,14 @@ TREF = 1.0 / FREF
 N_LOOP = 15                 # the loop bench runs at 750 MHz (architecture, R4)
 F_TARGET = N_LOOP * FREF
 
-# the first reference rise whose TDC code the loop acts on, counted from 0 after rst_n rises
-# at 3 ns (the d_cosim wrapper's comment gives the same number)
-FIRST_ACTIVE_RISE = 8
+# the restore's request leaves the logic on the refb of this reference rise, counted from 0
+# after rst_n rises at 3 ns (the d_cosim wrapper's comment gives the same number); the eoc side
+# takes it on the third eoc after, band, fine and the integrator on the fourth, and first acts
+# on the code of the fb after that fourth eoc. The preamble ends with this rise, and the train
+# is placed so that its second rise, FIRST_ACTIVE_RISE, meets that fb.
+RESTORE_REQ_RISE = 8
+LOAD_EOC = 4
+FIRST_ACTIVE_RISE = RESTORE_REQ_RISE + 2
 FIRST_RISE = 5e-9
 # the preamble's rises only clock the logic through reset and the restore, so they come every
 # 5 ns; the DCO and detectors run as in lock, and the train that follows is at 50 MHz
@@ -362,13 +367,14 @@ OUT_NETS = ([f"lg_p{i}" for i in range(3)] + [f"lg_band{i}" for i in range(5)]
 
 def check_first_active_rise():
     wrapper = ROOT / "rtl" / "coqtile_cosim.sv"
-    m = re.search(r"FIRST_ACTIVE_RISE\s*=\s*(\d+)", wrapper.read_text(errors="replace"))
-    if m is None:
-        say(f"# the d_cosim wrapper names no FIRST_ACTIVE_RISE; the bench takes rise "
-            f"{FIRST_ACTIVE_RISE}")
-    elif int(m.group(1)) != FIRST_ACTIVE_RISE:
-        raise BenchError(f"the d_cosim wrapper acts first on reference rise {m.group(1)}, the "
-                         f"bench on rise {FIRST_ACTIVE_RISE}: set FIRST_ACTIVE_RISE")
+    text = wrapper.read_text(errors="replace")
+    for name, value in (("RESTORE_REQ_RISE", RESTORE_REQ_RISE), ("LOAD_EOC", LOAD_EOC)):
+        m = re.search(rf"{name}\s*=\s*(\d+)", text)
+        if m is None:
+            raise BenchError(f"the d_cosim wrapper names no {name}; the bench takes {value}")
+        if int(m.group(1)) != value:
+            raise BenchError(f"the d_cosim wrapper gives {name} = {m.group(1)}, the bench "
+                             f"{value}: set {name}")
 
 
 def build_cosim(c):
@@ -420,7 +426,8 @@ def logic_deck(c, so, band, fine, p=7, hold=0, change=None):
 
 
 def preamble_rises():
-    """Reference rises ahead of the placed train: 0 .. FIRST_ACTIVE_RISE - 2."""
+    """Reference rises ahead of the placed train: 0 .. FIRST_ACTIVE_RISE - 2, the last of
+    them RESTORE_REQ_RISE."""
     return [FIRST_RISE + k * PRE_PERIOD for k in range(FIRST_ACTIVE_RISE - 1)]
 
 
@@ -502,31 +509,33 @@ def step_stop():
 def placement_stop():
     """The time at which the train is placed, after the preamble."""
     pre = preamble_rises()
-    return max(pre[-1] + PRE_PERIOD / 2 + 1e-9, 50e-9)
+    return max(pre[-1] + PRE_PERIOD / 2 + 2.5e-9, 50e-9)
 
 
 def placement_measures(c, ref_net, fb_net, e0):
     """Control lines that, run on the preamble's waveform, find place_td, the time at which
     the train's source opens its ramp so that fb is e0 late at the first active comparison:
-    fb's next rises from its last two before the stop, the receiver's delay from the last
-    preamble rise."""
+    the restore's request leaves on the refb of the preamble's last rise, the load lands on
+    the LOAD_EOC-th eoc after it, and the fb after that eoc is the first the logic acts on;
+    fb's rises from its last two before the stop, the receiver's delay from the last preamble
+    rise."""
     pre = preamble_rises()
     t_stop = placement_stop()
     h = c.vdd / 2
     return [f"meas tran place_ref when v({ref_net})={h} rise={len(pre)}",
+            f"meas tran place_req when v(lg_refb)={h} rise=1 td=$&place_ref",
+            f"meas tran place_eoc when v(lg_eoc)={h} rise=last to=$&place_req",
             f"meas tran place_fb2 when v({fb_net})={h} rise=last",
             "let place_to = place_fb2 - 5n",
             f"meas tran place_fb1 when v({fb_net})={h} rise=last to=$&place_to",
             "let place_period = place_fb2 - place_fb1",
             f"let place_rx = place_ref - {pre[-1]:.6e}",
-            # rise FIRST_ACTIVE_RISE - 1 opens the train, a cycle or more after the preamble's
-            # last rise so that the logic's start-up never gets a short cycle; the next rise
-            # meets fb's chosen rise
-            f"let place_m = ceil(({max(pre[-1] + TREF, t_stop + 1.5e-9) + TREF:.6e} + {e0:.4e}"
-            " + place_rx - place_fb2) / place_period)",
+            f"let place_load = place_eoc + {LOAD_EOC} * place_period",
+            "let place_m = ceil((place_load - place_fb2) / place_period)",
             f"let place_first = place_fb2 + place_m * place_period - {e0:.4e} - place_rx - {TREF:.6e}",
             f"let place_td = place_first - {EDGE / 2:.3e}",
-            "print place_ref place_fb1 place_fb2 place_rx place_first place_td"]
+            "print place_ref place_req place_eoc place_fb1 place_fb2 place_rx place_load place_first"
+            " place_td"]
 
 
 def placement(c, ref_net, fb_net, e0, step, t_end=None):
@@ -665,6 +674,21 @@ def first_active_index(cy):
     return k0
 
 
+def check_first_move(cy, run):
+    """The logic holds the restored fine until the eoc after the first active fb, which shows
+    at the refb of the next rise; a move anywhere else means the train was placed off the
+    restore's load."""
+    k0 = first_active_index(cy)
+    fine = cy["fine"]
+    start = k0 - 2
+    moved = next((k for k in range(start, len(fine)) if fine[k] != fine[start]), None)
+    say(f"# run {run}: fine {fine[start]} at rise {start}, first moved at rise {moved} "
+        f"(the eoc after the first active fb shows at rise {k0 + 1})")
+    if moved != k0 + 1:
+        raise BenchError(f"run {run}: fine first moved at reference rise {moved}, not at rise "
+                         f"{k0 + 1}: the train is not placed on the restore's load")
+
+
 def reference_step(c, w, cy):
     """Index of the stepped reference rise (the first after the step select rose), checked
     against the reference's own period; None when the select never rose."""
@@ -704,6 +728,7 @@ def analyse_loop(c, w, cy, run):
     the preset start (settle or whole). Returns what the model comparison and the following
     runs need."""
     k0 = first_active_index(cy)
+    check_first_move(cy, run)
     ref, e = np.asarray(cy["ref"]), cy["e"]
     lsb = tdc_step_from_run(cy, k0)
     figure("tdc_step_in_loop_ps", lsb * 1e12, run)
@@ -824,7 +849,7 @@ def settle(c, so, pre):
     band, fine0 = pre["band"], pre["fine"] + FINE_START_OFFSET
     kf = float(np.polyval(np.polyder(pre["coef"]), pre["fine"]))
     f0 = float(np.polyval(pre["coef"], pre["fine"])) - kf * pre["fine"]
-    t_cap = preamble_rises()[-1] + (SETTLE_CYCLES + 2) * TREF
+    t_cap = preamble_rises()[-1] + (SETTLE_CYCLES + 5) * TREF
     params = " ".join([f"f0_{b}={f0:.6e}" for b in range(32)]
                       + [f"kf_{b}={kf:.6e}" for b in range(32)])
 
@@ -848,7 +873,7 @@ def settle(c, so, pre):
     # edges in the preamble came out up to 50 ps off the behavioural divider's own phase at ss
     # (the first error read +425 ps against the 300 asked, loop-run-time.md)
     out, dt_p = ngspice(c, "settle_place", deck("settle_place", 1.0, (
-        "save v(ref) v(fb)\n"
+        "save v(ref) v(fb) v(lg_refb) v(lg_eoc)\n"
         f"tran 2p {placement_stop():.6e} 0 20p\n"
         + "\n".join(placement_measures(c, "ref", "fb", PHASE_START_PS * 1e-12)) + "\n")))
     vals = parse_values(out)
@@ -895,7 +920,7 @@ def tran10(c, so, band, fine):
     restore, so the bench opens clk_out's gate at the first refb, through the same buffer and
     synchroniser. Returns the run's time; analyse_tran10 reads its waveform."""
     run = "tran10"
-    t_cap = preamble_rises()[-1] + (TRAN10_CYCLES + 5) * TREF
+    t_cap = preamble_rises()[-1] + (TRAN10_CYCLES + 8) * TREF
     text = transistor_deck(c, so, run, band, fine, TRAN10_START_PS * 1e-12, t_cap, False,
                            t_end=(TRAN10_CYCLES + 1) * TREF + 11e-9, gate=TRAN10_GATE,
                            trtol=TRAN10_TRTOL)
@@ -908,6 +933,7 @@ def analyse_tran10(c, gate):
     w = read_wrdata(c.dir / f"{run}_wave.txt")
     cy = cycles_from_wave(c, w, "xtop.ref", "xtop.fb", "xtop.dco_out")
     k0 = first_active_index(cy)
+    check_first_move(cy, run)
     ref = np.asarray(cy["ref"])
     cyc = ref[k0:k0 + TRAN10_CYCLES + 1]
     if len(cyc) < TRAN10_CYCLES + 1:
@@ -954,7 +980,7 @@ def whole(c, so, pre, n_cycles):
     """The whole transistor loop from the preset start, stepped and ended as settle; at most
     n_cycles cycles."""
     run = "whole"
-    t_cap = preamble_rises()[-1] + (n_cycles + 2) * TREF
+    t_cap = preamble_rises()[-1] + (n_cycles + 5) * TREF
     text = transistor_deck(c, so, run, pre["band"], pre["fine"] + FINE_START_OFFSET,
                            PHASE_START_PS * 1e-12, t_cap, True)
     _, dt = ngspice(c, run, text, stops=True)
@@ -1012,7 +1038,7 @@ def level_change(c, so, pre_to):
     figure("level_from_fine", pre["fine"], "presets_600")
     p_from, p_to = LEVEL_N_FROM - 8, N_LOOP - 8
     n = LEVEL_BEFORE + LEVEL_AFTER
-    t_cap = preamble_rises()[-1] + (n + 5) * TREF
+    t_cap = preamble_rises()[-1] + (n + 8) * TREF
     text = transistor_deck(c, so, "level", pre["band"], pre["fine"], LEVEL_START_PS * 1e-12,
                            t_cap, False, t_end=(n + 1) * TREF + 11e-9, p=p_from,
                            change=(p_to, pre_to["band"], pre_to["fine"], LEVEL_BEFORE))

@@ -14,9 +14,10 @@
 // leave their reset value. When p_preset later changes, the same writes go to the new level and
 // CTRL is written with en and that level, restore clear: a level change while the loop runs,
 // as software would make it (the level change bench, design review R6).
-// FIRST_ACTIVE_RISE = 8: with rst_n rising at 3 ns, reference rise 8 (counted from 0) is the
-// first whose TDC code the loop acts on. Its correction reaches the DCO two to four eoc later,
-// through the handshake or, once two codes are in range, directly.
+// RESTORE_REQ_RISE = 8: with rst_n rising at 3 ns, the restore's load leaves the logic as a
+// request on the refb of reference rise 8 (counted from 0). LOAD_EOC = 4: the eoc side takes p
+// on the third eoc after it and band, fine and the integrator on the fourth, and first acts on
+// the code of the fb that follows that fourth eoc.
 `ifndef SYNTHESIS
 module coqtile_cosim #(
   parameter logic FSTEP = 1'b1
