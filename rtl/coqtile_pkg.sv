@@ -76,12 +76,52 @@ package coqtile_pkg;
   // band step reset value, fine codes
   localparam logic [9:0] STEP_DEFAULT = 10'd256;
 
+  // sequencer states; the codes are read back in SEQ
+  typedef enum logic [4:0] {
+    S_IDLE, S_BIAS, S_BAND, S_BAND_PICK, S_FINE, S_LOCK, S_TRIM, S_TRIM_G, S_TRIM_ALPHA,
+    S_STEP, S_STEP_UP, S_STEP_DN, S_NEXT, S_LOAD, S_RUN, S_FAIL, S_WALK
+  } state_t;
+
+  // phases of a counted search step
+  typedef enum logic [2:0] {C_SET, C_WAIT, C_SETTLE, C_GATE, C_DRAIN, C_DONE} count_t;
+
+  localparam logic signed [IW-1:0] I_LIMIT = (IW'(512) <<< FRAC) - 1;
+  localparam logic signed [IW-1:0] I_HALF  = IW'(1) <<< (FRAC - 1);
+
+  function automatic logic signed [IW-1:0] clamp_i(input logic signed [IW-1:0] x);
+    if (x < 0)            clamp_i = '0;
+    else if (x > I_LIMIT) clamp_i = I_LIMIT;
+    else                  clamp_i = x;
+  endfunction
+
+  // 15 / N in Q12
+  function automatic logic [12:0] to15(input logic [2:0] l);
+    case (l)
+      3'd0: to15 = 13'd7680;
+      3'd1: to15 = 13'd6827;
+      3'd2: to15 = 13'd6144;
+      3'd3: to15 = 13'd5585;
+      3'd4: to15 = 13'd5120;
+      3'd5: to15 = 13'd4726;
+      3'd6: to15 = 13'd4389;
+      default: to15 = 13'd4096;
+    endcase
+  endfunction
+
   // alpha of a shift pair, Q12
   function automatic logic [15:0] alpha_of(input logic [3:0] a1, input logic [3:0] a2);
     logic [15:0] t1, t2;
     t1 = (a1 == SH_OFF) ? 16'd0 : (16'd4096 >> a1);
     t2 = (a2 == SH_OFF) ? 16'd0 : (16'd4096 >> a2);
     return t1 + t2;
+  endfunction
+
+  // r (Q12) times the alpha of a shift pair, Q12: alpha is two powers of two, so two shifts
+  function automatic logic [15:0] alpha_times(input logic [7:0] s, input logic [15:0] r);
+    logic [31:0] t1, t2;
+    t1 = (s[3:0] > 4'd12) ? 32'd0 : ({16'd0, r} << (4'd12 - s[3:0]));
+    t2 = (s[7:4] > 4'd12) ? 32'd0 : ({16'd0, r} << (4'd12 - s[7:4]));
+    return 16'((t1 + t2) >> 12);
   endfunction
 
   // nearest shift pair on the ladder 1, 1.0625, 1.125, 1.25, 1.5 an octave (alpha in Q12)

@@ -31,10 +31,10 @@ module tb_startup;
   end
   always @(posedge ref_clk) rise++;
 
-  always @(dut.state, dut.cph)
+  always @(dut.state, dut.u_search.cph)
     if ($test$plusargs("trace"))
       $display("rise %0d: state %0d count phase %0d level %0d band %0d fine %0d count %0d", rise,
-               dut.state, dut.cph, dut.lv, dut.s_band, dut.s_fine, dut.count);
+               dut.state, dut.u_search.cph, dut.lv, dut.s_band, dut.s_fine, dut.count);
 
   // the port is driven half a cycle from the logic's clock (refb)
   task automatic write(input logic [3:0] a, input logic [15:0] d);
@@ -77,7 +77,7 @@ module tb_startup;
       read(4'd3, v);
       fine_ideal = ((8 + l) * 50.0e6 - F_BASE - F_BAND * v) / F_BAND * STEP;
       read(4'd4, v);
-      $display("level %0d: band %0d fine %0.2f (ideal %0.2f)", l, dut.lband[l], v / 128.0, fine_ideal);
+      $display("level %0d: band %0d fine %0.2f (ideal %0.2f)", l, dut.u_regs.lband[l], v / 128.0, fine_ideal);
       if (v / 128.0 - fine_ideal > 1.0 || fine_ideal - v / 128.0 > 1.0) begin
         failures++;
         $display("# level %0d: stored fine %0.2f, ideal %0.2f", l, v / 128.0, fine_ideal);
@@ -89,7 +89,7 @@ module tb_startup;
               + ((v[7:4] == 4'd15) ? 0.0 : 2.0 ** (-real'(v[7:4])));
       g = alpha * g_true(l);
       $display("level %0d: G %0.3f (true %0.3f), shifts %0d %0d, narrow g %0.3f, steps %0d %0d",
-               l, g_meas, g_true(l), v[3:0], v[7:4], g, dut.lstepup[l], dut.lstepdn[l]);
+               l, g_meas, g_true(l), v[3:0], v[7:4], g, dut.u_regs.lstepup[l], dut.u_regs.lstepdn[l]);
       if (g_meas / g_true(l) > 1.1 || g_meas / g_true(l) < 0.9) begin
         failures++;
         $display("# level %0d: measured G off by more than 10 %%", l);
@@ -98,9 +98,9 @@ module tb_startup;
         failures++;
         $display("# level %0d: narrow g %0.3f outside 0.12-0.20", l, g);
       end
-      if (dut.lstepup[l] < 253 || dut.lstepup[l] > 259 || dut.lstepdn[l] < 253 || dut.lstepdn[l] > 259) begin
+      if (dut.u_regs.lstepup[l] < 253 || dut.u_regs.lstepup[l] > 259 || dut.u_regs.lstepdn[l] < 253 || dut.u_regs.lstepdn[l] > 259) begin
         failures++;
-        $display("# level %0d: band steps %0d %0d, true 256", l, dut.lstepup[l], dut.lstepdn[l]);
+        $display("# level %0d: band steps %0d %0d, true 256", l, dut.u_regs.lstepup[l], dut.u_regs.lstepdn[l]);
       end
     end
     read(4'd1, v);

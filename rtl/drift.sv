@@ -1,0 +1,112 @@
+`timescale 1ns / 1ps
+module drift
+  import coqtile_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        startup_done,
+  input  logic        in_run,        // state S_RUN
+  input  logic        watch,         // loop closed and settled
+  input  logic        lock,
+  input  logic        sat,
+  input  logic        lead,
+  input  logic        fresh,
+  input  logic        blocked,       // a level change or another request first
+  input  logic signed [IW-1:0] integ,
+  input  logic [2:0]  lv,
+  input  logic [4:0]  run_band,
+  input  logic [15:0] lfine_lv,
+  input  logic [9:0]  lstepup_lv,
+  input  logic [9:0]  lstepdn_lv,
+  input  logic        bypass_now,    // restart from the level's registers
+  input  logic        load,
+  input  logic signed [IW-1:0] load_i,
+  input  logic signed [IW-1:0] load_off,
+  input  logic signed [15:0]   load_acc,
+  output logic        step,
+  output logic        up,
+  output logic signed [15:0] acc_live,
+  output logic        acc_current    // acc_live shows the integrator since the last request
+);
+  logic signed [IW-1:0] i_base, band_offset, moved;
+  logic signed [15:0]   acc_base;
+  logic [3:0]           dwell;
+  logic                 out_high, out_low, window, armed, pending, cancel, start, busy, done;
+  logic                 clean;
+  logic signed [31:0]   moved15;
+
+  assign out_high = (integ >>> FRAC) > IW'(DRIFT_HIGH) && run_band != 5'd31;
+  assign out_low  = (integ >>> FRAC) < IW'(DRIFT_LOW) && run_band != 5'd0;
+  assign up       = out_high;
+  // out of lock too, when the code is saturated with the sign that pushes fine further out
+  // (an abrupt drift beyond the band's span, design review F9)
+  assign window   = in_run && watch && fresh && (lock || sat && (out_high && lead || out_low && !lead));
+  assign step     = window && (out_high || out_low) && armed && dwell == 4'(DRIFT_DWELL - 1)
+                    && !blocked;
+
+  // hysteresis: after a step, fine must come back inside 96..415 before the next one
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) armed <= 1'b1;
+    else if (step) armed <= 1'b0;
+    else if ((integ >>> FRAC) >= IW'(DRIFT_LOW + 32) && (integ >>> FRAC) <= IW'(DRIFT_HIGH - 32))
+      armed <= 1'b1;
+
+  // accumulator: fine codes at N = 15, 2 fraction bits (+-8192 codes), scaled by 15 / N
+  // serially from the latest snapshot; a load or bypass drops a product under way
+  assign moved  = integ + band_offset - i_base;
+  assign cancel = load || bypass_now || !startup_done;
+  assign start  = fresh && !busy && !cancel;
+
+  seq_multiply #(.AW(18), .BW(13)) u_mul (
+    .clk(clk), .rst_n(rst_n), .start(start), .a(18'(moved >>> (FRAC - 2))), .b(to15(lv)),
+    .busy(busy), .done(done), .product(moved15)
+  );
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      acc_live    <= '0;
+      acc_base    <= '0;
+      i_base      <= '0;
+      band_offset <= '0;
+      dwell       <= '0;
+      pending     <= 1'b0;
+      clean       <= 1'b0;
+      acc_current <= 1'b0;
+    end else begin
+      // a level change waits for a product of a snapshot that no request has outdated
+      if (start) clean <= 1'b1;
+      if (!fresh || cancel) begin
+        clean       <= 1'b0;
+        acc_current <= 1'b0;
+      end else if (done && pending && clean) acc_current <= 1'b1;
+
+      if (start) pending <= 1'b1;
+      else if (cancel || done) pending <= 1'b0;
+      if (!startup_done) acc_live <= '0;
+      else if (done && pending && !cancel) acc_live <= acc_base + 16'(moved15 >>> 12);
+
+      // a band step once fine has stayed outside DRIFT_LOW..DRIFT_HIGH
+      if (window) begin
+        if (out_high || out_low) dwell <= dwell + 4'd1;
+        else                     dwell <= '0;
+      end
+      if (step) begin
+        dwell <= '0;
+        if (out_high) band_offset <= band_offset + ($signed(IW'(lstepup_lv)) <<< FRAC);
+        else          band_offset <= band_offset - ($signed(IW'(lstepdn_lv)) <<< FRAC);
+      end
+
+      if (bypass_now) begin
+        i_base      <= $signed(IW'({1'b0, lfine_lv})) <<< (FRAC - 7);
+        band_offset <= '0;
+        acc_base    <= acc_live;
+      end
+
+      if (load) begin
+        i_base      <= load_i;
+        band_offset <= load_off;
+        acc_base    <= load_acc;
+        dwell       <= '0;
+      end
+    end
+endmodule

@@ -1,0 +1,170 @@
+`timescale 1ns / 1ps
+module gain_trim
+  import coqtile_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  state_t      state,
+  input  logic        restart,      // a start-up lock begins from the counted fine
+  input  logic        lock,
+  input  logic        fresh,
+  input  logic        loading,      // ld_restart or ld_clear
+  input  logic signed [IW-1:0] integ,
+  input  logic        sat,
+  input  logic [5:0]  code,
+  input  logic        x_moving,     // codes or a load still on their way to the DCO
+  input  logic        div_ready,
+  input  logic [15:0] div_q,
+  output logic        div_start,
+  output logic [31:0] div_num,
+  output logic [23:0] div_den,
+
+  output logic        entry,        // S_LOCK to S_TRIM
+  output logic        go,
+  output state_t      next,
+  output logic        failed,
+  output logic        retry,        // relock from value, with twice the step
+  output logic signed [IW-1:0] value,
+  output logic [8:0]  trim_fine,
+  output logic        gain_we,
+  output logic        cal_we,
+  output logic [7:0]  shift_new,
+  output logic [15:0] fine_new,
+  output logic        step_begin
+);
+  logic [3:0]  trim_d;
+  logic        trim_dir, trim_started, reached, give_up;
+  logic [5:0]  trim_c;
+  logic [7:0]  trim_t, trim_up;
+  logic [9:0]  trim_m;           // trim_up (trim_t + 1), kept by adding
+  logic [8:0]  trim_f;
+  logic signed [EW-1:0] i_locked;
+  logic [10:0] sum_t;
+  logic [12:0] den;
+
+  function automatic logic [8:0] fine_add(input logic [8:0] f, input int d);
+    int x;
+    x = int'(f) + d;
+    if (x < 0)        fine_add = 9'd0;
+    else if (x > 511) fine_add = 9'd511;
+    else              fine_add = 9'(x);
+  endfunction
+
+  assign trim_fine = trim_dir ? fine_add(trim_f, -int'(trim_d)) : fine_add(trim_f, int'(trim_d));
+  assign value     = IW'(i_locked);
+  assign fine_new  = 16'(clamp_i(value) >>> (FRAC - 7));
+
+  assign entry   = state == S_LOCK && lock && !loading && fresh;
+  assign reached = trim_started && !sat && (trim_dir ? code >= trim_c + 6'(TRIM_CODES)
+                                                     : code + 6'(TRIM_CODES) <= trim_c);
+  // the turn reaches the DCO a few cycles late, so the code may saturate between the runs;
+  // inside a run it may not
+  assign give_up = state == S_TRIM && (sat && trim_started || trim_t == 8'(TRIM_MAX));
+  assign failed  = give_up && trim_d == 4'(TRIM_D_MAX);
+  assign retry   = give_up && trim_d != 4'(TRIM_D_MAX);
+
+  // G = 5 (1/Tu + 1/Td) / D, Q12, with D a power of two
+  assign sum_t = 11'(trim_up) + 11'(trim_t) + 11'd1;
+  always_comb
+    case (trim_d)
+      4'd8:    den = {trim_m, 3'd0};
+      4'd4:    den = {1'b0, trim_m, 2'd0};
+      4'd2:    den = {2'd0, trim_m, 1'd0};
+      default: den = {3'd0, trim_m};
+    endcase
+
+  always_comb begin
+    go        = 1'b0;
+    next      = state;
+    div_start = 1'b0;
+    div_num   = (32'(sum_t) << 14) + (32'(sum_t) << 12);
+    div_den   = 24'(den);
+    gain_we   = 1'b0;
+    cal_we    = 1'b0;
+    case (state)
+      S_LOCK: if (entry) begin go = 1'b1; next = S_TRIM; end
+      S_TRIM: begin
+        if (reached && trim_dir) begin
+          div_start = 1'b1;
+          go        = 1'b1;
+          next      = S_TRIM_G;
+        end
+        if (give_up) begin
+          go   = 1'b1;
+          next = state_t'(failed ? S_NEXT : S_LOCK);
+        end
+      end
+      S_TRIM_G:
+        if (div_ready) begin
+          gain_we   = 1'b1;
+          div_num   = 32'd2516582;    // 0.15 in Q24
+          div_den   = {8'd0, div_q};
+          div_start = 1'b1;
+          go        = 1'b1;
+          next      = S_TRIM_ALPHA;
+        end
+      S_TRIM_ALPHA:
+        if (div_ready) begin
+          cal_we = 1'b1;
+          go     = 1'b1;
+          next   = S_STEP;
+        end
+      default: ;
+    endcase
+  end
+  assign step_begin = cal_we;
+  assign shift_new  = shifts_for(div_q);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      trim_d       <= 4'd1;
+      trim_dir     <= 1'b0;
+      trim_started <= 1'b0;
+      trim_c       <= '0;
+      trim_t       <= '0;
+      trim_up      <= '0;
+      trim_m       <= '0;
+      trim_f       <= '0;
+      i_locked     <= '0;
+    end else begin
+      if (restart) trim_d <= 4'd1;
+
+      if (entry) begin
+        i_locked     <= EW'(integ);
+        trim_f       <= 9'((integ + I_HALF) >>> FRAC);
+        trim_dir     <= 1'b0;
+        trim_started <= 1'b0;
+        trim_c       <= code;
+        trim_t       <= '0;
+        trim_m       <= 10'(trim_up);
+      end
+
+      // loop open, fine at its locked value +D, then -D, 10 codes timed each way
+      if (state == S_TRIM) begin
+        trim_t <= trim_t + 8'd1;
+        trim_m <= trim_m + 10'(trim_up);
+        // a run's first change counts only once its fine is on the DCO
+        if (!trim_started && x_moving) begin
+          trim_c <= code;
+          trim_t <= '0;
+          trim_m <= 10'(trim_up);
+        end else if (!trim_started) begin
+          if (!sat && (trim_dir ? code > trim_c : code < trim_c)) begin
+            trim_started <= 1'b1;
+            trim_c       <= code;
+            trim_t       <= '0;
+            trim_m       <= 10'(trim_up);
+          end
+        end else if (reached && !trim_dir) begin
+          trim_up      <= trim_t + 8'd1;
+          trim_m       <= 10'(trim_t + 8'd1);
+          trim_dir     <= 1'b1;
+          trim_started <= 1'b0;
+          trim_c       <= code;
+          trim_t       <= '0;
+        end
+        // too slow or out of range: relock and trim with twice the step
+        if (retry) trim_d <= trim_d << 1;
+      end
+    end
+endmodule

@@ -1,0 +1,114 @@
+`timescale 1ns / 1ps
+module tracking
+  import coqtile_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        in_run,         // state S_RUN
+  input  logic        leaving,        // a level change begins
+  input  logic        load,           // a level is loaded
+  input  logic        track,
+  input  logic        lock,
+  input  logic        wide,
+  input  logic        settling,
+  input  logic        loop_run,
+  input  logic        restart,        // ld_restart
+  input  logic        fresh,
+  input  logic        snap_done,
+  input  logic        snap_clear_seen,
+  input  logic signed [23:0] snap_sum_e,
+  input  logic signed [23:0] snap_sum_u,
+  input  logic [15:0] lgain_lv,
+  input  logic [7:0]  lshift_lv,
+  input  logic [7:0]  shifts,         // the running level's
+  input  logic        div_ready,
+  input  logic [15:0] div_q,
+  output logic        div_start,
+  output logic [31:0] div_num,
+  output logic [23:0] div_den,
+
+  output logic        dith_on,
+  output logic        clear_t,
+  output logic [15:0] g_now,
+  output logic [15:0] r_inv,
+  output logic        gain_we,
+  output logic        step_up,
+  output logic        step_dn
+);
+  logic [1:0]  tph;
+  logic [10:0] dith_wait;
+  logic [15:0] r_next, alpha_target, alpha_now;
+  logic [7:0]  target;
+  logic        ratio_ok, ratio_done;
+
+  // tracking ratio with hysteresis, and the running level's shifts it calls for
+  always_comb begin
+    r_next = r_inv;
+    if (div_q > r_inv + (r_inv >> 3) || div_q + (r_inv >> 3) < r_inv) r_next = div_q;
+  end
+  assign target       = shifts_for(alpha_times(lshift_lv, r_next));
+  assign alpha_target = alpha_of(target[3:0], target[7:4]);
+  assign alpha_now    = alpha_of(shifts[3:0], shifts[7:4]);
+
+  assign ratio_ok   = in_run && tph == 2'd2 && div_ready && div_q != 16'd0 && div_q != 16'hffff;
+  assign ratio_done = in_run && tph == 2'd3 && div_ready;
+  assign gain_we    = ratio_ok && lgain_lv == 16'd0;
+  assign step_up    = ratio_done && alpha_target > alpha_now;
+  assign step_dn    = ratio_done && alpha_target < alpha_now;
+
+  always_comb begin
+    div_start = 1'b0;
+    div_num   = (snap_sum_e < 0 && snap_sum_u > 0) ? 32'(-snap_sum_e) << 11 : 32'd0;
+    div_den   = snap_sum_u;
+    if (in_run && tph == 2'd1) div_start = 1'b1;
+    if (ratio_ok && lgain_lv != 16'd0) begin
+      div_num   = {4'd0, lgain_lv, 12'd0};
+      div_den   = {8'd0, div_q};
+      div_start = 1'b1;
+    end
+  end
+
+  // the eoc side correlates the code's first difference with the dither DITHER_LAG eoc back,
+  // and the applied fine with it. The sums pause (not restart) through band steps and
+  // saturated codes, so that a block completes while the tile warms; a level load clears them.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tph       <= '0;
+      dith_on   <= 1'b0;
+      dith_wait <= '0;
+      clear_t   <= 1'b0;
+      g_now     <= '0;
+      r_inv     <= 16'd4096;
+    end else begin
+      if (in_run) begin
+        if (leaving) dith_on <= 1'b0;
+        else         dith_on <= track && lock && !wide && !settling && loop_run && dith_wait[10];
+
+        // the dither waits 1024 settled cycles, so that it stays out of the settling of a level
+        // change or band step
+        if (!lock || settling || restart) dith_wait <= '0;
+        else if (!dith_wait[10])          dith_wait <= dith_wait + 11'd1;
+
+        case (tph)
+          2'd0: if (snap_done && snap_clear_seen == clear_t && fresh) tph <= 2'd1;
+          2'd1: tph <= 2'd2;
+          2'd2:
+            if (div_ready) begin
+              clear_t <= !clear_t;
+              tph     <= 2'd0;
+              if (ratio_ok) begin
+                g_now <= div_q;
+                if (lgain_lv != 16'd0) tph <= 2'd3;
+              end
+            end
+          default:
+            // the ratio scales every level's shifts; the running level's move a step
+            if (div_ready) begin
+              r_inv <= r_next;
+              tph   <= 2'd0;
+            end
+        endcase
+      end
+      if (load) tph <= '0;
+    end
+endmodule

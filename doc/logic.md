@@ -8,26 +8,34 @@ reference, locks the level, trims the loop gain and measures the band steps to t
 bands. While it runs it flags lock and loss of lock, keeps the gain trimmed, re-centres the fine
 code by band steps when the DCO drifts, and changes levels from stored codes without a search.
 
-The logic runs on two clocks. `clk` is refb, the fall of the reference: every register of the
-filter, the sequencer and the register block is clocked there, when the TDC code has been held
-for several nanoseconds. `eoc` is the divider's end of count, one DCO period before fb: only the
-output registers p, band and fine and the search counter are clocked on it.
+The logic runs on two clocks. `eoc` is the divider's end of count, one DCO period before fb:
+the filter, its integrator and the codes p, band and fine are clocked there, from the TDC code
+of the fb before it (valid 2.7 ns after fb). `clk` is refb, the fall of the reference: the
+sequencer, searches, gain trim, tracking trim, drift and the register block are clocked there,
+and read the code from a register that captures q and lead at refb with no logic before it.
+The two sides meet only in rtl/xfer.sv (Crossing, below).
 
 ## Filter and gears
 
 The error is carried in half codes, e2 = 2c - 31. A saturated code (c = 0 or 32) gives e2 = +32
-when `lead` is high (fb late) and -32 otherwise. Every reference cycle in which the loop runs,
+when fb is late and -32 otherwise. The PFD's sign `lead` reaches the eoc side through two eoc
+flops; the first saturated code after one in range takes its sign from the thermometer instead
+(q[31] set: fb left the range late), because the synchronised sign still shows the cycle before.
+At every eoc in which the loop runs,
 
-    I    += beta  * e2 / 2      (22 fraction bits, held in 0 .. 512)
-    fine  = clamp(round(I + alpha * e2 / 2), 0, 511)
+    fine[n] = clamp(round(I[n] + alpha e2[n] / 2), 0, 511)
+    I[n+1]  = I[n] + beta e2[n] / 2      (16 fraction bits, held in 0 .. 512)
 
+so the integrator reaches fine one cycle after the proportional term, which moves the -3 dB
+bandwidth by about -2 % and the peaking by +0.02 dB (architecture, Logic timing and size).
 The narrow gear has alpha = 2^-a1 + 2^-a2 and beta = alpha 2^-6; the wide gear has twice that
-alpha and beta = alpha_wide 2^-4. A shift of 15 drops its term. The gear goes narrow after 32
+alpha and beta = alpha_wide 2^-4. A shift of 15 drops its term; a1 is at most 5 and a2 at most
+9, which covers G = 0.1-1.1 with room. The gear goes narrow after 32
 cycles in a row with |c - 15.5| <= 2 (c = 14..17), and only once the level's shifts have been
 trimmed (or restored). The 32 cycles let the wide integrator (slowest pole 13 cycles) remove a
 band step's frequency error before the narrow one, eight times slower, takes over. Every start,
 level change, band step, release of hold or end of bypass, and every loss of lock, puts the loop
-back in wide gear.
+back in wide gear. The gear is decided on refb and reaches the eoc side by a request.
 
 A frequency ramp also puts the loop in wide gear: two codes in a row with |c - 15.5| >= 12
 (e2 >= 24 or <= -24) and the same sign. A type-II loop follows a ramp R (fine codes a cycle)
@@ -37,60 +45,74 @@ The narrow gear's error passes 12 codes about 20 cycles into such a ramp, before
 saturates, while the bandwidth rows' reference modulation of six steps peaks near 11 codes. The
 loop leaves the ramp gear by the ordinary gear-down. Loss of lock is not involved.
 
-Saturated acquisition is bounded by a frequency step. On the first two codes in range that
-follow a saturated code, in wide gear, the integrator is set to the fine code the DCO ran on
-between those two codes plus the code's slope divided by the gain the shifts are sized for:
+Saturated acquisition is bounded by a frequency step. On the second code in range that follows
+a saturated code, in wide gear, the integrator is set to the fine code the DCO ran on between
+those two codes plus the code's slope divided by the gain the shifts are sized for, and the
+proportional term acts on top:
 
-    I = fine_in_effect + (c_k - c_k-1) / G_est,   G_est = 0.15 / alpha_narrow
+    I = fine_in_effect + (c_k - c_k-1) / G_est,   G_est = 1 / (6 alpha_narrow) = 0.167 / alpha_narrow
+    fine = round(I + alpha_wide e2_k / 2) = round(fine_in_effect - 6 Pn(e_k-1) + 8 Pn(e_k))
 
-so that the loop enters its linear range with the frequency error it would otherwise wind up
-and overshoot on (design review F10). The first two codes of a restore start count as such an
-entry. The step is taken once an acquisition (again after a loss of lock or a restart): with
-G_est below half the plant's G, as untrimmed shifts can leave it, repeated steps grow. Only
-codes measured while the loop runs count as saturated, and the step is not taken while a level
-change or band step settles, because their own phase transient is not a frequency error.
-CTRL.fstep turns it off.
+with Pn(e) = alpha_narrow e. The first form costs a multiplier after the code; the second needs
+only the proportional path's two shifted terms (shifted three more) on a base computed from
+registers, so the step is taken on the same eoc as the code. The next eoc takes the 2 Pn(e_k)
+of the proportional term back out of the integrator. The step lets the loop enter its linear
+range with the frequency error it would otherwise wind up and overshoot on (design review F10).
+The first two codes of a restore start count as such an entry. The step is taken once an
+acquisition (again after a loss of lock or a restart): with G_est below half the plant's G, as
+untrimmed shifts can leave it, repeated steps grow. Only codes measured while the loop runs
+count as saturated, and the step is not taken while a level change or band step settles,
+because their own phase transient is not a frequency error. CTRL.fstep turns it off.
 
 | plant step (G), settle start | largest undershoot | lock flagged at rise |
 |---|---|---|
-| 22 ps (0.24) | -178 ps | 72 |
-| 14 ps (0.38) | -34 ps (-964 ps without the step) | 55 (112) |
-| 10 ps (0.53) | -124 ps | 75 |
-| 7 ps (0.76) | -127 ps | 114 |
+| 22 ps (0.24) | -204 ps | 78 |
+| 14 ps (0.38) | -171 ps | 62 |
+| 10 ps (0.53) | -272 ps | 76 |
+| 7 ps (0.76) | -861 ps | 121 |
 
 The figures are from `make -f tests/logic/logic.mk unit-cosim` (behavioural plant, shifts 2 and
-3, fine + 20 codes, fb 300 ps late at rise 8) with the plant's step set by -Ptb_cosim.LSB. At
-5 ps (G = 1.07) the wide gear's g of 0.8 with these shifts does not lock. Through d_cosim, the
-same start in benches/loop_behav.sp (behavioural DCO and TDC, 14 ps step, FIRST_ACTIVE_RISE set
-to 8 in a copy) gave -37 ps, lock flagged at cycle 55 and -3.8 ps of static error.
+3, fine + 20 codes, fb 300 ps late at the first active rise, 12) with the plant's step set by
+-Ptb_cosim.LSB. Above G = 0.5 the phase crosses the TDC's range in one cycle, so no two codes in
+range set the frequency step, and acquisition is left to the wide integrator. With the filter on
+refb (the previous logic) the same starts gave -178, -34, -124 and -127 ps: there a saturated
+code's correction crossed by the handshake two to three cycles late, which by chance left the
+phase slow enough for two codes in range at 7 ps. The loop's G spans 0.1-0.24 at 750 MHz
+(architecture), where every case above locks. benches/loop_behav.sp was not rerun.
 
 Before trim every level uses the shifts sized for the largest G (ff, level 0, G = 1.0):
 a1 = 3, a2 = 5, narrow alpha 0.156. Those shifts hold the loop in wide gear only.
 
-## Code crossing
+## Crossing
 
-When the TDC code was in range (1..31) in this cycle and the last one, while the loop ran, the
-codes cross directly: the eoc registers load p, band and fine from the clk registers that hold
-them (the filter's output, the running band and p, through the dither adder), at the eoc after
-the refb that computed them. A TDC sample therefore reaches the DCO one reference cycle later.
-Otherwise the clk side copies the codes into a holding register (p_x, band_x, fine_x) only when
-no handshake is open, toggles a request, and holds them still; the eoc side loads them when the
-request has passed two eoc flops, and its acknowledgement returns through two clk flops. A
-handshake therefore delivers a code two to three eoc after refb, and a new one can follow about
-five cycles after the last. Searches, bypass and the first two in-range cycles after hold,
-bypass or a restart always use the handshake.
+The refb side sends the eoc side one word at a time (rtl/xfer.sv): an operation (a control word,
+a load or a band step), the mode (hold, open with the given codes, or the loop running), p,
+band, fine, an integrator value, the shifts, the gear, the frequency step's arm, the dither's
+enable and two toggles (rearm the frequency step, clear the tracking sums). The word is held in
+refb registers and a request toggles; the eoc side takes the word on the third eoc after the
+toggle (two synchroniser flops and an edge detector) and its acknowledgement returns through
+two refb flops, so a request takes about five reference cycles and the word is held still for
+all of it. A load sets p on that eoc and band, fine and the integrator on the next, because a p
+registered on eoc k sets the count after next (divider record, P_LEAD = 1). A band step sets
+band, the integrator and fine on one eoc (design review V1). A control word leaves the running
+filter alone. A load or band step waits for any control word in flight and goes before the next.
+
+The refb side reads the eoc side back by a snapshot: it toggles its own request, the eoc side
+copies the integrator, the tracking sums and their flags when that has passed two flops, and the
+refb side reads the copy when the acknowledgement has passed two of its flops. `fresh` marks a
+snapshot taken after the last request was applied. The drift window, the drift accumulator, the
+trim's locked value and the level store read the integrator only from a fresh snapshot, four to
+six cycles old.
 
 | path | from | to | constraint |
 |---|---|---|---|
-| p, band, fine sources and the direct flag | refb (ref fall, latest 12 ns after ref rise at 60 % duty) | eoc (earliest 20 ns - one DCO period - 0.26 ns) | setup 5.2 ns at 400 MHz, 6.4 ns at 750 MHz, less clock tree and receiver delays |
-| p_x, band_x, fine_x | refb | eoc | held still while a request is open |
-| request toggle | refb | eoc | two-flop synchroniser |
-| acknowledgement | eoc | refb | two-flop synchroniser |
+| TDC code q and lead into the filter | fb (+2.7 ns) | eoc | 20 (1 - 0.05) - 2.5 - 2.7 = 13.8 ns at 400 MHz, less the clock tree (design review V4) |
+| q and lead into their refb capture | fb (+2.7 ns) | refb | about 5.3 ns at 40 % duty, no logic |
+| request word | refb | eoc | held still from three eoc before it is taken until after |
+| request and snapshot toggles, acknowledgements | either | the other | two-flop synchronisers |
+| snapshot word | eoc | refb | held still while read |
 | search gate | refb | eoc | two-flop synchroniser |
 | search count | eoc | refb | two-flop synchroniser, read once the count has stood still for 16 cycles |
-
-A new p is loaded P_LEAD = 1 eoc ahead of band and fine, because a p registered on eoc k sets
-the count after next (divider record). P_LEAD is a package parameter.
 
 ## Start-up sequencer
 
@@ -140,6 +162,10 @@ are averaged:
 
     G = 5 (1/Tu + 1/Td) / D,   alpha_target = 0.15 / G
 
+A run's first change is counted only once its fine has been applied by the eoc side, because the
+request takes about five cycles and the locked loop's own wander would otherwise start the
+clock early (at G = 1 that read G 30 % low). Between the two runs the code may saturate while the
+turn crosses over; inside a run a saturated code ends the run.
 D starts at 1 and doubles (after relocking) while a run takes more than 24 cycles, because over
 longer runs the DCO's flicker noise moves the phase by several codes (doc/failures/logic-trim-noise.md). The shifts are
 the nearest pair on the ladder 1, 1.0625, 1.125, 1.25, 1.5 per octave (geometric midpoints),
@@ -172,8 +198,8 @@ when en is cleared while the loop runs. The new level's integrator is
 (the drift since that level was stored). In state WALK, while the codes of the old level stay on
 the DCO with the filter held, the band moves one step a cycle (by the level's LSTEPUP or
 LSTEPDN) until I less the steps taken lies inside 64..447; a tile that has warmed from -40 C to
-125 C can need ten or more steps. Then p of the new level goes to the crossing; P_LEAD crossings
-later band, fine and shifts follow. No search is made. A restore start or the end of start-up
+125 C can need ten or more steps. Then the new level goes to the eoc side as one load: p first,
+band, fine, the integrator and the shifts an eoc later. No search is made. A restore start or the end of start-up
 moves the band by one step at most. The loop runs wide gear until settled, busy is high until then,
 and loss of lock is not flagged.
 
@@ -184,22 +210,32 @@ and settled, the band moves by one and the integrator by the level's measured st
 LSTEPDN), so one step always lands inside the window. Another step waits until the integer
 part has come back inside 96..415. Out of lock the same step is taken when the
 code is saturated with the sign that drives fine further out, so that an abrupt drift beyond the
-band's span (design review F9) relocks without a search. Band and fine cross together; the loop runs
-wide gear until settled. The drift accumulator DRIFT holds the running level's drift since
+band's span (design review F9) relocks without a search. The step is one request: band, the
+integrator and fine change on one eoc. The window reads a fresh snapshot of the integrator, so
+the dwell counts refb cycles on a value four to six cycles old. The loop runs wide gear until
+settled. The drift accumulator DRIFT holds the running level's drift since
 start-up in fine codes at N = 15, +-8192 codes:
 
     DRIFT = DRIFT_at_load + (I + band steps taken - I_at_load) x 15 / N
+
+The product by 15 / N is made serially, one bit a cycle (rtl/seq_multiply.sv), on each fresh
+snapshot, so DRIFT follows the integrator about 14 cycles late. A level change waits until
+DRIFT holds a product of a snapshot that no request has outdated since, so that a band step
+just taken is never left out of the drift it carries.
 
 ### Tracking trim
 
 While locked in narrow gear with CTRL.track set, and after 1024 settled cycles (so that it stays
 out of the settling of a level change or band step), a square wave of +-1 fine code, period 2
-cycles, is added to fine. Over 16384 in-range cycles the code's first difference is correlated
-with the square wave sent two cycles earlier, and normalised by the fine code's own correlation:
+cycles, is added to fine on the eoc side. A fine code loaded on eoc m sets the count from fb m to
+fb m + 1, whose code is read at eoc m + 2 against the one read at m + 1, so over 16384 in-range
+cycles the eoc side correlates the code's first difference with the square wave it applied
+DITHER_LAG = 2 eoc earlier, and the applied fine code with the same wave:
 
     G_now = - sum(dc_k d_k-2) / sum(u_k-2 d_k-2)
 
-(u is the fine code sent, d = +-1). The estimate needs the loop's own phase noise to spread the
+(u is the fine code applied, d = +-1). The refb side reads the two sums from a snapshot once the
+block is complete, divides, and clears them by a request. The estimate needs the loop's own phase noise to spread the
 phase over about a code: with the plant of tests/logic and 6 ps rms on a 10 ps step it reads G
 within 10 % a block, while a noiseless plant gives estimates scattered by a factor of ten. The
 sums pause, and are not cleared, while the square wave is off (the 1024 cycles after a band step,
@@ -217,8 +253,9 @@ clear lock, set the sticky STATUS bit and put the loop in wide gear; it relocks 
 Loss of lock is not flagged during a level change, a band step, hold or bypass, nor after any of
 them until the loop has settled: in hold the frozen fraction walks the phase out of range, which
 is expected, and the loop restarts in wide gear when hold or bypass ends. Hold freezes the filter and holds the
-codes. Bypass opens the loop and drives band and fine from LBAND and LFINE of the running level
-through the handshake; when it ends the loop restarts from those registers. clk_en rises with
+codes once the request has crossed (four to five cycles). Bypass opens the loop and drives band
+and fine from LBAND and LFINE of the running level; when it ends the loop restarts from those
+registers by a load. clk_en rises with
 the first lock in RUN; it is low until then and in every search. The lock of each
 level's calibration is cleared before its trim, and lock is cleared when start-up loads the
 requested level.
@@ -226,8 +263,9 @@ requested level.
 ### Restore
 
 CTRL.en and CTRL.restore written together start the loop at CTRL.level from its stored band,
-fine and shifts, with no bias wait, search or trim. The load takes one cycle: the code of the
-reference rise after the refb that captured the write is the first the filter acts on.
+fine and shifts, with no bias wait, search or trim. The load leaves as a request on the refb
+after the one that captured the write; the eoc side sets p on the third eoc after it and band,
+fine and the integrator on the fourth, and acts first on the code of the fb that follows.
 
 ## Registers
 
@@ -291,19 +329,22 @@ p_preset, LBAND = band_preset, LFINE = fine_preset with a zero fraction, LSHIFT 
 then CTRL with en, restore, fstep, track off and hold and bypass from din; later changes of hold
 and bypass rewrite CTRL. When p_preset later changes, it makes the same four writes for the new
 level and then writes CTRL with en and that level and restore clear: a level change while the
-loop runs, as software makes one (`make level-change`). Until the logic's eoc registers leave
-their reset value it drives the presets on p, band and fine. With rst_n rising at 3 ns, reference rise 8 (counted from 0) is
-the first whose TDC code the loop acts on (FIRST_ACTIVE_RISE = 8); the first correction reaches
-the DCO two to four eoc later, through the handshake or, once two codes are in range, directly.
+loop runs, as software makes one (`make level-change`). Until the logic's band and fine leave
+their reset value it drives the presets on p, band and fine. With rst_n rising at 3 ns, the
+restore's load leaves as a request on the refb of reference rise 8 (RESTORE_REQ_RISE = 8) and
+the logic first acts on the code of the fb after the fourth eoc that follows (LOAD_EOC = 4). The
+loop bench ends its fast preamble on that rise and places its reference train from the eoc and
+fb it measures there, so that the train's second rise (FIRST_ACTIVE_RISE = 10) meets that fb
+with the start's phase error; every run checks that fine first moves on the eoc after it.
 
 ## Tests
 
 | target (tests/logic/logic.mk) | what | result |
 |---|---|---|
 | reset-test | coqtile_logic through reset in Icarus, every input driven, 39 output bits at all 16 read addresses | unknown_outputs = 0 |
-| unit-cosim | the wrapper's preset start against the plant (N = 15, fine + 20, 300 ps late), then at rise 200 presets of 600 MHz (N = 12) written as a level change | FIRST_ACTIVE_RISE checked, lock at rise 55, largest undershoot -34.3 ps; p at 4 from rise 209, error 11.5 ps over rises 481-500 |
+| unit-cosim | the wrapper's preset start against the plant (N = 15, fine + 20, 300 ps late at rise 12), then at rise 200 presets of 600 MHz (N = 12) written as a level change | first move checked, lock at rise 62, largest undershoot -171.3 ps; p at 4 from rise 215, error 12.2 ps over rises 481-500 |
 | unit-count | the eoc counter at known rates, 64 to 8192 cycles | within one count |
 | unit-trim | shift ladder, ladder steps, serial divider | known answers |
-| unit-cross | handshake with eoc at every phase of refb, direct mode | no load of a moving code, two to three eoc latency |
+| unit-xfer | requests and snapshots with eoc at every phase of refb and periods of 16-45 ns | every request applied once, in order, on the third eoc after its toggle, from a word held an eoc period; fresh snapshots show the last request |
 | unit-startup | start-up at every level against the plant (step 10 ps; -GLSB=3.1 and 13 give G 0.13-1.0), then 7 -> 4 -> 7 | G within 1 %, steps within 1 code, level change settled (back in narrow gear) in 39-40 cycles |
-| unit-run | restore at level 7; hold, bypass, tracking after a 1.5x gain change, a 4 % drift, level changes after it, a 3 ns phase jump | tracking ratio 0.642 (0.667), drift error 40.3 ps through two band steps (DRIFT 499.5 codes), relock in 202 cycles |
+| unit-run | restore at level 7; hold, bypass, tracking after a 1.5x gain change, a 4 % drift, level changes after it, a 3 ns phase jump | tracking ratio 0.656 (0.667), drift error 41.6 ps through two band steps (DRIFT 499.5 codes), relock in 185 cycles; codes checked from four cycles after hold |
