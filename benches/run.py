@@ -676,17 +676,23 @@ def first_active_index(cy):
 
 def check_first_move(cy, run):
     """The logic holds the restored fine until the eoc after the first active fb, which shows
-    at the refb of the next rise; a move anywhere else means the train was placed off the
-    restore's load."""
+    at the refb of the next rise. A move before it means the train was placed late on the
+    restore's load; a saturated first code moves fine at once, so a later first move then means
+    it was placed early. A small first code may leave fine where it is (the proportional term
+    rounds to nothing)."""
     k0 = first_active_index(cy)
     fine = cy["fine"]
     start = k0 - 2
     moved = next((k for k in range(start, len(fine)) if fine[k] != fine[start]), None)
+    code = int(cy["code"][k0])
     say(f"# run {run}: fine {fine[start]} at rise {start}, first moved at rise {moved} "
-        f"(the eoc after the first active fb shows at rise {k0 + 1})")
-    if moved != k0 + 1:
-        raise BenchError(f"run {run}: fine first moved at reference rise {moved}, not at rise "
-                         f"{k0 + 1}: the train is not placed on the restore's load")
+        f"(the eoc after the first active fb shows at rise {k0 + 1}; its code {code})")
+    if moved is not None and moved < k0 + 1:
+        raise BenchError(f"run {run}: fine moved at reference rise {moved}, before rise {k0 + 1}: "
+                         "the train is placed late on the restore's load")
+    if code in (0, 32) and moved != k0 + 1:
+        raise BenchError(f"run {run}: fine first moved at reference rise {moved} after a saturated "
+                         f"first code, not at rise {k0 + 1}: the train is placed early")
 
 
 def reference_step(c, w, cy):
