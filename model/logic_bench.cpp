@@ -335,6 +335,71 @@ int main(int argc, char** argv) {
     if (geared > 0) s.check(in_range <= 64, "gear down came more than 64 cycles after the code stayed in range");
   });
 
+  // lock falls within one reference cycle of the write that stops, holds or opens the loop, stays
+  // low while it does, and is set again by the detector once the loop has reacquired
+  struct Drop { const char* name; bool disable; uint16_t set; };
+  for (Drop d : {Drop{"lock_cleared_on_disable", true, 0}, Drop{"lock_cleared_in_hold", false, HOLD},
+                 Drop{"lock_cleared_in_bypass", false, BYPASS}}) {
+    run(d.name, [&](Scenario& s) {
+      auto loop = locked_at(s, ss, level_of_mhz(750));
+      uint16_t ctrl = loop->read(CTRL);
+      s.check(loop->last().lock, "not in lock before the write");
+      loop->write(CTRL, d.disable ? uint16_t(ctrl & ~EN) : uint16_t(ctrl | d.set));
+      loop->run_cycles(1);
+      s.check(!loop->last().lock, "lock still set one cycle after the write");
+      bool low = true;
+      loop->run_until([&](const Cycle& cy) {
+        low = low && !cy.lock;
+        return false;
+      }, 300);
+      s.check(low, "lock set again while the loop was stopped, held or open");
+      s.check(!(loop->read(STATUS) & ST_LOCK), "STATUS.lock set while the loop was stopped, held or open");
+      loop->write(CTRL, d.disable ? uint16_t(ctrl | RESTORE) : ctrl);
+      long n = 0, relock = -1;
+      loop->run_until([&](const Cycle& cy) {
+        ++n;
+        if (cy.lock && relock < 0) relock = n;
+        return relock >= 0;
+      }, 3000);
+      std::printf("# %s: lock low within 1 cycle, set again %ld cycles after the loop ran again\n", d.name, relock);
+      s.check(relock > 32, "lock not set again by the detector after reacquisition");
+      s.check(loop->read(STATUS) & ST_LOCK, "STATUS.lock low after reacquisition");
+    });
+  }
+
+  // a start-up without restore runs from the reset values of what software wrote
+  run("fresh_start_after_extreme_writes", [&](Scenario& s) {
+    constexpr int lgain = 7, lstepup = 8, lstepdn = 9, ldrift = 10;
+    auto loop = locked_at(s, ss, level_of_mhz(750));
+    uint16_t ctrl = loop->read(CTRL);
+    for (int level = 0; level < 8; ++level) {
+      loop->write(INDEX, level);
+      uint16_t trimmed = loop->read(LSHIFT);
+      loop->write(LSHIFT, 0x00);
+      s.check(loop->read(LSHIFT) == trimmed, "LSHIFT took g above 0.4 at level " + std::to_string(level));
+      loop->write(lgain, 0);
+      loop->write(LSHIFT, 0x00);
+      s.check(loop->read(LSHIFT) == 0x00, "LSHIFT refused with LGAIN at 0, level " + std::to_string(level));
+      loop->write(lstepup, 1023);
+      loop->write(lstepdn, 1);
+      loop->write(ldrift, 0x7fff);
+    }
+    loop->write(CTRL, ctrl & ~EN);
+    loop->run_cycles(10);
+    long n = cold_start(*loop, level_of_mhz(750), start_limit);
+    std::printf("# fresh_start_after_extreme_writes: 750 MHz locked after %ld cycles\n", n);
+    s.check(n > 0, "start-up after the writes did not lock");
+    uint16_t st = loop->read(STATUS);
+    s.check((st >> 8) == 0, "cal_fail set after a fresh start");
+    for (int level = 0; level < 8; ++level) {
+      loop->write(INDEX, level);
+      uint16_t sh = loop->read(LSHIFT), up = loop->read(lstepup), dn = loop->read(lstepdn);
+      std::printf("# fresh_start_after_extreme_writes: level %d shifts %d/%d, steps %d %d\n", level, sh & 15,
+                  sh >> 4, up, dn);
+      s.check(sh != 0x00 && up != 1023 && dn != 1, "level " + std::to_string(level) + " kept a written value");
+    }
+  });
+
   std::printf("failures = %d\nscenarios = %d\n", failures, completed);
   return 0;
 }

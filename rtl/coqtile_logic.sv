@@ -29,12 +29,12 @@ module coqtile_logic
   // register fields
   logic [2:0]  req_level, lv, ln_eff, level_new;
   logic        en, hold, bypass, restore, track, fstep;
-  logic [4:0]  lband_lv, lband_ln;
-  logic [15:0] lfine_lv, lfine_ln, lgain_lv;
-  logic [7:0]  lshift_lv, lshift_ln;
-  logic [9:0]  lstepup_lv, lstepdn_lv, lstepup_ln, lstepdn_ln, step_new;
-  logic signed [15:0] ldrift_ln, acc_live, load_acc;
-  logic               acc_current;
+  logic [4:0]  sel_band;
+  logic [15:0] sel_fine, sel_gain;
+  logic [7:0]  sel_shift, pair;
+  logic [9:0]  sel_stepup, sel_stepdn, step_new;
+  logic signed [15:0] sel_drift, acc_live, load_acc;
+  logic               acc_current, gain_set;
   logic [7:0]  fail, cal_shift;
   logic [15:0] cal_fine, store_fine;
   logic        level_we, band_we, cal_we, gain_clear, stepup_we, stepdn_we, store;
@@ -48,7 +48,7 @@ module coqtile_logic
   logic [7:0]  shifts, shifts_new;
   logic        search_go, found, search_failed, trim_entry, trim_go, trim_failed, trim_retry;
   logic        step_begin, walk_done, first_load, startup_done, do_load, lc_request;
-  logic        bypass_now, bypass_end, loop_run, exempt, allow_narrow, quiet, settling;
+  logic        bypass_now, bypass_end, loop_run, exempt, allow_narrow, quiet, settling, unlock;
   logic        gate;
   logic [15:0] count;
   logic signed [IW-1:0] found_value, trim_value, i_new, i_load, off_new;
@@ -60,7 +60,7 @@ module coqtile_logic
   logic signed [IW-1:0] integ;
   logic              ld_restart, ld_clear, settled, lol, locking;
   logic              drift_step, drift_up, track_up, track_dn, dith_on, clear_t;
-  logic [15:0]       g_now, r_inv;
+  logic [15:0]       g_now, r_inv, r_next;
 
   // requests to the eoc side
   logic              send, entry, rearm_t, ev_free, x_idle, x_busy, fresh;
@@ -100,12 +100,11 @@ module coqtile_logic
     .restore(restore), .track(track), .fstep(fstep), .lv(lv), .level_we(level_we),
     .level_new(level_new), .band_we(band_we), .band_new(s_band), .cal_we(cal_we),
     .shift_new(cal_shift), .fine_new(cal_fine), .gain_we(trim_gain_we || track_gain_we),
-    .gain_new(div_q), .gain_clear(gain_clear), .stepup_we(stepup_we), .stepdn_we(stepdn_we),
+    .gain_new(div_q), .fresh_start(gain_clear), .stepup_we(stepup_we), .stepdn_we(stepdn_we),
     .step_new(step_new), .store(store), .store_fine(store_fine), .store_band(run_band),
-    .store_drift(acc_live), .ln(ln_eff), .lband_lv(lband_lv), .lfine_lv(lfine_lv),
-    .lshift_lv(lshift_lv), .lgain_lv(lgain_lv), .lstepup_lv(lstepup_lv),
-    .lstepdn_lv(lstepdn_lv), .lband_ln(lband_ln), .lfine_ln(lfine_ln), .lshift_ln(lshift_ln),
-    .lstepup_ln(lstepup_ln), .lstepdn_ln(lstepdn_ln), .ldrift_ln(ldrift_ln), .fail(fail),
+    .store_drift(acc_live), .ln(ln_eff), .sel_band(sel_band), .sel_fine(sel_fine),
+    .sel_shift(sel_shift), .sel_gain(sel_gain), .sel_stepup(sel_stepup),
+    .sel_stepdn(sel_stepdn), .sel_drift(sel_drift), .gain_set(gain_set), .fail(fail),
     .lol(lol), .lock(lock), .busy(busy), .cal_fail(cal_fail), .wide(wide),
     .acc_live(acc_live), .g_now(g_now), .r_inv(r_inv), .shifts(shifts), .state(state)
   );
@@ -113,8 +112,8 @@ module coqtile_logic
   sequencer u_seq (
     .clk(clk), .rst_n(rst_clk_n), .en(en), .hold(hold), .bypass(bypass), .restore(restore),
     .req_level(req_level), .lock(lock), .locking(locking), .settled(settled), .fresh(fresh), .acc_current(acc_current),
-    .ev_free(ev_free), .integ(integ), .acc_live(acc_live), .lband_lv(lband_lv),
-    .lshift_lv(lshift_lv), .lgain_lv(lgain_lv), .ldrift_ln(ldrift_ln),
+    .ev_free(ev_free), .integ(integ), .acc_live(acc_live), .lband_lv(sel_band),
+    .lshift_lv(sel_shift), .gain_set(gain_set), .ldrift_ln(sel_drift),
     .search_go(search_go), .search_next(search_next), .found(found),
     .search_failed(search_failed), .s_band(s_band), .trim_entry(trim_entry),
     .trim_go(trim_go), .trim_next(trim_next), .trim_failed(trim_failed),
@@ -122,7 +121,7 @@ module coqtile_logic
     .track_up(track_up), .track_dn(track_dn), .b_new(b_new), .shifts_new(shifts_new),
     .walk_done(walk_done), .state(state), .lv(lv), .ln_eff(ln_eff), .run_p(run_p),
     .run_band(run_band), .shifts(shifts), .fail(fail), .ld_restart(ld_restart),
-    .ld_clear(ld_clear), .settling(settling), .quiet(quiet), .first_load(first_load),
+    .ld_clear(ld_clear), .unlock(unlock), .settling(settling), .quiet(quiet), .first_load(first_load),
     .startup_done(startup_done), .loop_run(loop_run), .exempt(exempt),
     .allow_narrow(allow_narrow), .lc_request(lc_request), .do_load(do_load),
     .bypass_now(bypass_now), .bypass_end(bypass_end), .load_acc(load_acc),
@@ -142,7 +141,7 @@ module coqtile_logic
   gain_trim u_trim (
     .clk(clk), .rst_n(rst_clk_n), .state(state), .restart(found), .lock(lock), .fresh(fresh),
     .loading(ld_restart || ld_clear), .integ(integ), .sat(sat), .code(code),
-    .x_moving(!x_idle), .div_ready(div_ready), .div_q(div_q), .div_start(trim_div),
+    .x_moving(!x_idle), .div_ready(div_ready), .div_q(div_q), .pair(pair), .div_start(trim_div),
     .div_num(trim_num), .div_den(trim_den), .entry(trim_entry), .go(trim_go),
     .next(trim_next), .failed(trim_failed), .retry(trim_retry), .value(trim_value),
     .trim_fine(trim_fine), .gain_we(trim_gain_we), .cal_we(cal_we), .shift_new(cal_shift),
@@ -154,9 +153,9 @@ module coqtile_logic
     .load(do_load), .track(track), .lock(lock), .wide(wide), .settling(settling),
     .loop_run(loop_run), .restart(ld_restart), .fresh(fresh), .snap_done(snap_done),
     .snap_clear_seen(snap_clear_seen), .snap_sum_e(snap_sum_e), .snap_sum_u(snap_sum_u),
-    .lgain_lv(lgain_lv), .lshift_lv(lshift_lv), .shifts(shifts), .div_ready(div_ready),
+    .lgain_lv(sel_gain), .pair(pair), .shifts(shifts), .div_ready(div_ready),
     .div_q(div_q), .div_start(track_div), .div_num(track_num), .div_den(track_den),
-    .dith_on(dith_on), .clear_t(clear_t), .g_now(g_now), .r_inv(r_inv),
+    .dith_on(dith_on), .clear_t(clear_t), .g_now(g_now), .r_inv(r_inv), .r_next(r_next),
     .gain_we(track_gain_we), .step_up(track_up), .step_dn(track_dn)
   );
 
@@ -164,7 +163,7 @@ module coqtile_logic
     .clk(clk), .rst_n(rst_clk_n), .startup_done(startup_done), .in_run(state == S_RUN),
     .watch(loop_run && !settling), .lock(lock), .sat(sat), .lead(lead_r), .fresh(fresh),
     .blocked(lc_request || !ev_free), .integ(integ), .lv(lv), .run_band(run_band),
-    .lfine_lv(lfine_lv), .lstepup_lv(lstepup_lv), .lstepdn_lv(lstepdn_lv),
+    .lfine_lv(sel_fine), .lstepup_lv(sel_stepup), .lstepdn_lv(sel_stepdn),
     .bypass_now(bypass_now), .load(do_load), .load_i(i_new), .load_off(off_new),
     .load_acc(load_acc), .step(drift_step), .up(drift_up), .acc_live(acc_live),
     .acc_current(acc_current)
@@ -172,12 +171,15 @@ module coqtile_logic
 
   level_load u_load (
     .clk(clk), .rst_n(rst_clk_n), .state(state), .first_load(first_load),
-    .leaving(lc_request), .ln(ln_eff), .lband_ln(lband_ln), .lfine_ln(lfine_ln),
-    .lshift_ln(lshift_ln), .lstepup_ln(lstepup_ln), .lstepdn_ln(lstepdn_ln),
-    .ldrift_ln(ldrift_ln), .acc_live(acc_live), .r_inv(r_inv), .i_new(i_new),
+    .leaving(lc_request), .ln(ln_eff), .lband_ln(sel_band), .lfine_ln(sel_fine),
+    .lshift_ln(sel_shift), .lstepup_ln(sel_stepup), .lstepdn_ln(sel_stepdn),
+    .ldrift_ln(sel_drift), .acc_live(acc_live), .r_inv(r_inv), .pair(pair), .i_new(i_new),
     .i_load(i_load), .off_new(off_new), .b_new(b_new), .shifts_new(shifts_new),
     .walk_done(walk_done)
   );
+
+  ladder u_ladder (.state(state), .div_q(div_q), .shift(sel_shift), .r_next(r_next),
+                   .r_inv(r_inv), .pair(pair));
 
   shared_divide u_div (
     .clk(clk), .rst_n(rst_clk_n), .trim_start(trim_div), .trim_num(trim_num),
@@ -189,12 +191,12 @@ module coqtile_logic
   request u_req (
     .clk(clk), .rst_n(rst_clk_n), .state(state), .hold(hold), .bypass(bypass), .lv(lv),
     .run_p(run_p), .run_band(run_band), .s_band(s_band), .s_fine(s_fine),
-    .trim_fine(trim_fine), .lband_lv(lband_lv), .lfine_lv(lfine_lv), .shifts(shifts),
+    .trim_fine(trim_fine), .lband_lv(sel_band), .lfine_lv(sel_fine), .shifts(shifts),
     .wide(wide), .fstep_arm(fstep && !quiet), .dither(dith_on), .track_clear(clear_t),
     .rearm(ld_restart || lol), .found(found), .found_value(found_value),
     .trim_retry(trim_retry), .trim_value(trim_value), .bypass_end(bypass_end),
-    .drift_step(drift_step), .drift_up(drift_up), .lstepup_lv(lstepup_lv),
-    .lstepdn_lv(lstepdn_lv), .do_load(do_load), .first_load(first_load), .ln_eff(ln_eff),
+    .drift_step(drift_step), .drift_up(drift_up), .lstepup_lv(sel_stepup),
+    .lstepdn_lv(sel_stepdn), .do_load(do_load), .first_load(first_load), .ln_eff(ln_eff),
     .b_new(b_new), .i_load(i_load), .ev_free(ev_free), .x_busy(x_busy), .x_mode(x_mode),
     .x_p(x_p), .x_band(x_band), .x_fine(x_fine), .x_shifts(x_shifts), .x_wide(x_wide),
     .x_fstep_arm(x_fstep_arm), .x_dither(x_dither), .x_rearm(x_rearm),
@@ -232,7 +234,7 @@ module coqtile_logic
 
   lock_detect u_lock (
     .clk(clk), .rst_n(rst_clk_n), .valid(loop_run), .e2(e2), .sat(sat), .exempt(exempt),
-    .restart(ld_restart), .allow_narrow(allow_narrow), .clear_lock(ld_clear), .wide(wide),
+    .restart(ld_restart), .allow_narrow(allow_narrow), .clear_lock(unlock), .wide(wide),
     .settled(settled), .locked(lock), .locking(locking), .lol(lol)
   );
 endmodule

@@ -32,7 +32,7 @@ module drift
   logic signed [15:0]   acc_base;
   logic [3:0]           dwell;
   logic                 out_high, out_low, window, armed, pending, cancel, start, busy, done;
-  logic                 clean;
+  logic                 clean, gclk;
   logic signed [31:0]   moved15;
 
   assign out_high = (integ >>> FRAC) > IW'(DRIFT_HIGH) && run_band != 5'd31;
@@ -65,9 +65,6 @@ module drift
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       acc_live    <= '0;
-      acc_base    <= '0;
-      i_base      <= '0;
-      band_offset <= '0;
       dwell       <= '0;
       pending     <= 1'b0;
       clean       <= 1'b0;
@@ -90,8 +87,19 @@ module drift
         if (out_high || out_low) dwell <= dwell + 4'd1;
         else                     dwell <= '0;
       end
+      if (step || load) dwell <= '0;
+    end
+
+  // the base of the product, clocked only on a band step, a bypass or a load
+  clock_gate u_gate (.clk(clk), .en(step || bypass_now || load || !rst_n), .gclk(gclk));
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      acc_base    <= '0;
+      i_base      <= '0;
+      band_offset <= '0;
+    end else begin
       if (step) begin
-        dwell <= '0;
         if (out_high) band_offset <= band_offset + ($signed(IW'(lstepup_lv)) <<< FRAC);
         else          band_offset <= band_offset - ($signed(IW'(lstepdn_lv)) <<< FRAC);
       end
@@ -106,7 +114,6 @@ module drift
         i_base      <= load_i;
         band_offset <= load_off;
         acc_base    <= load_acc;
-        dwell       <= '0;
       end
     end
 endmodule

@@ -15,6 +15,7 @@ module gain_trim
   input  logic        x_moving,     // codes or a load still on their way to the DCO
   input  logic        div_ready,
   input  logic [15:0] div_q,
+  input  logic [7:0]  pair,         // the ladder's pair for div_q
   output logic        div_start,
   output logic [31:0] div_num,
   output logic [23:0] div_den,
@@ -41,6 +42,7 @@ module gain_trim
   logic signed [EW-1:0] i_locked;
   logic [10:0] sum_t;
   logic [12:0] den;
+  logic        gclk, active;
 
   function automatic logic [8:0] fine_add(input logic [8:0] f, input int d);
     int x;
@@ -113,9 +115,14 @@ module gain_trim
     endcase
   end
   assign step_begin = cal_we;
-  assign shift_new  = shifts_for(div_q);
+  assign shift_new  = pair;
 
-  always_ff @(posedge clk or negedge rst_n)
+  // clocked while it locks and trims, and to reset its step for a new level
+  always_comb active = state == S_LOCK || state == S_TRIM || restart;
+
+  clock_gate u_gate (.clk(clk), .en(active || !rst_n), .gclk(gclk));
+
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       trim_d       <= 4'd1;
       trim_dir     <= 1'b0;

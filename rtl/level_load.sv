@@ -19,6 +19,7 @@ module level_load
   input  logic signed [15:0] ldrift_ln,
   input  logic signed [15:0] acc_live,
   input  logic [15:0] r_inv,
+  input  logic [7:0]  pair,          // the ladder's pair for the level to load
   output logic signed [IW-1:0] i_new,
   output logic signed [IW-1:0] i_load,   // i_new clamped, less the band offset
   output logic signed [IW-1:0] off_new,
@@ -57,7 +58,7 @@ module level_load
       off_new = -($signed(IW'(lstepdn_ln)) <<< FRAC);
     end
     i_load     = clamp_i(i_new - off_new);
-    shifts_new = (r_inv == 16'd4096) ? lshift_ln : shifts_for(alpha_times(lshift_ln, r_inv));
+    shifts_new = (r_inv == 16'd4096) ? lshift_ln : pair;
   end
 
   assign walk_at   = (walk_i - walk_off) >>> FRAC;

@@ -37,7 +37,7 @@ module search
   logic [4:0]  b_acc;
   logic [8:0]  f_acc, f_best;
   logic [15:0] c_lo, ca, cb, cc, cd, ce, cf;
-  logic        below, fine_end;
+  logic        below, fine_end, active, gclk;
 
   // the count against its own length: not above means the DCO is not fast
   assign below    = count <= 16'(state == S_FINE ? FINE_CYCLES : BAND_CYCLES);
@@ -98,7 +98,15 @@ module search
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n)
+  // clocked through the start-up's counted states only, and to close the gate on a disable
+  always_comb
+    active = state == S_IDLE || state == S_BIAS || state == S_BAND || state == S_BAND_PICK
+             || state == S_FINE || state == S_STEP || state == S_STEP_UP || state == S_STEP_DN
+             || state == S_NEXT || step_begin || !en;
+
+  clock_gate u_gate (.clk(clk), .en(active || !rst_n), .gclk(gclk));
+
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       cph    <= C_SET;
       timer  <= '0;

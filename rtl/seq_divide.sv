@@ -14,11 +14,14 @@ module seq_divide (
   logic [23:0] r;
   logic [24:0] r_shift;
   logic [5:0]  k;
+  logic        gclk;
+
+  clock_gate u_gate (.clk(clk), .en(start || k != 6'd0 || !rst_n), .gclk(gclk));
 
   assign r_shift  = {r, q[31]};
   assign quotient = (q[31:16] != 16'd0) ? 16'hffff : q[15:0];
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       q    <= '0;
       r    <= '0;

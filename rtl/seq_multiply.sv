@@ -19,12 +19,15 @@ module seq_multiply #(
   logic [BW-1:0]        low;
   logic signed [AW+1:0] sum;
   logic [$clog2(BW+1)-1:0] k;
+  logic                 gclk;
+
+  clock_gate u_gate (.clk(clk), .en(start || k != '0 || done || !rst_n), .gclk(gclk));
 
   assign sum     = (AW+2)'(high) + (low[0] ? (AW+2)'(a_r) : '0);
   assign product = {high, low};
   assign busy    = k != '0;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       a_r  <= '0;
       high <= '0;

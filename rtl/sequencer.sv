@@ -21,7 +21,7 @@ module sequencer
   // the running level's registers, and the drift stored with the level to load
   input  logic [4:0]  lband_lv,
   input  logic [7:0]  lshift_lv,
-  input  logic [15:0] lgain_lv,
+  input  logic        gain_set,
   input  logic signed [15:0] ldrift_ln,
 
   // searches, trim, drift, tracking and the level load
@@ -52,6 +52,7 @@ module sequencer
   output logic [7:0]  fail,
   output logic        ld_restart,
   output logic        ld_clear,
+  output logic        unlock,        // lock cleared at this edge
   output logic        settling,
   output logic        quiet,
   output logic        first_load,
@@ -94,13 +95,16 @@ module sequencer
   assign ln_eff       = (state == S_IDLE) ? req_level : ln;
   assign loop_run     = (state == S_LOCK) || (state == S_RUN && !hold && !bypass);
   assign exempt       = settling || state != S_RUN;
-  assign allow_narrow = lgain_lv != 16'd0 || restore;
+  assign allow_narrow = gain_set || restore;
   assign busy         = !(state == S_IDLE || state == S_RUN || state == S_FAIL) || changing;
   assign cal_fail     = fail[lv];
   assign bypass_now   = state == S_RUN && bypass;
   assign bypass_end   = state == S_RUN && bypass_prev && !bypass && !hold;
   assign load_acc     = first_load ? ldrift_ln : acc_live;
   assign gain_clear   = state == S_IDLE && en && !restore;
+
+  // lock is left to the detector once the loop stops, holds or opens
+  assign unlock = ld_clear || !en || state == S_RUN && (hold || bypass);
   assign level_we     = state == S_NEXT && lv == 3'd7 && fail != 8'hff;
   assign level_new    = good_level(req_level, fail);
 

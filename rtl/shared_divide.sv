@@ -18,14 +18,21 @@ module shared_divide (
   logic        start, done;
   logic [31:0] num;
   logic [23:0] den;
+  logic        any_start, gclk;
+
+  assign any_start = trim_start || search_start || track_start;
 
   always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) start <= 1'b0;
+    else        start <= any_start;
+
+  clock_gate u_gate (.clk(clk), .en(any_start || !rst_n), .gclk(gclk));
+
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
-      start <= 1'b0;
-      num   <= '0;
-      den   <= '0;
+      num <= '0;
+      den <= '0;
     end else begin
-      start <= trim_start || search_start || track_start;
       if (trim_start) begin
         num <= trim_num;
         den <= trim_den;

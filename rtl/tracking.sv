@@ -19,7 +19,7 @@ module tracking
   input  logic signed [23:0] snap_sum_e,
   input  logic signed [23:0] snap_sum_u,
   input  logic [15:0] lgain_lv,
-  input  logic [7:0]  lshift_lv,
+  input  logic [7:0]  pair,           // the ladder's pair for alpha_trim x r_next
   input  logic [7:0]  shifts,         // the running level's
   input  logic        div_ready,
   input  logic [15:0] div_q,
@@ -31,23 +31,22 @@ module tracking
   output logic        clear_t,
   output logic [15:0] g_now,
   output logic [15:0] r_inv,
+  output logic [15:0] r_next,
   output logic        gain_we,
   output logic        step_up,
   output logic        step_dn
 );
   logic [1:0]  tph;
   logic [10:0] dith_wait;
-  logic [15:0] r_next, alpha_target, alpha_now;
-  logic [7:0]  target;
-  logic        ratio_ok, ratio_done;
+  logic [15:0] alpha_target, alpha_now;
+  logic        ratio_ok, ratio_done, gclk;
 
   // tracking ratio with hysteresis, and the running level's shifts it calls for
   always_comb begin
     r_next = r_inv;
     if (div_q > r_inv + (r_inv >> 3) || div_q + (r_inv >> 3) < r_inv) r_next = div_q;
   end
-  assign target       = shifts_for(alpha_times(lshift_lv, r_next));
-  assign alpha_target = alpha_of(target[3:0], target[7:4]);
+  assign alpha_target = alpha_of(pair[3:0], pair[7:4]);
   assign alpha_now    = alpha_of(shifts[3:0], shifts[7:4]);
 
   assign ratio_ok   = in_run && tph == 2'd2 && div_ready && div_q != 16'd0 && div_q != 16'hffff;
@@ -77,8 +76,6 @@ module tracking
       dith_on   <= 1'b0;
       dith_wait <= '0;
       clear_t   <= 1'b0;
-      g_now     <= '0;
-      r_inv     <= 16'd4096;
     end else begin
       if (in_run) begin
         if (leaving) dith_on <= 1'b0;
@@ -96,19 +93,25 @@ module tracking
             if (div_ready) begin
               clear_t <= !clear_t;
               tph     <= 2'd0;
-              if (ratio_ok) begin
-                g_now <= div_q;
-                if (lgain_lv != 16'd0) tph <= 2'd3;
-              end
+              if (ratio_ok && lgain_lv != 16'd0) tph <= 2'd3;
             end
           default:
             // the ratio scales every level's shifts; the running level's move a step
-            if (div_ready) begin
-              r_inv <= r_next;
-              tph   <= 2'd0;
-            end
+            if (div_ready) tph <= 2'd0;
         endcase
       end
       if (load) tph <= '0;
+    end
+
+  // the estimate and the ratio, clocked only when they are written
+  clock_gate u_gate (.clk(clk), .en(ratio_ok || ratio_done || !rst_n), .gclk(gclk));
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      g_now <= '0;
+      r_inv <= 16'd4096;
+    end else begin
+      if (ratio_ok)   g_now <= div_q;
+      if (ratio_done) r_inv <= r_next;
     end
 endmodule

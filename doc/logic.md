@@ -83,6 +83,17 @@ phase slow enough for two codes in range at 7 ps. The loop's G spans 0.1-0.24 at
 Before trim every level uses the shifts sized for the largest G (ff, level 0, G = 1.0):
 a1 = 3, a2 = 5, narrow alpha 0.156. Those shifts hold the loop in wide gear only.
 
+## Clocks
+
+Only the filter, the crossings, the code capture, the lock detector, the sequencer and the request
+word are clocked on every edge. Every other register sits behind a clock gate (rtl/clock_gate.sv,
+the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis): each field of each level register, the control
+fields, the searches and their counts, the trim, the serial
+divider and multiplier, the divider's operands, the drift product's base and the tracking
+estimate and ratio. A gate opens on the edge its registers are written, and in reset, so that a
+simulator that starts with rst_n already low still resets them. Its enable is formed while clk is
+low, so the register port must be driven between refb edges, as the benches do.
+
 ## Crossing
 
 The refb side sends the eoc side one word at a time (rtl/xfer.sv): an operation (a control word,
@@ -116,7 +127,10 @@ six cycles old.
 
 ## Start-up sequencer
 
-Writing CTRL.en = 1 (restore = 0) starts the sequencer. The state is readable in SEQ.
+Writing CTRL.en = 1 (restore = 0) starts the sequencer. The state is readable in SEQ. The start
+returns every level's LSHIFT to the pre-trim shifts, LSTEPUP and LSTEPDN to 256, LDRIFT and LGAIN
+to 0, so that a start never runs on what software wrote (design review L9). Only a restore start
+uses written values.
 
 | state | code | action | length (reference cycles) |
 |---|---|---|---|
@@ -250,6 +264,9 @@ ladder pair at once. A level restored without LGAIN adopts its first G_now as G_
 
 lock rises after 32 cycles in a row with c = 14..17. Four saturated cycles in a row while locked
 clear lock, set the sticky STATUS bit and put the loop in wide gear; it relocks without a search.
+Lock is also cleared on the refb after the one that takes a write clearing en or setting hold or
+bypass, and only the detector sets it again, once the loop runs and has been in range for 32
+cycles. The flag never reports a loop that is stopped, frozen or open.
 Loss of lock is not flagged during a level change, a band step, hold or bypass, nor after any of
 them until the loop has settled: in hold the frozen fraction walks the phase out of range, which
 is expected, and the loop restarts in wide gear when hold or bypass ends. Hold freezes the filter and holds the
@@ -270,7 +287,10 @@ fine and the integrator on the fourth, and acts first on the code of the fb that
 ## Registers
 
 The port is synchronous to clk: a write is taken at the refb edge with reg_we high, and
-reg_rdata follows reg_addr combinationally. Level registers are addressed by INDEX.
+reg_rdata follows reg_addr combinationally. Level registers are addressed by INDEX. A write of
+LSHIFT is refused (the register keeps its value) when the level's LGAIN is not 0 and the pair
+would give g = alpha G above 0.4 (alpha G > 1638 in Q12). The logic reads one level's registers
+at a time: the level to load in IDLE, WALK and LOAD, the running level otherwise.
 
 | addr | name | bits | field | reset | access |
 |---|---|---|---|---|---|

@@ -20,7 +20,7 @@ the table give.
 | | | [6] | restore | 0 | R/W | with en, start at CTRL.level from its stored registers, without bias wait, search or trim |
 | | | [7] | track | 1 | R/W | tracking trim of the loop gain while locked |
 | | | [8] | fstep | 1 | R/W | frequency step when the code enters its range after saturation |
-| 1 | STATUS | [0] | lock | 0 | RO | locked: 32 cycles in a row with the TDC code within 14..17 |
+| 1 | STATUS | [0] | lock | 0 | RO | locked: 32 cycles in a row with the TDC code within 14..17; cleared by clearing en or setting hold or bypass |
 | | | [1] | busy | 0 | RO | start-up or a level change under way |
 | | | [2] | cal_fail | 0 | RO | the running level is flagged |
 | | | [3] | lost | 0 | W1C | sticky loss of lock |
@@ -54,7 +54,9 @@ nearest good level. A write of CTRL with en set and a new level while the loop r
 change, and with en set while the logic is idle it starts the start-up (or a restore start, with
 restore set).
 
-Start-up clears LGAIN and STATUS[15:8] of every level. For each level it writes LBAND at the end of
+Start-up clears LGAIN and STATUS[15:8] of every level and returns LSHIFT, LSTEPUP, LSTEPDN and
+LDRIFT of every level to their reset values, so a start without restore never uses values software
+wrote. For each level it writes LBAND at the end of
 the fine search, then LGAIN, LSHIFT, LFINE (the locked integrator with its fraction) and LDRIFT at
 the end of the trim, and LSTEPUP and LSTEPDN when their counts give a step within range. A level at
 band 0 or 31 keeps the value it holds for the step it cannot measure. When the loop leaves a level
@@ -62,6 +64,10 @@ band 0 or 31 keeps the value it holds for the step it cannot measure. When the l
 band and DRIFT into LFINE, LBAND and LDRIFT. The tracking trim writes LGAIN of a level restored
 with LGAIN at 0 from its first estimate. LFINE of the running level therefore holds the value of
 its last store, not the live integrator.
+
+A write of LSHIFT is ignored when the level's LGAIN is not 0 and the pair would give a loop gain
+alpha x G above 0.4. STATUS.lock falls on the cycle after a write that clears en or sets hold or
+bypass and rises again only when the loop has run 32 cycles in range.
 
 The narrow gear is allowed only for a level whose LGAIN is not 0, or while CTRL.restore is set.
 Software that restores a level can write LBAND, LFINE, LSHIFT, LGAIN, LSTEPUP, LSTEPDN and LDRIFT
