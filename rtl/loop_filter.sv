@@ -64,7 +64,7 @@ module loop_filter
   // shows, which the synchronised sign learns two eoc later
   assign lead_eff = sat_prev ? lead_sync : q[31];
 
-  tdc_decode u_dec (.q(q), .lead(lead_eff), .sat(sat), .e2(e2), .code(code));
+  tdc_decode #(.SEARCH(1'b1)) u_dec (.q(q), .lead(lead_eff), .sat(sat), .e2(e2), .code(code));
 
   function automatic logic signed [IW-1:0] clamp_i(input logic signed [IW-1:0] x);
     if (x < 0)          clamp_i = '0;
@@ -80,62 +80,49 @@ module loop_filter
     else                    round_fine = r[8:0];
   endfunction
 
-  function automatic logic signed [IW-1:0] term(input logic signed [IW-1:0] x,
-                                                input logic [3:0] a, input logic [4:0] sh);
-    // if/else: a ?: with '0 would make the shift logical
-    if (a == SH_OFF) term = '0;
-    else             term = x >>> sh;
-  endfunction
-
   // frequency step at range entry, on the second code in range after a saturated one: the
   // integrator becomes the fine the DCO ran on between the two codes plus their slope divided by
   // G = 0.164 / alpha (6 alpha), and P acts on top, so fine = base + 8 Pn(e) with
   // base = fine_prev - 6 Pn(e_prev) from registers (Pn the narrow alpha times e). The next eoc
   // takes the 2 Pn(e) of P back out of the integrator.
   logic                 fstep_now, fstep_fix;
-  logic signed [IW-1:0] base, fix;
+  logic signed [IW-1:0] i_base, i_run, i_next;
+  logic [8:0]           fine_run;
+  logic                 dsq, sat_fast;
+  logic [5:0]           tap;
 
-  function automatic logic signed [IW-1:0] narrow(input logic signed [6:0] x, input int up,
-                                                  input logic [3:0] b1, input logic [3:0] b2);
-    logic signed [IW-1:0] x_fx;
-    x_fx   = (IW'(x) <<< FRAC) <<< up;
-    narrow = term(x_fx, b1, {1'b0, b1} + 5'd1) + term(x_fx, b2, {1'b0, b2} + 5'd1);
+  function automatic logic maj(input logic a, input logic b, input logic c);
+    return (a & b) | (a & c) | (b & c);
   endfunction
 
-  always_comb begin
-    base = ($signed(IW'({1'b0, fine_prev})) <<< FRAC) - narrow(e2_prev, 2, a1, a2)
-           - narrow(e2_prev, 1, a1, a2);
-    fix  = narrow(e2_r, 1, a1, a2);
-  end
+  // the decode's saturation read from its five search taps and the top one, so the step's
+  // select does not wait for the search
+  assign tap = {q[30] & q[31], maj(q[14], q[15], q[16]), maj(q[6], q[7], q[8]),
+                maj(q[2], q[3], q[4]), maj(q[0], q[1], q[2]), q[0] | q[1]};
+  assign sat_fast  = tap[5] || !(|tap[4:0]);
+  assign fstep_now = fstep_arm && wide && !fstep_done && mode == M_RUN && !sat_fast
+                     && !sat_hist[0] && sat_hist[1];
 
-  // proportional and integral terms on 2e: narrow P a + 1, wide P a, narrow I a + 7, wide I a + 4
-  logic signed [IW-1:0] e_fx, p_fx, b_fx, i_now, i_next, fine_sum, dith_fx;
-  logic [4:0]           sp1, sp2, si1, si2;
-  logic                 dsq;
-
-  assign fstep_now = fstep_arm && wide && !fstep_done && mode == M_RUN && !sat && !sat_hist[0]
-                     && sat_hist[1];
-
-  always_comb begin
-    e_fx = fstep_now ? (IW'(e2) <<< (FRAC + 3)) : (IW'(e2) <<< FRAC);
-    sp1  = wide && !fstep_now ? {1'b0, a1} : {1'b0, a1} + 5'd1;
-    sp2  = wide && !fstep_now ? {1'b0, a2} : {1'b0, a2} + 5'd1;
-    si1  = wide ? {1'b0, a1} + 5'd4 : {1'b0, a1} + 5'd7;
-    si2  = wide ? {1'b0, a2} + 5'd4 : {1'b0, a2} + 5'd7;
-    p_fx = term(e_fx, a1, sp1) + term(e_fx, a2, sp2);
-    b_fx = term(IW'(e2) <<< FRAC, a1, si1) + term(IW'(e2) <<< FRAC, a2, si2);
-    i_now    = fstep_now ? base : fstep_fix ? IW'(integ) - fix : IW'(integ);
-    i_next   = fstep_now ? clamp_i(base + p_fx) : clamp_i(i_now + b_fx);
-    dith_fx  = !dither_on ? '0 : dsq ? (IW'(1) <<< FRAC) : -(IW'(1) <<< FRAC);
-    fine_sum = i_now + p_fx + dith_fx;
-  end
+  filter_sum u_sum (
+    .e2(e2), .fstep_now(fstep_now), .e2_prev(e2_prev), .fine_prev(fine_prev), .integ(integ),
+    .fstep_fix(fstep_fix), .a1(a1), .a2(a2), .wide(wide), .dither_on(dither_on), .dsq(dsq),
+    .i_base(i_base), .i_run(i_run), .i_next(i_next), .fine_run(fine_run)
+  );
 
   // a load's band and integrator follow its p by P_LEAD = 1 eoc
   logic                 load_next, load_entry;
   logic [4:0]           load_band;
-  logic signed [IW-1:0] load_value, step_value;
+  logic signed [IW-1:0] load_value, step_base, step_run;
+  logic signed [EW-1:0] step_value;
+  logic [8:0]           step_fine;
 
-  assign step_value = clamp_i(i_now + x_value);
+  // a band step adds to the integrator the loop would read: both are formed before the code
+  always_comb begin
+    step_base  = clamp_i(i_base + x_value);
+    step_run   = clamp_i(i_run + x_value);
+    step_value = EW'(fstep_now ? step_base : step_run);
+    step_fine  = fstep_now ? round_fine(step_base) : round_fine(step_run);
+  end
 
   // tracking: the code's first difference against the dither applied DITHER_LAG eoc before it
   logic [DITHER_LAG:0]  d_hist, on_hist;
@@ -209,8 +196,8 @@ module loop_filter
         load_value <= clamp_i(x_value);
       end else if (apply && x_op == OP_STEP) begin
         band  <= x_band;
-        integ <= EW'(step_value);
-        fine  <= round_fine(step_value);
+        integ <= step_value;
+        fine  <= step_fine;
       end else if (apply && x_mode == M_OPEN) begin
         p    <= x_p;
         band <= x_band;
@@ -223,7 +210,7 @@ module loop_filter
         sat_hist <= {1'b0, load_entry};
       end else if (mode == M_RUN && !(apply && x_mode != M_RUN)) begin
         integ    <= EW'(i_next);
-        fine     <= round_fine(fine_sum);
+        fine     <= fine_run;
         sat_hist <= {sat_hist[0], sat};
         if (fstep_now) begin
           fstep_done <= 1'b1;

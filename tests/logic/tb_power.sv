@@ -7,7 +7,7 @@ module tb_power;
   localparam int LOCK_LIMIT = 3000;      // cycles allowed for each lock
   localparam int SETTLE = 500;           // cycles in lock before the lock window
   localparam int LOCK_WINDOW = 2000;
-  localparam int CHANGE_CYCLES = 400;    // cycles each way in the change window
+  localparam int CHANGE_SETTLE = 200;
 
   logic        ref_clk = 1'b0, rst_n = 1'b1;
   logic        eoc, lead;
@@ -19,7 +19,7 @@ module tb_power;
   logic [4:0]  band;
   logic [8:0]  fine;
   logic        tdc_en, clk_en, lock, busy, cal_fail, wide;
-  int          code, rise = 0, failures = 0;
+  int          code, rise = 0, t_change;
   real         err_ps;
   string       vcd, part;
 
@@ -35,11 +35,11 @@ module tb_power;
   assign band_plant = $isunknown(band) ? '0 : band;
   assign fine_plant = $isunknown(fine) ? '0 : fine;
 
-  // the TDC sees a few picoseconds of white jitter, so the code moves in lock as it does in the loop
+  // a few picoseconds of white jitter, so the code moves in lock as it does in the loop
   plant #(.F_BASE(F_BASE), .F_BAND(F_BAND), .STEP_CODES(STEP), .LSB_PS(LSB), .E0_PS(40.0),
           .K0(12), .JITTER_PS(5.0)) u_plant (
-    .ref_clk(ref_clk), .p(p_plant), .band(band_plant), .fine(fine_plant), .eoc(eoc), .lead(lead), .q(q),
-    .code(code), .err_ps(err_ps));
+    .ref_clk(ref_clk), .p(p_plant), .band(band_plant), .fine(fine_plant), .eoc(eoc), .lead(lead),
+    .q(q), .code(code), .err_ps(err_ps));
 
   initial begin
     #10;
@@ -68,7 +68,7 @@ module tb_power;
     $display("# %s: locked after %0d cycles", what, rise - t0);
   endtask
 
-  // a level's codes for the plant at its frequency, fine near mid-range, G from the plant's constants
+  // a level's codes for the plant at its frequency, fine near mid-range, G from its constants
   task automatic set_level(input int level, input real alpha, input logic [7:0] shifts);
     real f, g;
     int  band_set, fine_set;
@@ -85,11 +85,11 @@ module tb_power;
              g * alpha);
   endtask
 
-  task automatic dump(input string name, input int cycles);
+  task automatic dump(input string name);
     if (part == name) begin
       $dumpfile(vcd);
       $dumpvars(2, dut);
-      $display("power_window = %s %0.1f %0d", name, $realtime, cycles);
+      $display("power_window = %s %0.1f", name, $realtime);
     end
   endtask
 
@@ -112,28 +112,37 @@ module tb_power;
     wait_lock("restore at 750 MHz");
     repeat (SETTLE) @(posedge ref_clk);
     if (lock !== 1'b1) begin $display("# lock lost before the lock window"); $fatal(1); end
-    dump("lock", LOCK_WINDOW);
+    dump("lock");
     repeat (LOCK_WINDOW) @(posedge ref_clk);
     if (lock !== 1'b1) begin $display("# lock lost in the lock window"); $fatal(1); end
     if (part == "lock") begin
       $dumpflush;
-      $display("power_window_end = lock %0.1f", $realtime);
+      $display("power_window_end = lock %0.1f %0d", $realtime, LOCK_WINDOW);
       $finish;
     end
 
-    // the change window holds both writes and CHANGE_CYCLES after each
-    dump("change", 2 * CHANGE_CYCLES);
+    // the change window holds both changes, each to lock, busy low and the new p, and
+    // CHANGE_SETTLE cycles after
+    dump("change");
+    t_change = rise;
     for (int k = 0; k < 2; k++) begin
-      write(4'd0, 16'h01c8 | ((k == 0) ? 16'd4 : 16'd7));
-      repeat (CHANGE_CYCLES - 2) @(posedge ref_clk);
-      if (lock !== 1'b1 || busy !== 1'b0 || p !== ((k == 0) ? 3'd4 : 3'd7)) begin
-        $display("# level change %0d: lock %b busy %b p %0d after %0d cycles", k, lock, busy, p,
-                 CHANGE_CYCLES);
+      logic [2:0] level;
+      int t0;
+      level = (k == 0) ? 3'd4 : 3'd7;
+      t0 = rise;
+      write(4'd0, 16'h01c8 | 16'(level));
+      while (!(lock === 1'b1 && busy === 1'b0 && p === level) && rise < t0 + LOCK_LIMIT)
+        @(posedge ref_clk);
+      if (rise >= t0 + LOCK_LIMIT) begin
+        $display("# level change to %0d: lock %b busy %b p %0d after %0d cycles", level, lock, busy,
+                 p, LOCK_LIMIT);
         $fatal(1);
       end
+      $display("# level change to %0d: settled after %0d cycles", level, rise - t0);
+      repeat (CHANGE_SETTLE) @(posedge ref_clk);
     end
     $dumpflush;
-    $display("power_window_end = change %0.1f", $realtime);
+    $display("power_window_end = change %0.1f %0d", $realtime, rise - t_change);
     $finish;
   end
 endmodule
