@@ -60,6 +60,7 @@ package coqtile_pkg;
   localparam int TRIM_CODES    = 10;
   localparam int TRIM_MAX      = 24;
   localparam int TRIM_D_MAX    = 8;
+  localparam int TRIM_PAIRS    = 4;
 
   // tracking trim: square wave half period and correlation block, reference cycles
   localparam int TRACK_HALF    = 1;

@@ -36,13 +36,17 @@ module gain_trim
   logic [3:0]  trim_d;
   logic        trim_dir, trim_started, reached, give_up;
   logic [5:0]  trim_c;
-  logic [7:0]  trim_t, trim_up;
-  logic [9:0]  trim_m;           // trim_up (trim_t + 1), kept by adding
+  logic [7:0]  trim_t;
   logic [8:0]  trim_f;
   logic signed [EW-1:0] i_locked;
-  logic [10:0] sum_t;
-  logic [12:0] den;
-  logic        gclk, active;
+  // TRIM_PAIRS pairs of runs: the times summed each way, and their product kept by adding the
+  // other way's sum at every counted cycle
+  logic [1:0]  pairs;
+  logic [7:0]  sum_up, sum_dn, other, run_t;
+  logic [15:0] prod, prod_end;
+  logic [8:0]  sum_t;
+  logic [18:0] den;
+  logic        gclk, active, more;
 
   function automatic logic [8:0] fine_add(input logic [8:0] f, input int d);
     int x;
@@ -65,28 +69,34 @@ module gain_trim
   assign failed  = give_up && trim_d == 4'(TRIM_D_MAX);
   assign retry   = give_up && trim_d != 4'(TRIM_D_MAX);
 
-  // G = 5 (1/Tu + 1/Td) / D, Q12, with D a power of two
-  assign sum_t = 11'(trim_up) + 11'(trim_t) + 11'd1;
+  // the DCO's flicker moves the phase by codes over a run, so the rates are read over four
+  // pairs: G = 5 (4/sum_up + 4/sum_dn) / D = 20 (sum_up + sum_dn) / (D sum_up sum_dn), Q12,
+  // with D a power of two
+  assign more     = pairs != 2'(TRIM_PAIRS - 1);
+  assign run_t    = trim_t + 8'd1;
+  assign other    = trim_dir ? sum_up : sum_dn;
+  assign prod_end = prod + 16'(other);
+  assign sum_t    = 9'(sum_up) + 9'(sum_dn) + 9'(run_t);
   always_comb
     case (trim_d)
-      4'd8:    den = {trim_m, 3'd0};
-      4'd4:    den = {1'b0, trim_m, 2'd0};
-      4'd2:    den = {2'd0, trim_m, 1'd0};
-      default: den = {3'd0, trim_m};
+      4'd8:    den = {prod_end, 3'd0};
+      4'd4:    den = {1'b0, prod_end, 2'd0};
+      4'd2:    den = {2'd0, prod_end, 1'd0};
+      default: den = {3'd0, prod_end};
     endcase
 
   always_comb begin
     go        = 1'b0;
     next      = state;
     div_start = 1'b0;
-    div_num   = (32'(sum_t) << 14) + (32'(sum_t) << 12);
+    div_num   = (32'(sum_t) << 16) + (32'(sum_t) << 14);
     div_den   = 24'(den);
     gain_we   = 1'b0;
     cal_we    = 1'b0;
     case (state)
       S_LOCK: if (entry) begin go = 1'b1; next = S_TRIM; end
       S_TRIM: begin
-        if (reached && trim_dir) begin
+        if (reached && trim_dir && !more) begin
           div_start = 1'b1;
           go        = 1'b1;
           next      = S_TRIM_G;
@@ -129,8 +139,10 @@ module gain_trim
       trim_started <= 1'b0;
       trim_c       <= '0;
       trim_t       <= '0;
-      trim_up      <= '0;
-      trim_m       <= '0;
+      pairs        <= '0;
+      sum_up       <= '0;
+      sum_dn       <= '0;
+      prod         <= '0;
       trim_f       <= '0;
       i_locked     <= '0;
     end else begin
@@ -143,29 +155,33 @@ module gain_trim
         trim_started <= 1'b0;
         trim_c       <= code;
         trim_t       <= '0;
-        trim_m       <= 10'(trim_up);
+        pairs        <= '0;
+        sum_up       <= '0;
+        sum_dn       <= '0;
+        prod         <= '0;
       end
 
       // loop open, fine at its locked value +D, then -D, 10 codes timed each way
       if (state == S_TRIM) begin
         trim_t <= trim_t + 8'd1;
-        trim_m <= trim_m + 10'(trim_up);
+        if (trim_started) prod <= prod_end;
         // a run's first change counts only once its fine is on the DCO
         if (!trim_started && x_moving) begin
           trim_c <= code;
           trim_t <= '0;
-          trim_m <= 10'(trim_up);
         end else if (!trim_started) begin
           if (!sat && (trim_dir ? code > trim_c : code < trim_c)) begin
             trim_started <= 1'b1;
             trim_c       <= code;
             trim_t       <= '0;
-            trim_m       <= 10'(trim_up);
           end
-        end else if (reached && !trim_dir) begin
-          trim_up      <= trim_t + 8'd1;
-          trim_m       <= 10'(trim_t + 8'd1);
-          trim_dir     <= 1'b1;
+        end else if (reached) begin
+          // the next run starts from where this one left the code
+          if (trim_dir) begin
+            sum_dn <= sum_dn + run_t;
+            pairs  <= pairs + 2'd1;
+          end else sum_up <= sum_up + run_t;
+          trim_dir     <= !trim_dir;
           trim_started <= 1'b0;
           trim_c       <= code;
           trim_t       <= '0;

@@ -26,3 +26,26 @@ changed logic, `coqtile_model --rows`):
 Peaking, level changes, band steps and the warm-and-cold trims stay met; the start-up time is
 unchanged. The spread of g is still wider than the 0.13-0.17 the shift ladder allows, and the
 systematic excess (most levels above 0.15) is not traced yet.
+
+## Second attempt: four pairs of runs
+
+**Seen.** The clean-clone CI run of 688e1ae (logic on eoc) failed bw_hot_min at ff: 0.497 MHz
+against 1. After the cold start and the ramp to 125 C, the 600 MHz level ran at shifts 3/15 and
+g = 0.12, and the tracking trim stepped its shifts three times during the transfer measurement.
+That level's start-up trim had read G = 0.805 on the -40 C tables where the plant's G is 0.533
+(the same start with the DCO's noise paused read 0.536). The previous logic drew a different
+noise sequence and read 0.456 there; its trims on the same tables were off by up to 27 %.
+
+**Cause.** One pair of runs of 10 codes each way is still exposed to the DCO's flicker, even with
+the runs held under 24 cycles.
+
+**Fix.** The trim times four pairs back to back, each run starting where the last one left the
+code, and takes G from the summed times each way, 20 (Su + Sd) / (D Su Sd), with Su Sd kept by
+adding the other way's sum at every counted cycle, so one division serves the four pairs. On the
+CI run's tables of 688e1ae with the DCO's noise on (the model's start-up, every level):
+
+| tables | largest trim error, one pair | largest trim error, four pairs |
+|---|---|---|
+| ff, -40 C | +51 % (level 4) | -6.6 % (level 4) |
+| ss | | +6.3 % (level 5) |
+| tt | | -5.0 % (level 7) |
