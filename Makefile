@@ -6,6 +6,7 @@
 #   make level-change [CORNER=tt|ss|ff]                one level change 600 -> 750 MHz, every block on transistors,
 #                                                      started in lock at 600 MHz (design review R6), about an hour; runs/
 #   make logic-bench                                   the logic bench around the model, and the Icarus reset test
+#   make logic-unit                                    the logic's unit testbenches (tests/logic)
 #   make flow                                          the logic through the kit's OpenROAD flow, routed in build/flow; runs/flow.txt
 #   make cosim                                         the Verilated loop logic for ngspice's d_cosim
 #   make divider-pstep                                 the divider's p-step records at ss and ff (runs/)
@@ -61,6 +62,15 @@ logic-bench:
 	$(MAKE) -s -f model/model.mk MODEL_BUILD=$(LOGIC_DIR)/model logic-bench-model
 	$(MAKE) -s -f tests/logic/logic.mk LOGIC_BUILD=$(LOGIC_DIR)/reset reset-test
 
+# the logic's unit testbenches (tests/logic), each must print failures = 0
+.PHONY: logic-unit
+logic-unit:
+	@mkdir -p $(BUILD)
+	@set -o pipefail; $(MAKE) -s -f tests/logic/logic.mk LOGIC_BUILD=$(abspath $(BUILD))/logic-unit unit-tests \
+	  | tee $(BUILD)/logic-unit.txt
+	@n=$$(grep -c '^failures = ' $(BUILD)/logic-unit.txt); bad=$$(grep '^failures = ' $(BUILD)/logic-unit.txt | grep -vc '= 0$$'); \
+	  echo "logic-unit: $$n benches, $$bad with failures"; test "$$n" -eq 6 && test "$$bad" -eq 0
+
 # the logic's routed run and its figures, recorded in runs/, failures too; NUM_CORES (default 2)
 # goes to the flow
 .PHONY: flow
@@ -109,7 +119,7 @@ signoff: tdc-draw
 	signoff lock
 	signoff run signoff/tdc_line.toml; rc=$$?; signoff run signoff/coqtile.toml && exit $$rc
 
-test: cosim meas-test model-test signoff
+test: cosim meas-test model-test logic-unit signoff
 	$(MAKE) docs
 
 # the kit's tables, the plots and the datasheet, all from the sign-off run just made

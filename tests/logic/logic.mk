@@ -14,7 +14,7 @@ RTL_ALL     := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard $(LOGIC_ROOT
 T           := $(LOGIC_ROOT)/tests/logic
 UNITS       := cosim count trim xfer startup run
 
-.PHONY: reset-test unit-tests $(addprefix unit-,$(UNITS))
+.PHONY: reset-test unit-tests filter-equiv $(addprefix unit-,$(UNITS))
 
 # compile messages go to a log: Icarus reports its partial always_* sensitivity as "sorry"
 define compile
@@ -59,11 +59,17 @@ unit-xfer:
 	$(call compile,xfer,$(RTL_LOGIC) $(T)/tb_xfer.sv)
 	@$(VVP) -n $(LOGIC_BUILD)/xfer.vvp | grep -v 'finish called'
 
+# the eoc side's filter against its reference model (tests/logic/loop_filter_ref.sv)
+filter-equiv:
+	$(call compile,equiv,$(RTL_LOGIC) $(T)/loop_filter_ref.sv $(T)/tdc_decode_ref.sv $(T)/tb_filter_equiv.sv)
+	@$(VVP) -n $(LOGIC_BUILD)/equiv.vvp | grep -v 'finish called'
+
 # activity for the flow's power report: make -f tests/logic/logic.mk power-vcd POWER_DIR=DIR
-# [NETLIST=gates.v] writes DIR/lock.vcd and DIR/change.vcd from tb_power, on the RTL or on a gate
-# netlist with the kit's models. Their flops switch 100 ps after the clock and every other cell at
-# once, so a clock tree of any depth reaches its flops before their data moves.
+# [NETLIST=gates.v] [POWER_PARTS=lock] writes DIR/lock.vcd and DIR/change.vcd from tb_power, on the
+# RTL or on a gate netlist with the kit's models. Their flops switch 100 ps after the clock and
+# every other cell at once, so a clock tree of any depth reaches its flops before their data moves.
 KIT_VERILOG   ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+POWER_PARTS   ?= lock change
 POWER_SOURCES  = $(if $(NETLIST),-DFUNCTIONAL -DUNIT_DELAY=\#0.1 $(KIT_VERILOG)/primitives.v \
                    $(KIT_VERILOG)/sky130_fd_sc_hd.v $(NETLIST),$(RTL_LOGIC))
 
@@ -73,21 +79,9 @@ power-vcd:
 	@mkdir -p $(POWER_DIR)
 	@$(IVERILOG) -g2012 -o $(POWER_DIR)/power.vvp $(POWER_SOURCES) $(T)/plant.sv $(T)/tb_power.sv \
 	  > $(POWER_DIR)/compile.log 2>&1 || { tail -30 $(POWER_DIR)/compile.log; exit 1; }
-	@for part in lock change; do \
+	@for part in $(POWER_PARTS); do \
 	  $(VVP) -n $(POWER_DIR)/power.vvp +part=$$part +vcd=$(POWER_DIR)/$$part.vcd > $(POWER_DIR)/$$part.log 2>&1 \
 	    && grep -q "^power_window_end = $$part" $(POWER_DIR)/$$part.log \
 	    || { cat $(POWER_DIR)/$$part.log; echo "power-vcd: no $$part window"; exit 1; }; \
 	  grep '^# \|^power_window' $(POWER_DIR)/$$part.log; \
 	done
-
-# loop_filter against the reference model (loop_filter_ref.sv) on two million random eoc:
-#   make -f tests/logic/logic.mk LOGIC_BUILD=DIR filter-equiv    prints failures = N
-.PHONY: filter-equiv
-filter-equiv:
-	@mkdir -p $(LOGIC_BUILD)/filter_equiv
-	@$(VERILATOR) --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module tb_filter_equiv \
-	  -Mdir $(LOGIC_BUILD)/filter_equiv -o tb $(RTL_PKG) $(LOGIC_ROOT)/rtl/tdc_decode.sv \
-	  $(LOGIC_ROOT)/rtl/filter_sum.sv $(LOGIC_ROOT)/rtl/loop_filter.sv $(T)/tdc_decode_ref.sv \
-	  $(T)/loop_filter_ref.sv $(T)/tb_filter_equiv.sv > $(LOGIC_BUILD)/filter_equiv.log 2>&1 \
-	  || { tail -30 $(LOGIC_BUILD)/filter_equiv.log; exit 1; }
-	@$(LOGIC_BUILD)/filter_equiv/tb | grep -v '^- \|Verilog \$$finish'

@@ -3,10 +3,11 @@
 // decode searches the filtered thermometer where the reference counts its ones, so the model is
 // given the word itself wherever its count equals the search, and otherwise the clean code the
 // search found with bit 31 kept (the first saturated code reads it).
-module tb_filter_equiv;
+module tb_filter_equiv #(
+  parameter int CYCLES = 2_000_000
+);
   import coqtile_pkg::*;
 
-  localparam int CYCLES = 2_000_000;
 
   logic                 eoc = 1'b0, rst_n = 1'b0;
   logic [31:0]          q, q_ref;
