@@ -1,7 +1,8 @@
 coqtile design review
 =====================
 
-The plan and the first loop were reviewed by reading and by worked cases, in three rounds: the
+The plan and the first loop were reviewed by reading and by worked cases, in three rounds, and
+the logic, the flow and the kit in a fourth (G8, L1-L11, V1-V5; the rows at the end): the
 architecture (R1-R10), a second reading of the plan with one reviewer on the changed start-up,
 clocking and drift (S1-S11), and the netlists and waveforms of the first loop (F1-F10). Each
 finding is a failing case worked through the design. The table gives its severity, the fix, and
@@ -237,3 +238,112 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
        signoff/coqtile.toml loop --corner tt` and `ff`, the benches of commit b3ef795):
        +206 and +193 ps at cycle 1, lock at cycles 3 and 13; settle locks at ff now that its
        reference edges are breakpoints (doc/failures/loop-run-time.md).
+   * - G8
+     - One 1,000-line module held the whole sequencer.
+     - low
+     - One module a function: regs, sequencer, search, gain_trim, tracking, drift, level_load,
+       request, shared_divide, code_capture on refb; loop_filter and xfer on eoc; the top only wires.
+     - rtl/ at commit 688e1ae, no file over 300 lines; logic bench 19 scenarios 0 failures,
+       reset test 0 unknown outputs, unit benches 0 failures (the only moved figures come from the
+       drift accumulator's serial product, doc/logic.md); CI run of 32e79de: 23 scenarios, 0
+       failures. The flow reads the same top (not run on it).
+   * - L1
+     - The filter's code path into a refb register had 5.3 ns and took 42 (flow_setup -34.9 ns).
+     - high
+     - The filter, fine, band and p on eoc from the fb-synchronous code; the integrator one cycle
+       behind the proportional term.
+     - Built (commit f1ac61f). CI run of 32e79de (settle and tran10, extracted lines): lock at
+       cycles 31, 33 and 11, static error 34.9, 28.4 and 20.7 ps, model comparison 6.9, 14.5 and
+       5.5 % at tt, ss and ff; bandwidth 1.10-2.53 MHz and peaking at most 0.72 dB at every corner
+       (model). The path's timing is L10's.
+   * - L2
+     - Combinational products of variables (trim denominator, drift scaling, tracking).
+     - medium
+     - Counted up as the trim is timed, 15 / N and the tracking ratio by shifts, the drift
+       accumulator by a serial multiplier.
+     - No `*` between two variables in rtl/ (commit 688e1ae); logic bench unchanged but for the
+       drift accumulator's 14-cycle lag.
+   * - L3
+     - The direct crossing carried a level select, 6.4 ns short.
+     - medium
+     - No direct crossing: the eoc side takes only a held request word, the refb side reads a
+       held snapshot; both register to register.
+     - rtl/xfer.sv; unit-xfer (every request once, in order, on the third eoc, eoc periods
+       16-45 ns at every phase): 0 failures. Not yet read from the flow's report (flow pending).
+   * - L4
+     - 18,200 cells and 1,522 flops; the router did not converge.
+     - high
+     - At most 8,000 cells, idle functions behind clock gates.
+     - 13,206 cells and 1,873 flops (Yosys with ABC at tt, commit e0d25e0), from 17,546 before the
+       rebuild. Open (pending logic-restructure, flow_violations).
+   * - L5
+     - STATUS.lock stayed 1 after a disable, in hold and in bypass.
+     - medium
+     - Lock cleared on entering any of them, set again only by the detector.
+     - Built (commit e0d25e0); three logic-bench cases (disable, hold, bypass: lock 0 one cycle
+       after the write, set again 57-63 cycles after the loop runs); CI run of 32e79de passes them.
+   * - L6
+     - The loop bench's power could not add the flow's figure.
+     - medium
+     - Locked rows: power (transistor blocks) <= 66 mW, logic_power <= 4 mW.
+     - power 10.8 mW at tt (loop bench run above); logic_power not measured (pending).
+   * - L7
+     - A stronger integral path does not buy the jitter; g does.
+     - medium
+     - beta/alpha stays 2^-6; g held in 0.135-0.20.
+     - Taken into the jitter work; open (pending jitter rows). The trim now reads four pairs of
+       runs (commit 8c28647), within 7 % of the plant's G under the DCO's noise.
+   * - L8
+     - The band search settled a level on a neighbour's band, not traced.
+     - medium
+     - Trace it; the search keeps the band whose count is nearest the target.
+     - Open: the nearer-count pick is built (doc/logic.md, BAND_PICK); no logic-bench case with a
+       target at a band edge yet (pending logic-restructure).
+   * - L9
+     - A fresh start inherited what software wrote.
+     - medium
+     - Every level starts from its reset values; software's shift pairs held to g <= 0.4.
+     - Built (commit e0d25e0); logic-bench case fresh_start_after_extreme_writes (extreme shifts,
+       steps and drift at every level, restart without restore, every level locks, cal_fail
+       clear); CI run of 32e79de passes it.
+   * - L10
+     - The planned proportional path, built plainly, is 3.3 ns over.
+     - high
+     - A shallow decode, the sum only over the bits that reach fine, a prefix carry.
+     - Built in part (commit 4e07847): q to fine 14.3 ns and to the integrator 15.3 ns at the slow
+       Liberty against 12.8 (flow/code_path.tcl), from 30.8; the filter's function checked
+       against the previous one on 2,000,000 random eoc (tb_filter_equiv). Open (flow_setup).
+   * - L11
+     - The loop bench's runs end before the last refb at 60 % duty.
+     - low
+     - End each run a stated margin after the last refb at 60 % duty.
+     - Open (taken with the loop bench's split into settle and tran10).
+   * - V1
+     - A drift band step moved band cycles before fine and the integrator.
+     - high
+     - One request from refb, applied on one eoc edge to band, the integrator and fine.
+     - Built (loop_filter's OP_STEP, commit f1ac61f); band_step_error 27.6, 20.3 and 23.1 ps at
+       tt, ss and ff (CI run of 32e79de, model). The logic-bench assertion case is not written yet.
+   * - V2
+     - The tracking correlator's lag moved with the pipeline.
+     - high
+     - The eoc side correlates with the dither it applied, at DITHER_LAG = 2.
+     - Built (commit f1ac61f); unit-run tracking ratio 0.656 against 0.667. The case on a noisy
+       plant of G 0.5 and 1.0 is not written yet.
+   * - V3
+     - The window 0.16-0.20 was narrower than the hysteresis.
+     - medium
+     - Target 0.164, window 0.135-0.20.
+     - Taken into the jitter work; open.
+   * - V4
+     - The code-to-eoc budget assumed a 20 ns fb period.
+     - medium
+     - Constrain at 13.8 ns for a 5 % offset, less the tree.
+     - The budget sets flow/code_path.tcl's 12.8 ns; the flow's SDC for the new logic is not
+       committed yet; open.
+   * - V5
+     - 1 mW of logic is below the clock pins' own draw.
+     - medium
+     - The kit's clock gates on the idle functions, about 300 flops clocked every cycle.
+     - Built (commit e0d25e0): 64 of the kit's clock gates, 409 flops on the ungated refb clock
+       and 306 on eoc. The power is not measured (logic_power).

@@ -33,9 +33,10 @@ The TDC's delay lines (tdc_line) are drawn, and every bench that uses the TDC (t
 loop) simulates their extraction (Magic, capacitance only); every other block is a simulation of
 its schematic (transistors with estimated wire loads), and the model rows come from the loop model
 fed by those block benches. "extracted lines" below marks a figure that rests on the drawn lines.
-The runs are `.ci/run` on a clean clone of commit ed2d855 ("CI run", read from its bench logs and
+The runs are `.ci/run` on a clean clone of commit 32e79de ("CI run", read from its bench logs and
 `build/signoff/*/spec/values.csv`; both configurations, `signoff/tdc_line.toml` SIGNOFF PASS and
-`signoff/coqtile.toml` SIGNOFF OPEN; every figure below equals that of the CI run of 5cf1a22),
+`signoff/coqtile.toml` SIGNOFF OPEN, 38.2 minutes wall and 184 CPU-minutes for the whole run on 8
+cores; the DCO and TDC figures equal those of the CI runs of ed2d855 and 5cf1a22),
 `make loop` at tt, ss and ff and `make level-change` at tt (runs/, the benches of ab7069d, 9c08c03
 and b3ef795, schematic lines), `make crossings` (runs/, extracted lines) and the logic's flow
 (runs/flow.txt, routed). The limits are the locked ones. A miss, and every part not yet built, is
@@ -56,29 +57,29 @@ corner, its margin, its run and its kind, generated from the CI run's reports.
 | TDC span, smaller side (tdc_span) | >= 100 ps at ff | 243 | 332 | 180 | CI run, tdc bench, extracted lines |
 | TDC zero, read once latched | within 15 ps (target) | +2.0 | -12.6 | +14.5 | CI run, tdc bench, extracted lines |
 | TDC missing codes, nominal and 10 samples (tdc_missing_codes, _corners) | 0 | 0, 0 in every sample | 0 | 0 | CI run, tdc bench, extracted lines |
-| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.85 / 2.71 | 1.25 / 2.59 | 1.38 / 2.21 | CI run, blocks bench, model (extracted lines' TDC) |
-| peaking (peaking) | <= 1.5 dB | 0.75 | 0.72 | 0.58 | CI run, blocks bench, model |
-| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.19 | 0.19 | 0.23 | CI run, blocks bench, model |
-| level change after a drift band step (level_settle_drift) | <= 4 us | 0.65 | 0.55 | 0.23 | CI run, blocks bench, model |
-| drift band step in lock (band_step_error) | <= 50 ps | 37.5 | 35.9 | 30.5 | CI run, blocks bench, model |
-| cold trim, hot plant (bw_hot_min / bw_hot_max) | 1-3 MHz | 1.32 / 2.03 | 1.21 / 1.88 | 1.51 / 2.51 | CI run, blocks bench, model |
-| peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.74 | 0.67 | 0.65 | CI run, blocks bench, model |
-| random jitter, 10 kHz-25 MHz (jitter at ss, jitter_corners at tt and ff) | <= 15 ps | **20.2** | **15.85** | **26.2** | CI run, blocks bench, model (estimate, sum by source; DCO 15.8 ps at ss) |
+| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.77 / 2.30 | 1.23 / 2.53 | 1.10 / 2.11 | CI run, blocks bench, model (extracted lines' TDC) |
+| peaking (peaking) | <= 1.5 dB | 0.71 | 0.72 | 0.63 | CI run, blocks bench, model |
+| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.31 | 0.29 | 0.35 | CI run, blocks bench, model |
+| level change after a drift band step (level_settle_drift) | <= 4 us | 0.69 | 0.91 | 0.35 | CI run, blocks bench, model |
+| drift band step in lock (band_step_error) | <= 50 ps | 27.6 | 20.3 | 23.1 | CI run, blocks bench, model |
+| cold trim, hot plant (bw_hot_min / bw_hot_max) | 1-3 MHz | 1.30 / 2.03 | 1.18 / 1.82 | 1.63 / 2.76 | CI run, blocks bench, model |
+| peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.73 | 0.71 | 0.73 | CI run, blocks bench, model |
+| random jitter, 10 kHz-25 MHz (jitter at ss, jitter_corners at tt and ff) | <= 15 ps | **15.9** | **16.1** | **27.2** | CI run, blocks bench, model (estimate, sum by source) |
 | spur in lock with tracking on (lock_spur) | <= -35 dBc | not measured yet | | | the model's in-lock time run is not built |
 | level change after a trim at another temperature (level_settle_hot) | <= 4 us | not measured yet | | | the model prints these cases as notes only |
 | cold start, eight levels | ~3 ms (target) | 11.1 ms | 11.1 ms | 11.1 ms | CI run, blocks bench, model |
-| loop locked (lock_tt, lock) | locked | 1, lock cycle 21 | 1, lock cycle 35 | 1, lock cycle 5 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors, extracted lines) and tran10 |
-| static phase error (static_phase_error) | <= 50 ps | 16.8 | 7.6 | 15.7 | CI run, settle, extracted lines |
-| 100 ps reference step: peak, cycles back within 2 steps | - | 113 ps, 13 | 121 ps, 11 | 100 ps, 8 | CI run, settle, extracted lines |
-| model against transistors on the step (model_agreement) | <= 20 % | 8.6 | 13.2 | 8.7 | CI run, settle and model |
+| loop locked (lock_tt, lock) | locked | 1, lock cycle 31 | 1, lock cycle 33 | 1, lock cycle 11 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors, extracted lines) and tran10 |
+| static phase error (static_phase_error) | <= 50 ps | 34.9 | 28.4 | 20.7 | CI run, settle, extracted lines |
+| 100 ps reference step: peak, cycles back within 2 steps | - | 131 ps, 9 | 140 ps, 11 | 109 ps, 5 | CI run, settle, extracted lines |
+| model against transistors on the step (model_agreement) | <= 20 % | 6.9 | 14.5 | 5.5 | CI run, settle and model |
 | ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, extracted lines |
-| reference spur (ref_spur) | <= -35 dBc | -59.2 | -59.5 | -56.4 | CI run, tran10, extracted lines |
+| reference spur (ref_spur) | <= -35 dBc | -57.7 | -51.1 | -65.4 | CI run, tran10, extracted lines |
 | power of the transistor blocks with clk_out driving the 300 fF spine (power) | <= 66 mW at tt | 10.8 | 10.4 | 11.4 | CI run, tran10, extracted lines |
 | whole loop on transistors from the preset start: lock cycle, static error, spur, power | - | 16, 4.9 ps, -64.7 dBc, 10.8 mW | 31, 9.6 ps, -62.0 dBc, 10.4 mW | 9, 26.6 ps, -60.3 dBc, 11.3 mW | `make loop CYCLES=120`, runs/, schematic lines |
 | the same run against the model (the row holds settle's) | <= 20 % | 13.7 | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic lines and model |
 | one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic lines |
-| logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 19; 0 | | | CI run, logic bench, model on the ss and ff tables |
-| routed logic: setup and hold slack, route violations, power (flow_setup, flow_hold, flow_violations, logic_power) | >= 0, >= 0, 0, <= 4 mW at tt | **-34.9 ns**, +0.130 ns after global route; **21,365** after two router passes; power not measured | | | runs/flow.txt (the flow script, slow and fast Liberty, 5 % derate), routed, not in the CI run |
+| logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 23; 0 | | | CI run, logic bench, model on the ss and ff tables |
+| routed logic: setup and hold slack, route violations, power (flow_setup, flow_hold, flow_violations, logic_power) | >= 0, >= 0, 0, <= 4 mW at tt | not measured on the restructured logic: the code path alone reaches fine **14.3 ns** after q against 12.8 at the slow Liberty; **13,206 cells** against the 8,000 the route is sized for | | | flow/code_path.tcl (Yosys as the flow, OpenSTA), Yosys with ABC; the flow is not in the CI run |
 
 The model rows come from the tables that the blocks bench measures at each corner. The DCO's
 bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large ibn
@@ -93,6 +94,16 @@ start trim re-centres the zero (doc/failures/tdc-layout-wire-loads.md). With the
 the gain trim's short runs at D = 1 let the DCO's flicker put one level at 3.12 MHz; the trim now
 doubles D until a run takes at most 24 cycles (doc/failures/logic-trim-noise.md). The whole
 transistor loop runs in runs/ were recorded before the lines were drawn.
+
+The loop logic was rebuilt for timing and size (design review, fourth round). The filter, its
+integrator and the codes p, band and fine now run on eoc from the TDC code of the fb before it,
+so the code no longer has to reach a refb register in 5 ns; the refb side (sequencer, searches,
+trim, tracking, drift, registers) reaches the eoc side only by a held request word and reads it
+back by a snapshot, one module a function, with no product of two variables, its idle functions
+behind the kit's clock gates. The gain trim now times four pairs of runs, which brought its error
+under the DCO's flicker from up to 51 % to under 7 % (doc/failures/logic-trim-noise.md). The logic
+is still 13,206 cells and its code path 1.5 ns over (signoff/pending), so the routed flow is not
+yet a bench of the CI run.
 
 The crossings beyond the three corners (runs/crossings.txt) hold every TDC and DCO row but one:
 at ff and 125 C the DCO's lowest band runs at 399.8 MHz (1.71 V) and 423.2 MHz (1.89 V), so 400 MHz
@@ -112,9 +123,10 @@ model's start-up, trim, bandwidth, level changes and jitter, 22-28 CPU-minutes a
 `make tdc-gds` draws the TDC lines with Magic (layout/tdc_line.tcl, build/gds/tdc_line.gds) and
 runs signoff's drc, lvs and extraction of them from `signoff/tdc_line.toml`; every other target
 that simulates the TDC draws the lines first. `make tdc-png` redraws the layout plot.
-`make test` takes 40-80 minutes on 8 cores, as the machine's speed goes: the sign-off run (both
-configurations) took 69.8 minutes wall and 347 CPU-minutes in the CI run, and 38.3 and 209 in
-that of b3ef795, both over the budget of 45 minutes and 200 CPU-minutes (signoff/pending, ci-time).
+`make test` takes 40-80 minutes on 8 cores, as the machine's speed goes: the whole CI run took
+38.2 minutes wall and 184 CPU-minutes (the sign-off run 33.3 and 179), within the budget of 45
+minutes and 200 CPU-minutes, where the CI run of ed2d855 took 69.8 and 347 for the sign-off run
+on a slower day. It runs the logic's unit testbenches too (`make logic-unit`, about a minute).
 
 `make loop CORNER=tt` runs the whole transistor loop (every block on transistors, the logic
 through d_cosim) from the preset start until 51 cycles after its reference step. It takes about
