@@ -72,12 +72,13 @@ logic-unit:
 	  echo "logic-unit: $$n benches, $$bad with failures"; test "$$n" -eq 6 && test "$$bad" -eq 0
 
 # the logic's routed run and its figures, recorded in runs/, failures too; NUM_CORES (default 2)
-# goes to the flow
+# goes to the flow. FLOW_STOP=grt (or an earlier stage) ends the run there, and the bench fails
+# for the figures it could not read.
 .PHONY: flow
 flow:
 	@mkdir -p runs
-	set -o pipefail; { echo "# flow: python3 flow/run.py $(BUILD)/flow, written by make flow"; \
-	  $(PY) flow/run.py $(BUILD)/flow 2>&1; } | tee runs/flow.txt
+	set -o pipefail; { echo "# flow: python3 flow/run.py $(BUILD)/flow$(if $(FLOW_STOP), --stop $(FLOW_STOP)), written by make flow"; \
+	  $(PY) flow/run.py $(BUILD)/flow $(if $(FLOW_STOP),--stop $(FLOW_STOP)) 2>&1; } | tee runs/flow.txt
 
 divider-pstep:
 	$(PY) benches/pstep.py --corner ss --record runs/divider-pstep-ss.txt

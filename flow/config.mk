@@ -6,8 +6,11 @@ export DESIGN_NAME     = coqtile_logic
 export DESIGN_NICKNAME = coqtile
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(addprefix $(PROJECT)/rtl/,coqtile_pkg.sv rst_sync.sv tdc_decode.sv pi_filter.sv \
-                         lock_detect.sv seq_divide.sv eoc_count.sv code_cross.sv coqtile_logic.sv)
+# every module file in rtl/ (or COQTILE_RTL_DIR), the package first; the cosim wrapper is the
+# testbenches' own
+COQTILE_RTL_DIR ?= $(PROJECT)/rtl
+export VERILOG_FILES = $(COQTILE_RTL_DIR)/coqtile_pkg.sv \
+  $(filter-out %/coqtile_pkg.sv %/coqtile_cosim.sv,$(sort $(wildcard $(COQTILE_RTL_DIR)/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE     = $(FLOW_DIR)/coqtile.sdc
 export COQTILE_SDC  = $(FLOW_DIR)/coqtile.sdc
@@ -35,6 +38,12 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
+
+# the detailed router stops after a fixed count of iterations, and what it leaves stands as
+# route_violations. Antennas are repaired after global route only: each repair after the detailed
+# router runs its pin access and iterations again (about 5 minutes at 8,000 cells on two cores).
+export DETAILED_ROUTE_END_ITERATION = 8
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 export OR_SEED   = 42
 export NUM_CORES ?= 2

@@ -1,13 +1,8 @@
 current_design coqtile_logic
 
-# clocks
+# clocks: refb, ref's fall, and the divider's eoc, at any phase to each other
 create_clock -name clk -period 20 [get_ports clk]
-
-# eoc's rise is placed 5.24 ns after refb's, which times the direct code crossing (the clk
-# registers behind p_d, band_d, fine_d and direct_x into the eoc registers) from the latest ref
-# fall at 60 % duty (12 ns after ref's rise) to the earliest eoc at 400 MHz (20 ns less 2.5 ns
-# less fb's largest in-range lead of 0.26 ns). At 750 MHz the same sum gives 6.41 ns.
-create_clock -name eoc -period 20 -waveform {5.24 15.24} [get_ports eoc]
+create_clock -name eoc -period 20 [get_ports eoc]
 
 if {[info exists ::clock_tree_built]} {
   set_propagated_clock [all_clocks]
@@ -29,11 +24,19 @@ for {set k 0} {$k < 5} {incr k} {
   set_load [expr {0.00075 * 4 * (1 << $k)}] [get_ports "band\[$k\]"]
 }
 
-# the TDC code and the PFD sign stand 2.7 ns after fb, which is within 0.26 ns of ref's rise
-# while the code is in range, and refb rises 8 ns after ref at the earliest (40 % duty). The next
-# code can start to move 7.74 ns after the latest refb.
+# TDC code and PFD sign on clk, straight into registers: they stand 2.7 ns after fb, which is
+# within 0.26 ns of ref's rise while the code is in range, and refb rises 8 ns after ref at the
+# earliest (40 % duty). The next code can start to move 7.74 ns after the latest refb.
 set_input_delay -max 15.0 -clock clk [get_ports {q[*] lead}]
 set_input_delay -min 7.7 -clock clk [get_ports {q[*] lead}]
+
+# the same code on eoc, through the decode and the proportional path. With fb up to 5 % fast the
+# next eoc follows the code by 20 x 0.95 - 2.5 - 2.7 = 13.8 ns at 400 MHz, at any ref phase.
+# The next code moves no earlier than the next fb, one DCO period after eoc (1.33 ns at 750 MHz).
+set_input_delay -max 6.2 -clock eoc -add_delay [get_ports {q[*] lead}]
+set_input_delay -min 1.3 -clock eoc -add_delay [get_ports {q[*] lead}]
+set_false_path -from [get_clocks clk] -through [get_ports {q[*] lead}] -to [get_clocks eoc]
+set_false_path -from [get_clocks eoc] -through [get_ports {q[*] lead}] -to [get_clocks clk]
 
 # register port: 6 ns each way on the tile's side, so the read mux keeps 8 ns
 set_input_delay -max 6.0 -clock clk [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
@@ -46,13 +49,11 @@ set_output_delay -min 0.0 -clock clk [get_ports {reg_rdata[*] tdc_en clk_en lock
 set_output_delay -max 10.0 -clock eoc [get_ports {p[*] band[*] fine[*]}]
 set_output_delay -min 0.0 -clock eoc [get_ports {p[*] band[*] fine[*]}]
 
-# asynchronous crossings: each two-flop synchroniser's first stage (request, search gate,
-# acknowledgement, count) and the reset's release get 5 ns of data path, so the first stage
-# keeps most of a reference cycle to resolve. The count is read only once it has stood still.
-set async_clk_to_eoc [get_pins {u_cross.req1*/D u_count.g1*/D}]
-set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk] -to $async_clk_to_eoc
-set_false_path -hold -from [get_clocks clk] -to $async_clk_to_eoc
-set_max_delay 5.0 -ignore_clock_latency -from [get_clocks eoc] -to [get_clocks clk]
+# between the domains only register to register: synchroniser first stages and the handshake's
+# data, which stand still while a request is open. Each gets 10 ns of data path and no hold check.
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks eoc]
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks eoc] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks clk] -to [get_clocks eoc]
 set_false_path -hold -from [get_clocks eoc] -to [get_clocks clk]
 
 set_input_delay 0.0 -clock clk [get_ports rst_n]

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +16,9 @@ LOGIC_IO = ROOT / "cells" / "logic_io.spice"
 LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TYP_LIB = LIB_DIR / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 STAGE = "sky130hd/coqtile/base"
+STAGES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
+DERATE = "5 % derate early and late on cells and nets"
+NUMBER = r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
 
 
 class FlowError(Exception):
@@ -22,6 +28,241 @@ class FlowError(Exception):
 def figure(name, value, comment):
     print(f"# {comment}")
     print(f"{name} = {value}")
+
+
+# report.tcl's sections
+
+def sections(text):
+    """Lines of each "begin NAME" ... "end NAME" block; text outside the blocks is the tool's own."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "begin":
+            if current is not None:
+                raise FlowError(f"report: section {words[1]} begins inside {current}")
+            if words[1] in found:
+                raise FlowError(f"report: section {words[1]} twice")
+            current = words[1]
+            found[current] = []
+        elif len(words) == 2 and words[0] == "end" and current is not None:
+            if words[1] != current:
+                raise FlowError(f"report: section {current} ended as {words[1]}")
+            current = None
+        elif current is not None:
+            found[current].append(line)
+    if current is not None:
+        raise FlowError(f"report: section {current} not ended")
+    return found
+
+
+def section(found, name):
+    """A section's lines, blank lines and the tool's warnings left out; errors fail it."""
+    if name not in found:
+        raise FlowError(f"report: section {name} missing")
+    lines = []
+    for line in found[name]:
+        if not line.strip() or line.startswith(("[WARNING", "[INFO")):
+            continue
+        if line.startswith("[ERROR") or line.startswith("Error"):
+            raise FlowError(f"report: {name}: {line.strip()}")
+        lines.append(line)
+    return lines
+
+
+def unparsed(name, line):
+    return FlowError(f"report: {name}: line not understood: {line.strip()!r}")
+
+
+def keyed(found, name, patterns, wanted):
+    """Lines of the form KEY... VALUE, each matched by one pattern; every wanted key present."""
+    values = {}
+    for line in section(found, name):
+        for pattern in patterns:
+            match = re.fullmatch(pattern, line.strip())
+            if match:
+                if match.group(1) in values:
+                    raise FlowError(f"report: {name}: {match.group(1)} twice")
+                values[match.group(1)] = match.groups()[1:]
+                break
+        else:
+            raise unparsed(name, line)
+    for key in wanted:
+        if key not in values:
+            raise FlowError(f"report: {name}: {key} missing")
+    return values
+
+
+def parse_power(found, name):
+    lines = section(found, name)
+    counts, start = {}, None
+    for index, line in enumerate(lines):
+        if line.strip() == "{":
+            start = index
+            break
+        match = re.fullmatch(r"(\w+)\s+(\d+)", line.strip())
+        if match:
+            counts[match.group(1)] = int(match.group(2))
+        elif not re.fullmatch(r"Annotated \d+ pin activities\.", line.strip()):
+            raise unparsed(name, line)
+    if start is None:
+        raise FlowError(f"report: {name}: no power table")
+    try:
+        table = json.loads("\n".join(lines[start:]))
+    except json.JSONDecodeError as error:
+        raise FlowError(f"report: {name}: power table not read ({error})") from None
+    annotated = counts.get("vcd", 0)
+    unannotated = counts.get("unannotated", 0)
+    if annotated == 0:
+        raise FlowError(f"report: {name}: no pin annotated from the simulation")
+    if unannotated > 0.01 * annotated:
+        raise FlowError(f"report: {name}: {unannotated} pins not annotated against {annotated}")
+    power = {}
+    for group in ("Sequential", "Combinational", "Clock", "Total"):
+        value = table.get(group, {}).get("total")
+        if not isinstance(value, (int, float)):
+            raise FlowError(f"report: {name}: {group} power missing")
+        power[group.lower()] = value * 1e3
+    power["annotated"] = annotated
+    return power
+
+
+def parse_boundary(found):
+    """Routed boundary nets from report_net: input net capacitance, output driver and wire."""
+    nets, current = {}, None
+    for line in section(found, "boundary"):
+        text = line.strip()
+        words = text.split()
+        if words[0] == "boundary" and len(words) >= 3 and words[1] in ("input", "output"):
+            current = {"direction": words[1], "driver": words[3] if len(words) > 3 else ""}
+            if words[2] not in ("VDD", "VSS"):
+                nets[node_of(words[2])] = current
+            continue
+        if current is None:
+            raise unparsed("boundary", line)
+        match = re.fullmatch(r"(Total|Wire|Pin) capacitance: ([0-9.]+(?:-[0-9.]+)?)", text)
+        if match:
+            current[match.group(1).lower() + "_ff"] = largest_ff(match.group(2))
+        elif (re.fullmatch(r"Net \S+", text) or re.fullmatch(r"Number of (drivers|loads|pins): \d+", text)
+              or text in ("Driver pins", "Load pins") or line.startswith(" ")):
+            continue
+        else:
+            raise unparsed("boundary", line)
+    for node, net in nets.items():
+        if "total_ff" not in net or "wire_ff" not in net:
+            raise FlowError(f"report: boundary: report_net of {node} not read")
+    if not nets:
+        raise FlowError("report: boundary: no port")
+    return nets
+
+
+def parse_code_to_eoc(found):
+    lines = section(found, "code_to_eoc")
+    if [line.strip() for line in lines] == ["path none"]:
+        raise FlowError("report: code_to_eoc: no path from q to an eoc register")
+    path = keyed(found, "code_to_eoc", [rf"(path) ({NUMBER}) ({NUMBER}) (\S+) (\S+)"], ["path"])["path"]
+    return {"delay": float(path[0]), "slack": float(path[1]), "start": path[2], "end": path[3]}
+
+
+def parse_parasitics(found):
+    source = keyed(found, "parasitics", [r"source (spef|global_route)"], [])
+    if len(source) != 1:
+        raise FlowError("report: parasitics: no single source")
+    return next(iter(source))
+
+
+def parse_timing(found):
+    timing = keyed(found, "timing", [rf"((?:setup|hold) (?:slow|fast)) ({NUMBER})"],
+                   ["setup slow", "setup fast", "hold slow", "hold fast"])
+    return {key: float(value[0]) for key, value in timing.items()}
+
+
+def parse_pins(found):
+    wanted = [f"{check} {bus}" for bus in ("reg_we", "reg_addr", "reg_wdata") for check in ("setup", "hold")]
+    wanted += [f"{check} {bus}" for bus in ("reg_rdata", "p", "band", "fine")
+               for check in ("output_max", "output_min")]
+    pins = keyed(found, "pins", [rf"((?:setup|hold|output_max|output_min) \w+) ({NUMBER})",
+                                 rf"(address_to_data) ({NUMBER})"], wanted + ["address_to_data"])
+    return {key: float(value[0]) for key, value in pins.items()}
+
+
+def parse_cells(found):
+    cells = keyed(found, "cells", [r"(cells) (\d+)", rf"(die) ({NUMBER}) ({NUMBER})"], ["cells", "die"])
+    return {"cells": int(cells["cells"][0]), "die": (float(cells["die"][0]), float(cells["die"][1]))}
+
+
+def parse_flops(found):
+    kinds = ["flops", "clocked_always", "clocked_gated", "clocked_other", "clock_gates"]
+    flops = keyed(found, "flops", [rf"({'|'.join(kinds)}) (\d+)"], kinds)
+    flops = {key: int(value[0]) for key, value in flops.items()}
+    if flops["clocked_always"] + flops["clocked_gated"] + flops["clocked_other"] != flops["flops"]:
+        raise FlowError("report: flops: the clock kinds do not add up to the flops")
+    return flops
+
+
+def parse_crossings(found):
+    counts, logic = {}, []
+    for line in section(found, "crossings"):
+        words = line.split()
+        if len(words) == 4 and words[0] == "logic":
+            logic.append((words[1], words[2], words[3].split(",")))
+        elif len(words) == 2 and words[0] in ("paths", "with_logic") and words[1].isdigit():
+            if words[0] in counts:
+                raise FlowError(f"report: crossings: {words[0]} twice")
+            counts[words[0]] = int(words[1])
+        else:
+            raise unparsed("crossings", line)
+    if set(counts) != {"paths", "with_logic"} or counts["with_logic"] != len(logic):
+        raise FlowError("report: crossings: counts missing or not matching the paths listed")
+    return {"paths": counts["paths"], "logic": logic}
+
+
+PARSERS = {
+    "parasitics": parse_parasitics,
+    "timing": parse_timing,
+    "code_to_eoc": parse_code_to_eoc,
+    "crossings": parse_crossings,
+    "pins": parse_pins,
+    "cells": parse_cells,
+    "flops": parse_flops,
+    "power_lock": lambda found: parse_power(found, "power_lock"),
+    "power_change": lambda found: parse_power(found, "power_change"),
+    "boundary": parse_boundary,
+}
+
+
+def parse_report(text, problems=None):
+    """Every section of report.tcl's output. Each problem raises, or with a list given is
+    appended to it and its section left out."""
+    found = sections(text)
+    report = {}
+    for name, parse in PARSERS.items():
+        try:
+            report[name] = parse(found)
+        except FlowError as error:
+            if problems is None:
+                raise
+            problems.append(str(error))
+    return report
+
+
+def synth_cells(text):
+    """Cells in Yosys's statistics of the flow's synthesis, the top's total when kept hierarchical."""
+    if "=== design hierarchy ===" in text:
+        tail = text.split("=== design hierarchy ===", 1)[1]
+        counts = re.findall(r"^\s*(\d+)\s+\S+\s+coqtile_logic$", tail, re.M)[:1]
+    else:
+        counts = re.findall(r"^\s*(\d+)\s+\S+\s+cells$", text, re.M)
+    if len(counts) != 1:
+        raise FlowError("synth_stat: cell count not found once")
+    return int(counts[0])
+
+
+def power_window(log, part):
+    """Reference cycles in one of tb_power's windows, from its log."""
+    match = re.search(rf"^power_window_end = {part} {NUMBER} (\d+)$", log.read_text(), re.M)
+    if not match:
+        raise FlowError(f"{log}: no {part} window")
+    return int(match.group(1))
 
 
 def metrics(logs, stage):
@@ -37,6 +278,8 @@ def number(table, key):
         raise FlowError(f"metric {key} missing or not a number ({value!r})")
     return value
 
+
+# boundary loads against cells/logic_io.spice
 
 def pin_capacitance_ff(cell, pin):
     text = TYP_LIB.read_text()
@@ -80,28 +323,6 @@ def largest_ff(text):
     return max(float(v) for v in text.split("-") if v) * 1e3
 
 
-def boundary(report):
-    """Routed boundary nets from report.tcl: input net capacitance, output driver and wire."""
-    nets = {}
-    blocks = re.split(r"^boundary ", report, flags=re.M)[1:]
-    for block in blocks:
-        head, _, body = block.partition("\n")
-        words = head.split()
-        if words[1] in ("VDD", "VSS"):
-            continue
-        total = re.search(r"Total capacitance: ([0-9.-]+)", body)
-        wire = re.search(r"Wire capacitance: ([0-9.-]+)", body)
-        if not total or not wire:
-            raise FlowError(f"report_net of {words[1]} not read")
-        nets[node_of(words[1])] = {
-            "direction": words[0],
-            "driver": words[2] if len(words) > 2 else "",
-            "total_ff": largest_ff(total.group(1)),
-            "wire_ff": largest_ff(wire.group(1)),
-        }
-    return nets
-
-
 def check_boundary(nets):
     receivers, drivers, wires = logic_io_model()
     misses = []
@@ -129,93 +350,186 @@ def check_boundary(nets):
     return largest, wire_out, misses
 
 
-def group_slacks(report):
-    """Worst setup slack of each path group at the slow corner, from report.tcl."""
-    part = report.split("slow setup by group", 1)
-    if len(part) < 2:
-        raise FlowError("report.tcl: no setup slacks by group")
-    slacks = dict(re.findall(r"^(clk|eoc)\s+(-?[0-9.]+)$", part[1].split("boundary", 1)[0], re.M))
-    if set(slacks) != {"clk", "eoc"}:
-        raise FlowError("report.tcl: slack of group clk or eoc missing")
-    return {k: float(v) for k, v in slacks.items()}
+# the runs
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def run_flow(work, env):
-    for folder in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work / folder, ignore_errors=True)
-    target = work / "logs" / STAGE / "6_report.log"
-    command = ["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW}/config.mk",
-               f"WORK_HOME={work}", str(target)]
-    with open(work / "flow.log", "w") as log:
-        done = subprocess.run(command, env=env, stdout=log, stderr=subprocess.STDOUT)
+def run_logged(command, env, log, what):
+    with open(log, "w") as out:
+        done = subprocess.run(command, env=env, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        tail = (work / "flow.log").read_text().splitlines()[-30:]
-        raise FlowError("the flow failed, last lines of flow.log:\n" + "\n".join(tail))
+        tail = Path(log).read_text().splitlines()[-30:]
+        raise FlowError(f"{what} failed, last lines of {log}:\n" + "\n".join(tail))
+
+
+def run_flow(work, env, stop):
+    for folder in ("logs", "objects", "reports", "results", "power"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+    for stage in STAGES[:STAGES.index(stop) + 1]:
+        # finish ends at the report, before the GDS
+        target = str(work / "logs" / STAGE / "6_report.log") if stage == "finish" else stage
+        command = ["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW}/config.mk",
+                   f"WORK_HOME={work}", target]
+        wall, cpu = time.monotonic(), cpu_seconds()
+        run_logged(command, env, work / f"flow_{stage}.log", f"flow stage {stage}")
+        print(f"# stage {stage}: {time.monotonic() - wall:.0f} s wall, {cpu_seconds() - cpu:.0f} s CPU",
+              flush=True)
+
+
+def openroad(script, env, log):
+    command = ["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / script)]
+    run_logged(command, env, log, script)
+    return Path(log).read_text()
 
 
 def main():
-    if len(sys.argv) > 1:
-        work = Path(sys.argv[1])
-    else:
-        work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
-    work = work.resolve()
+    parser = argparse.ArgumentParser(description="the logic through the kit's OpenROAD flow")
+    parser.add_argument("work", nargs="?", help="run folder (default $SIGNOFF_DIR, else build/flow)")
+    parser.add_argument("--stop", choices=STAGES, default="finish",
+                        help="last stage; before finish the bench reports what it can and fails")
+    parser.add_argument("--reuse", action="store_true",
+                        help="report on the flow's results already in the folder, without running it")
+    args = parser.parse_args()
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=os.environ.get("NUM_CORES", "2"))
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
         env.pop(name, None)
     if "FLOW_HOME" not in env:
         raise FlowError("FLOW_HOME is not set")
+    started = time.monotonic()
 
-    run_flow(work, env)
-
+    if not args.reuse:
+        run_flow(work, env, args.stop)
     logs, results = work / "logs" / STAGE, work / "results" / STAGE
-    final = metrics(logs, "6_report")
-    route = metrics(logs, "5_2_route")
-    env.update(RESULTS_DIR=str(results), TYP_LIB_FILE=str(TYP_LIB), COQTILE_SDC=str(FLOW / "coqtile.sdc"))
-    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "report.tcl")],
-                          env=env, capture_output=True, text=True)
-    (work / "report.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout:
-        raise FlowError("report.tcl failed, see report.log")
-    report = done.stdout
+    stat = work / "reports" / STAGE / "synth_stat.txt"
+    if not stat.is_file():
+        raise FlowError(f"no synthesis statistics {stat}")
+    figure("cells_synth", synth_cells(stat.read_text()),
+           "standard cells after the flow's synthesis (Yosys statistics)")
+    if STAGES.index(args.stop) < STAGES.index("grt"):
+        raise FlowError(f"stopped after {args.stop}: no timing, power or route figures")
 
-    power = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+([0-9.eE+-]+)", report, re.M)
-    cells = re.search(r"^cells (\d+)$", report, re.M)
-    die = re.search(r"^die ([0-9.]+) ([0-9.]+)$", report, re.M)
-    if not power or not cells or not die:
-        raise FlowError("report.tcl: power, cell count or die size missing")
-    groups = group_slacks(report)
-    largest, wire_out, misses = check_boundary(boundary(report))
+    # the gate netlist of the last database runs the power bench
+    routed = args.stop == "finish"
+    power_dir = work / "power"
+    shutil.rmtree(power_dir, ignore_errors=True)
+    power_dir.mkdir()
+    env.update(COQTILE_ODB=str(results / ("6_final.odb" if routed else "5_1_grt.odb")),
+               COQTILE_NETLIST=str(power_dir / "netlist.v"), COQTILE_POWER_DIR=str(power_dir),
+               COQTILE_SDC=str(FLOW / "coqtile.sdc"), TYP_LIB_FILE=str(TYP_LIB),
+               PLATFORM_DIR=f"{env['FLOW_HOME']}/platforms/sky130hd")
+    if routed:
+        env["COQTILE_SPEF"] = str(results / "6_final.spef")
+    openroad("netlist.tcl", env, work / "netlist.log")
+    problems, windows = [], {}
+    for part in ("lock", "change"):
+        try:
+            run_logged(["make", "-s", "-f", str(ROOT / "tests/logic/logic.mk"), "power-vcd",
+                        f"POWER_DIR={power_dir}", f"NETLIST={power_dir / 'netlist.v'}", f"POWER_PARTS={part}"],
+                       env, work / f"power_{part}.log", f"the power bench's {part} window (tb_power)")
+            windows[part] = power_window(power_dir / f"{part}.log", part)
+        except FlowError as error:
+            problems.append(str(error))
+    env["COQTILE_POWER_PARTS"] = " ".join(windows)
+    report = parse_report(openroad("report.tcl", env, work / "report.log"), problems)
+    problems = list(dict.fromkeys(problems))
+    where = "routed" if routed else "after global route"
+    if routed and report.get("parasitics") != "spef":
+        problems.append("report: the routed database was timed without its extracted parasitics")
 
-    derate = "5 % derate early and late on cells and nets"
-    node, routed, model = largest
-    figures = [
-        ("setup_slack_ns", number(final, "finish__timing__setup__ws"),
-         f"least setup slack, routed, slow and fast corners, {derate}"),
-        ("hold_slack_ns", number(final, "finish__timing__hold__ws"),
-         f"least hold slack, routed, slow and fast corners, {derate}"),
-        ("direct_setup_slack_ns", groups["eoc"],
-         "setup slack into the eoc registers (the direct code crossing), routed, slow corner"),
-        ("clk_setup_slack_ns", groups["clk"],
-         "setup slack into the refb registers (the TDC code through the filter), routed, slow corner"),
-        ("route_violations", number(route, "detailedroute__route__drc_errors"),
-         "violations left by the detailed router in the routed database"),
-        ("logic_power_mw", f"{float(power.group(1)) * 1e3:.3f}",
-         "routed logic in lock at 750 MHz out, tt_025C_1v80, refb and eoc at 50 MHz; an estimate with "
-         "0.1 transitions a reference cycle on every net, q 0.05, lead 0.5, the register port still"),
-        ("cells", cells.group(1), "standard cells in the routed logic, taps and fill left out"),
-        ("die_width_um", die.group(1), "die, um"),
-        ("die_height_um", die.group(2), "die, um"),
-        ("io_input_cap_ff", f"{routed:.2f}",
-         f"largest routed input-net capacitance, pin and wire to its first cell ({node}), tt"),
-        ("io_input_model_ff", f"{model:.2f}", f"what cells/logic_io.spice presents on {node}"),
-        ("io_output_wire_ff", f"{wire_out:.2f}", "largest routed wire from an output's driver to its pin"),
-    ]
-    for name, value, comment in figures:
-        figure(name, value, comment)
-    for miss in misses:
-        print(f"# beyond logic_io: {miss}")
-    figure("io_load_ok", 0 if misses else 1, "every routed boundary figure within cells/logic_io.spice")
+    if "timing" in report:
+        timing = report["timing"]
+        figure("setup_slack_ns", f"{min(timing['setup slow'], timing['setup fast']):.3f}",
+               f"least setup slack, {where}, slow and fast corners, {DERATE}")
+        figure("hold_slack_ns", f"{min(timing['hold slow'], timing['hold fast']):.3f}",
+               f"least hold slack, {where}, slow and fast corners, {DERATE}")
+    if routed:
+        route = metrics(logs, "5_2_route")
+        figure("route_violations", number(route, "detailedroute__route__drc_errors"),
+               "violations left by the detailed router in the routed database")
+        figure("antenna_nets", number(route, "detailedroute__antenna__violating__nets"),
+               "nets with antenna violations after the detailed router's repair")
+    else:
+        problems.append("route_violations: no detailed route")
+
+    if "power_lock" in report:
+        lock = report["power_lock"]
+        figure("logic_power_mw", f"{lock['total']:.3f}",
+               f"logic in lock at 750 MHz out (N = 15), tt_025C_1v80, {where}, activity of tb_power "
+               f"on the gate netlist over {windows['lock']} reference cycles")
+        figure("power_clock_mw", f"{lock['clock']:.3f}", "of it the clock tree and clock gates")
+        figure("power_sequential_mw", f"{lock['sequential']:.3f}", "of it the flops")
+        figure("power_combinational_mw", f"{lock['combinational']:.3f}", "of it the gates between them")
+    if "power_change" in report:
+        figure("logic_power_change_mw", f"{report['power_change']['total']:.3f}",
+               f"the same through a level change 750 -> 600 -> 750 MHz, {windows['change']} cycles "
+               "from the first write to the end of the second change's settling")
+
+    if "cells" in report:
+        figure("cells", report["cells"]["cells"], f"standard cells, {where}, taps and fill left out")
+        figure("die_width_um", report["cells"]["die"][0], "die, um")
+        figure("die_height_um", report["cells"]["die"][1], "die, um")
+    if "flops" in report:
+        flops = report["flops"]
+        figure("flops", flops["flops"], "edge-triggered flops")
+        figure("always_clocked_flops", flops["clocked_always"],
+               "flops whose clock pin reaches clk or eoc through buffers and inverters only")
+        figure("gated_flops", flops["clocked_gated"], "flops behind a kit clock gate (dlclkp)")
+        figure("clock_gates", flops["clock_gates"], "kit clock gates")
+        if flops["clocked_other"]:
+            print(f"# {flops['clocked_other']} flops are clocked through other logic")
+
+    if "code_to_eoc" in report:
+        code = report["code_to_eoc"]
+        figure("code_to_eoc_ns", f"{code['delay']:.3f}",
+               f"TDC code to an eoc register at the slow corner from the port ({code['start']} to "
+               f"{code['end']}), {where}")
+        figure("code_to_eoc_slack_ns", f"{code['slack']:.3f}",
+               "its setup slack, 13.8 ns from the code with the eoc tree's delay credited")
+
+    if "crossings" in report:
+        crossings = report["crossings"]
+        figure("crossing_paths", crossings["paths"], "clk <-> eoc paths, one to each capturing register")
+        figure("crossing_logic_paths", len(crossings["logic"]),
+               "of them with a cell other than a buffer between the two registers")
+        for start, end, cells in crossings["logic"][:10]:
+            print(f"# crossing through logic: {start} to {end} through {', '.join(cells[:4])}")
+
+    if "pins" in report:
+        pins = report["pins"]
+        for bus in ("reg_we", "reg_addr", "reg_wdata"):
+            figure(f"{bus}_setup_ns", f"{pins['setup ' + bus]:.3f}",
+                   f"{bus} set-up before clk's rise at the port, worst of slow and fast, {where}")
+            figure(f"{bus}_hold_ns", f"{pins['hold ' + bus]:.3f}",
+                   f"{bus} hold after clk's rise at the port, worst of slow and fast")
+        for bus, clock in (("reg_rdata", "clk"), ("p", "eoc"), ("band", "eoc"), ("fine", "eoc")):
+            figure(f"{bus}_clock_to_output_max_ns", f"{pins['output_max ' + bus]:.3f}",
+                   f"{clock}'s rise to {bus} at the port, latest, slow corner, {where}")
+            figure(f"{bus}_clock_to_output_min_ns", f"{pins['output_min ' + bus]:.3f}",
+                   f"{clock}'s rise to {bus} at the port, earliest, fast corner")
+        figure("reg_addr_to_rdata_ns", f"{pins['address_to_data']:.3f}",
+               "reg_addr to reg_rdata at the slow corner")
+
+    if "boundary" in report:
+        largest, wire_out, misses = check_boundary(report["boundary"])
+        node, routed_ff, model_ff = largest
+        figure("io_input_cap_ff", f"{routed_ff:.2f}",
+               f"largest input-net capacitance, pin and wire to its first cell ({node}), tt, {where}")
+        figure("io_input_model_ff", f"{model_ff:.2f}", f"what cells/logic_io.spice presents on {node}")
+        figure("io_output_wire_ff", f"{wire_out:.2f}", "largest wire from an output's driver to its pin")
+        for miss in misses:
+            print(f"# beyond logic_io: {miss}")
+        figure("io_load_ok", 0 if misses else 1, "every boundary figure within cells/logic_io.spice")
+    figure("flow_minutes", f"{(time.monotonic() - started) / 60:.1f}",
+           f"the bench's wall time, NUM_CORES = {env['NUM_CORES']}")
+
+    if problems:
+        raise FlowError("\n".join(problems))
+
 
 if __name__ == "__main__":
     try:
