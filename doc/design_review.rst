@@ -267,15 +267,18 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The direct crossing carried a level select, 6.4 ns short.
      - medium
      - No direct crossing: the eoc side takes only a held request word, the refb side reads a
-       held snapshot; both register to register.
+       held snapshot.
      - rtl/xfer.sv; unit-xfer (every request once, in order, on the third eoc, eoc periods
-       16-45 ns at every phase): 0 failures. Not yet read from the flow's report (flow pending).
+       16-45 ns at every phase): 0 failures. Open: the words are held still, but the eoc side
+       adds the request's value into the integrator and fine, and 241 of 264 clk-eoc paths pass
+       logic in the flow run of 32e79de (flow/run.py to global route; pending logic-restructure).
    * - L4
      - 18,200 cells and 1,522 flops; the router did not converge.
      - high
      - At most 8,000 cells, idle functions behind clock gates.
      - 13,206 cells and 1,873 flops (Yosys with ABC at tt, commit e0d25e0), from 17,546 before the
-       rebuild. Open (pending logic-restructure, flow_violations).
+       rebuild; 18,045 after the flow's synthesis of 32e79de (19,248 before). Open (pending
+       logic-restructure, flow_violations).
    * - L5
      - STATUS.lock stayed 1 after a disable, in hold and in bypass.
      - medium
@@ -286,7 +289,8 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The loop bench's power could not add the flow's figure.
      - medium
      - Locked rows: power (transistor blocks) <= 66 mW, logic_power <= 4 mW.
-     - power 10.8 mW at tt (loop bench run above); logic_power not measured (pending).
+     - power 10.8 mW at tt (CI run of 32e79de); logic_power 5.54 mW after global route (flow/run.py
+       on 32e79de), not routed, not yet a CI row (pending).
    * - L7
      - A stronger integral path does not buy the jitter; g does.
      - medium
@@ -310,9 +314,11 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The planned proportional path, built plainly, is 3.3 ns over.
      - high
      - A shallow decode, the sum only over the bits that reach fine, a prefix carry.
-     - Built in part (commit 4e07847): q to fine 14.3 ns and to the integrator 15.3 ns at the slow
-       Liberty against 12.8 (flow/code_path.tcl), from 30.8; the filter's function checked
-       against the previous one on 2,000,000 random eoc (tb_filter_equiv). Open (flow_setup).
+     - Built in part (commit 4e07847): the filter alone reaches fine in 14.3 ns and the integrator
+       in 15.3 ns at the slow Liberty against 12.8 (flow/code_path.tcl), from 30.8; the filter's
+       function checked against the previous one on 2,000,000 random eoc (tb_filter_equiv). In
+       the flow's flat netlist of 32e79de the path still takes 30.8 ns (the prefix carry mapped
+       as a ripple). Open (flow_setup).
    * - L11
      - The loop bench's runs end before the last refb at 60 % duty.
      - low
@@ -346,4 +352,5 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - medium
      - The kit's clock gates on the idle functions, about 300 flops clocked every cycle.
      - Built (commit e0d25e0): 64 of the kit's clock gates, 409 flops on the ungated refb clock
-       and 306 on eoc. The power is not measured (logic_power).
+       and 306 on eoc; the flow counts 729 flops clocked every cycle. 5.54 mW in lock after global
+       route at tt, against 4 (flow/run.py on 32e79de, gate-level activity; logic_power pending).

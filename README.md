@@ -79,7 +79,7 @@ corner, its margin, its run and its kind, generated from the CI run's reports.
 | the same run against the model (the row holds settle's) | <= 20 % | 13.7 | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic lines and model |
 | one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic lines |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 23; 0 | | | CI run, logic bench, model on the ss and ff tables |
-| routed logic: setup and hold slack, route violations, power (flow_setup, flow_hold, flow_violations, logic_power) | >= 0, >= 0, 0, <= 4 mW at tt | not measured on the restructured logic: the code path alone reaches fine **14.3 ns** after q against 12.8 at the slow Liberty; **13,206 cells** against the 8,000 the route is sized for | | | flow/code_path.tcl (Yosys as the flow, OpenSTA), Yosys with ABC; the flow is not in the CI run |
+| routed logic: setup and hold slack, route violations, power (flow_setup, flow_hold, flow_violations, logic_power) | >= 0, >= 0, 0, <= 4 mW at tt | **-15.3 ns** after global route (code path 30.8 ns from q); not routed (18,045 cells); **5.54 mW** in lock | | | flow/run.py on 32e79de to global route (slow and fast Liberty, 5 % derate, gate-level activity at tt), not in the CI run |
 
 The model rows come from the tables that the blocks bench measures at each corner. The DCO's
 bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large ibn
@@ -102,8 +102,9 @@ trim, tracking, drift, registers) reaches the eoc side only by a held request wo
 back by a snapshot, one module a function, with no product of two variables, its idle functions
 behind the kit's clock gates. The gain trim now times four pairs of runs, which brought its error
 under the DCO's flicker from up to 51 % to under 7 % (doc/failures/logic-trim-noise.md). The logic
-is still 13,206 cells and its code path 1.5 ns over (signoff/pending), so the routed flow is not
-yet a bench of the CI run.
+is still 18,045 cells after the flow's synthesis, its code path takes 30.8 ns in the flow's netlist
+(14.3 ns for the filter synthesised alone, 12.8 allowed) and it draws 5.54 mW (signoff/pending),
+so the routed flow is not yet a bench of the CI run.
 
 The crossings beyond the three corners (runs/crossings.txt) hold every TDC and DCO row but one:
 at ff and 125 C the DCO's lowest band runs at 399.8 MHz (1.71 V) and 423.2 MHz (1.89 V), so 400 MHz
