@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 // The only paths between the two clocks. A request holds its word in clk registers and toggles
 // req; the eoc side takes the word on the third eoc after the toggle and toggles ack. A snapshot
-// of the eoc side goes the other way by its own toggle pair. Every crossing is register to
-// register, and no word is read while it can move.
+// of the eoc side goes the other way by its own toggle pair. No word is read while it can move;
+// the eoc side still adds a request's value into its integrator and fine in logic.
 module xfer
   import coqtile_pkg::*;
 (
