@@ -34,9 +34,6 @@ module loop_filter
   output logic signed [23:0]   sum_u,
   output logic                 track_done
 );
-  localparam logic signed [IW-1:0] I_MAX = (IW'(512) <<< FRAC) - 1;
-  localparam logic signed [IW-1:0] HALF  = IW'(1) <<< (FRAC - 1);
-
   logic [1:0]           mode;
   logic [3:0]           a1, a2;
   logic                 wide, fstep_arm, fstep_done, dither_on, rearm_seen, clear_seen;
@@ -46,7 +43,6 @@ module loop_filter
   logic [5:0]           code;
   logic [1:0]           sat_hist;
   logic [8:0]           fine_prev;
-  logic signed [6:0]    e2_r;
 
   // the PFD's sign matters only while saturated, when fb may sit at any phase
   always_ff @(posedge eoc or negedge rst_n)
@@ -66,15 +62,9 @@ module loop_filter
 
   tdc_decode #(.SEARCH(1'b1)) u_dec (.q(q), .lead(lead_eff), .sat(sat), .e2(e2), .code(code));
 
-  function automatic logic signed [IW-1:0] clamp_i(input logic signed [IW-1:0] x);
-    if (x < 0)          clamp_i = '0;
-    else if (x > I_MAX) clamp_i = I_MAX;
-    else                clamp_i = x;
-  endfunction
-
   function automatic logic [8:0] round_fine(input logic signed [IW-1:0] x);
     logic signed [IW-1:0] r;
-    r = (x + HALF) >>> FRAC;
+    r = (x + I_HALF) >>> FRAC;
     if (r < 0)              round_fine = 9'd0;
     else if (r > IW'(511))  round_fine = 9'd511;
     else                    round_fine = r[8:0];
@@ -128,11 +118,12 @@ module loop_filter
   logic [DITHER_LAG:0]  d_hist, on_hist;
   logic [8:0]           u_hist [DITHER_LAG];
   logic signed [6:0]    e2_rr;
-  logic                 sat_r, sat_rr, run_r;
+  logic                 sat_rr, run_r;
   logic [14:0]          track_n;
   logic signed [7:0]    de2;
 
-  assign de2 = 8'(e2_r) - 8'(e2_rr);
+  // e2_prev and sat_prev hold the code of the eoc before
+  assign de2 = 8'(e2_prev) - 8'(e2_rr);
 
   always_ff @(posedge eoc or negedge rst_n)
     if (!rst_n) begin
@@ -161,9 +152,7 @@ module loop_filter
       d_hist      <= '0;
       on_hist     <= '0;
       for (int i = 0; i < DITHER_LAG; i++) u_hist[i] <= '0;
-      e2_r        <= '0;
       e2_rr       <= '0;
-      sat_r       <= 1'b1;
       sat_rr      <= 1'b1;
       run_r       <= 1'b0;
       track_n     <= '0;
@@ -224,17 +213,15 @@ module loop_filter
                                            && !(apply && x_op != OP_CTL)};
       u_hist[0] <= fine;
       for (int i = 1; i < DITHER_LAG; i++) u_hist[i] <= u_hist[i-1];
-      e2_r   <= e2;
-      e2_rr  <= e2_r;
-      sat_r  <= sat;
-      sat_rr <= sat_r;
+      e2_rr  <= e2_prev;
+      sat_rr <= sat_prev;
       run_r  <= mode == M_RUN && !load_next && !fstep_now && !(apply && x_op != OP_CTL);
       if (apply && x_track_clear != clear_seen || load_next) begin
         sum_e      <= '0;
         sum_u      <= '0;
         track_n    <= '0;
         track_done <= 1'b0;
-      end else if (!track_done && &on_hist && run_r && !sat_r && !sat_rr) begin
+      end else if (!track_done && &on_hist && run_r && !sat_prev && !sat_rr) begin
         sum_e   <= d_hist[DITHER_LAG] ? sum_e + 24'(de2) : sum_e - 24'(de2);
         sum_u   <= d_hist[DITHER_LAG] ? sum_u + 24'({1'b0, u_hist[DITHER_LAG-1]})
                                       : sum_u - 24'({1'b0, u_hist[DITHER_LAG-1]});
