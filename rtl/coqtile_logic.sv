@@ -31,11 +31,12 @@ module coqtile_logic
   logic        en, hold, bypass, restore, track, fstep;
   logic [4:0]  sel_band;
   logic [15:0] sel_fine, sel_gain;
-  logic [7:0]  sel_shift, pair;
+  shift_t      sel_shift, pair;
   logic [9:0]  sel_stepup, sel_stepdn, step_new;
   logic signed [15:0] sel_drift, acc_live, load_acc;
   logic               acc_current, gain_set;
-  logic [7:0]  fail, cal_shift;
+  logic [7:0]  fail;
+  shift_t      cal_shift;
   logic [15:0] cal_fine, store_fine;
   logic        level_we, band_we, cal_we, gain_clear, stepup_we, stepdn_we, store;
   logic        trim_gain_we, track_gain_we;
@@ -45,7 +46,7 @@ module coqtile_logic
   logic [2:0]  run_p;
   logic [4:0]  run_band, s_band, b_new;
   logic [8:0]  s_fine, trim_fine;
-  logic [7:0]  shifts, shifts_new;
+  shift_t      shifts, shifts_new;
   logic        search_go, found, search_failed, trim_entry, trim_go, trim_failed, trim_retry;
   logic        step_begin, walk_done, first_load, startup_done, do_load, lc_request;
   logic        bypass_now, bypass_end, loop_run, exempt, allow_narrow, quiet, settling, unlock;
@@ -80,7 +81,7 @@ module coqtile_logic
   logic [4:0]           x_band /* verilator public_flat_rd */;
   logic [8:0]           x_fine;
   logic signed [IW-1:0] x_value;
-  logic [7:0]           x_shifts;
+  shift_t               x_shifts;
   logic signed [EW-1:0] e_integ;
   logic signed [23:0]   e_sum_e, e_sum_u;
   logic                 e_track_done;

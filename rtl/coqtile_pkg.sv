@@ -26,12 +26,16 @@ package coqtile_pkg;
   // reads at m + 2 against the one read at m + 1
   localparam int DITHER_LAG = 2;
 
-  // a shift of SH_OFF drops its term
+  // alpha = 2^-a +- 2^-b +- 2^-c, as {c_neg, c, b_neg, b, a}. b = SH_OFF drops the second
+  // term and c = 0 the third, so an eight-bit pair {b, a} written as before keeps its meaning
+  localparam int SHIFT_W = 14;
+  typedef logic [SHIFT_W-1:0] shift_t;
   localparam logic [3:0] SH_OFF = 4'd15;
 
   // pre-trim shifts, sized for the largest G (ff, level 0, G = 1.0): narrow alpha 2^-3 + 2^-5
   localparam logic [3:0] PRE_A1 = 4'd3;
   localparam logic [3:0] PRE_A2 = 4'd5;
+  localparam shift_t     PRE_SHIFT = SHIFT_W'({PRE_A2, PRE_A1});
 
   // windows in half codes: |c - 15.5| <= 2 is |e2| <= 4
   localparam int INRANGE_E2  = 4;
@@ -109,24 +113,42 @@ package coqtile_pkg;
     endcase
   endfunction
 
-  // alpha of a shift pair, Q12
-  function automatic logic [15:0] alpha_of(input logic [3:0] a1, input logic [3:0] a2);
-    logic [15:0] t1, t2;
-    t1 = (a1 == SH_OFF) ? 16'd0 : (16'd4096 >> a1);
-    t2 = (a2 == SH_OFF) ? 16'd0 : (16'd4096 >> a2);
-    return t1 + t2;
+  // a shift word's three terms, each a shift and a sign; off terms shift by SH_OFF
+  function automatic logic [3:0] term_shift(input shift_t s, input int k);
+    case (k)
+      0:       term_shift = s[3:0];
+      1:       term_shift = s[7:4];
+      default: term_shift = (s[12:9] == 4'd0) ? SH_OFF : s[12:9];
+    endcase
   endfunction
 
-  // r (Q12) times the alpha of a shift pair, Q12: alpha is two powers of two, so two shifts
-  function automatic logic [15:0] alpha_times(input logic [7:0] s, input logic [15:0] r);
-    logic [31:0] t1, t2;
-    t1 = (s[3:0] > 4'd12) ? 32'd0 : ({16'd0, r} << (4'd12 - s[3:0]));
-    t2 = (s[7:4] > 4'd12) ? 32'd0 : ({16'd0, r} << (4'd12 - s[7:4]));
-    return 16'((t1 + t2) >> 12);
+  function automatic logic term_neg(input shift_t s, input int k);
+    term_neg = (k == 1) ? s[8] : (k == 2) ? s[13] : 1'b0;
+  endfunction
+
+  // alpha of a shift word, Q12
+  function automatic logic [15:0] alpha_of(input shift_t s);
+    logic signed [17:0] a;
+    a = '0;
+    for (int k = 0; k < 3; k++)
+      if (term_shift(s, k) != SH_OFF)
+        a = term_neg(s, k) ? a - 18'(16'd4096 >> term_shift(s, k)) : a + 18'(16'd4096 >> term_shift(s, k));
+    return (a < 0) ? 16'd0 : 16'(a);
+  endfunction
+
+  // r (Q12) times the alpha of a shift word, Q12, as shifts and adds
+  function automatic logic [15:0] alpha_times(input shift_t s, input logic [15:0] r);
+    logic signed [33:0] a, t;
+    a = '0;
+    for (int k = 0; k < 3; k++) begin
+      t = (term_shift(s, k) > 4'd12) ? 34'd0 : (34'(r) << (4'd12 - term_shift(s, k)));
+      a = term_neg(s, k) ? a - t : a + t;
+    end
+    return (a < 0) ? 16'd0 : 16'(a >>> 12);
   endfunction
 
   // nearest shift pair on the ladder 1, 1.0625, 1.125, 1.25, 1.5 an octave (alpha in Q12)
-  function automatic logic [7:0] shifts_for(input logic [15:0] alpha);
+  function automatic shift_t shifts_for(input logic [15:0] alpha);
     logic [5:0]  below;
     logic [6:0]  m;
     int          k;
@@ -159,11 +181,11 @@ package coqtile_pkg;
       end
       if (a2 != SH_OFF && a2 > A2_MAX) a2 = SH_OFF;
     end
-    return {a2, a1};
+    return SHIFT_W'({a2, a1});
   endfunction
 
   // one ladder step up (larger alpha) or down
-  function automatic logic [7:0] shift_step(input logic [7:0] s, input logic up);
+  function automatic shift_t shift_step(input shift_t s, input logic up);
     logic [3:0] a1, a2, d;
     a1 = s[3:0];
     a2 = s[7:4];
@@ -179,7 +201,7 @@ package coqtile_pkg;
       else                       a2 = SH_OFF;
     end
     if (a2 != SH_OFF && a2 > A2_MAX) a2 = SH_OFF;
-    return {a2, a1};
+    return SHIFT_W'({a2, a1});
   endfunction
 
 endpackage

@@ -15,7 +15,7 @@ module gain_trim
   input  logic        x_moving,     // codes or a load still on their way to the DCO
   input  logic        div_ready,
   input  logic [15:0] div_q,
-  input  logic [7:0]  pair,         // the ladder's pair for div_q
+  input  shift_t      pair,         // the ladder's pair for div_q
   output logic        div_start,
   output logic [31:0] div_num,
   output logic [23:0] div_den,
@@ -29,7 +29,7 @@ module gain_trim
   output logic [8:0]  trim_fine,
   output logic        gain_we,
   output logic        cal_we,
-  output logic [7:0]  shift_new,
+  output shift_t      shift_new,
   output logic [15:0] fine_new,
   output logic        step_begin
 );

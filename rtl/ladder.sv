@@ -6,10 +6,10 @@ module ladder
 (
   input  state_t      state,
   input  logic [15:0] div_q,
-  input  logic [7:0]  shift,         // the level registers' selected LSHIFT
+  input  shift_t      shift,         // the level registers' selected LSHIFT
   input  logic [15:0] r_next,
   input  logic [15:0] r_inv,
-  output logic [7:0]  pair
+  output shift_t      pair
 );
   logic [15:0] alpha;
 

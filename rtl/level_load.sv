@@ -13,18 +13,18 @@ module level_load
   input  logic [2:0]  ln,            // the level to load
   input  logic [4:0]  lband_ln,
   input  logic [15:0] lfine_ln,
-  input  logic [7:0]  lshift_ln,
+  input  shift_t      lshift_ln,
   input  logic [9:0]  lstepup_ln,
   input  logic [9:0]  lstepdn_ln,
   input  logic signed [15:0] ldrift_ln,
   input  logic signed [15:0] acc_live,
   input  logic [15:0] r_inv,
-  input  logic [7:0]  pair,          // the ladder's pair for the level to load
+  input  shift_t      pair,          // the ladder's pair for the level to load
   output logic signed [IW-1:0] i_new,
   output logic signed [IW-1:0] i_load,   // i_new clamped, less the band offset
   output logic signed [IW-1:0] off_new,
   output logic [4:0]  b_new,
-  output logic [7:0]  shifts_new,
+  output shift_t      shifts_new,
   output logic        walk_done
 );
   logic signed [IW-1:0] i_raw, walk_i, walk_off, walk_at;

@@ -18,7 +18,7 @@ module loop_filter
   input  logic [4:0]           x_band,
   input  logic [8:0]           x_fine,
   input  logic signed [IW-1:0] x_value,
-  input  logic [7:0]           x_shifts,
+  input  shift_t               x_shifts,
   input  logic                 x_wide,
   input  logic                 x_fstep_arm,
   input  logic                 x_entry,
@@ -168,7 +168,7 @@ module loop_filter
 
       if (apply) begin
         mode      <= x_mode;
-        {a2, a1}  <= x_shifts;
+        {a2, a1}  <= x_shifts[7:0];
         wide      <= x_wide;
         fstep_arm <= x_fstep_arm;
         dither_on <= x_dither;

@@ -25,7 +25,7 @@ module regs
   input  logic        band_we,
   input  logic [4:0]  band_new,
   input  logic        cal_we,        // shifts and fine from the trim, drift cleared
-  input  logic [7:0]  shift_new,
+  input  shift_t      shift_new,
   input  logic [15:0] fine_new,
   input  logic        gain_we,
   input  logic [15:0] gain_new,
@@ -42,7 +42,7 @@ module regs
   input  logic [2:0]  ln,
   output logic [4:0]  sel_band,
   output logic [15:0] sel_fine,
-  output logic [7:0]  sel_shift,
+  output shift_t      sel_shift,
   output logic [15:0] sel_gain,
   output logic [9:0]  sel_stepup,
   output logic [9:0]  sel_stepdn,
@@ -59,14 +59,14 @@ module regs
   input  logic signed [15:0] acc_live,
   input  logic [15:0] g_now,
   input  logic [15:0] r_inv,
-  input  logic [7:0]  shifts,
+  input  shift_t      shifts,
   input  state_t      state
 );
   logic [2:0]  index, sel;
   logic        lol_sticky, ctl_we, ctl_clk;
   logic [4:0]  lband   [8];
   logic [15:0] lfine   [8];
-  logic [7:0]  lshift  [8];
+  shift_t      lshift  [8];
   logic [15:0] lgain   [8];
   logic [9:0]  lstepup [8];
   logic [9:0]  lstepdn [8];
@@ -77,7 +77,7 @@ module regs
 
   // a written shift pair must keep g = alpha G within 0.4 (1638 in Q12) once G is known
   assign port_gain     = lgain[index];
-  assign port_shift_ok = port_gain == 16'd0 || alpha_times(reg_wdata[7:0], port_gain) <= 16'd1638;
+  assign port_shift_ok = port_gain == 16'd0 || alpha_times(SHIFT_W'(reg_wdata), port_gain) <= 16'd1638;
 
   always_comb sel   = (state == S_IDLE || state == S_WALK || state == S_LOAD) ? ln : lv;
   assign sel_band   = lband[sel];
@@ -127,7 +127,7 @@ module regs
     logic we_band, we_fine, we_shift, we_gain, we_up, we_dn, we_drift;
     logic [4:0]  d_band;
     logic [15:0] d_fine, d_gain, d_drift;
-    logic [7:0]  d_shift;
+    shift_t      d_shift;
     logic [9:0]  d_up, d_dn;
 
     assign own  = lv == 3'(i);
@@ -144,7 +144,7 @@ module regs
     always_comb begin
       d_band  = reg_wdata[4:0];
       d_fine  = reg_wdata;
-      d_shift = reg_wdata[7:0];
+      d_shift = SHIFT_W'(reg_wdata);
       d_gain  = reg_wdata;
       d_up    = reg_wdata[9:0];
       d_dn    = reg_wdata[9:0];
@@ -164,7 +164,7 @@ module regs
         d_drift = store_drift;
       end
       if (fresh_start) begin
-        d_shift = {PRE_A2, PRE_A1};
+        d_shift = PRE_SHIFT;
         d_gain  = '0;
         d_up    = STEP_DEFAULT;
         d_dn    = STEP_DEFAULT;
@@ -176,7 +176,7 @@ module regs
                                               .q(lband[i]));
     gated_reg #(.W(16), .RESET(16'h8000)) u_fine (.clk(clk), .rst_n(rst_n), .we(we_fine),
                                                   .d(d_fine), .q(lfine[i]));
-    gated_reg #(.W(8), .RESET({PRE_A2, PRE_A1})) u_shift (.clk(clk), .rst_n(rst_n), .we(we_shift),
+    gated_reg #(.W(SHIFT_W), .RESET(PRE_SHIFT)) u_shift (.clk(clk), .rst_n(rst_n), .we(we_shift),
                                                           .d(d_shift), .q(lshift[i]));
     gated_reg #(.W(17), .RESET('0)) u_gain (.clk(clk), .rst_n(rst_n), .we(we_gain),
                                             .d({d_gain != 16'd0, d_gain}),
@@ -196,7 +196,7 @@ module regs
       4'd2:    reg_rdata = {13'd0, index};
       4'd3:    reg_rdata = {11'd0, lband[index]};
       4'd4:    reg_rdata = lfine[index];
-      4'd5:    reg_rdata = {8'd0, lshift[index]};
+      4'd5:    reg_rdata = 16'(lshift[index]);
       4'd6:    reg_rdata = 16'(4'd8 + {1'b0, index});
       4'd7:    reg_rdata = port_gain;
       4'd8:    reg_rdata = {6'd0, lstepup[index]};
@@ -205,7 +205,7 @@ module regs
       4'd11:   reg_rdata = acc_live;
       4'd12:   reg_rdata = g_now;
       4'd13:   reg_rdata = r_inv;
-      4'd14:   reg_rdata = {8'd0, shifts};
+      4'd14:   reg_rdata = 16'(shifts);
       default: reg_rdata = {8'd0, lv, state};
     endcase
 endmodule

@@ -20,7 +20,7 @@ module sequencer
 
   // the running level's registers, and the drift stored with the level to load
   input  logic [4:0]  lband_lv,
-  input  logic [7:0]  lshift_lv,
+  input  shift_t      lshift_lv,
   input  logic        gain_set,
   input  logic signed [15:0] ldrift_ln,
 
@@ -40,7 +40,7 @@ module sequencer
   input  logic        track_up,
   input  logic        track_dn,
   input  logic [4:0]  b_new,
-  input  logic [7:0]  shifts_new,
+  input  shift_t      shifts_new,
   input  logic        walk_done,
 
   output state_t      state,
@@ -48,7 +48,7 @@ module sequencer
   output logic [2:0]  ln_eff,
   output logic [2:0]  run_p,
   output logic [4:0]  run_band,
-  output logic [7:0]  shifts,
+  output shift_t      shifts,
   output logic [7:0]  fail,
   output logic        ld_restart,
   output logic        ld_clear,
@@ -129,7 +129,7 @@ module sequencer
       clk_en       <= 1'b0;
       run_p        <= '0;
       run_band     <= '0;
-      shifts       <= {PRE_A2, PRE_A1};
+      shifts       <= PRE_SHIFT;
       ld_restart   <= 1'b0;
       ld_clear     <= 1'b0;
       settling     <= 1'b0;

@@ -19,8 +19,8 @@ module tracking
   input  logic signed [23:0] snap_sum_e,
   input  logic signed [23:0] snap_sum_u,
   input  logic [15:0] lgain_lv,
-  input  logic [7:0]  pair,           // the ladder's pair for alpha_trim x r_next
-  input  logic [7:0]  shifts,         // the running level's
+  input  shift_t      pair,           // the ladder's pair for alpha_trim x r_next
+  input  shift_t      shifts,         // the running level's
   input  logic        div_ready,
   input  logic [15:0] div_q,
   output logic        div_start,
@@ -46,8 +46,8 @@ module tracking
     r_next = r_inv;
     if (div_q > r_inv + (r_inv >> 3) || div_q + (r_inv >> 3) < r_inv) r_next = div_q;
   end
-  assign alpha_target = alpha_of(pair[3:0], pair[7:4]);
-  assign alpha_now    = alpha_of(shifts[3:0], shifts[7:4]);
+  assign alpha_target = alpha_of(pair);
+  assign alpha_now    = alpha_of(shifts);
 
   assign ratio_ok   = in_run && tph == 2'd2 && div_ready && div_q != 16'd0 && div_q != 16'hffff;
   assign ratio_done = in_run && tph == 2'd3 && div_ready;

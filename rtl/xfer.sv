@@ -19,7 +19,7 @@ module xfer
   input  logic [4:0]           band,
   input  logic [8:0]           fine,
   input  logic signed [IW-1:0] value,
-  input  logic [7:0]           shifts,
+  input  shift_t               shifts,
   input  logic                 wide,
   input  logic                 fstep_arm,
   input  logic                 entry,
@@ -42,7 +42,7 @@ module xfer
   output logic [4:0]           x_band,
   output logic [8:0]           x_fine,
   output logic signed [IW-1:0] x_value,
-  output logic [7:0]           x_shifts,
+  output shift_t               x_shifts,
   output logic                 x_wide,
   output logic                 x_fstep_arm,
   output logic                 x_entry,
@@ -74,7 +74,7 @@ module xfer
       x_band        <= '0;
       x_fine        <= '0;
       x_value       <= '0;
-      x_shifts      <= {PRE_A2, PRE_A1};
+      x_shifts      <= PRE_SHIFT;
       x_wide        <= 1'b1;
       x_fstep_arm   <= 1'b1;
       x_entry       <= 1'b0;

@@ -74,9 +74,9 @@ module tb_trim;
       for (int a2 = 0; a2 <= 15; a2++) begin
         real want;
         want = alpha_r({4'(a2), 4'(a1)}) * 4096.0;
-        if (a2 != 13 && a2 != 14 && (alpha_of(4'(a1), 4'(a2)) - want > 1.0 || want - alpha_of(4'(a1), 4'(a2)) > 1.0)) begin
+        if (a2 != 13 && a2 != 14 && (alpha_of(SHIFT_W'({4'(a2), 4'(a1)})) - want > 1.0 || want - alpha_of(SHIFT_W'({4'(a2), 4'(a1)})) > 1.0)) begin
           failures++;
-          $display("# alpha_of(%0d, %0d) = %0d, expected %0.1f", a1, a2, alpha_of(4'(a1), 4'(a2)), want);
+          $display("# alpha_of(%0d, %0d) = %0d, expected %0.1f", a1, a2, alpha_of(SHIFT_W'({4'(a2), 4'(a1)})), want);
         end
       end
 
