@@ -69,7 +69,7 @@ logic-unit:
 	@set -o pipefail; $(MAKE) -s -f tests/logic/logic.mk LOGIC_BUILD=$(abspath $(BUILD))/logic-unit unit-tests \
 	  | tee $(BUILD)/logic-unit.txt
 	@n=$$(grep -c '^failures = ' $(BUILD)/logic-unit.txt); bad=$$(grep '^failures = ' $(BUILD)/logic-unit.txt | grep -vc '= 0$$'); \
-	  echo "logic-unit: $$n benches, $$bad with failures"; test "$$n" -eq 6 && test "$$bad" -eq 0
+	  echo "logic-unit: $$n benches, $$bad with failures"; test "$$n" -eq 7 && test "$$bad" -eq 0
 
 # the logic's routed run and its figures, recorded in runs/, failures too; NUM_CORES (default 2)
 # goes to the flow. FLOW_STOP=grt (or an earlier stage) ends the run there, and the bench fails

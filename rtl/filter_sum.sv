@@ -1,94 +1,86 @@
 `timescale 1ns / 1ps
-// The eoc side's sums. Only e2 and the step's select arrive late: every other operand comes
-// from registers and is summed beforehand, so the code passes a shift (an and-or on a one-hot
-// select), one carry-save stage, a prefix carry and the clamp.
+// The eoc side's late sums, the only logic between the code and the eoc registers. fine's sum is
+// S = R + alpha e[n] on three signed shifted terms of e2, and the frequency step's base for the
+// next edge, R - 2 alpha e[n], comes from the same shifted terms. Every other operand (R, the
+// base, the shift amounts, signs and drops) is a register.
 module filter_sum
   import coqtile_pkg::*;
-(
+#(
+  parameter int SW = 27
+) (
   input  logic signed [6:0]    e2,
   input  logic                 fstep_now,
-  input  logic signed [6:0]    e2_prev,
-  input  logic [8:0]           fine_prev,
-  input  logic signed [EW-1:0] integ,
-  input  logic                 fstep_fix,
-  input  logic [3:0]           a1,
-  input  logic [3:0]           a2,
-  input  logic                 wide,
-  input  logic                 dither_on,
-  input  logic                 dsq,
-  output logic signed [IW-1:0] i_base,
-  output logic signed [IW-1:0] i_run,
-  output logic signed [IW-1:0] i_next,
-  output logic [8:0]           fine_run
+  input  logic [2:0][3:0]      amount,    // each term's position above bit 6, 0 .. 10
+  input  logic [2:0][3:0]      amount_step,  // the same two places up, for the step
+  input  logic [2:0]           neg,
+  input  logic [2:0]           off,
+  input  logic signed [SW-1:0] r_run,     // I + half + dither
+  input  logic signed [SW-1:0] r_step,    // the step's base + half
+  output logic signed [SW-1:0] sum,
+  output logic signed [SW-1:0] base_next,
+  output logic [8:0]           fine_next,
+  output logic                 rail      // sum outside the fine code's range
 );
-  // |I + P| < 2^27 for any register contents, so 28 bits hold every sum exactly
-  localparam int SW = 28;
-  // scale positions: x 2^(m - 5), m = 0 .. 23
-  localparam int SM = 24;
+  // terms sit at bit 6 and up: the narrow P of one code is 2^(15 - a) for a <= 9
+  localparam int LO = 6;
 
-  function automatic logic signed [SW-1:0] scale(input logic signed [12:0] x,
-                                                 input logic [SM-1:0] hot);
-    logic signed [SW-1:0] r, xs, t;
-    r  = '0;
-    xs = SW'(x);
-    for (int m = 0; m < SM; m++) begin
-      // the shift on its own line: beside the unsigned mask it would be logical
-      t = m < 5 ? xs >>> (5 - m) : xs <<< (m - 5);
-      r |= t & {SW{hot[m]}};
+  function automatic logic [2*SW-1:0] csa(input logic [SW-1:0] a, input logic [SW-1:0] b,
+                                          input logic [SW-1:0] c);
+    return {((a & b) | (a & c) | (b & c)) << 1, a ^ b ^ c};
+  endfunction
+
+  // at the step the code counts four times, two more places on the registered amounts, which
+  // settle before the code
+  logic [2:0][SW-1:0]   x, t, u;
+  logic [2:0][3:0]      place;
+
+  always_comb begin
+    for (int k = 0; k < 3; k++) begin
+      place[k] = fstep_now ? amount_step[k] : amount[k];
+      x[k] = SW'(e2) <<< place[k];
+      t[k] = off[k] ? '0 : (neg[k] ? ~x[k] : x[k]) << LO;
+      u[k] = off[k] ? '0 : (neg[k] ? x[k] : ~x[k]) << (LO + 1);
     end
-    return r;
-  endfunction
-
-  // one-hot shift of a term, empty for a dropped term
-  function automatic logic [SM-1:0] at(input logic [3:0] a, input logic [5:0] m);
-    at = (a == SH_OFF) ? '0 : SM'(1) << m;
-  endfunction
-
-  // P on 2e: narrow 2^(15 - a), wide 2^(16 - a), and at the step (wide) 8 narrow, which is the
-  // wide scale on 4e; I on 2e: narrow 2^(9 - a), wide 2^(12 - a), floored a term at a time, and
-  // at the step P, the wide scale on 64e. The step's select so moves the code, not the selects.
-  logic [SM-1:0]        hp1, hp2, hb1, hb2;
-  logic signed [12:0]   e2_b;
-  logic signed [8:0]    e2_p;
-
-  always_comb begin
-    hp1  = at(a1, 6'd20 - 6'(a1) + 6'(wide));
-    hp2  = at(a2, 6'd20 - 6'(a2) + 6'(wide));
-    hb1  = at(a1, (wide ? 6'd17 : 6'd14) - 6'(a1));
-    hb2  = at(a2, (wide ? 6'd17 : 6'd14) - 6'(a2));
-    e2_p = fstep_now ? 9'(e2) <<< 2 : 9'(e2);
-    e2_b = fstep_now ? 13'(e2) <<< 6 : 13'(e2);
   end
 
-  // from registers: the narrow P of the code before, the step's base and the integrator with the
-  // step's correction, each with the rounding half and the dither
-  logic signed [SW-1:0] pn_prev, base, i_reg, dith, x_step, x_run;
+  // fine: two carry-save rows, then the prefix carry from bit 6; a negated term's +1 rides in a
+  // free carry slot at bit 6
+  logic [SW-1:0] s1, c1, s2, c2, high;
+  logic [SW-1:0] r;
 
   always_comb begin
-    pn_prev = scale(13'(e2_prev), at(a1, 6'd20 - 6'(a1)))
-              + scale(13'(e2_prev), at(a2, 6'd20 - 6'(a2)));
-    base    = (SW'(fine_prev) <<< FRAC) - (pn_prev <<< 2) - (pn_prev <<< 1);
-    i_reg   = fstep_fix ? SW'(integ) - (pn_prev <<< 1) : SW'(integ);
-    dith    = !dither_on ? '0 : dsq ? (SW'(1) <<< FRAC) : -(SW'(1) <<< FRAC);
-    x_step  = base + dith + (SW'(1) <<< (FRAC - 1));
-    x_run   = i_reg + dith + (SW'(1) <<< (FRAC - 1));
+    r = fstep_now ? r_step : r_run;
+    {c1, s1} = csa(r, t[0], t[1]);
+    c1[LO] = neg[0] & !off[0];
+    {c2, s2} = csa(s1, c1, t[2]);
+    c2[LO] = neg[1] & !off[1];
   end
 
-  // late: the code's terms on one carry-save stage and a prefix carry
-  // the fraction of the fine sum only carries
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic signed [SW-1:0] sum_fine;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic signed [SW-1:0] sum_integ;
+  prefix_add #(.W(SW - LO)) u_add (.a(s2[SW-1:LO]), .b(c2[SW-1:LO]), .cin(neg[2] & !off[2]),
+                                   .sum(high[SW-1:LO]));
+
+  assign high[LO-1:0] = s2[LO-1:0];
+  assign sum = high;
+
+  // the clamp reads the integer part's top bits
   logic signed [SW-FRAC-1:0] top;
+  assign top       = sum[SW-1:FRAC];
+  assign rail      = top[SW-FRAC-1] || |top[SW-FRAC-2:9];
+  assign fine_next = top[SW-FRAC-1] ? 9'd0 : |top[SW-FRAC-2:9] ? 9'd511 : top[8:0];
+
+  // base for a step on the next code: R - 2 alpha e in wide gear, which is fine's sum less 6 Pn
+  logic [SW-1:0] bs1, bc1, bs2, bc2, bhigh;
 
   always_comb begin
-    sum_fine  = (fstep_now ? x_step : x_run) + scale(13'(e2_p), hp1) + scale(13'(e2_p), hp2);
-    sum_integ = (fstep_now ? base : i_reg) + scale(e2_b, hb1) + scale(e2_b, hb2);
-    top       = sum_fine[SW-1:FRAC];
-    fine_run  = top[SW-FRAC-1] ? 9'd0 : |top[SW-FRAC-2:9] ? 9'd511 : top[8:0];
-    i_base    = IW'(base);
-    i_run     = IW'(i_reg);
-    i_next    = clamp_i(IW'(sum_integ));
+    {bc1, bs1} = csa(r_run, u[0], u[1]);
+    bc1[LO+1] = !neg[0] & !off[0];
+    {bc2, bs2} = csa(bs1, bc1, u[2]);
+    bc2[LO+1] = !neg[1] & !off[1];
   end
+
+  prefix_add #(.W(SW - LO - 1)) u_base (.a(bs2[SW-1:LO+1]), .b(bc2[SW-1:LO+1]),
+                                        .cin(!neg[2] & !off[2]), .sum(bhigh[SW-1:LO+1]));
+
+  assign bhigh[LO:0] = bs2[LO:0];
+  assign base_next = bhigh;
 endmodule

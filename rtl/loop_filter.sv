@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 // The eoc side: the PI filter on the fb-synchronous TDC code, the codes p, band and fine, the
 // frequency step at range entry and the tracking dither with its correlation sums.
-//   fine[n] = clamp(I[n] + alpha e[n]),  I[n+1] = I[n] + beta e[n]
+//   fine[n] = clamp(I[n] + alpha e[n]),  I[n+1] = I[n] + beta e[n-1]
 module loop_filter
   import coqtile_pkg::*;
 (
@@ -34,15 +34,18 @@ module loop_filter
   output logic signed [23:0]   sum_u,
   output logic                 track_done
 );
+  localparam int SW = 27;
+  localparam logic signed [SW-1:0] HALF = SW'(1) <<< (FRAC - 1);
+  localparam logic signed [SW-1:0] ONE  = SW'(1) <<< FRAC;
+
   logic [1:0]           mode;
-  logic [3:0]           a1, a2;
+  shift_t               shifts;
   logic                 wide, fstep_arm, fstep_done, dither_on, rearm_seen, clear_seen;
   logic                 lead_meta, lead_sync, sat_prev, lead_eff;
   logic                 sat;
   logic signed [6:0]    e2, e2_prev;
   logic [5:0]           code;
   logic [1:0]           sat_hist;
-  logic [8:0]           fine_prev;
 
   // the PFD's sign matters only while saturated, when fb may sit at any phase
   always_ff @(posedge eoc or negedge rst_n)
@@ -62,24 +65,27 @@ module loop_filter
 
   tdc_decode #(.SEARCH(1'b1)) u_dec (.q(q), .lead(lead_eff), .sat(sat), .e2(e2), .code(code));
 
-  function automatic logic [8:0] round_fine(input logic signed [IW-1:0] x);
-    logic signed [IW-1:0] r;
-    r = (x + I_HALF) >>> FRAC;
+  function automatic logic [8:0] round_fine(input logic signed [SW-1:0] x);
+    logic signed [SW-1:0] r;
+    r = (x + HALF) >>> FRAC;
     if (r < 0)              round_fine = 9'd0;
-    else if (r > IW'(511))  round_fine = 9'd511;
+    else if (r > SW'(511))  round_fine = 9'd511;
     else                    round_fine = r[8:0];
   endfunction
 
-  // frequency step at range entry, on the second code in range after a saturated one: the
+  // Frequency step at range entry, on the second code in range after a saturated one. The
   // integrator becomes the fine the DCO ran on between the two codes plus their slope divided by
   // G = 0.164 / alpha (6 alpha), and P acts on top, so fine = base + 8 Pn(e) with
-  // base = fine_prev - 6 Pn(e_prev) from registers (Pn the narrow alpha times e). The next eoc
-  // takes the 2 Pn(e) of P back out of the integrator.
-  logic                 fstep_now, fstep_fix;
-  logic signed [IW-1:0] i_base, i_run, i_next;
-  logic [8:0]           fine_run;
+  // base = fine_prev - 6 Pn(e_prev), which the edge before formed beside its own fine. The
+  // integrator takes fine's unclamped sum, and the next edge takes 2 Pn(e) and the half back out.
+  logic                 fstep_now, fstep_ok, fstep_fix, wide_prev, rail_prev, rail;
+  logic signed [SW-1:0] r_run, r_step, sum, base_next;
+  logic [8:0]           fine_next;
+  logic signed [EW-1:0] integ_run, integ_step;
   logic                 dsq, sat_fast;
   logic [5:0]           tap;
+  logic [2:0][3:0]      amount, amount_step;
+  logic [2:0]           neg, off;
 
   function automatic logic maj(input logic a, input logic b, input logic c);
     return (a & b) | (a & c) | (b & c);
@@ -90,29 +96,66 @@ module loop_filter
   assign tap = {q[30] & q[31], maj(q[14], q[15], q[16]), maj(q[6], q[7], q[8]),
                 maj(q[2], q[3], q[4]), maj(q[0], q[1], q[2]), q[0] | q[1]};
   assign sat_fast  = tap[5] || !(|tap[4:0]);
-  assign fstep_now = fstep_arm && wide && !fstep_done && mode == M_RUN && !sat_fast
-                     && !sat_hist[0] && sat_hist[1];
+  // the base is good only if the edge before ran wide and fine stood inside its range
+  assign fstep_ok  = fstep_arm && wide && wide_prev && !fstep_done && mode == M_RUN
+                     && !sat_hist[0] && sat_hist[1] && !(apply && (x_op != OP_CTL || x_mode != M_RUN));
+  assign fstep_now = fstep_ok && !sat_fast;
 
-  filter_sum u_sum (
-    .e2(e2), .fstep_now(fstep_now), .e2_prev(e2_prev), .fine_prev(fine_prev), .integ(integ),
-    .fstep_fix(fstep_fix), .a1(a1), .a2(a2), .wide(wide), .dither_on(dither_on), .dsq(dsq),
-    .i_base(i_base), .i_run(i_run), .i_next(i_next), .fine_run(fine_run)
+  filter_sum #(.SW(SW)) u_sum (
+    .e2(e2), .fstep_now(fstep_now), .amount(amount), .amount_step(amount_step), .neg(neg), .off(off), .r_run(r_run),
+    .r_step(r_step), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail)
   );
+
+  filter_integ #(.SW(SW)) u_integ (
+    .integ(integ), .e2_prev(e2_prev), .shifts(shifts), .wide(wide), .fix(fstep_fix),
+    .integ_next(integ_run)
+  );
+
+  assign integ_step = sum[SW-1] ? '0 : |sum[SW-2:FRAC+9] ? EW'(I_LIMIT) : EW'(sum);
+
+  // the shift amounts, signs and drops for the next edge's sum, from the word in force then
+  shift_t shifts_d;
+  logic   wide_d;
+
+  assign shifts_d = apply ? x_shifts : shifts;
+  assign wide_d   = apply ? x_wide : wide;
 
   // a load's band and integrator follow its p by P_LEAD = 1 eoc
   logic                 load_next, load_entry;
   logic [4:0]           load_band;
-  logic signed [IW-1:0] load_value, step_base, step_run;
-  logic signed [EW-1:0] step_value;
-  logic [8:0]           step_fine;
+  logic signed [EW-1:0] load_value, step_value;
+  logic signed [SW-1:0] step_sum;
 
-  // a band step adds to the integrator the loop would read: both are formed before the code
+  // a band step adds to the integrator
   always_comb begin
-    step_base  = clamp_i(i_base + x_value);
-    step_run   = clamp_i(i_run + x_value);
-    step_value = EW'(fstep_now ? step_base : step_run);
-    step_fine  = fstep_now ? round_fine(step_base) : round_fine(step_run);
+    step_sum   = SW'(integ) + SW'(x_value);
+    step_value = step_sum < 0 ? '0 : step_sum > SW'(I_LIMIT) ? EW'(I_LIMIT) : EW'(step_sum);
   end
+
+  // the integrator this edge leaves, and R for the next, in every case but the step
+  logic signed [EW-1:0] integ_d;
+  logic                 word_now, run_now, dither_d, dsq_d;
+
+  // a load, a band step or open codes take this edge from the running filter
+  assign word_now = apply && (x_op != OP_CTL || x_mode == M_OPEN);
+  assign run_now  = mode == M_RUN && !(apply && x_mode != M_RUN) && !word_now && !load_next;
+  assign dither_d = apply ? x_dither : dither_on;
+  assign dsq_d    = !dsq;
+
+  always_comb
+    if (apply && x_op == OP_STEP) integ_d = step_value;
+    else if (!word_now && load_next) integ_d = load_value;
+    else if (run_now)             integ_d = integ_run;
+    else                          integ_d = integ;
+
+  // fine in every case but the running filter's, which enters last
+  logic [8:0] fine_other;
+
+  always_comb
+    if (apply && x_op == OP_STEP)    fine_other = round_fine(SW'(step_value));
+    else if (apply && x_mode == M_OPEN && x_op == OP_CTL) fine_other = x_fine;
+    else if (!word_now && load_next) fine_other = round_fine(SW'(load_value));
+    else                             fine_other = fine;
 
   // tracking: the code's first difference against the dither applied DITHER_LAG eoc before it
   logic [DITHER_LAG:0]  d_hist, on_hist;
@@ -128,9 +171,9 @@ module loop_filter
   always_ff @(posedge eoc or negedge rst_n)
     if (!rst_n) begin
       mode        <= M_HOLD;
-      a1          <= PRE_A1;
-      a2          <= PRE_A2;
+      shifts      <= PRE_SHIFT;
       wide        <= 1'b1;
+      wide_prev   <= 1'b1;
       fstep_arm   <= 1'b0;
       fstep_done  <= 1'b0;
       dither_on   <= 1'b0;
@@ -140,10 +183,16 @@ module loop_filter
       band        <= '0;
       fine        <= '0;
       integ       <= '0;
+      r_run       <= HALF;
+      r_step      <= HALF;
+      rail_prev   <= 1'b0;
       sat_hist    <= '0;
       e2_prev     <= '0;
       fstep_fix   <= 1'b0;
-      fine_prev   <= '0;
+      amount      <= '0;
+      amount_step <= {3{4'd2}};
+      neg         <= '0;
+      off         <= '1;
       load_next   <= 1'b0;
       load_entry  <= 1'b0;
       load_band   <= '0;
@@ -163,12 +212,22 @@ module loop_filter
       fstep_fix <= 1'b0;
       load_next <= 1'b0;
       e2_prev   <= e2;
-      fine_prev <= fine;
-      dsq       <= !dsq;
+      dsq       <= dsq_d;
+      wide_prev <= wide;
+      rail_prev <= rail;
+      r_step    <= base_next;
+
+      // the next edge's shift selects: a shift above 9 drops its term
+      for (int k = 0; k < 3; k++) begin
+        amount[k]      <= 4'd9 - term_shift(shifts_d, k) + 4'(wide_d);
+        amount_step[k] <= 4'd11 - term_shift(shifts_d, k) + 4'(wide_d);
+        off[k]    <= term_shift(shifts_d, k) > 4'd9;
+        neg[k]    <= term_neg(shifts_d, k) && term_shift(shifts_d, k) <= 4'd9;
+      end
 
       if (apply) begin
         mode      <= x_mode;
-        {a2, a1}  <= x_shifts[7:0];
+        shifts    <= x_shifts;
         wide      <= x_wide;
         fstep_arm <= x_fstep_arm;
         dither_on <= x_dither;
@@ -176,30 +235,28 @@ module loop_filter
         rearm_seen <= x_rearm;
       end
 
+      integ <= fstep_now ? integ_step : integ_d;
+      r_run <= fstep_now ? sum : SW'(integ_d) + HALF + (!dither_d ? '0 : dsq_d ? ONE : -ONE);
+
+      fine <= run_now ? fine_next : fine_other;
+
       // a control word leaves the running filter alone
       if (apply && x_op == OP_LOAD) begin
         p          <= x_p;
         load_next  <= 1'b1;
         load_entry <= x_entry;
         load_band  <= x_band;
-        load_value <= clamp_i(x_value);
+        load_value <= EW'(clamp_i(x_value));
       end else if (apply && x_op == OP_STEP) begin
-        band  <= x_band;
-        integ <= step_value;
-        fine  <= step_fine;
+        band <= x_band;
       end else if (apply && x_mode == M_OPEN) begin
         p    <= x_p;
         band <= x_band;
-        fine <= x_fine;
       end else if (load_next) begin
         band     <= load_band;
-        integ    <= EW'(load_value);
-        fine     <= round_fine(load_value);
         // a start's first two codes set the frequency as a range entry does
         sat_hist <= {1'b0, load_entry};
-      end else if (mode == M_RUN && !(apply && x_mode != M_RUN)) begin
-        integ    <= EW'(i_next);
-        fine     <= fine_run;
+      end else if (run_now) begin
         sat_hist <= {sat_hist[0], sat};
         if (fstep_now) begin
           fstep_done <= 1'b1;
@@ -209,13 +266,12 @@ module loop_filter
 
       // correlation sums, an eoc behind the code; paused through saturated codes
       d_hist  <= {d_hist[DITHER_LAG-1:0], dsq};
-      on_hist <= {on_hist[DITHER_LAG-1:0], dither_on && mode == M_RUN && !load_next && !fstep_now
-                                           && !(apply && x_op != OP_CTL)};
+      on_hist <= {on_hist[DITHER_LAG-1:0], dither_on && run_now && !fstep_now};
       u_hist[0] <= fine;
       for (int i = 1; i < DITHER_LAG; i++) u_hist[i] <= u_hist[i-1];
       e2_rr  <= e2_prev;
       sat_rr <= sat_prev;
-      run_r  <= mode == M_RUN && !load_next && !fstep_now && !(apply && x_op != OP_CTL);
+      run_r  <= run_now && !fstep_now;
       if (apply && x_track_clear != clear_seen || load_next) begin
         sum_e      <= '0;
         sum_u      <= '0;

@@ -12,7 +12,7 @@ RTL_PKG     := $(LOGIC_ROOT)/rtl/coqtile_pkg.sv
 RTL_LOGIC   := $(RTL_PKG) $(filter-out $(RTL_PKG) %/coqtile_cosim.sv,$(sort $(wildcard $(LOGIC_ROOT)/rtl/*.sv)))
 RTL_ALL     := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard $(LOGIC_ROOT)/rtl/*.sv)))
 T           := $(LOGIC_ROOT)/tests/logic
-UNITS       := cosim count trim xfer startup run
+UNITS       := cosim count trim xfer startup run filter_sum
 
 .PHONY: reset-test unit-tests filter-equiv $(addprefix unit-,$(UNITS))
 
@@ -54,6 +54,10 @@ unit-count:
 unit-trim:
 	$(call compile,trim,$(RTL_LOGIC) $(T)/tb_trim.sv)
 	@$(VVP) -n $(LOGIC_BUILD)/trim.vvp | grep -v 'finish called'
+
+unit-filter_sum:
+	$(call compile,filter_sum,$(RTL_LOGIC) $(T)/tb_filter_sum.sv)
+	@$(VVP) -n $(LOGIC_BUILD)/filter_sum.vvp | grep -v 'finish called'
 
 unit-xfer:
 	$(call compile,xfer,$(RTL_LOGIC) $(T)/tb_xfer.sv)

@@ -1,0 +1,50 @@
+`timescale 1ns / 1ps
+// the late sums and the integrator against plain arithmetic on random codes and shift words
+module tb_filter_sum;
+  import coqtile_pkg::*;
+  localparam int SW = 27;
+  logic signed [6:0] e2; logic fstep; logic [2:0][3:0] amount; logic [2:0] neg, off;
+  logic signed [SW-1:0] r_run, r_step, sum, base_next; logic [8:0] fine_next; logic rail;
+  filter_sum #(.SW(SW)) dut (.e2(e2), .fstep_now(fstep), .amount(amount), .neg(neg), .off(off), .r_run(r_run), .r_step(r_step), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail));
+  shift_t sh; logic wide, fix; logic signed [EW-1:0] integ, inext; logic signed [6:0] e2p;
+  filter_integ #(.SW(SW)) di (.integ(integ), .e2_prev(e2p), .shifts(sh), .wide(wide), .fix(fix), .integ_next(inext));
+  int fails = 0;
+  initial begin
+    for (int it = 0; it < 50000; it++) begin
+      longint exp_s, exp_b, t, fi, exp_i; int s[3]; bit ng[3], of[3];
+      e2 = $urandom_range(0, 64) - 32; fstep = $urandom_range(0,1); wide = $urandom_range(0,1);
+      r_run = $urandom_range(0, 33600000) - 65536; r_step = $urandom_range(0, 33600000) - 65536;
+      exp_s = fstep ? r_step : r_run; exp_b = r_run;
+      for (int k = 0; k < 3; k++) begin
+        s[k] = $urandom_range(0, 12); ng[k] = (k > 0) ? $urandom_range(0,1) : 0; of[k] = s[k] > 9 || $urandom_range(0,5) == 0;
+        amount[k] = 9 - s[k] + wide; off[k] = of[k]; neg[k] = ng[k] && !of[k];
+        if (!of[k]) begin
+          t = longint'(e2) <<< (15 - s[k] + wide + 2*fstep);
+          exp_s += ng[k] ? -t : t;
+          t = longint'(e2) <<< (15 - s[k] + wide);
+          exp_b -= 2 * (ng[k] ? -t : t);
+        end
+      end
+      // integrator with a shift word
+      sh = {ng[2], 4'(of[2] ? 0 : (s[2] == 0 ? 1 : s[2])), ng[1], 4'(of[1] ? 15 : s[1]), 4'(s[0] > 9 ? 3 : s[0])};
+      fix = $urandom_range(0, 3) == 0; e2p = $urandom_range(0, 64) - 32; integ = $urandom_range(0, 33554431);
+      exp_i = integ;
+      for (int k = 0; k < 3; k++) begin
+        int ss; bit nn; ss = term_shift(sh, k); nn = term_neg(sh, k);
+        if (ss <= 9) begin
+          t = longint'(e2p) <<< (fix ? 16 - ss : wide ? 12 - ss : 9 - ss);
+          if (nn ^ fix) exp_i -= t; else exp_i += t;
+        end
+      end
+      if (fix) exp_i -= 32768;
+      if (exp_i < 0) exp_i = 0; if (exp_i > 512*65536-1) exp_i = 512*65536-1;
+      #1;
+      if (sum != exp_s[SW-1:0]) begin fails++; if (fails < 10) $display("sum %0d exp %0d e2 %0d fstep %0d", sum, exp_s, e2, fstep); end
+      if (!fstep && base_next != exp_b[SW-1:0]) begin fails++; if (fails < 10) $display("base %0d exp %0d", base_next, exp_b); end
+      if (inext != exp_i) begin fails++; if (fails < 10) $display("integ %0d exp %0d", inext, exp_i); end
+    end
+    $display("# 50000 random codes, shift words and registers");
+    $display("failures = %0d", fails);
+    $finish;
+  end
+endmodule
