@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -113,6 +114,36 @@ void band_step(Scenario& s, Loop& loop, int* band_after = nullptr) {
   s.check(lock, "lock dropped through the band step");
   s.check(!(loop.read(STATUS) & ST_LOST), "sticky loss of lock set by the band step");
   if (band_after) *band_after = loop.last().band;
+}
+
+
+// design review V1: band, integrator and fine move on one eoc edge. Every edge is recorded; an
+// edge that moves band (a drift step or a level load) must move the integrator and load fine
+// from it on that same edge, with the edges on either side quiet, and a frequency step loads
+// integrator and fine from one sum on one edge.
+struct EdgeLog {
+  std::vector<Loop::EocEdge> edges;
+  void attach(Loop& loop) {
+    loop.on_eoc_edge = [this](const Loop::EocEdge& e) { edges.push_back(e); };
+  }
+  static long codes(long integ) { return integ >> 16; }
+  static int rounded(long integ) { return static_cast<int>(std::clamp((integ + 32768) >> 16, 0L, 511L)); }
+};
+
+int band_edges(Scenario& s, const EdgeLog& log, const std::string& what) {
+  int found = 0;
+  for (size_t i = 2; i + 1 < log.edges.size(); ++i) {
+    const auto &a = log.edges[i - 1], &e = log.edges[i], &b = log.edges[i + 1];
+    if (e.band == a.band) continue;
+    ++found;
+    long before = std::abs(EdgeLog::codes(a.integ) - EdgeLog::codes(log.edges[i - 2].integ));
+    long after = std::abs(EdgeLog::codes(b.integ) - EdgeLog::codes(e.integ));
+    std::printf("# %s: %s: band %d -> %d on one edge, integrator %ld -> %ld codes, fine %d -> %d\n", s.name.c_str(), what.c_str(),
+                a.band, e.band, EdgeLog::codes(a.integ), EdgeLog::codes(e.integ), a.fine, e.fine);
+    s.check(e.fine == EdgeLog::rounded(e.integ), what + ": fine not loaded from the integrator on the band's edge");
+    s.check(before < 16 && after < 16, what + ": the integrator moved on an edge beside the band's");
+  }
+  return found;
 }
 
 }  // namespace
@@ -307,6 +338,52 @@ int main(int argc, char** argv) {
     loop->set_vdda_pct(0);
     Settle r = watch(*loop, 1000);
     s.check(r.lock_at_end, "no lock after the saturated release");
+  });
+
+  run("one_edge_band_integrator_fine", [&](Scenario& s) {
+    auto loop = locked_at(s, ss, level_of_mhz(750));
+    EdgeLog log;
+    log.attach(*loop);
+
+    // drift steps one way and back
+    int band0 = loop->last().band;
+    band_step(s, *loop);
+    int stepped = band_edges(s, log, "first drift step");
+    s.check(stepped == 1, "first drift step: " + std::to_string(stepped) + " band edges");
+    log.edges.clear();
+    double direction = loop->last().band > band0 ? 1 : -1;
+    loop->ramp_vdda_pct(loop->vdda_pct() + direction * 12, 30000 * tref_s);
+    long n = 0;
+    int band1 = loop->last().band;
+    loop->run_until([&](const Cycle& c) { return ++n > 300 && c.band != band1 && c.lock; }, 31000);
+    loop->ramp_vdda_pct(loop->vdda_pct(), 0);
+    loop->run_cycles(200);
+    stepped = band_edges(s, log, "drift step back");
+    s.check(stepped == 1 && loop->last().band == band0, "drift step back: band did not return in one step");
+
+    // level loads
+    for (int mhz : {600, 750}) {
+      log.edges.clear();
+      Settle r = change_level(*loop, level_of_mhz(mhz));
+      s.check(r.us >= 0, "change to " + std::to_string(mhz) + " MHz did not settle");
+      band_edges(s, log, "level load to " + std::to_string(mhz) + " MHz");
+    }
+
+    // a frequency step: fine and the integrator from the step's sum on its edge
+    log.edges.clear();
+    loop->set_vdda_pct(loop->vdda_pct() - 5);
+    n = 0;
+    loop->run_until([&](const Cycle& c) { return ++n > 20 && c.lock; }, 5000);
+    int steps = 0;
+    for (size_t i = 1; i < log.edges.size(); ++i) {
+      const auto &a = log.edges[i - 1], &e = log.edges[i];
+      if (e.band != a.band || std::abs(EdgeLog::codes(e.integ) - EdgeLog::codes(a.integ)) < 4) continue;
+      ++steps;
+      s.check(e.fine == std::clamp(EdgeLog::codes(e.integ), 0L, 511L),
+              "frequency step: fine and the integrator not from one sum");
+    }
+    std::printf("# one_edge_band_integrator_fine: %d frequency steps after a 5 %% vdda step, each on one edge\n", steps);
+    s.check(steps >= 1, "no frequency step after a 5 % vdda step");
   });
 
   run("gear_down_on_settling", [&](Scenario& s) {

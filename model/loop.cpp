@@ -148,6 +148,12 @@ void Loop::on_eoc(double t) {
   t_eoc_fall_ = t + std::max(0.2e-9, 0.5 * tab_->div_eoc_lead_ns * 1e-9);
 
   int p = top_->p, band = top_->band, fine = top_->fine;
+  if (on_eoc_edge) {
+    // the integrator is a signed 26-bit register
+    long integ = static_cast<long>(top_->rootp->coqtile_logic__DOT__e_integ & 0x3ffffff);
+    if (integ & 0x2000000) integ -= 0x4000000;
+    on_eoc_edge({p, band, fine, integ});
+  }
   // fine is the eoc side's own; p and band only ever come from a request's held word
   offered_.load({p, band, 0});
   if (forced_ && ((p == force_p_ && band == force_band_ && fine == force_fine_) || release_next_eoc_)) forced_ = false;

@@ -75,6 +75,13 @@ class Loop {
   // a delay added to the eoc pulse (S6 bench: eoc placed on a code change)
   double extra_eoc_delay_s = 0;
 
+  // the codes and the integrator as each eoc edge leaves them (integ in 2^-16 fine codes)
+  struct EocEdge {
+    int p = 0, band = 0, fine = 0;
+    long integ = 0;
+  };
+  std::function<void(const EocEdge&)> on_eoc_edge;
+
   // every code the eoc registers load is checked against the codes the clk side offered
   OfferedCodes& offered() { return offered_; }
 

@@ -82,7 +82,7 @@ module coqtile_logic
   logic [8:0]           x_fine;
   logic signed [IW-1:0] x_value;
   shift_t               x_shifts;
-  logic signed [EW-1:0] e_integ;
+  logic signed [EW-1:0] e_integ /* verilator public_flat_rd */;
   logic signed [23:0]   e_sum_e, e_sum_u;
   logic                 e_track_done;
 
