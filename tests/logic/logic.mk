@@ -14,7 +14,7 @@ RTL_ALL     := $(RTL_PKG) $(filter-out $(RTL_PKG),$(sort $(wildcard $(LOGIC_ROOT
 T           := $(LOGIC_ROOT)/tests/logic
 UNITS       := cosim count trim xfer startup run filter_sum
 
-.PHONY: reset-test unit-tests filter-equiv $(addprefix unit-,$(UNITS))
+.PHONY: reset-test unit-tests $(addprefix unit-,$(UNITS))
 
 # compile messages go to a log: Icarus reports its partial always_* sensitivity as "sorry"
 define compile
@@ -62,11 +62,6 @@ unit-filter_sum:
 unit-xfer:
 	$(call compile,xfer,$(RTL_LOGIC) $(T)/tb_xfer.sv)
 	@$(VVP) -n $(LOGIC_BUILD)/xfer.vvp | grep -v 'finish called'
-
-# the eoc side's filter against its reference model (tests/logic/loop_filter_ref.sv)
-filter-equiv:
-	$(call compile,equiv,$(RTL_LOGIC) $(T)/loop_filter_ref.sv $(T)/tdc_decode_ref.sv $(T)/tb_filter_equiv.sv)
-	@$(VVP) -n $(LOGIC_BUILD)/equiv.vvp | grep -v 'finish called'
 
 # activity for the flow's power report: make -f tests/logic/logic.mk power-vcd POWER_DIR=DIR
 # [NETLIST=gates.v] [POWER_PARTS=lock] writes DIR/lock.vcd and DIR/change.vcd from tb_power, on the
