@@ -24,13 +24,22 @@ flops; the first saturated code after one in range takes its sign from the therm
 At every eoc in which the loop runs,
 
     fine[n] = clamp(round(I[n] + alpha e2[n] / 2), 0, 511)
-    I[n+1]  = I[n] + beta e2[n] / 2      (16 fraction bits, held in 0 .. 512)
+    I[n+1]  = I[n] + beta e2[n-1] / 2    (16 fraction bits, held in 0 .. 512)
 
-so the integrator reaches fine one cycle after the proportional term, which moves the -3 dB
-bandwidth by about -2 % and the peaking by +0.02 dB (architecture, Logic timing and size).
-The narrow gear has alpha = 2^-a1 + 2^-a2 and beta = alpha 2^-6; the wide gear has twice that
-alpha and beta = alpha_wide 2^-4. A shift of 15 drops its term; a1 is at most 5 and a2 at most
-9, which covers G = 0.1-1.1 with room. The gear goes narrow after 32
+so the integrator takes the code registered on the edge before, register to register, and only
+fine's sum sits after the code. By the loop equation this moves the narrow gear's -3 dB
+bandwidth by about -2 % and its peaking by +0.02 dB, and the wide gear's by -9 % and +0.08 dB
+(architecture, Logic timing and size). alpha is three signed powers of two,
+2^-a +- 2^-b +- 2^-c (LSHIFT, Registers); beta = alpha 2^-6 in the narrow gear, and the wide
+gear has twice that alpha and beta = alpha_wide 2^-4. A shift above 9 drops its term, and so do
+b = 15 and c = 0, so a shift pair written in the earlier eight-bit form keeps its meaning.
+
+fine's sum (rtl/filter_sum.sv) is R + alpha e2 / 2, where R = I + 1/2 + dither is a register
+written on the edge before (rtl/filter_integ.sv forms I and R from registers). Each of alpha's
+three terms is e2 shifted by a place registered when the shifts or the gear change, inverted for
+a negative term; two carry-save rows and a Kogge-Stone carry (rtl/prefix_add.sv, kept as its
+own module so that synthesis keeps its depth) give the sum from bit 6 up, and its top bits clamp
+fine. A negated term's +1 rides in a free carry slot. The gear goes narrow after 32
 cycles in a row with |c - 15.5| <= 2 (c = 14..17), and only once the level's shifts have been
 trimmed (or restored). The 32 cycles let the wide integrator (slowest pole 13 cycles) remove a
 band step's frequency error before the narrow one, eight times slower, takes over. Every start,
@@ -53,10 +62,14 @@ proportional term acts on top:
     I = fine_in_effect + (c_k - c_k-1) / G_est,   G_est = 1 / (6 alpha_narrow) = 0.167 / alpha_narrow
     fine = round(I + alpha_wide e2_k / 2) = round(fine_in_effect - 6 Pn(e_k-1) + 8 Pn(e_k))
 
-with Pn(e) = alpha_narrow e. The first form costs a multiplier after the code; the second needs
-only the proportional path's two shifted terms (shifted three more) on a base computed from
-registers, so the step is taken on the same eoc as the code. The next eoc takes the 2 Pn(e_k)
-of the proportional term back out of the integrator. The step lets the loop enter its linear
+with Pn(e) = alpha_narrow e. The first form costs a multiplier after the code. In the second,
+the base fine_in_effect - 6 Pn(e_k-1) = R - 2 alpha_wide e2_k-1 / 2 (fine_in_effect taken before its clamp) is formed on every edge
+beside fine's own sum from the same shifted terms and registered, and on the step's edge the code
+is taken four times (its terms two places up) over that base. The integrator takes the step's
+unclamped sum on that edge; the next edge takes the 2 Pn(e_k) of the proportional term and the
+half back out of it from registers, so fine on that one edge still carries 2 Pn(e_k). The base
+is good only if the edge before ran in wide gear, which the step requires.
+The step lets the loop enter its linear
 range with the frequency error it would otherwise wind up and overshoot on (design review F10).
 The first two codes of a restore start count as such an entry. The step is taken once an
 acquisition (again after a loss of lock or a restart): with G_est below half the plant's G, as
