@@ -34,11 +34,25 @@ module filter_sum
   logic [2:0][SW-1:0]   x, t, u;
   logic [2:0][3:0]      place;
 
+  // e2 shifted by its place; a dropped term is cleared in the first level's selects
+  function automatic logic [SW-1:0] shifted(input logic signed [6:0] e, input logic [3:0] place,
+                                            input logic drop);
+    logic [SW-1:0] v;
+    logic          one, none;
+    one  = place[0] & !drop;
+    none = !place[0] & !drop;
+    v = ({SW{one}} & (SW'(e) << 1)) | ({SW{none}} & SW'(e));
+    if (place[1]) v = v << 2;
+    if (place[2]) v = v << 4;
+    if (place[3]) v = v << 8;
+    return v;
+  endfunction
+
   always_comb begin
     for (int k = 0; k < 3; k++) begin
       place[k] = fstep_now ? amount_step[k] : amount[k];
-      x[k] = SW'(e2) <<< place[k];
-      t[k] = off[k] ? '0 : (neg[k] ? ~x[k] : x[k]) << LO;
+      x[k] = shifted(e2, place[k], off[k]);
+      t[k] = (neg[k] ? ~x[k] : x[k]) << LO;
       u[k] = off[k] ? '0 : (neg[k] ? x[k] : ~x[k]) << (LO + 1);
     end
   end

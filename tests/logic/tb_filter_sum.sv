@@ -3,9 +3,9 @@
 module tb_filter_sum;
   import coqtile_pkg::*;
   localparam int SW = 27;
-  logic signed [6:0] e2; logic fstep; logic [2:0][3:0] amount; logic [2:0] neg, off;
+  logic signed [6:0] e2; logic fstep; logic [2:0][3:0] amount, amount_step; logic [2:0] neg, off;
   logic signed [SW-1:0] r_run, r_step, sum, base_next; logic [8:0] fine_next; logic rail;
-  filter_sum #(.SW(SW)) dut (.e2(e2), .fstep_now(fstep), .amount(amount), .neg(neg), .off(off), .r_run(r_run), .r_step(r_step), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail));
+  filter_sum #(.SW(SW)) dut (.e2(e2), .fstep_now(fstep), .amount(amount), .amount_step(amount_step), .neg(neg), .off(off), .r_run(r_run), .r_step(r_step), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail));
   shift_t sh; logic wide, fix; logic signed [EW-1:0] integ, inext; logic signed [6:0] e2p;
   filter_integ #(.SW(SW)) di (.integ(integ), .e2_prev(e2p), .shifts(sh), .wide(wide), .fix(fix), .integ_next(inext));
   int fails = 0;
@@ -17,7 +17,7 @@ module tb_filter_sum;
       exp_s = fstep ? r_step : r_run; exp_b = r_run;
       for (int k = 0; k < 3; k++) begin
         s[k] = $urandom_range(0, 12); ng[k] = (k > 0) ? $urandom_range(0,1) : 0; of[k] = s[k] > 9 || $urandom_range(0,5) == 0;
-        amount[k] = 9 - s[k] + wide; off[k] = of[k]; neg[k] = ng[k] && !of[k];
+        amount[k] = 9 - s[k] + wide; amount_step[k] = 11 - s[k] + wide; off[k] = of[k]; neg[k] = ng[k] && !of[k];
         if (!of[k]) begin
           t = longint'(e2) <<< (15 - s[k] + wide + 2*fstep);
           exp_s += ng[k] ? -t : t;
@@ -39,9 +39,9 @@ module tb_filter_sum;
       if (fix) exp_i -= 32768;
       if (exp_i < 0) exp_i = 0; if (exp_i > 512*65536-1) exp_i = 512*65536-1;
       #1;
-      if (sum != exp_s[SW-1:0]) begin fails++; if (fails < 10) $display("sum %0d exp %0d e2 %0d fstep %0d", sum, exp_s, e2, fstep); end
-      if (!fstep && base_next != exp_b[SW-1:0]) begin fails++; if (fails < 10) $display("base %0d exp %0d", base_next, exp_b); end
-      if (inext != exp_i) begin fails++; if (fails < 10) $display("integ %0d exp %0d", inext, exp_i); end
+      if (sum !== exp_s[SW-1:0]) begin fails++; if (fails < 10) $display("sum %0d exp %0d e2 %0d fstep %0d", sum, exp_s, e2, fstep); end
+      if (!fstep && base_next !== exp_b[SW-1:0]) begin fails++; if (fails < 10) $display("base %0d exp %0d", base_next, exp_b); end
+      if (inext !== exp_i[EW-1:0]) begin fails++; if (fails < 10) $display("integ %0d exp %0d", inext, exp_i); end
     end
     $display("# 50000 random codes, shift words and registers");
     $display("failures = %0d", fails);
