@@ -120,16 +120,18 @@ module loop_filter
   assign shifts_d = apply ? x_shifts : shifts;
   assign wide_d   = apply ? x_wide : wide;
 
-  // a load's band and integrator follow its p by P_LEAD = 1 eoc
-  logic                 load_next, load_entry;
-  logic [4:0]           load_band;
-  logic signed [EW-1:0] load_value, step_value;
+  // A load's band and integrator follow its p by P_LEAD = 1 eoc, read from the word, which the
+  // handshake holds until two refb edges after its apply.
+  logic                 load_next;
+  logic signed [EW-1:0] load_value, step_value, loaded;
   logic signed [SW-1:0] step_sum;
 
-  // a band step adds to the integrator
+  // a band step adds whole codes to the integrator
   always_comb begin
-    step_sum   = SW'(integ) + SW'(x_value);
+    step_sum   = SW'(integ) + (SW'(x_value >>> FRAC) <<< FRAC);
     step_value = step_sum < 0 ? '0 : step_sum > SW'(I_LIMIT) ? EW'(I_LIMIT) : EW'(step_sum);
+    load_value = EW'(clamp_i(x_value));
+    loaded     = (apply && x_op == OP_STEP) ? step_value : load_value;
   end
 
   // the integrator this edge leaves, and R for the next, in every case but the step
@@ -152,10 +154,9 @@ module loop_filter
   logic [8:0] fine_other;
 
   always_comb
-    if (apply && x_op == OP_STEP)    fine_other = round_fine(SW'(step_value));
-    else if (apply && x_mode == M_OPEN && x_op == OP_CTL) fine_other = x_fine;
-    else if (!word_now && load_next) fine_other = round_fine(SW'(load_value));
-    else                             fine_other = fine;
+    if (apply && x_op == OP_STEP || !word_now && load_next) fine_other = round_fine(SW'(loaded));
+    else if (apply && x_mode == M_OPEN && x_op == OP_CTL)    fine_other = x_fine;
+    else                                                     fine_other = fine;
 
   // tracking: the code's first difference against the dither applied DITHER_LAG eoc before it
   logic [DITHER_LAG:0]  d_hist, on_hist;
@@ -194,9 +195,6 @@ module loop_filter
       neg         <= '0;
       off         <= '1;
       load_next   <= 1'b0;
-      load_entry  <= 1'b0;
-      load_band   <= '0;
-      load_value  <= '0;
       dsq         <= 1'b0;
       d_hist      <= '0;
       on_hist     <= '0;
@@ -244,18 +242,15 @@ module loop_filter
       if (apply && x_op == OP_LOAD) begin
         p          <= x_p;
         load_next  <= 1'b1;
-        load_entry <= x_entry;
-        load_band  <= x_band;
-        load_value <= EW'(clamp_i(x_value));
       end else if (apply && x_op == OP_STEP) begin
         band <= x_band;
       end else if (apply && x_mode == M_OPEN) begin
         p    <= x_p;
         band <= x_band;
       end else if (load_next) begin
-        band     <= load_band;
+        band     <= x_band;
         // a start's first two codes set the frequency as a range entry does
-        sat_hist <= {1'b0, load_entry};
+        sat_hist <= {1'b0, x_entry};
       end else if (run_now) begin
         sat_hist <= {sat_hist[0], sat};
         if (fstep_now) begin
