@@ -374,11 +374,13 @@ int main(int argc, char** argv) {
     loop->set_vdda_pct(loop->vdda_pct() - 5);
     n = 0;
     loop->run_until([&](const Cycle& c) { return ++n > 20 && c.lock; }, 5000);
+    // the edge after a step takes the step's proportional share back out of the integrator
     int steps = 0;
     for (size_t i = 1; i < log.edges.size(); ++i) {
       const auto &a = log.edges[i - 1], &e = log.edges[i];
       if (e.band != a.band || std::abs(EdgeLog::codes(e.integ) - EdgeLog::codes(a.integ)) < 4) continue;
       ++steps;
+      ++i;
       s.check(e.fine == std::clamp(EdgeLog::codes(e.integ), 0L, 511L),
               "frequency step: fine and the integrator not from one sum");
     }

@@ -79,7 +79,7 @@ module loop_filter
   // base = fine_prev - 6 Pn(e_prev), which the edge before formed beside its own fine. The
   // integrator takes fine's unclamped sum, and the next edge takes 2 Pn(e) and the half back out.
   logic                 fstep_now, fstep_ok, fstep_fix, wide_prev, rail_prev, rail;
-  logic signed [SW-1:0] r_run, r_step, sum, base_next;
+  logic signed [SW-1:0] r_run, r_prev, r_step, sum, base_next;
   logic [8:0]           fine_next;
   logic signed [EW-1:0] integ_run, integ_step;
   logic                 dsq, sat_fast;
@@ -107,7 +107,7 @@ module loop_filter
   );
 
   filter_integ #(.SW(SW)) u_integ (
-    .integ(integ), .e2_prev(e2_prev), .shifts(shifts), .wide(wide), .fix(fstep_fix),
+    .integ(integ), .r_prev(r_prev), .r_step(r_step), .wide(wide_prev), .fix(fstep_fix),
     .integ_next(integ_run)
   );
 
@@ -186,6 +186,7 @@ module loop_filter
       integ       <= '0;
       r_run       <= HALF;
       r_step      <= HALF;
+      r_prev      <= HALF;
       rail_prev   <= 1'b0;
       sat_hist    <= '0;
       e2_prev     <= '0;
@@ -214,6 +215,7 @@ module loop_filter
       wide_prev <= wide;
       rail_prev <= rail;
       r_step    <= base_next;
+      r_prev    <= r_run;
 
       // the next edge's shift selects: a shift above 9 drops its term
       for (int k = 0; k < 3; k++) begin

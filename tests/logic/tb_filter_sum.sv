@@ -3,11 +3,12 @@
 module tb_filter_sum;
   import coqtile_pkg::*;
   localparam int SW = 27;
-  logic signed [6:0] e2; logic fstep; logic [2:0][3:0] amount, amount_step; logic [2:0] neg, off;
+  logic signed [6:0] e2; logic fstep, wide; logic [2:0][3:0] amount, amount_step; logic [2:0] neg, off;
   logic signed [SW-1:0] r_run, r_step, sum, base_next; logic [8:0] fine_next; logic rail;
   filter_sum #(.SW(SW)) dut (.e2(e2), .fstep_now(fstep), .amount(amount), .amount_step(amount_step), .neg(neg), .off(off), .r_run(r_run), .r_step(r_step), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail));
-  shift_t sh; logic wide, fix; logic signed [EW-1:0] integ, inext; logic signed [6:0] e2p;
-  filter_integ #(.SW(SW)) di (.integ(integ), .e2_prev(e2p), .shifts(sh), .wide(wide), .fix(fix), .integ_next(inext));
+  // the integrator on the edge after: R then, and the base that edge formed beside fine's sum
+  logic fix; logic signed [EW-1:0] integ, inext;
+  filter_integ #(.SW(SW)) di (.integ(integ), .r_prev(r_run), .r_step(base_next), .wide(wide), .fix(fix), .integ_next(inext));
   int fails = 0;
   initial begin
     for (int it = 0; it < 50000; it++) begin
@@ -25,23 +26,20 @@ module tb_filter_sum;
           exp_b -= 2 * (ng[k] ? -t : t);
         end
       end
-      // integrator with a shift word
-      sh = {ng[2], 4'(of[2] ? 0 : (s[2] == 0 ? 1 : s[2])), ng[1], 4'(of[1] ? 15 : s[1]), 4'(s[0] > 9 ? 3 : s[0])};
-      fix = $urandom_range(0, 3) == 0; e2p = $urandom_range(0, 64) - 32; integ = $urandom_range(0, 33554431);
+      // integrator: beta e2 from the term's shifts, or at the edge after a step the wide P and the half taken out
+      fix = fstep && wide; integ = $urandom_range(0, 33554431);
       exp_i = integ;
-      for (int k = 0; k < 3; k++) begin
-        int ss; bit nn; ss = term_shift(sh, k); nn = term_neg(sh, k);
-        if (ss <= 9) begin
-          t = longint'(e2p) <<< (fix ? 16 - ss : wide ? 12 - ss : 9 - ss);
-          if (nn ^ fix) exp_i -= t; else exp_i += t;
+      for (int k = 0; k < 3; k++)
+        if (!of[k]) begin
+          t = longint'(e2) <<< (fix ? 16 - s[k] : wide ? 12 - s[k] : 9 - s[k]);
+          if (ng[k] ^ fix) exp_i -= t; else exp_i += t;
         end
-      end
       if (fix) exp_i -= 32768;
       if (exp_i < 0) exp_i = 0; if (exp_i > 512*65536-1) exp_i = 512*65536-1;
       #1;
       if (sum !== exp_s[SW-1:0]) begin fails++; if (fails < 10) $display("sum %0d exp %0d e2 %0d fstep %0d", sum, exp_s, e2, fstep); end
       if (!fstep && base_next !== exp_b[SW-1:0]) begin fails++; if (fails < 10) $display("base %0d exp %0d", base_next, exp_b); end
-      if (inext !== exp_i[EW-1:0]) begin fails++; if (fails < 10) $display("integ %0d exp %0d", inext, exp_i); end
+      if ((!fstep || wide) && inext !== exp_i[EW-1:0]) begin fails++; if (fails < 10) $display("integ %0d exp %0d", inext, exp_i); end
     end
     $display("# 50000 random codes, shift words and registers");
     $display("failures = %0d", fails);
