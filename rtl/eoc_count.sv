@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
-// eoc edges counted while a clk-domain gate is open; the gate enters and the count leaves
-// through two-flop synchronisers, so the count is read once it has stood still
+// eoc edges counted while a clk-domain gate is open; the gate enters through a two-flop
+// synchroniser. The count leaves through one clk register with no logic before it, because it
+// is read only after it has stood still for COUNT_DRAIN cycles. 14 bits hold the longest count
+// (STEP_CYCLES at up to twice the reference), and the counter saturates above that.
 module eoc_count (
   input  logic        clk,
   input  logic        rst_clk_n,
@@ -10,7 +12,7 @@ module eoc_count (
   output logic [15:0] count
 );
   logic        g1, g2, g3;
-  logic [15:0] n, s1;
+  logic [13:0] n, s1;
 
   always_ff @(posedge eoc or negedge rst_eoc_n)
     if (!rst_eoc_n) begin
@@ -22,15 +24,12 @@ module eoc_count (
       g1 <= gate;
       g2 <= g1;
       g3 <= g2;
-      if (g2) n <= g3 ? ((n == 16'hffff) ? n : n + 16'd1) : 16'd1;
+      if (g2) n <= g3 ? ((&n) ? n : n + 14'd1) : 14'd1;
     end
 
   always_ff @(posedge clk or negedge rst_clk_n)
-    if (!rst_clk_n) begin
-      s1    <= '0;
-      count <= '0;
-    end else begin
-      s1    <= n;
-      count <= s1;
-    end
+    if (!rst_clk_n) s1 <= '0;
+    else            s1 <= n;
+
+  assign count = {2'd0, s1};
 endmodule

@@ -30,79 +30,165 @@ module search
   output logic [4:0]  s_band,
   output logic [8:0]  s_fine
 );
+  // k: in BAND and FINE {-, started, kept}, in BAND_PICK {-, second, kept}, in STEP the count
   count_t      cph;
   logic [12:0] timer;
-  logic [2:0]  bit_n, step_k;
-  logic [3:0]  fbit;
-  logic [4:0]  b_acc;
-  logic [8:0]  f_acc, f_best;
-  logic [15:0] c_lo, ca, cb, cc, cd, ce, cf;
-  logic        below, fine_end, active, gclk;
+  logic [2:0]  k;
+  logic        up_pos, over;
+  logic        in_bias, in_band, in_pick, in_fine, in_step, in_up, in_dn, counted;
+  logic        at_set, at_done, phase_end, timing, jump, swap, up_start, up_done;
+  logic        below, sat, near, pick_more, band_end, fine_end;
+  logic        band_we_own, fine_we, a_we, b_we, a_diff;
+  logic [4:0]  band_d, band_trial;
+  logic [8:0]  fine_d, f_best;
+  logic [13:0] held_a, held_b, a_d, magnitude;
+  logic [14:0] minuend, subtrahend, diff;
+  logic        active, gclk;
+
+  assign in_bias = state == S_BIAS;
+  assign in_band = state == S_BAND;
+  assign in_pick = state == S_BAND_PICK;
+  assign in_fine = state == S_FINE;
+  assign in_step = state == S_STEP;
+  assign in_up   = state == S_STEP_UP;
+  assign in_dn   = state == S_STEP_DN;
+  assign counted = in_band || in_pick || in_fine || in_step;
+  assign at_set  = cph == C_SET;
+  assign at_done = cph == C_DONE;
 
   // the count against its own length: not above means the DCO is not fast
-  assign below    = count <= 16'(state == S_FINE ? FINE_CYCLES : BAND_CYCLES);
-  assign f_best   = below ? s_fine : f_acc;
-  assign fine_end = state == S_FINE && cph == C_DONE && fbit == 4'd0;
-  assign failed   = fine_end && (s_band == 5'd0 || s_band == 5'd31)
-                    && (f_best == 9'd511 || f_best == 9'd0);
-  assign found    = fine_end && !failed;
-  assign band_we  = fine_end;
-  assign value    = clamp_i(IW'({1'b0, f_best}) + IW'(1) <<< FRAC);
+  assign below     = count <= 16'(in_fine ? FINE_CYCLES : BAND_CYCLES);
+  assign sat       = count[15:14] != 2'd0 || &count[13:0];
+  assign near      = 17'(count) + 17'(held_a[6:0]) < 17'(2 * BAND_CYCLES);
+  assign pick_more = !k[1] && s_band != 5'd31 && below;
+  assign band_end  = in_band && at_done && s_band[0];
+  assign fine_end  = in_fine && at_done && s_fine[0];
 
-  // step sizes: up, band + 1 meets (b, 447) at 191 + 128 (ca - cb) / (cc - cb); down, band - 1
-  // meets (b, 64) at 192 + 128 (cd - cf) / (ce - cf)
-  assign stepup_we = state == S_STEP_UP && cph != C_SET && div_ready && run_band != 5'd31
-                     && cc > cb && div_q < ((ca > cb) ? 16'd256 : 16'd768);
-  assign stepdn_we = state == S_STEP_DN && div_ready && run_band != 5'd0 && ce > cf
-                     && div_q < ((cd > cf) ? 16'd896 : 16'd128);
-  assign step_new  = (state == S_STEP_UP)
-                     ? ((ca > cb) ? 10'd256 - div_q[9:0] : 10'd256 + div_q[9:0])
-                     : ((cd > cf) ? 10'd128 + div_q[9:0] : 10'd128 - div_q[9:0]);
+  assign f_best  = {s_fine[8:1], below};
+  assign failed  = fine_end && (s_band == 5'd0 || s_band == 5'd31)
+                   && (f_best == 9'd511 || f_best == 9'd0);
+  assign found   = fine_end && !failed;
+  assign band_we = fine_end;
+  assign value   = clamp_i(IW'({1'b0, f_best}) + IW'(1) <<< FRAC);
+
+  // phase ends: gate lengths are powers of two and the timer starts every phase at 0
+  always_comb
+    case (cph)
+      C_SETTLE: phase_end = &timer[1:0];
+      C_GATE:   phase_end = in_fine ? &timer[10:0] : in_step ? &timer[12:0] : &timer[5:0];
+      C_DRAIN:  phase_end = &timer[3:0];
+      default:  phase_end = 1'b0;
+    endcase
+
+  assign timing = in_bias || in_up && !at_set
+                  || counted && (cph == C_SETTLE || cph == C_GATE || cph == C_DRAIN) && !phase_end;
+
+  // step counts, two registers and one subtractor (diff = minuend - held_a):
+  //   up:   Ca; Cb - Ca to b and Cb to a; Cc - Cb to a
+  //   down: Cd; Ce - Cd to b; Cf - Cd to a; then (swap) Ce - Cf to a and Cf - Cd to b
+  // so the divider always takes |held_b| over held_a. The up division runs while the down
+  // counts are made; its quotient stays in the divider until the down division starts, 34
+  // cycles into STEP_UP as the divider alone would take.
+  assign jump       = in_step && at_set && k == 3'd0 && run_band == 5'd31;
+  assign swap       = in_up && at_set;
+  assign up_start   = at_set && k == 3'd3 && run_band != 5'd31 && (in_step || in_up);
+  assign up_done    = in_up && !at_set && timer[5:0] == 6'd33;
+  assign minuend    = swap ? {held_b[13], held_b} : {1'b0, count[13:0]};
+  assign subtrahend = {swap && held_a[13], held_a};
+  assign diff       = minuend - subtrahend;
+  assign a_we       = in_pick && at_done && pick_more || in_step && at_done && k != 3'd4 || swap;
+  assign b_we       = in_step && at_done && (k == 3'd1 || k == 3'd4) || swap;
+  assign a_diff     = in_step && (k == 3'd2 || k == 3'd5) || swap;
+  assign a_d        = a_diff ? diff[13:0] : count[13:0];
+
+  gated_reg #(.W(14)) u_held_a (.clk(gclk), .rst_n(rst_n), .we(a_we), .d(a_d), .q(held_a));
+  gated_reg #(.W(14)) u_held_b (.clk(gclk), .rst_n(rst_n), .we(b_we),
+                                .d(swap ? held_a : diff[13:0]), .q(held_b));
+
+  // a saturated count or an overflowed difference leaves that step's divisor at 0, which the
+  // divider answers with all ones, so the step is not written
+  assign magnitude = held_b[13] ? -held_b : held_b;
+  assign div_num   = {11'd0, magnitude, 7'd0};
+  assign div_den   = {10'd0, (held_a[13] || over) ? 14'd0 : held_a};
+  assign div_start = up_start || up_done;
+
+  // step sizes: up, band + 1 meets (b, 447) at 191 + 128 (Ca - Cb) / (Cc - Cb); down, band - 1
+  // meets (b, 64) at 192 + 128 (Cd - Cf) / (Ce - Cf)
+  assign stepup_we = up_done && run_band != 5'd31 && div_q < (up_pos ? 16'd256 : 16'd768);
+  assign stepdn_we = in_dn && div_ready && run_band != 5'd0
+                     && div_q < (held_b[13] ? 16'd896 : 16'd128);
+  assign step_new  = in_up ? (up_pos ? 10'd256 - div_q[9:0] : 10'd256 + div_q[9:0])
+                           : (held_b[13] ? 10'd128 + div_q[9:0] : 10'd128 - div_q[9:0]);
 
   always_comb begin
-    go        = 1'b0;
-    next      = state;
-    div_start = 1'b0;
-    div_num   = {9'd0, (ca > cb) ? ca - cb : cb - ca, 7'd0};
-    div_den   = {8'd0, (cc > cb) ? cc - cb : cb - cc};
+    go   = 1'b0;
+    next = state;
     case (state)
       S_BIAS:
-        if (timer == 13'(BIAS_CYCLES - 1)) begin go = 1'b1; next = S_BAND; end
+        if (&timer[7:0]) begin go = 1'b1; next = S_BAND; end
       S_BAND:
-        if (cph == C_DONE && bit_n == 3'd0) begin go = 1'b1; next = S_BAND_PICK; end
+        if (band_end) begin go = 1'b1; next = S_BAND_PICK; end
       S_BAND_PICK:
-        if (cph == C_DONE && !(step_k == 3'd0 && b_acc != 5'd31 && below)) begin
-          go   = 1'b1;
-          next = S_FINE;
-        end
+        if (at_done && !pick_more) begin go = 1'b1; next = S_FINE; end
       S_FINE:
         if (fine_end) begin go = 1'b1; next = state_t'(failed ? S_NEXT : S_LOCK); end
       S_STEP:
-        if (cph == C_SET && step_k == 3'd3 && run_band == 5'd0
-            || cph == C_DONE && (step_k == 3'd5 || step_k == 3'd2 && run_band == 5'd0)) begin
+        if (at_done && (k == 3'd5 || k == 3'd2 && run_band == 5'd0)) begin
           go   = 1'b1;
           next = S_STEP_UP;
         end
       S_STEP_UP:
-        if (cph == C_SET) div_start = 1'b1;
-        else if (div_ready) begin
-          div_num   = {9'd0, (cd > cf) ? cd - cf : cf - cd, 7'd0};
-          div_den   = {8'd0, (ce > cf) ? ce - cf : cf - ce};
-          div_start = 1'b1;
-          go        = 1'b1;
-          next      = S_STEP_DN;
-        end
+        if (up_done) begin go = 1'b1; next = S_STEP_DN; end
       S_STEP_DN:
         if (div_ready) begin go = 1'b1; next = S_NEXT; end
       default: ;
     endcase
   end
 
+  // next bit of a binary search: the bit tried is the lowest one set
+  function automatic logic [8:0] trial(input logic [8:0] s, input logic kept);
+    logic [8:0] tried;
+    tried = s & (~s + 9'd1);
+    return (kept ? s : s & ~tried) | (tried >> 1);
+  endfunction
+
+  // codes: BAND_PICK's first count takes the band search's last bit; STEP's second and fifth
+  // counts keep the band of the count before
+  assign band_trial  = 5'(trial({4'd0, s_band}, k[0]));
+  assign band_we_own = in_bias || at_set && (in_band || in_pick
+                                             || in_step && !jump && k != 3'd2 && k != 3'd5)
+                       || in_pick && at_done && k[1] && !near;
+  always_comb
+    if (in_bias)                                  band_d = 5'd0;
+    else if (in_band && !k[1])                    band_d = 5'd16;
+    else if (in_band || in_pick && at_set && !k[1]) band_d = band_trial;
+    else if (in_step && (k == 3'd0 || k == 3'd3)) band_d = run_band;
+    else if (in_pick && at_done || in_step && k == 3'd4) band_d = s_band - 5'd1;
+    else                                          band_d = s_band + 5'd1;
+
+  // band steps where they are taken: counts at (b, 447), (b + 1, 191), (b + 1, 319), and
+  // at (b, 64), (b - 1, 320), (b - 1, 192)
+  assign fine_we = in_bias || at_set && (in_band || in_fine || in_step && !jump);
+  always_comb
+    if (in_fine && k[1]) fine_d = trial(s_fine, k[0]);
+    else if (in_step)
+      case (k)
+        3'd0:    fine_d = 9'(DRIFT_HIGH);
+        3'd1:    fine_d = 9'(DRIFT_HIGH - 256);
+        3'd2:    fine_d = 9'(DRIFT_HIGH - 128);
+        3'd3:    fine_d = 9'(DRIFT_LOW);
+        3'd4:    fine_d = 9'(DRIFT_LOW + 256);
+        default: fine_d = 9'(DRIFT_LOW + 128);
+      endcase
+    else fine_d = 9'd256;
+
+  gated_reg #(.W(5)) u_band (.clk(gclk), .rst_n(rst_n), .we(band_we_own), .d(band_d), .q(s_band));
+  gated_reg #(.W(9)) u_fine (.clk(gclk), .rst_n(rst_n), .we(fine_we), .d(fine_d), .q(s_fine));
+
   // clocked through the start-up's counted states only, and to close the gate on a disable
   always_comb
-    active = state == S_IDLE || state == S_BIAS || state == S_BAND || state == S_BAND_PICK
-             || state == S_FINE || state == S_STEP || state == S_STEP_UP || state == S_STEP_DN
-             || state == S_NEXT || step_begin || !en;
+    active = state == S_IDLE || in_bias || counted || in_up || in_dn || state == S_NEXT
+             || step_begin || !en;
 
   clock_gate u_gate (.clk(clk), .en(active || !rst_n), .gclk(gclk));
 
@@ -111,159 +197,87 @@ module search
       cph    <= C_SET;
       timer  <= '0;
       gate   <= 1'b0;
-      bit_n  <= '0;
-      fbit   <= '0;
-      s_band <= '0;
-      s_fine <= '0;
-      b_acc  <= '0;
-      f_acc  <= '0;
-      c_lo   <= '0;
-      ca     <= '0;
-      cb     <= '0;
-      cc     <= '0;
-      cd     <= '0;
-      ce     <= '0;
-      cf     <= '0;
-      step_k <= '0;
+      k      <= '0;
+      up_pos <= 1'b0;
+      over   <= 1'b0;
     end else begin
+      timer <= timing ? timer + 13'd1 : '0;
+
       // count phases
-      if (state == S_BAND || state == S_BAND_PICK || state == S_FINE || state == S_STEP) begin
+      if (counted)
         case (cph)
-          C_WAIT: if (x_idle) begin
-            cph   <= C_SETTLE;
-            timer <= '0;
-          end
-          C_SETTLE: begin
-            timer <= timer + 13'd1;
-            if (timer == 13'(COUNT_SETTLE - 1)) begin
-              cph   <= C_GATE;
-              timer <= '0;
-              gate  <= 1'b1;
-            end
-          end
-          C_GATE: begin
-            timer <= timer + 13'd1;
-            if (state == S_FINE ? timer == 13'(FINE_CYCLES - 1)
-                : state == S_STEP ? timer == 13'(STEP_CYCLES - 1)
-                : timer == 13'(BAND_CYCLES - 1)) begin
-              cph   <= C_DRAIN;
-              timer <= '0;
-              gate  <= 1'b0;
-            end
-          end
-          C_DRAIN: begin
-            timer <= timer + 13'd1;
-            if (timer == 13'(COUNT_DRAIN - 1)) cph <= C_DONE;
-          end
+          C_WAIT:   if (x_idle) cph <= C_SETTLE;
+          C_SETTLE: if (phase_end) begin cph <= C_GATE; gate <= 1'b1; end
+          C_GATE:   if (phase_end) begin cph <= C_DRAIN; gate <= 1'b0; end
+          C_DRAIN:  if (phase_end) cph <= C_DONE;
           default: ;
         endcase
-      end
 
       case (state)
-        S_IDLE: timer <= '0;
-
-        S_BIAS: begin
-          s_band <= 5'd0;
-          s_fine <= 9'd256;
-          timer  <= timer + 13'd1;
-          if (timer == 13'(BIAS_CYCLES - 1)) begin
-            cph   <= C_SET;
-            b_acc <= '0;
-            bit_n <= 3'd4;
+        S_BIAS:
+          if (&timer[7:0]) begin
+            cph <= C_SET;
+            k   <= '0;
           end
-        end
 
         // binary search on band at mid fine: eoc counted over 64 cycles against 64
         S_BAND:
-          if (cph == C_SET) begin
-            s_band <= b_acc | (5'd1 << bit_n);
-            s_fine <= 9'd256;
-            cph    <= C_WAIT;
-          end else if (cph == C_DONE) begin
-            if (below) b_acc <= s_band;
-            cph <= C_SET;
-            if (bit_n == 3'd0) step_k <= 3'd0;
-            else bit_n <= bit_n - 3'd1;
+          if (at_set) begin
+            k[1] <= 1'b1;
+            cph  <= C_WAIT;
+          end else if (at_done) begin
+            cph  <= C_SET;
+            k[0] <= below;
+            if (band_end) k[1] <= 1'b0;
           end
 
         // the nearer of the band found and the one above it
         S_BAND_PICK:
-          if (cph == C_SET) begin
-            s_band <= (step_k == 3'd0) ? b_acc : b_acc + 5'd1;
-            cph    <= C_WAIT;
-          end else if (cph == C_DONE) begin
+          if (at_set) cph <= C_WAIT;
+          else if (at_done) begin
             cph <= C_SET;
-            if (step_k == 3'd0 && b_acc != 5'd31 && below) begin
-              c_lo   <= count;
-              step_k <= 3'd1;
-            end else begin
-              if (step_k == 3'd1 && (count < 16'(BAND_CYCLES)
-                  || count - 16'(BAND_CYCLES) < 16'(BAND_CYCLES) - c_lo))
-                s_band <= b_acc + 5'd1;
-              else
-                s_band <= b_acc;
-              f_acc <= '0;
-              fbit  <= 4'd8;
-            end
+            k   <= pick_more ? 3'b010 : 3'b000;
           end
 
         // binary search on fine: counts of FINE_CYCLES against FINE_CYCLES
         S_FINE:
-          if (cph == C_SET) begin
-            s_fine <= f_acc | 9'(1 << fbit);
-            cph    <= C_WAIT;
-          end else if (cph == C_DONE) begin
-            cph <= C_SET;
-            if (below) f_acc <= s_fine;
-            if (fbit != 4'd0) fbit <= fbit - 4'd1;
+          if (at_set) begin
+            k[1] <= 1'b1;
+            cph  <= C_WAIT;
+          end else if (at_done) begin
+            cph  <= C_SET;
+            k[0] <= below;
           end
 
-        // band steps where they are taken: counts at (b, 447), (b + 1, 191), (b + 1, 319), and
-        // at (b, 64), (b - 1, 320), (b - 1, 192)
         S_STEP:
-          if (cph == C_SET) begin
-            if (step_k == 3'd0 && run_band == 5'd31) step_k <= 3'd3;
-            else if (!(step_k == 3'd3 && run_band == 5'd0)) begin
-              case (step_k)
-                3'd0: begin s_band <= run_band;        s_fine <= 9'(DRIFT_HIGH); end
-                3'd1: begin s_band <= run_band + 5'd1; s_fine <= 9'(DRIFT_HIGH - 256); end
-                3'd2: begin s_band <= run_band + 5'd1; s_fine <= 9'(DRIFT_HIGH - 128); end
-                3'd3: begin s_band <= run_band;        s_fine <= 9'(DRIFT_LOW); end
-                3'd4: begin s_band <= run_band - 5'd1; s_fine <= 9'(DRIFT_LOW + 256); end
-                default: begin s_band <= run_band - 5'd1; s_fine <= 9'(DRIFT_LOW + 128); end
-              endcase
-              cph <= C_WAIT;
-            end
-          end else if (cph == C_DONE) begin
+          if (jump) k <= 3'd3;
+          else if (at_set) cph <= C_WAIT;
+          else if (at_done) begin
             cph <= C_SET;
-            case (step_k)
-              3'd0: ca <= count;
-              3'd1: cb <= count;
-              3'd2: cc <= count;
-              3'd3: cd <= count;
-              3'd4: ce <= count;
-              default: cf <= count;
-            endcase
-            if (!(step_k == 3'd5 || step_k == 3'd2 && run_band == 5'd0)) step_k <= step_k + 3'd1;
+            if (sat) over <= 1'b1;
+            if (k != 3'd5) k <= k + 3'd1;
           end
 
         S_STEP_UP:
-          if (cph == C_SET) cph <= C_WAIT;
+          if (at_set) cph <= C_WAIT;
 
         S_NEXT: begin
           cph <= C_SET;
-          if (lv != 3'd7) begin
-            b_acc <= '0;
-            bit_n <= 3'd4;
-          end
+          k   <= '0;
         end
 
         default: ;
       endcase
 
+      if ((a_we && a_diff || b_we && !swap) && diff[14] != diff[13]) over <= 1'b1;
+      if (up_start) begin
+        up_pos <= held_b[13];
+        over   <= 1'b0;
+      end
       if (step_begin) begin
-        cph    <= C_SET;
-        step_k <= 3'd0;
+        cph  <= C_SET;
+        k    <= '0;
+        over <= 1'b0;
       end
       if (!en && state != S_IDLE) gate <= 1'b0;
     end
