@@ -400,6 +400,56 @@ int main(int argc, char** argv) {
     }
   });
 
+  // one band of the ss tables moved by 17 MHz, so that the 650 MHz target sits near the top of
+  // the band below it (raised) or the band above holds the target near its bottom (lowered);
+  // the search must keep the band whose count at fine 256 is nearest the target
+  run("band_pick_near_edge", [&](Scenario& s) {
+    const int level = level_of_mhz(650);
+    const double target = n_of_level(level) * 50e6;
+    auto count_at = [&](const Tables& t, int b) { return 64 * t.dco_hz(b, 256) / target; };
+    auto nearest = [&](const Tables& t) {
+      int best = 0;
+      for (int b = 1; b < Tables::bands; ++b)
+        if (std::abs(count_at(t, b) - 64) < std::abs(count_at(t, best) - 64)) best = b;
+      return best;
+    };
+    const int moved = nearest(ss);
+    for (double shift : {17e6, -17e6}) {
+      Tables t = ss;
+      for (auto& r : t.dco[moved]) r.second += shift;
+      const int want = nearest(t);
+      Loop loop(t, 0.5);
+      loop.set_phase_noise(false);
+      loop.run_cycles(4);
+      // bands on the DCO through the level's search, from the band search's first (16): the
+      // band search, the pick's two counts and the fine search
+      std::string seen;
+      int last = -1, changes = 0;
+      loop.on_cycle = [&](const Cycle& c) {
+        if (c.p != level || c.clk_en || c.band == last || changes == 7) return;
+        if (seen.empty() && c.band != 16) return;
+        seen += (seen.empty() ? "" : " ") + std::to_string(c.band);
+        last = c.band;
+        ++changes;
+      };
+      long n = cold_start(loop, level, start_limit);
+      loop.on_cycle = nullptr;
+      s.check(n > 0, "650 MHz did not lock");
+      if (n < 0) continue;
+      loop.write(INDEX, level);
+      int band = loop.read(LBAND);
+      int fine = loop.read(LFINE) >> 7;
+      std::printf("# %s: band %d moved by %s MHz: counts at fine 256 %s (band %d), %s (band %d), %s (band %d); "
+                  "bands counted %s; band %d chosen, fine %d\n", s.name.c_str(), moved, num(shift / 1e6).c_str(),
+                  num(count_at(t, moved - 1)).c_str(), moved - 1, num(count_at(t, moved)).c_str(), moved,
+                  num(count_at(t, moved + 1)).c_str(), moved + 1, seen.c_str(), band, fine);
+      s.check(band == want, "band " + std::to_string(band) + " chosen where band " + std::to_string(want) +
+                                " has the count nearest 64");
+      s.check(fine >= 64 && fine <= 447, "fine " + std::to_string(fine) + " of the chosen band outside 64..447");
+      s.check(!((loop.read(STATUS) >> 8) & (1 << level)), "cal_fail set at 650 MHz");
+    }
+  });
+
   std::printf("failures = %d\nscenarios = %d\n", failures, completed);
   return 0;
 }

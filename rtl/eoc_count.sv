@@ -11,7 +11,7 @@ module eoc_count (
   input  logic        gate,
   output logic [15:0] count
 );
-  logic        g1, g2, g3;
+  logic        g1, g2, g3, geoc;
   logic [13:0] n, s1;
 
   always_ff @(posedge eoc or negedge rst_eoc_n)
@@ -19,13 +19,18 @@ module eoc_count (
       g1 <= 1'b0;
       g2 <= 1'b0;
       g3 <= 1'b0;
-      n  <= '0;
     end else begin
       g1 <= gate;
       g2 <= g1;
       g3 <= g2;
-      if (g2) n <= g3 ? ((&n) ? n : n + 14'd1) : 14'd1;
     end
+
+  // the counter is clocked only while the synchronised gate is open
+  clock_gate u_gate (.clk(eoc), .en(g2 || !rst_eoc_n), .gclk(geoc));
+
+  always_ff @(posedge geoc or negedge rst_eoc_n)
+    if (!rst_eoc_n) n <= '0;
+    else            n <= g3 ? ((&n) ? n : n + 14'd1) : 14'd1;
 
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) s1 <= '0;

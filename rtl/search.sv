@@ -34,7 +34,7 @@ module search
   count_t      cph;
   logic [12:0] timer;
   logic [2:0]  k;
-  logic        up_pos, over;
+  logic        up_pos, up_ok, over;
   logic        in_bias, in_band, in_pick, in_fine, in_step, in_up, in_dn, counted;
   logic        at_set, at_done, phase_end, timing, jump, swap, up_start, up_done;
   logic        below, sat, near, pick_more, band_end, fine_end;
@@ -42,7 +42,7 @@ module search
   logic [4:0]  band_d, band_trial;
   logic [8:0]  fine_d, f_best;
   logic [13:0] held_a, held_b, a_d, magnitude;
-  logic [14:0] minuend, subtrahend, diff;
+  logic [13:0] minuend, diff;
   logic        active, gclk;
 
   assign in_bias = state == S_BIAS;
@@ -89,58 +89,53 @@ module search
   // so the divider always takes |held_b| over held_a. The up division runs while the down
   // counts are made; its quotient stays in the divider until the down division starts, 34
   // cycles into STEP_UP as the divider alone would take.
+  // Differences are taken modulo 2^14. On the DCO tables the step counts lie in 5,187-10,706
+  // and the differences within +-773, so they are exact while no count saturates (below
+  // 16,383, twice the target); a saturated count keeps its half of the steps from being written.
   assign jump       = in_step && at_set && k == 3'd0 && run_band == 5'd31;
   assign swap       = in_up && at_set;
   assign up_start   = at_set && k == 3'd3 && run_band != 5'd31 && (in_step || in_up);
   assign up_done    = in_up && !at_set && timer[5:0] == 6'd33;
-  assign minuend    = swap ? {held_b[13], held_b} : {1'b0, count[13:0]};
-  assign subtrahend = {swap && held_a[13], held_a};
-  assign diff       = minuend - subtrahend;
+  assign minuend    = swap ? held_b : count[13:0];
+  assign diff       = minuend - held_a;
   assign a_we       = in_pick && at_done && pick_more || in_step && at_done && k != 3'd4 || swap;
   assign b_we       = in_step && at_done && (k == 3'd1 || k == 3'd4) || swap;
   assign a_diff     = in_step && (k == 3'd2 || k == 3'd5) || swap;
-  assign a_d        = a_diff ? diff[13:0] : count[13:0];
+  assign a_d        = a_diff ? diff : count[13:0];
 
   gated_reg #(.W(14)) u_held_a (.clk(gclk), .rst_n(rst_n), .we(a_we), .d(a_d), .q(held_a));
   gated_reg #(.W(14)) u_held_b (.clk(gclk), .rst_n(rst_n), .we(b_we),
-                                .d(swap ? held_a : diff[13:0]), .q(held_b));
+                                .d(swap ? held_a : diff), .q(held_b));
 
-  // a saturated count or an overflowed difference leaves that step's divisor at 0, which the
-  // divider answers with all ones, so the step is not written
   assign magnitude = held_b[13] ? -held_b : held_b;
   assign div_num   = {11'd0, magnitude, 7'd0};
-  assign div_den   = {10'd0, (held_a[13] || over) ? 14'd0 : held_a};
+  assign div_den   = {10'd0, held_a};
   assign div_start = up_start || up_done;
 
   // step sizes: up, band + 1 meets (b, 447) at 191 + 128 (Ca - Cb) / (Cc - Cb); down, band - 1
   // meets (b, 64) at 192 + 128 (Cd - Cf) / (Ce - Cf)
-  assign stepup_we = up_done && run_band != 5'd31 && div_q < (up_pos ? 16'd256 : 16'd768);
-  assign stepdn_we = in_dn && div_ready && run_band != 5'd0
+  assign stepup_we = up_done && up_ok && run_band != 5'd31
+                     && div_q < (up_pos ? 16'd256 : 16'd768);
+  assign stepdn_we = in_dn && div_ready && !held_a[13] && !over && run_band != 5'd0
                      && div_q < (held_b[13] ? 16'd896 : 16'd128);
   assign step_new  = in_up ? (up_pos ? 10'd256 - div_q[9:0] : 10'd256 + div_q[9:0])
                            : (held_b[13] ? 10'd128 + div_q[9:0] : 10'd128 - div_q[9:0]);
 
+  // next is read only with go
   always_comb begin
     go   = 1'b0;
-    next = state;
+    next = S_NEXT;
     case (state)
-      S_BIAS:
-        if (&timer[7:0]) begin go = 1'b1; next = S_BAND; end
-      S_BAND:
-        if (band_end) begin go = 1'b1; next = S_BAND_PICK; end
-      S_BAND_PICK:
-        if (at_done && !pick_more) begin go = 1'b1; next = S_FINE; end
-      S_FINE:
-        if (fine_end) begin go = 1'b1; next = state_t'(failed ? S_NEXT : S_LOCK); end
-      S_STEP:
-        if (at_done && (k == 3'd5 || k == 3'd2 && run_band == 5'd0)) begin
-          go   = 1'b1;
-          next = S_STEP_UP;
-        end
-      S_STEP_UP:
-        if (up_done) begin go = 1'b1; next = S_STEP_DN; end
-      S_STEP_DN:
-        if (div_ready) begin go = 1'b1; next = S_NEXT; end
+      S_BIAS:      begin go = &timer[7:0];  next = S_BAND; end
+      S_BAND:      begin go = band_end;     next = S_BAND_PICK; end
+      S_BAND_PICK: begin go = at_done && !pick_more; next = S_FINE; end
+      S_FINE:      begin go = fine_end;     next = state_t'(failed ? S_NEXT : S_LOCK); end
+      S_STEP: begin
+        go   = at_done && (k == 3'd5 || k == 3'd2 && run_band == 5'd0);
+        next = S_STEP_UP;
+      end
+      S_STEP_UP:   begin go = up_done;      next = S_STEP_DN; end
+      S_STEP_DN:   go = div_ready;
       default: ;
     endcase
   end
@@ -199,6 +194,7 @@ module search
       gate   <= 1'b0;
       k      <= '0;
       up_pos <= 1'b0;
+      up_ok  <= 1'b0;
       over   <= 1'b0;
     end else begin
       timer <= timing ? timer + 13'd1 : '0;
@@ -269,9 +265,9 @@ module search
         default: ;
       endcase
 
-      if ((a_we && a_diff || b_we && !swap) && diff[14] != diff[13]) over <= 1'b1;
       if (up_start) begin
         up_pos <= held_b[13];
+        up_ok  <= !held_a[13] && !over;
         over   <= 1'b0;
       end
       if (step_begin) begin
