@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 // eoc edges counted while a clk-domain gate is open; the gate enters through a two-flop
 // synchroniser. The count leaves through one clk register with no logic before it, because it
-// is read only after it has stood still for COUNT_DRAIN cycles. 14 bits hold the longest count
-// (STEP_CYCLES at up to twice the reference), and the counter saturates above that.
+// is read only after it has stood still for COUNT_DRAIN cycles. 14 bits hold the longest count,
+// STEP_CYCLES at up to twice the level's frequency, and the counter saturates there.
 module eoc_count (
   input  logic        clk,
   input  logic        rst_clk_n,

@@ -59,7 +59,7 @@ module search
   // the count against its own length: not above means the DCO is not fast
   assign below     = count <= 16'(in_fine ? FINE_CYCLES : BAND_CYCLES);
   assign sat       = count[15:14] != 2'd0 || &count[13:0];
-  assign near      = 17'(count) + 17'(held_a[6:0]) < 17'(2 * BAND_CYCLES);
+  assign near      = 17'(count) + 17'(held_a[6:0]) < 17'(BAND_CYCLES << 1);
   assign pick_more = !k[1] && s_band != 5'd31 && below;
   assign band_end  = in_band && at_done && s_band[0];
   assign fine_end  = in_fine && at_done && s_fine[0];
@@ -89,9 +89,9 @@ module search
   // so the divider always takes |held_b| over held_a. The up division runs while the down
   // counts are made; its quotient stays in the divider until the down division starts, 34
   // cycles into STEP_UP as the divider alone would take.
-  // Differences are taken modulo 2^14. On the DCO tables the step counts lie in 5,187-10,706
-  // and the differences within +-773, so they are exact while no count saturates (below
-  // 16,383, twice the target); a saturated count keeps its half of the steps from being written.
+  // Differences are kept modulo 2^14, exact within +-8,191: on the DCO tables the step counts
+  // lie in 5,187-10,706 and the differences within +-773. A count that saturates (16,383, twice
+  // the target) keeps its half of the steps from being written.
   assign jump       = in_step && at_set && k == 3'd0 && run_band == 5'd31;
   assign swap       = in_up && at_set;
   assign up_start   = at_set && k == 3'd3 && run_band != 5'd31 && (in_step || in_up);
@@ -147,25 +147,32 @@ module search
     return (kept ? s : s & ~tried) | (tried >> 1);
   endfunction
 
-  // codes: BAND_PICK's first count takes the band search's last bit; STEP's second and fifth
+  // codes: BAND_PICK's first count takes the band search's last bit, STEP's third and sixth
   // counts keep the band of the count before
   assign band_trial  = 5'(trial({4'd0, s_band}, k[0]));
   assign band_we_own = in_bias || at_set && (in_band || in_pick
                                              || in_step && !jump && k != 3'd2 && k != 3'd5)
                        || in_pick && at_done && k[1] && !near;
   always_comb
-    if (in_bias)                                  band_d = 5'd0;
-    else if (in_band && !k[1])                    band_d = 5'd16;
-    else if (in_band || in_pick && at_set && !k[1]) band_d = band_trial;
-    else if (in_step && (k == 3'd0 || k == 3'd3)) band_d = run_band;
-    else if (in_pick && at_done || in_step && k == 3'd4) band_d = s_band - 5'd1;
-    else                                          band_d = s_band + 5'd1;
+    if (in_bias)
+      band_d = 5'd0;
+    else if (in_band && !k[1])
+      band_d = 5'd16;
+    else if (in_band || in_pick && at_set && !k[1])
+      band_d = band_trial;
+    else if (in_step && (k == 3'd0 || k == 3'd3))
+      band_d = run_band;
+    else if (in_pick && at_done || in_step && k == 3'd4)
+      band_d = s_band - 5'd1;
+    else
+      band_d = s_band + 5'd1;
 
   // band steps where they are taken: counts at (b, 447), (b + 1, 191), (b + 1, 319), and
   // at (b, 64), (b - 1, 320), (b - 1, 192)
   assign fine_we = in_bias || at_set && (in_band || in_fine || in_step && !jump);
   always_comb
-    if (in_fine && k[1]) fine_d = trial(s_fine, k[0]);
+    if (in_fine && k[1])
+      fine_d = trial(s_fine, k[0]);
     else if (in_step)
       case (k)
         3'd0:    fine_d = 9'(DRIFT_HIGH);
@@ -175,7 +182,8 @@ module search
         3'd4:    fine_d = 9'(DRIFT_LOW + 256);
         default: fine_d = 9'(DRIFT_LOW + 128);
       endcase
-    else fine_d = 9'd256;
+    else
+      fine_d = 9'd256;
 
   gated_reg #(.W(5)) u_band (.clk(gclk), .rst_n(rst_n), .we(band_we_own), .d(band_d), .q(s_band));
   gated_reg #(.W(9)) u_fine (.clk(gclk), .rst_n(rst_n), .we(fine_we), .d(fine_d), .q(s_fine));
