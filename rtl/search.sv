@@ -87,8 +87,8 @@ module search
   //   up:   Ca; Cb - Ca to b and Cb to a; Cc - Cb to a
   //   down: Cd; Ce - Cd to b; Cf - Cd to a; then (swap) Ce - Cf to a and Cf - Cd to b
   // so the divider always takes |held_b| over held_a. The up division runs while the down
-  // counts are made; its quotient stays in the divider until the down division starts, 34
-  // cycles into STEP_UP as the divider alone would take.
+  // counts are made (no other user divides in STEP); its quotient stays in the divider until
+  // the down division starts, 34 cycles into STEP_UP as the divider alone would take.
   // Differences are kept modulo 2^14, exact within +-8,191: on the DCO tables the step counts
   // lie in 5,187-10,706 and the differences within +-773. A count that saturates (16,383, twice
   // the target) keeps its half of the steps from being written.
