@@ -71,23 +71,6 @@ module regs
   logic [9:0]  lstepup [8];
   logic [9:0]  lstepdn [8];
   logic [15:0] ldrift  [8];
-  logic [7:0]  gain_nz;
-  logic [15:0] port_gain;
-  logic        port_shift_ok;
-
-  // a written shift pair must keep g = alpha G within 0.4 (1638 in Q12) once G is known
-  assign port_gain     = lgain[index];
-  assign port_shift_ok = port_gain == 16'd0 || alpha_times(SHIFT_W'(reg_wdata), port_gain) <= 16'd1638;
-
-  always_comb sel   = (state == S_IDLE || state == S_WALK || state == S_LOAD) ? ln : lv;
-  assign sel_band   = lband[sel];
-  assign sel_fine   = lfine[sel];
-  assign sel_shift  = lshift[sel];
-  assign sel_gain   = lgain[sel];
-  assign sel_stepup = lstepup[sel];
-  assign sel_stepdn = lstepdn[sel];
-  assign sel_drift  = ldrift[sel];
-  assign gain_set   = gain_nz[lv];
 
   // control
   assign ctl_we = reg_we && reg_addr <= 4'd2 || lol || level_we || !rst_n;
@@ -121,87 +104,158 @@ module regs
       if (level_we) req_level <= level_new;
     end
 
-  // level registers, each field behind its own clock gate; the logic's writes win over the port's
-  for (genvar i = 0; i < 8; i++) begin : g_level
-    logic own, port;
-    logic we_band, we_fine, we_shift, we_gain, we_up, we_dn, we_drift;
-    logic [4:0]  d_band;
-    logic [15:0] d_fine, d_gain, d_drift;
-    shift_t      d_shift;
-    logic [9:0]  d_up, d_dn;
+  // port write strobes
+  logic [10:3] port_we;
 
-    assign own  = lv == 3'(i);
-    assign port = reg_we && index == 3'(i);
-
-    assign we_band  = port && reg_addr == 4'd3 || own && (band_we || store);
-    assign we_fine  = port && reg_addr == 4'd4 || own && (cal_we || store);
-    assign we_shift = port && reg_addr == 4'd5 && port_shift_ok || own && cal_we || fresh_start;
-    assign we_gain  = port && reg_addr == 4'd7 || own && gain_we || fresh_start;
-    assign we_up    = port && reg_addr == 4'd8 || own && stepup_we || fresh_start;
-    assign we_dn    = port && reg_addr == 4'd9 || own && stepdn_we || fresh_start;
-    assign we_drift = port && reg_addr == 4'd10 || own && (cal_we || store) || fresh_start;
-
-    always_comb begin
-      d_band  = reg_wdata[4:0];
-      d_fine  = reg_wdata;
-      d_shift = SHIFT_W'(reg_wdata);
-      d_gain  = reg_wdata;
-      d_up    = reg_wdata[9:0];
-      d_dn    = reg_wdata[9:0];
-      d_drift = reg_wdata;
-      if (own && band_we) d_band = band_new;
-      if (own && cal_we) begin
-        d_fine  = fine_new;
-        d_shift = shift_new;
-        d_drift = '0;
-      end
-      if (own && gain_we) d_gain = gain_new;
-      if (own && stepup_we) d_up = step_new;
-      if (own && stepdn_we) d_dn = step_new;
-      if (own && store) begin
-        d_band  = store_band;
-        d_fine  = store_fine;
-        d_drift = store_drift;
-      end
-      if (fresh_start) begin
-        d_shift = PRE_SHIFT;
-        d_gain  = '0;
-        d_up    = STEP_DEFAULT;
-        d_dn    = STEP_DEFAULT;
-        d_drift = '0;
-      end
-    end
-
-    gated_reg #(.W(5), .RESET(5'd16)) u_band (.clk(clk), .rst_n(rst_n), .we(we_band), .d(d_band),
-                                              .q(lband[i]));
-    gated_reg #(.W(16), .RESET(16'h8000)) u_fine (.clk(clk), .rst_n(rst_n), .we(we_fine),
-                                                  .d(d_fine), .q(lfine[i]));
-    gated_reg #(.W(SHIFT_W), .RESET(PRE_SHIFT)) u_shift (.clk(clk), .rst_n(rst_n), .we(we_shift),
-                                                          .d(d_shift), .q(lshift[i]));
-    gated_reg #(.W(17), .RESET('0)) u_gain (.clk(clk), .rst_n(rst_n), .we(we_gain),
-                                            .d({d_gain != 16'd0, d_gain}),
-                                            .q({gain_nz[i], lgain[i]}));
-    gated_reg #(.W(10), .RESET(STEP_DEFAULT)) u_up (.clk(clk), .rst_n(rst_n), .we(we_up),
-                                                    .d(d_up), .q(lstepup[i]));
-    gated_reg #(.W(10), .RESET(STEP_DEFAULT)) u_dn (.clk(clk), .rst_n(rst_n), .we(we_dn),
-                                                    .d(d_dn), .q(lstepdn[i]));
-    gated_reg #(.W(16), .RESET('0)) u_drift (.clk(clk), .rst_n(rst_n), .we(we_drift),
-                                             .d(d_drift), .q(ldrift[i]));
+  for (genvar a = 3; a <= 10; a++) begin : g_port_we
+    assign port_we[a] = reg_we && reg_addr == 4'(a);
   end
 
+  // a written shift word is held one clk and checked from registers, which keeps the check off
+  // the port's set-up path; a logic write of the same level's shifts on the write's edge drops it
+  logic        shift_pending, shift_hold_we, shift_hold_clk, shift_ok;
+  shift_t      shift_word;
+  logic [15:0] port_gain;
+  logic [16:0] port_gain_nz;
+
+  assign shift_hold_we = port_we[5] || shift_pending || !rst_n;
+
+  clock_gate u_shift_gate (.clk(clk), .en(shift_hold_we), .gclk(shift_hold_clk));
+
+  always_ff @(posedge shift_hold_clk or negedge rst_n)
+    if (!rst_n) begin
+      shift_pending <= 1'b0;
+      shift_word    <= '0;
+    end else begin
+      shift_pending <= port_we[5] && !fresh_start && !(cal_we && lv == index);
+      shift_word    <= SHIFT_W'(reg_wdata);
+    end
+
+  // g = alpha G within 0.4 (1638 in Q12) as three shifted copies of G against 1639 x 2^12. Each
+  // term drops its 3 lowest bits, which refuses exactly the same words for every G up to 8191
+  // (2.0); a larger G is checked as 8191.
+  logic [12:0] check_gain;
+  logic [24:0] check_sum;
+
+  assign check_gain = |port_gain[15:13] ? 13'h1fff : port_gain[12:0];
+
+  always_comb begin
+    logic [24:0] term;
+    check_sum = '0;
+    for (int k = 0; k < 3; k++) begin
+      term = (term_shift(shift_word, k) > 4'd12) ? '0
+           : 25'({check_gain, 9'd0} >> term_shift(shift_word, k));
+      check_sum = term_neg(shift_word, k) ? check_sum - term : check_sum + term;
+    end
+  end
+
+  assign shift_ok = !port_gain_nz[16] || $signed(check_sum) < $signed(25'(1639 << 9));
+
+  // shared write data: a logic write takes its field on every level for that edge
+  logic        logic_band_we, logic_fine_we, logic_drift_we;
+  logic [4:0]  d_band;
+  logic [15:0] d_fine, d_gain, d_drift;
+  shift_t      d_shift;
+  logic [9:0]  d_up, d_dn;
+
+  assign logic_band_we  = band_we || store;
+  assign logic_fine_we  = cal_we || store;
+  assign logic_drift_we = cal_we || store;
+
+  assign d_band  = store ? store_band : band_we ? band_new : reg_wdata[4:0];
+  assign d_fine  = store ? store_fine : cal_we ? fine_new : reg_wdata;
+  assign d_shift = fresh_start ? PRE_SHIFT : cal_we ? shift_new : shift_word;
+  assign d_gain  = fresh_start ? 16'd0 : gain_we ? gain_new : reg_wdata;
+  assign d_up    = fresh_start ? STEP_DEFAULT : stepup_we ? step_new : reg_wdata[9:0];
+  assign d_dn    = fresh_start ? STEP_DEFAULT : stepdn_we ? step_new : reg_wdata[9:0];
+  assign d_drift = fresh_start || !store && cal_we ? 16'd0 : store ? store_drift : reg_wdata;
+
+  // write enables, a level and field
+  logic [7:0] we_band, we_fine, we_shift, we_gain, we_up, we_dn, we_drift;
+
+  for (genvar i = 0; i < 8; i++) begin : g_level
+    logic own, port;
+
+    assign own  = lv == 3'(i);
+    assign port = index == 3'(i);
+
+    assign we_band[i]  = logic_band_we ? own : port && port_we[3];
+    assign we_fine[i]  = logic_fine_we ? own : port && port_we[4];
+    assign we_shift[i] = fresh_start || (cal_we ? own : port && shift_pending && shift_ok);
+    assign we_gain[i]  = fresh_start || (gain_we ? own : port && port_we[7]);
+    assign we_up[i]    = fresh_start || (stepup_we ? own : port && port_we[8]);
+    assign we_dn[i]    = fresh_start || (stepdn_we ? own : port && port_we[9]);
+    assign we_drift[i] = fresh_start || (logic_drift_we ? own : port && port_we[10]);
+  end
+
+  // level registers, one column a field, read at sel by the logic and at index by the port
+  logic [7:0][4:0]  band_q;
+  logic [7:0][15:0] fine_q, drift_q;
+  logic [7:0][SHIFT_W-1:0] shift_q;
+  logic [7:0][16:0] gain_q;
+  logic [7:0][9:0]  up_q, dn_q;
+  logic [4:0]       port_band;
+  logic [15:0]      port_fine, port_drift;
+  shift_t           port_shift;
+  logic [16:0]      sel_gain_nz;
+  logic [9:0]       port_up, port_dn;
+
+  always_comb sel = (state == S_IDLE || state == S_WALK || state == S_LOAD) ? ln : lv;
+
+  gated_reg #(.W(5), .RESET(5'd16)) u_band (
+    .clk(clk), .rst_n(rst_n), .we(we_band), .d(d_band), .q(band_q), .sel(sel), .q_sel(sel_band),
+    .index(index), .q_index(port_band));
+  gated_reg #(.W(16), .RESET(16'h8000)) u_fine (
+    .clk(clk), .rst_n(rst_n), .we(we_fine), .d(d_fine), .q(fine_q), .sel(sel), .q_sel(sel_fine),
+    .index(index), .q_index(port_fine));
+  gated_reg #(.W(SHIFT_W), .RESET(PRE_SHIFT)) u_shift (
+    .clk(clk), .rst_n(rst_n), .we(we_shift), .d(d_shift), .q(shift_q), .sel(sel), .q_sel(sel_shift),
+    .index(index), .q_index(port_shift));
+  gated_reg #(.W(17), .RESET('0)) u_gain (
+    .clk(clk), .rst_n(rst_n), .we(we_gain), .d({d_gain != 16'd0, d_gain}), .q(gain_q), .sel(sel),
+    .q_sel(sel_gain_nz), .index(index), .q_index(port_gain_nz));
+  gated_reg #(.W(10), .RESET(STEP_DEFAULT)) u_up (
+    .clk(clk), .rst_n(rst_n), .we(we_up), .d(d_up), .q(up_q), .sel(sel), .q_sel(sel_stepup),
+    .index(index), .q_index(port_up));
+  gated_reg #(.W(10), .RESET(STEP_DEFAULT)) u_dn (
+    .clk(clk), .rst_n(rst_n), .we(we_dn), .d(d_dn), .q(dn_q), .sel(sel), .q_sel(sel_stepdn),
+    .index(index), .q_index(port_dn));
+  gated_reg #(.W(16), .RESET('0)) u_drift (
+    .clk(clk), .rst_n(rst_n), .we(we_drift), .d(d_drift), .q(drift_q), .sel(sel), .q_sel(sel_drift),
+    .index(index), .q_index(port_drift));
+
+  logic [7:0] gain_nz;
+
+  assign sel_gain  = sel_gain_nz[15:0];
+  assign port_gain = port_gain_nz[15:0];
+
+  for (genvar i = 0; i < 8; i++) begin : g_view
+    assign lband[i]   = band_q[i];
+    assign lfine[i]   = fine_q[i];
+    assign lshift[i]  = shift_q[i];
+    assign lgain[i]   = gain_q[i][15:0];
+    assign lstepup[i] = up_q[i];
+    assign lstepdn[i] = dn_q[i];
+    assign ldrift[i]  = drift_q[i];
+    assign gain_nz[i] = gain_q[i][16];
+  end
+
+  assign gain_set = gain_nz[lv];
+
+  // register port read
   always_comb
     case (reg_addr)
       4'd0:    reg_rdata = {7'd0, fstep, track, restore, bypass, hold, en, req_level};
       4'd1:    reg_rdata = {fail, lv, wide, lol_sticky, cal_fail, busy, lock};
       4'd2:    reg_rdata = {13'd0, index};
-      4'd3:    reg_rdata = {11'd0, lband[index]};
-      4'd4:    reg_rdata = lfine[index];
-      4'd5:    reg_rdata = 16'(lshift[index]);
+      4'd3:    reg_rdata = {11'd0, port_band};
+      4'd4:    reg_rdata = port_fine;
+      4'd5:    reg_rdata = 16'(port_shift);
       4'd6:    reg_rdata = 16'(4'd8 + {1'b0, index});
       4'd7:    reg_rdata = port_gain;
-      4'd8:    reg_rdata = {6'd0, lstepup[index]};
-      4'd9:    reg_rdata = {6'd0, lstepdn[index]};
-      4'd10:   reg_rdata = ldrift[index];
+      4'd8:    reg_rdata = {6'd0, port_up};
+      4'd9:    reg_rdata = {6'd0, port_dn};
+      4'd10:   reg_rdata = port_drift;
       4'd11:   reg_rdata = acc_live;
       4'd12:   reg_rdata = g_now;
       4'd13:   reg_rdata = r_inv;

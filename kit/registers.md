@@ -66,8 +66,10 @@ with LGAIN at 0 from its first estimate. LFINE of the running level therefore ho
 its last store, not the live integrator.
 
 A write of LSHIFT is ignored when the level's LGAIN is not 0 and the pair would give a loop gain
-alpha x G above 0.4. STATUS.lock falls on the cycle after a write that clears en or sets hold or
-bypass and rises again only when the loop has run 32 cycles in range.
+alpha x G above 0.4. The write is held for one clk while the gain is checked, so LSHIFT and the
+loop take the new shifts at the rising edge of refb after the one on which reg_we is high.
+STATUS.lock falls on the cycle after a write that clears en or sets hold or bypass and rises
+again only when the loop has run 32 cycles in range.
 
 The narrow gear is allowed only for a level whose LGAIN is not 0, or while CTRL.restore is set.
 Software that restores a level can write LBAND, LFINE, LSHIFT, LGAIN, LSTEPUP, LSTEPDN and LDRIFT
