@@ -131,25 +131,36 @@ module regs
       shift_word    <= SHIFT_W'(reg_wdata);
     end
 
-  // g = alpha G within 0.4 (1638 in Q12) as three shifted copies of G against 1639 x 2^12. Each
-  // term drops its 3 lowest bits, which refuses exactly the same words for every G up to 8191
-  // (2.0); a larger G is checked as 8191.
+  // g = alpha G within 0.4 (1638 in Q12): the sign of t0 + t1 + t2 - 1639 x 2^12 over the three
+  // shifted copies of G, as two carry-save rows and one add. Each term drops its 3 lowest bits,
+  // which refuses exactly the same words for every G up to 8191 (2.0); a larger G is checked as
+  // 8191.
+  localparam logic [24:0] CHECK_LIMIT = -25'(1639 << 9);
+
   logic [12:0] check_gain;
-  logic [24:0] check_sum;
+  logic [24:0] term [3];
+  logic [24:0] row_sum, row_carry, last_sum, last_carry, check_sum;
 
   assign check_gain = |port_gain[15:13] ? 13'h1fff : port_gain[12:0];
 
-  always_comb begin
-    logic [24:0] term;
-    check_sum = '0;
-    for (int k = 0; k < 3; k++) begin
-      term = (term_shift(shift_word, k) > 4'd12) ? '0
-           : 25'({check_gain, 9'd0} >> term_shift(shift_word, k));
-      check_sum = term_neg(shift_word, k) ? check_sum - term : check_sum + term;
-    end
+  for (genvar k = 0; k < 3; k++) begin : g_term
+    logic [24:0] shifted;
+
+    assign shifted = (term_shift(shift_word, k) > 4'd12) ? '0
+                   : 25'({check_gain, 9'd0} >> term_shift(shift_word, k));
+    assign term[k] = term_neg(shift_word, k) ? ~shifted : shifted;
   end
 
-  assign shift_ok = !port_gain_nz[16] || $signed(check_sum) < $signed(25'(1639 << 9));
+  // the negated terms' ones enter at the carry rows' free bit 0
+  assign row_sum    = term[0] ^ term[1] ^ term[2];
+  assign row_carry  = {term[0][23:0] & term[1][23:0] | term[0][23:0] & term[2][23:0]
+                       | term[1][23:0] & term[2][23:0], term_neg(shift_word, 1)};
+  assign last_sum   = row_sum ^ row_carry ^ CHECK_LIMIT;
+  assign last_carry = {row_sum[23:0] & row_carry[23:0] | row_sum[23:0] & CHECK_LIMIT[23:0]
+                       | row_carry[23:0] & CHECK_LIMIT[23:0], term_neg(shift_word, 2)};
+  assign check_sum  = last_sum + last_carry;
+
+  assign shift_ok = !port_gain_nz[16] || check_sum[24];
 
   // shared write data: a logic write takes its field on every level for that edge
   logic        logic_band_we, logic_fine_we, logic_drift_we;
