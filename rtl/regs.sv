@@ -65,12 +65,8 @@ module regs
   logic [2:0]  index, sel;
   logic        lol_sticky, ctl_we, ctl_clk;
   logic [4:0]  lband   [8];
-  logic [15:0] lfine   [8];
-  shift_t      lshift  [8];
-  logic [15:0] lgain   [8];
   logic [9:0]  lstepup [8];
   logic [9:0]  lstepdn [8];
-  logic [15:0] ldrift  [8];
 
   // control
   assign ctl_we = reg_we && reg_addr <= 4'd2 || lol || level_we || !rst_n;
@@ -201,8 +197,6 @@ module regs
 
   // level registers, one column a field, read at sel by the logic and at index by the port
   logic [7:0][4:0]  band_q;
-  logic [7:0][15:0] fine_q, drift_q;
-  logic [7:0][SHIFT_W-1:0] shift_q;
   logic [7:0][16:0] gain_q;
   logic [7:0][9:0]  up_q, dn_q;
   logic [4:0]       port_band;
@@ -217,10 +211,10 @@ module regs
     .clk(clk), .rst_n(rst_n), .we(we_band), .d(d_band), .q(band_q), .sel(sel), .q_sel(sel_band),
     .index(index), .q_index(port_band));
   gated_reg #(.W(16), .RESET(16'h8000)) u_fine (
-    .clk(clk), .rst_n(rst_n), .we(we_fine), .d(d_fine), .q(fine_q), .sel(sel), .q_sel(sel_fine),
+    .clk(clk), .rst_n(rst_n), .we(we_fine), .d(d_fine), .q(), .sel(sel), .q_sel(sel_fine),
     .index(index), .q_index(port_fine));
   gated_reg #(.W(SHIFT_W), .RESET(PRE_SHIFT)) u_shift (
-    .clk(clk), .rst_n(rst_n), .we(we_shift), .d(d_shift), .q(shift_q), .sel(sel), .q_sel(sel_shift),
+    .clk(clk), .rst_n(rst_n), .we(we_shift), .d(d_shift), .q(), .sel(sel), .q_sel(sel_shift),
     .index(index), .q_index(port_shift));
   gated_reg #(.W(17), .RESET('0)) u_gain (
     .clk(clk), .rst_n(rst_n), .we(we_gain), .d({d_gain != 16'd0, d_gain}), .q(gain_q), .sel(sel),
@@ -232,7 +226,7 @@ module regs
     .clk(clk), .rst_n(rst_n), .we(we_dn), .d(d_dn), .q(dn_q), .sel(sel), .q_sel(sel_stepdn),
     .index(index), .q_index(port_dn));
   gated_reg #(.W(16), .RESET('0)) u_drift (
-    .clk(clk), .rst_n(rst_n), .we(we_drift), .d(d_drift), .q(drift_q), .sel(sel), .q_sel(sel_drift),
+    .clk(clk), .rst_n(rst_n), .we(we_drift), .d(d_drift), .q(), .sel(sel), .q_sel(sel_drift),
     .index(index), .q_index(port_drift));
 
   logic [7:0] gain_nz;
@@ -240,14 +234,11 @@ module regs
   assign sel_gain  = sel_gain_nz[15:0];
   assign port_gain = port_gain_nz[15:0];
 
+  // level views, read by the start-up testbench
   for (genvar i = 0; i < 8; i++) begin : g_view
     assign lband[i]   = band_q[i];
-    assign lfine[i]   = fine_q[i];
-    assign lshift[i]  = shift_q[i];
-    assign lgain[i]   = gain_q[i][15:0];
     assign lstepup[i] = up_q[i];
     assign lstepdn[i] = dn_q[i];
-    assign ldrift[i]  = drift_q[i];
     assign gain_nz[i] = gain_q[i][16];
   end
 
