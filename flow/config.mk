@@ -18,6 +18,13 @@ export COQTILE_SDC  = $(FLOW_DIR)/coqtile.sdc
 # without -noabc the adders become slow ripple chains
 export SYNTH_ARGS = -noabc
 
+# the code path's modules kept as hierarchy, each as module:instance below the top; Yosys refuses
+# a name it does not find, and a flattened filter loses about 6 ns on the code path
+KEEP_MODULES = \
+  filter_sum:u_filter.u_sum \
+  tdc_decode:u_filter.u_dec
+export SYNTH_KEEP_MODULES = $(foreach keep,$(KEEP_MODULES),$(word 1,$(subst :, ,$(keep)))$$$(DESIGN_NAME).$(word 2,$(subst :, ,$(keep))))
+
 # slow and fast corners in every repair; the typical Liberty is read only for power
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -27,7 +34,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
 export GPL_TIMING_DRIVEN      = 0
-export GPL_ROUTABILITY_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 1
 export POST_GLOBAL_PLACE_TCL  = $(FLOW_DIR)/ports.tcl
 
 # ports: kit buf_1 at every input and output, as cells/logic_io.spice models them
@@ -40,10 +47,12 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
 
 # the detailed router stops after a fixed count of iterations, and what it leaves stands as
-# route_violations. Antennas are repaired after global route only: each repair after the detailed
-# router runs its pin access and iterations again (about 5 minutes at 8,000 cells on two cores).
+# route_violations. Antennas are repaired after global route and again after the detailed route,
+# where each repair runs the router's pin access and iterations again (about 5 minutes at 8,000
+# cells on two cores), so at most two repairs.
 export DETAILED_ROUTE_END_ITERATION = 8
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 0
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 2
 
 export OR_SEED   = 42
 export NUM_CORES ?= 2

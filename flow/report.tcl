@@ -61,10 +61,22 @@ set path [worst [find_timing_paths -from [get_ports {q[*]}] -to [get_clocks eoc]
 if {$path == {}} {
   puts "path none"
 } else {
+  set start [first_arrival $path]
   set arrival [get_property [last_point $path] arrival]
-  puts [format "path %.4f %.4f %s %s" [expr {$arrival - [first_arrival $path]}] \
+  puts [format "path %.4f %.4f %s %s" [expr {$arrival - $start}] \
     [get_property $path slack] [get_full_name [get_property $path startpoint]] \
     [get_full_name [get_property $path endpoint]]]
+  # where the path leaves each module kept through synthesis, its cells named below the instance
+  foreach instance $::env(COQTILE_KEEP_INSTANCES) {
+    set leave {}
+    foreach point [get_property $path points] {
+      set cell [get_cells -quiet -of_objects [get_property $point pin]]
+      if {$cell != {} && [string first "$instance/" [get_full_name $cell]] == 0} {
+        set leave [expr {[get_property $point arrival] - $start}]
+      }
+    }
+    puts "leave $instance [expr {$leave == {} ? "none" : [format %.4f $leave]}]"
+  }
 }
 puts "end code_to_eoc"
 

@@ -16,6 +16,7 @@ LOGIC_IO = ROOT / "cells" / "logic_io.spice"
 LIB_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TYP_LIB = LIB_DIR / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 STAGE = "sky130hd/coqtile/base"
+HIERARCHY = "hierarchy"
 STAGES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
 DERATE = "5 % derate early and late on cells and nets"
 NUMBER = r"-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?"
@@ -159,8 +160,13 @@ def parse_code_to_eoc(found):
     lines = section(found, "code_to_eoc")
     if [line.strip() for line in lines] == ["path none"]:
         raise FlowError("report: code_to_eoc: no path from q to an eoc register")
-    path = keyed(found, "code_to_eoc", [rf"(path) ({NUMBER}) ({NUMBER}) (\S+) (\S+)"], ["path"])["path"]
-    return {"delay": float(path[0]), "slack": float(path[1]), "start": path[2], "end": path[3]}
+    values = keyed(found, "code_to_eoc", [rf"(path) ({NUMBER}) ({NUMBER}) (\S+) (\S+)",
+                                          rf"(leave \S+) ({NUMBER}|none)"], ["path"])
+    path = values["path"]
+    leave = {key.split()[1]: None if value[0] == "none" else float(value[0])
+             for key, value in values.items() if key.startswith("leave ")}
+    return {"delay": float(path[0]), "slack": float(path[1]), "start": path[2], "end": path[3],
+            "leave": leave}
 
 
 def parse_parasitics(found):
@@ -243,6 +249,109 @@ def parse_report(text, problems=None):
                 raise
             problems.append(str(error))
     return report
+
+
+# Yosys's statistics
+
+FUNCTIONS = [
+    ("level_registers", "level registers and port", ["regs"]),
+    ("filter", "filter, decode, refb code capture, correlator", ["loop_filter", "code_capture"]),
+    ("search", "band and fine search", ["search", "eoc_count"]),
+    ("level_load", "level load", ["level_load"]),
+    ("crossings", "crossings", ["xfer", "request"]),
+    ("arithmetic", "trim, tracking, drift, divide, multiply, ladder",
+     ["gain_trim", "tracking", "drift", "shared_divide", "ladder"]),
+    ("sequencer", "sequencer, lock detector, resets", ["sequencer", "lock_detect", "rst_sync"]),
+]
+KIT = "sky130_fd_sc_hd__"
+FLOP = re.compile(rf"{KIT}(df|edf|sdf)\w*")
+GATE = re.compile(rf"{KIT}s?dlclkp\w*")
+
+
+def stat_modules(text):
+    """Each module's own kit cells and its submodules, from Yosys's per-module statistics."""
+    modules, current, submodules = {}, None, False
+    for line in text.splitlines():
+        text_line = line.strip()
+        match = re.fullmatch(r"=== (.+) ===", text_line)
+        if match:
+            if match.group(1) == "design hierarchy":
+                break
+            current = match.group(1)
+            if current in modules:
+                raise FlowError(f"synth_stat: module {current} twice")
+            modules[current] = {"cells": {}, "submodules": {}, "count": None}
+            submodules = False
+            continue
+        if current is None:
+            continue
+        cell = re.fullmatch(rf"(\d+)\s+\S+\s+({KIT}\w+)", text_line)
+        count = re.fullmatch(r"(\d+)\s+\S+\s+cells", text_line)
+        submodule = re.fullmatch(r"(\d+)\s+-\s+(\S+)", text_line)
+        if cell:
+            modules[current]["cells"][cell.group(2)] = int(cell.group(1))
+            submodules = False
+        elif count:
+            modules[current]["count"] = int(count.group(1))
+        elif submodule and submodule.group(2) == "submodules":
+            submodules = True
+        elif submodule and submodules:
+            modules[current]["submodules"][submodule.group(2)] = int(submodule.group(1))
+        else:
+            submodules = False
+    for name, module in modules.items():
+        if module["count"] is None or module["count"] != sum(module["cells"].values()):
+            raise FlowError(f"synth_stat: cells of {name} not read")
+    return modules
+
+
+def cells_by_function(text, top="coqtile_logic"):
+    """Cells, flops and clock gates of each function below the top, from a statistics run with
+    every module kept; each top-level instance's module must belong to one function."""
+    modules = stat_modules(text)
+    if top not in modules:
+        raise FlowError(f"synth_stat: no module {top}")
+    totals = {}
+
+    def subtree(name, path):
+        if name not in modules:
+            raise FlowError(f"synth_stat: module {name} instantiated but not listed")
+        if name in path:
+            raise FlowError(f"synth_stat: module {name} instantiates itself")
+        if name not in totals:
+            counts = {"cells": 0, "flops": 0, "clock_gates": 0}
+            for cell, count in modules[name]["cells"].items():
+                counts["cells"] += count
+                counts["flops"] += count if FLOP.fullmatch(cell) else 0
+                counts["clock_gates"] += count if GATE.fullmatch(cell) else 0
+            for sub, count in modules[name]["submodules"].items():
+                for key, value in subtree(sub, path + [name]).items():
+                    counts[key] += count * value
+            totals[name] = counts
+        return totals[name]
+
+    kinds = {module: key for key, _, names in FUNCTIONS for module in names}
+    result = {key: {"cells": 0, "flops": 0, "clock_gates": 0} for key, _, _ in FUNCTIONS}
+    result["total"] = subtree(top, [])
+    result["top"] = dict(result["total"])
+    for sub, count in modules[top]["submodules"].items():
+        base = sub.split("$", 1)[0]
+        if base not in kinds:
+            raise FlowError(f"synth_stat: module {base} ({sub}) belongs to no function")
+        for key, value in subtree(sub, [top]).items():
+            result[kinds[base]][key] += count * value
+            result["top"][key] -= count * value
+    if "=== design hierarchy ===" in text and synth_cells(text) != result["total"]["cells"]:
+        raise FlowError("synth_stat: the modules' cells do not add up to the design's")
+    return result
+
+
+def kept_modules(text, names):
+    """Each module SYNTH_KEEP_MODULES lists must stand in the flow's statistics as its own."""
+    listed = set(re.findall(r"^=== (.+) ===$", text, re.M))
+    missing = [name for name in names if name not in listed]
+    if missing:
+        raise FlowError("synth_stat: kept modules not in the flow's synthesis: " + ", ".join(missing))
 
 
 def synth_cells(text):
@@ -365,18 +474,62 @@ def run_logged(command, env, log, what):
         raise FlowError(f"{what} failed, last lines of {log}:\n" + "\n".join(tail))
 
 
+def flow_make(env, work, *arguments):
+    return ["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW}/config.mk",
+            f"WORK_HOME={work}", *arguments]
+
+
+def flow_variable(env, work, name):
+    done = subprocess.run(flow_make(env, work, f"print-{name}"), env=env, capture_output=True, text=True)
+    values = [line.split(":", 1)[1].split() for line in done.stdout.splitlines()
+              if line.startswith(f"{name}:")]
+    if done.returncode != 0 or len(values) != 1:
+        raise FlowError(f"the flow's {name} not read")
+    return values[0]
+
+
+def start_hierarchy(work, env):
+    """The flow's synthesis again on its own elaborated design, every module kept, for the
+    statistics by function; it runs beside the floorplan, which takes one core."""
+    results = work / HIERARCHY / "results" / STAGE
+    shutil.rmtree(work / HIERARCHY, ignore_errors=True)
+    results.mkdir(parents=True)
+    shutil.copy(work / "results" / STAGE / "1_1_yosys_canonicalize.rtlil", results)
+    command = flow_make(env, work / HIERARCHY, "SYNTH_HIERARCHICAL=1", "SYNTH_KEEP_MODULES=", "do-yosys")
+    log = open(work / "hierarchy.log", "w")
+    return subprocess.Popen(command, env=env, stdout=log, stderr=subprocess.STDOUT), log, time.monotonic()
+
+
+def finish_hierarchy(work, started):
+    process, log, wall = started
+    process.wait()
+    log.close()
+    if process.returncode != 0:
+        tail = (work / "hierarchy.log").read_text().splitlines()[-30:]
+        raise FlowError("the synthesis with every module kept failed, last lines of "
+                        f"{work / 'hierarchy.log'}:\n" + "\n".join(tail))
+    print(f"# synthesis with every module kept: {time.monotonic() - wall:.0f} s wall, beside the "
+          "floorplan", flush=True)
+
+
 def run_flow(work, env, stop):
-    for folder in ("logs", "objects", "reports", "results", "power"):
+    for folder in ("logs", "objects", "reports", "results", "power", HIERARCHY):
         shutil.rmtree(work / folder, ignore_errors=True)
+    hierarchy = None
     for stage in STAGES[:STAGES.index(stop) + 1]:
+        if stage == "place":
+            finish_hierarchy(work, hierarchy)
+            hierarchy = None
         # finish ends at the report, before the GDS
         target = str(work / "logs" / STAGE / "6_report.log") if stage == "finish" else stage
-        command = ["make", "-f", f"{env['FLOW_HOME']}/Makefile", f"DESIGN_CONFIG={FLOW}/config.mk",
-                   f"WORK_HOME={work}", target]
         wall, cpu = time.monotonic(), cpu_seconds()
-        run_logged(command, env, work / f"flow_{stage}.log", f"flow stage {stage}")
+        run_logged(flow_make(env, work, target), env, work / f"flow_{stage}.log", f"flow stage {stage}")
         print(f"# stage {stage}: {time.monotonic() - wall:.0f} s wall, {cpu_seconds() - cpu:.0f} s CPU",
               flush=True)
+        if stage == "synth":
+            hierarchy = start_hierarchy(work, env)
+    if hierarchy is not None:
+        finish_hierarchy(work, hierarchy)
 
 
 def openroad(script, env, log):
@@ -410,6 +563,25 @@ def main():
         raise FlowError(f"no synthesis statistics {stat}")
     figure("cells_synth", synth_cells(stat.read_text()),
            "standard cells after the flow's synthesis (Yosys statistics)")
+    kept = flow_variable(env, work, "SYNTH_KEEP_MODULES")
+    kept_modules(stat.read_text(), kept)
+    instances = [name.split("$", 1)[1].split(".", 1)[1] for name in kept]
+    figure("kept_modules", len(kept), "modules kept as hierarchy through the flow's synthesis: "
+           + ", ".join(name.split("$", 1)[0] for name in kept))
+    hierarchy_stat = work / HIERARCHY / "reports" / STAGE / "synth_stat.txt"
+    if not hierarchy_stat.is_file():
+        finish_hierarchy(work, start_hierarchy(work, env))
+    functions = cells_by_function(hierarchy_stat.read_text())
+    for key, label, _ in FUNCTIONS:
+        figure(f"cells_{key}", functions[key]["cells"],
+               f"{label}: cells of the flow's synthesis with every module kept")
+        figure(f"flops_{key}", functions[key]["flops"],
+               f"of them flops, with {functions[key]['clock_gates']} clock gates beside")
+    if functions["top"]["cells"]:
+        print(f"# {functions['top']['cells']} cells at the top, outside every function")
+    figure("cells_by_function", functions["total"]["cells"],
+           f"all functions and the top, {functions['total']['flops']} flops and "
+           f"{functions['total']['clock_gates']} clock gates")
     if STAGES.index(args.stop) < STAGES.index("grt"):
         raise FlowError(f"stopped after {args.stop}: no timing, power or route figures")
 
@@ -421,7 +593,8 @@ def main():
     env.update(COQTILE_ODB=str(results / ("6_final.odb" if routed else "5_1_grt.odb")),
                COQTILE_NETLIST=str(power_dir / "netlist.v"), COQTILE_POWER_DIR=str(power_dir),
                COQTILE_SDC=str(FLOW / "coqtile.sdc"), TYP_LIB_FILE=str(TYP_LIB),
-               PLATFORM_DIR=f"{env['FLOW_HOME']}/platforms/sky130hd")
+               PLATFORM_DIR=f"{env['FLOW_HOME']}/platforms/sky130hd",
+               COQTILE_KEEP_INSTANCES=" ".join(instances))
     if routed:
         env["COQTILE_SPEF"] = str(results / "6_final.spef")
     openroad("netlist.tcl", env, work / "netlist.log")
@@ -490,6 +663,14 @@ def main():
                f"{code['end']}), {where}")
         figure("code_to_eoc_slack_ns", f"{code['slack']:.3f}",
                "its setup slack, 13.8 ns from the code with the eoc tree's delay credited")
+        figure("code_to_eoc_margin_ns", f"{11.8 - code['delay']:.3f}",
+               "against the 11.8 ns the design aims at (12.8 allowed)")
+        for instance in instances:
+            if instance not in code["leave"]:
+                problems.append(f"report: code_to_eoc: no line for kept instance {instance}")
+            elif code["leave"][instance] is not None:
+                figure(f"code_leaves_{instance.replace('.', '_')}_ns", f"{code['leave'][instance]:.3f}",
+                       f"the same path where it leaves {instance}, from the port")
 
     if "crossings" in report:
         crossings = report["crossings"]
