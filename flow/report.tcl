@@ -66,15 +66,19 @@ if {$path == {}} {
   puts [format "path %.4f %.4f %s %s" [expr {$arrival - $start}] \
     [get_property $path slack] [get_full_name [get_property $path startpoint]] \
     [get_full_name [get_property $path endpoint]]]
-  # where the path leaves each module kept through synthesis, its cells named below the instance
+  # where the path enters and leaves each module kept through synthesis, its cells named below
+  # the instance
   foreach instance $::env(COQTILE_KEEP_INSTANCES) {
+    set enter {}
     set leave {}
     foreach point [get_property $path points] {
       set cell [get_cells -quiet -of_objects [get_property $point pin]]
       if {$cell != {} && [string first "$instance/" [get_full_name $cell]] == 0} {
         set leave [expr {[get_property $point arrival] - $start}]
+        if {$enter == {}} { set enter $leave }
       }
     }
+    puts "enter $instance [expr {$enter == {} ? "none" : [format %.4f $enter]}]"
     puts "leave $instance [expr {$leave == {} ? "none" : [format %.4f $leave]}]"
   }
 }

@@ -161,12 +161,17 @@ def parse_code_to_eoc(found):
     if [line.strip() for line in lines] == ["path none"]:
         raise FlowError("report: code_to_eoc: no path from q to an eoc register")
     values = keyed(found, "code_to_eoc", [rf"(path) ({NUMBER}) ({NUMBER}) (\S+) (\S+)",
-                                          rf"(leave \S+) ({NUMBER}|none)"], ["path"])
+                                          rf"((?:enter|leave) \S+) ({NUMBER}|none)"], ["path"])
     path = values["path"]
-    leave = {key.split()[1]: None if value[0] == "none" else float(value[0])
-             for key, value in values.items() if key.startswith("leave ")}
-    return {"delay": float(path[0]), "slack": float(path[1]), "start": path[2], "end": path[3],
-            "leave": leave}
+    code = {"delay": float(path[0]), "slack": float(path[1]), "start": path[2], "end": path[3],
+            "enter": {}, "leave": {}}
+    for key, value in values.items():
+        if key != "path":
+            way, instance = key.split()
+            code[way][instance] = None if value[0] == "none" else float(value[0])
+    if set(code["enter"]) != set(code["leave"]):
+        raise FlowError("report: code_to_eoc: an instance entered or left without the other")
+    return code
 
 
 def parse_parasitics(found):
@@ -666,11 +671,16 @@ def main():
         figure("code_to_eoc_margin_ns", f"{11.8 - code['delay']:.3f}",
                "against the 11.8 ns the design aims at (12.8 allowed)")
         for instance in instances:
+            name = instance.replace(".", "_")
             if instance not in code["leave"]:
                 problems.append(f"report: code_to_eoc: no line for kept instance {instance}")
-            elif code["leave"][instance] is not None:
-                figure(f"code_leaves_{instance.replace('.', '_')}_ns", f"{code['leave'][instance]:.3f}",
-                       f"the same path where it leaves {instance}, from the port")
+            elif code["leave"][instance] is None:
+                print(f"# the path does not pass {instance}")
+            else:
+                figure(f"code_enters_{name}_ns", f"{code['enter'][instance]:.3f}",
+                       f"the same path where it enters {instance}, from the port")
+                figure(f"code_leaves_{name}_ns", f"{code['leave'][instance]:.3f}",
+                       f"and where it leaves {instance}")
 
     if "crossings" in report:
         crossings = report["crossings"]

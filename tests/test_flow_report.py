@@ -24,6 +24,8 @@ def test_whole_report():
                                 "hold fast": 0.1893}
     assert report["code_to_eoc"]["delay"] == pytest.approx(11.935)
     assert report["code_to_eoc"]["start"] == "q[12]"
+    assert report["code_to_eoc"]["enter"] == {"u_filter.u_dec": pytest.approx(0.352),
+                                              "u_filter.u_sum": pytest.approx(5.117)}
     assert report["code_to_eoc"]["leave"] == {"u_filter.u_dec": pytest.approx(3.812),
                                               "u_filter.u_sum": pytest.approx(11.4025)}
     assert report["crossings"] == {"paths": 212, "logic": [
@@ -65,8 +67,10 @@ def test_problems_collected_with_the_rest_read():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("path 11.9350 1.2640 q[12] u_filter.fine_r[3]$_DFF_PN0_/D\nleave u_filter.u_dec 3.8120\n"
-     "leave u_filter.u_sum 11.4025", "path none", "no path from q"),
+    ("path 11.9350 1.2640 q[12] u_filter.fine_r[3]$_DFF_PN0_/D\nenter u_filter.u_dec 0.3520\n"
+     "leave u_filter.u_dec 3.8120\nenter u_filter.u_sum 5.1170\nleave u_filter.u_sum 11.4025",
+     "path none", "no path from q"),
+    ("enter u_filter.u_sum 5.1170\n", "", "entered or left without the other"),
     ("clock_gates 31\n", "clock_gates 31\nclock_gates 31\n", "clock_gates twice"),
     ("clocked_gated 742", "clocked_gated 741", "do not add up"),
     ("vcd         30112\nunannotated     0",
