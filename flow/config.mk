@@ -18,10 +18,16 @@ export COQTILE_SDC  = $(FLOW_DIR)/coqtile.sdc
 # without -noabc the adders become slow ripple chains
 export SYNTH_ARGS = -noabc
 
+# no full-adder extraction: it maps the late sum's carry-save rows and the prefix carry's first
+# levels as short ripple chains of fa_1 cells, about 0.9 ns slower on the code path
+export ADDER_MAP_FILE =
+
 # the code path's modules kept as hierarchy, each as module:instance below the top; Yosys refuses
 # a name it does not find, and a flattened filter loses about 6 ns on the code path
 KEEP_MODULES = \
   filter_sum:u_filter.u_sum \
+  prefix_add:u_filter.u_sum.u_add \
+  prefix_add:u_filter.u_sum.u_base \
   tdc_decode:u_filter.u_dec
 export SYNTH_KEEP_MODULES = $(foreach keep,$(KEEP_MODULES),$(word 1,$(subst :, ,$(keep)))$$$(DESIGN_NAME).$(word 2,$(subst :, ,$(keep))))
 
