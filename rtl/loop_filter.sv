@@ -85,6 +85,10 @@ module loop_filter
   logic                 dsq, sat_fast;
   logic [5:0]           tap;
   logic [2:0][3:0]      amount, amount_step;
+
+  // the step's places, two up, settle from registers long before the code
+  always_comb
+    for (int k = 0; k < 3; k++) amount_step[k] = amount[k] + 4'd2;
   logic [2:0]           neg, off;
 
   function automatic logic maj(input logic a, input logic b, input logic c);
@@ -192,7 +196,6 @@ module loop_filter
       e2_prev     <= '0;
       fstep_fix   <= 1'b0;
       amount      <= '0;
-      amount_step <= {3{4'd2}};
       neg         <= '0;
       off         <= '1;
       load_next   <= 1'b0;
@@ -220,7 +223,6 @@ module loop_filter
       // the next edge's shift selects: a shift above 9 drops its term
       for (int k = 0; k < 3; k++) begin
         amount[k]      <= 4'd9 - term_shift(shifts_d, k) + 4'(wide_d);
-        amount_step[k] <= 4'd11 - term_shift(shifts_d, k) + 4'(wide_d);
         off[k]    <= term_shift(shifts_d, k) > 4'd9;
         neg[k]    <= term_neg(shifts_d, k) && term_shift(shifts_d, k) <= 4'd9;
       end
