@@ -65,8 +65,17 @@ def heading(run):
     return f"{run['corner']}, {run['vdd']:g} V, {run['temp']:g} C"
 
 
+def shift_terms(r):
+    terms = [str(int(r["a1"]))]
+    for name in ("a2", "a3"):
+        sign = int(r.get(name + "_sign", 1 if int(r.get(name, 15)) != 15 else 0))
+        if sign:
+            terms.append(("-" if sign < 0 else "+") + str(int(r[name])))
+    return " ".join(terms)
+
+
 def levels_table(run):
-    rows = ["| level | N | band | fine | a1, a2 | G | g | g, tables | step up, down | f at lock (MHz) | offset (ppm) |",
+    rows = ["| level | N | band | fine | shifts | G | g | g, tables | step up, down | f at lock (MHz) | offset (ppm) |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for level in range(8):
         r = run["levels"][level]
@@ -76,7 +85,7 @@ def levels_table(run):
             continue
         target = 50.0 * n
         ppm = (r["mhz"] - target) / target * 1e6
-        rows.append(f"| {level} | {n} | {int(r['band'])} | {r['fine']:.2f} | {int(r['a1'])}, {int(r['a2'])} | "
+        rows.append(f"| {level} | {n} | {int(r['band'])} | {r['fine']:.2f} | {shift_terms(r)} | "
                     f"{r['gain']:.3f} | {r['g']:.3f} | {r['g_tables']:.3f} | {int(r['step_up'])}, "
                     f"{int(r['step_down'])} | {r['mhz']:.3f} | {ppm:+.1f} |")
     return rows
@@ -98,7 +107,7 @@ def write_levels(path, runs, order, source, mhz):
            "trim on.", "",
            "| column | meaning |", "|---|---|",
            "| band, fine | LBAND and LFINE after start-up, fine with its fraction |",
-           "| a1, a2 | LSHIFT after the gain trim, narrow-gear alpha = 2^-a1 + 2^-a2 (15 drops a term) |",
+           "| shifts | LSHIFT after the gain trim as a1, +-a2, +-a3: narrow-gear alpha = 2^-a1 +- 2^-a2 +- 2^-a3 |",
            "| G | LGAIN / 4096, the plant gain the trim measured, TDC codes per fine code per cycle |",
            "| g | narrow-gear loop gain alpha G, from the trim |",
            "| g, tables | alpha times N Kfine / (f^2 LSB), read from the tables at the same codes |",

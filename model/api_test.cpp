@@ -121,7 +121,7 @@ int main(int argc, char** argv) {
   equal("STATUS: no level flagged in cal_fail", pll.read("STATUS") >> 8, 0);
   for (int level = 0; level < 8; ++level) {
     uint16_t shift = pll.read("LSHIFT", level);
-    double g = Shifts{shift & 15, (shift >> 4) & 15}.alpha() * pll.read("LGAIN", level) / 4096.0;
+    double g = Shifts::of_word(shift).alpha() * pll.read("LGAIN", level) / 4096.0;
     // the shift ladder's 0.13-0.17 around 0.15, widened for the trim's own error
     within("level " + std::to_string(level) + ": trimmed g from LSHIFT and LGAIN", g, 0.10, 0.22);
   }

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "Vladder_scan.h"
+#include "verilated.h"
 #include "loop.hpp"
 #include "measure.hpp"
 #include "rows.hpp"
@@ -267,8 +269,8 @@ int main(int argc, char** argv) {
       auto loop = locked_at(s, scaled, k.level);
       Shifts sh = read_shifts(*loop, k.level);
       double g = sh.alpha() * plant_gain(scaled, loop->last().band, loop->last().fine, n_of_level(k.level));
-      std::printf("# %s: G %s at %d MHz: shifts %d/%d, g %s\n", s.name.c_str(), num(k.g_target).c_str(),
-                  400 + 50 * k.level, sh.a1, sh.a2, num(g).c_str());
+      std::printf("# %s: G %s at %d MHz: shifts %s, g %s\n", s.name.c_str(), num(k.g_target).c_str(),
+                  400 + 50 * k.level, sh.text().c_str(), num(g).c_str());
       s.check(g >= 0.12 && g <= 0.20, "g " + num(g) + " outside 0.12-0.20 for G " + num(k.g_target));
     }
   });
@@ -394,9 +396,72 @@ int main(int argc, char** argv) {
     for (int level = 0; level < 8; ++level) {
       loop->write(INDEX, level);
       uint16_t sh = loop->read(LSHIFT), up = loop->read(lstepup), dn = loop->read(lstepdn);
-      std::printf("# fresh_start_after_extreme_writes: level %d shifts %d/%d, steps %d %d\n", level, sh & 15,
-                  sh >> 4, up, dn);
+      std::printf("# fresh_start_after_extreme_writes: level %d shifts %s, steps %d %d\n", level,
+                  Shifts::of_word(sh).text().c_str(), up, dn);
       s.check(sh != 0x00 && up != 1023 && dn != 1, "level " + std::to_string(level) + " kept a written value");
+    }
+  });
+
+  // the package's shifts_for over every alpha from the bottom rung (2^-5) to the top (1.625)
+  run("alpha_ladder", [&](Scenario& s) {
+    VerilatedContext context;
+    Verilated::threadContextp(&context);
+    Vladder_scan scan{&context};
+    double prev = 0, largest = 0, off = 0;
+    int rungs = 0;
+    for (int q = 128; q <= 6656; ++q) {
+      scan.alpha = q;
+      scan.eval();
+      double got = scan.rung_alpha / 4096.0;
+      s.check(got >= prev, "the rung for " + num(q / 4096.0) + " lies below the one before");
+      off = std::max(off, std::abs(got * 4096.0 / q - 1));
+      if (got != prev) {
+        if (prev > 0) largest = std::max(largest, got / prev - 1);
+        prev = got;
+        ++rungs;
+      }
+    }
+    std::printf("# ladder: %d rungs, largest step %s, nearest rung at most %s off\n", rungs, num(largest).c_str(),
+                num(off).c_str());
+    s.check(largest <= 1.0 / 16, "a ladder step above 1/16");
+    s.check(off <= 1.0 / 30, "a rung further than half a step from its alpha");
+  });
+
+  // the tracking trim's G on a noisy plant whose G is set by the fine span. At ff the DCO's noise
+  // draws the estimate about 18 % low (so it is printed, not checked); without the noise it
+  // lies within 9 %.
+  run("tracking_known_gain", [&](Scenario& s) {
+    const int level = 0;
+    for (const Tables* base : {&ss, &ff}) {
+      bool checked = base == &ss;
+      int band = 0;
+      double best = 1e30;
+      for (int b = 0; b < 32; ++b) {
+        double d = std::abs(base->dco_hz(b, 256) - (400 + 50 * level) * 1e6);
+        if (d < best) best = d, band = b;
+      }
+      double g0 = plant_gain(*base, band, 256, n_of_level(level));
+      for (double g_target : {0.5, 1.0}) {
+        Tables scaled = fine_scaled(*base, g_target / g0);
+        auto loop = locked_at(s, scaled, level);
+        loop->set_phase_noise(true);
+        double g_true = plant_gain(scaled, loop->last().band, loop->last().fine, n_of_level(level));
+        int estimates = 0;
+        uint16_t last = loop->read(12);
+        double worst = 0;
+        for (long n = 0; n < 3 * (16384 + 1024) / 100 && estimates < 2; ++n) {
+          loop->run_cycles(100);
+          uint16_t now = loop->read(12);
+          if (now == last) continue;
+          last = now;
+          ++estimates;
+          worst = std::max(worst, std::abs(now / 4096.0 / g_true - 1));
+          std::printf("# %s: %s, G %s at %d MHz, estimate %s%s\n", s.name.c_str(), base->corner.c_str(),
+                      num(g_true).c_str(), 400 + 50 * level, num(now / 4096.0).c_str(), checked ? "" : " (not checked)");
+        }
+        s.check(estimates == 2, "fewer than two tracking estimates at G " + num(g_true));
+        if (checked) s.check(worst <= 1.0 / 8, "tracking estimate " + num(worst * 100) + " % off G " + num(g_true));
+      }
     }
   });
 

@@ -104,14 +104,15 @@ int kit(const Options& o) {
 
   // the calibration as start-up left it, before any level is left
   struct Calibration {
-    int n, band, a1, a2;
+    int n, band;
+    Shifts shifts;
     double fine, gain;
     int step_up, step_down;
   };
   std::vector<Calibration> cal;
   for (int level = 0; level < 8; ++level) {
     uint16_t shift = pll.read("LSHIFT", level);
-    cal.push_back({pll.read("LEVELN", level), pll.read("LBAND", level), shift & 15, (shift >> 4) & 15,
+    cal.push_back({pll.read("LEVELN", level), pll.read("LBAND", level), Shifts::of_word(shift),
                    pll.read("LFINE", level) / 128.0, pll.read("LGAIN", level) / 4096.0, pll.read("LSTEPUP", level),
                    pll.read("LSTEPDN", level)});
   }
@@ -147,11 +148,13 @@ int kit(const Options& o) {
       note("kit: lock not held at " + std::to_string(mhz) + " MHz (model)");
       ++bad;
     }
-    Shifts s{c.a1, c.a2};
+    const Shifts& s = c.shifts;
     double g_tables = s.alpha() * plant_gain(t, c.band, c.fine, c.n);
-    std::printf("kit_level %d n %d band %d fine %.3f a1 %d a2 %d gain %.4f g %.4f g_tables %.4f step_up %d "
-                "step_down %d mhz %.4f divide %d held %d cal_fail 0\n",
-                level, c.n, c.band, c.fine, c.a1, c.a2, c.gain, s.alpha() * c.gain, g_tables, c.step_up, c.step_down,
+    // a term's sign as +-1, 0 for a dropped term
+    std::printf("kit_level %d n %d band %d fine %.3f a1 %d a2 %d a2_sign %d a3 %d a3_sign %d gain %.4f g %.4f "
+                "g_tables %.4f step_up %d step_down %d mhz %.4f divide %d held %d cal_fail 0\n",
+                level, c.n, c.band, c.fine, s.a1, s.a2, s.a2 == 15 ? 0 : s.a2_neg ? -1 : 1, s.a3,
+                s.a3 == 15 ? 0 : s.a3_neg ? -1 : 1, c.gain, s.alpha() * c.gain, g_tables, c.step_up, c.step_down,
                 sum / kit_average_cycles / 1e6, pll.divide_ratio(), held ? 1 : 0);
   }
   return bad ? 1 : 0;

@@ -13,6 +13,8 @@ VROOT    := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 OBJ      := $(MODEL_BUILD)/obj
 VLIB     := $(OBJ)/Vcoqtile_logic__ALL.a
 VINC     := -I$(OBJ) -isystem $(VROOT)/include -isystem $(VROOT)/include/vltstd
+SCAN_OBJ := $(MODEL_BUILD)/scan-obj
+SCAN_LIB := $(SCAN_OBJ)/Vladder_scan__ALL.a
 
 LOOP_SRC := model/dco.cpp model/loop.cpp model/rows.cpp model/runs.cpp model/tables.cpp model/measure.cpp model/noise.cpp
 HEADERS  := $(wildcard model/*.hpp) $(wildcard kit/include/coqtile/*.hpp)
@@ -53,8 +55,18 @@ $(MODEL_BUILD)/api_test: model/api_test.cpp $(KIT_LIB)
 $(MODEL_BUILD)/level_change: kit/example/level_change.cpp $(KIT_LIB)
 	@$(CXX) $(CXXFLAGS) $(KIT_INC) -o $@ kit/example/level_change.cpp $(KIT_LIB) -lpthread
 
-$(MODEL_BUILD)/logic_bench: $(VLIB) model/logic_bench.cpp $(LOOP_SRC) $(HEADERS)
-	@$(CXX) $(CXXFLAGS) $(VINC) -o $@ model/logic_bench.cpp $(LOOP_SRC) $(VLIB) $(OBJ)/libverilated.a -lpthread
+# the package's ladder alone, for the logic bench's scan of shifts_for
+$(SCAN_LIB): $(RTL_PKG) model/ladder_scan.sv model/model.mk
+	@mkdir -p $(MODEL_BUILD)
+	@rm -rf $(SCAN_OBJ)
+	@$(VERILATOR) --cc -Wno-fatal --top-module ladder_scan -Mdir $(SCAN_OBJ) $(RTL_PKG) model/ladder_scan.sv \
+	  > $(MODEL_BUILD)/verilator_scan.log 2>&1 || { tail -30 $(MODEL_BUILD)/verilator_scan.log; exit 1; }
+	@$(MAKE) -s -C $(SCAN_OBJ) -f Vladder_scan.mk OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2 Vladder_scan__ALL.a \
+	  >> $(MODEL_BUILD)/verilator_scan.log 2>&1 || { tail -30 $(MODEL_BUILD)/verilator_scan.log; exit 1; }
+
+$(MODEL_BUILD)/logic_bench: $(VLIB) $(SCAN_LIB) model/logic_bench.cpp $(LOOP_SRC) $(HEADERS)
+	@$(CXX) $(CXXFLAGS) $(VINC) -I$(SCAN_OBJ) -o $@ model/logic_bench.cpp $(LOOP_SRC) $(VLIB) $(SCAN_LIB) \
+	  $(OBJ)/libverilated.a -lpthread
 
 $(MODEL_BUILD)/model_test: model/model_test.cpp model/dco.cpp model/measure.cpp model/tables.cpp model/noise.cpp $(HEADERS)
 	@mkdir -p $(MODEL_BUILD)

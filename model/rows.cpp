@@ -74,9 +74,9 @@ LevelLoop measure_level(Loop& loop, int level, const std::string& label) {
   note(label + ": " + std::to_string(tr.wide_cycles) + " fitted cycles in the wide gear, " +
        std::to_string(tr.shift_changes) + " changes of the shifts in use during the run (model)");
   note(label + ": -3 dB " + num(r.bw_mhz) + " MHz, peaking " + num(r.peaking_db) + " dB; band " +
-       std::to_string(c.band) + ", fine " + std::to_string(c.fine) + ", shifts in use " + std::to_string(s.a1) + "/" +
-       std::to_string(s.a2) + ", G " + num(gain) + ", g " + num(r.g) + ", largest pole narrow " +
-       num(r.narrow_radius) + ", wide " + num(r.wide_radius) + " (model)");
+       std::to_string(c.band) + ", fine " + std::to_string(c.fine) + ", shifts in use " + s.text() + ", G " +
+       num(gain) + ", g " + num(r.g) + ", largest pole narrow " + num(r.narrow_radius) + ", wide " +
+       num(r.wide_radius) + " (model)");
   return r;
 }
 

@@ -5,23 +5,38 @@
 
 namespace coqtile {
 
+Shifts Shifts::of_word(uint16_t v) {
+  Shifts s;
+  s.a1 = v & 15;
+  s.a2 = (v >> 4) & 15;
+  s.a2_neg = (v >> 8) & 1;
+  int c = (v >> 9) & 15;
+  s.a3 = c == 0 ? 15 : c;
+  s.a3_neg = (v >> 13) & 1;
+  return s;
+}
+
 double Shifts::alpha() const {
   double a = 0;
   if (a1 != 15) a += std::ldexp(1.0, -a1);
-  if (a2 != 15) a += std::ldexp(1.0, -a2);
-  return a;
+  if (a2 != 15) a += (a2_neg ? -1 : 1) * std::ldexp(1.0, -a2);
+  if (a3 != 15) a += (a3_neg ? -1 : 1) * std::ldexp(1.0, -a3);
+  return std::max(a, 0.0);
+}
+
+std::string Shifts::text() const {
+  std::string t = std::to_string(a1);
+  if (a2 != 15) t += (a2_neg ? "-" : "+") + std::to_string(a2);
+  if (a3 != 15) t += (a3_neg ? "-" : "+") + std::to_string(a3);
+  return t;
 }
 
 Shifts read_shifts(Loop& loop, int level) {
   loop.write(INDEX, level);
-  uint16_t v = loop.read(LSHIFT);
-  return Shifts{v & 15, (v >> 4) & 15};
+  return Shifts::of_word(loop.read(LSHIFT));
 }
 
-Shifts shifts_in_use(Loop& loop) {
-  uint16_t v = loop.read(EFFSHIFT);
-  return Shifts{v & 15, (v >> 4) & 15};
-}
+Shifts shifts_in_use(Loop& loop) { return Shifts::of_word(loop.read(EFFSHIFT)); }
 
 long cold_start(Loop& loop, int level, long limit) {
   uint16_t ctrl = loop.read(CTRL) & ~uint16_t(7 | HOLD | BYPASS | RESTORE);

@@ -19,9 +19,14 @@ inline uint16_t lfine_word(int fine) { return static_cast<uint16_t>(fine << 7); 
 inline int level_of_mhz(int mhz) { return mhz / 50 - 8; }
 inline int n_of_level(int level) { return 8 + level; }
 
+// alpha = 2^-a1 +- 2^-a2 +- 2^-a3, from LSHIFT's {a3 sign, a3, a2 sign, a2, a1}; 15 drops a term
+// (a3 = 0 in the word)
 struct Shifts {
-  int a1 = 15, a2 = 15;
+  int a1 = 15, a2 = 15, a3 = 15;
+  bool a2_neg = false, a3_neg = false;
+  static Shifts of_word(uint16_t v);
   double alpha() const;  // narrow
+  std::string text() const;  // "3+5-8"
 };
 Shifts read_shifts(Loop& loop, int level);
 // the running level's shifts as the tracking trim has left them (EFFSHIFT)

@@ -61,7 +61,8 @@ module coqtile_logic
   logic signed [IW-1:0] integ;
   logic              ld_restart, ld_clear, settled, lol, locking;
   logic              drift_step, drift_up, track_up, track_dn, dith_on, clear_t;
-  logic [15:0]       g_now, r_inv, r_next;
+  logic [15:0]       g_now, r_inv, ladder_alpha;
+  logic              refresh;
 
   // requests to the eoc side
   logic              send, entry, rearm_t, ev_free, x_idle, x_busy, fresh;
@@ -91,6 +92,10 @@ module coqtile_logic
   logic [31:0] trim_num, search_num, track_num;
   logic [23:0] trim_den, search_den, track_den;
   logic [15:0] div_q;
+  logic        mul_start, mul_free, mul_busy, mul_done;
+  logic signed [17:0] mul_a;
+  logic [12:0] mul_b;
+  logic signed [15:0] product;
 
   code_capture u_code (.clk(clk), .rst_n(rst_clk_n), .en(en), .q(q), .lead(lead),
                        .tdc_en(tdc_en), .lead_r(lead_r), .sat(sat), .e2(e2), .code(code));
@@ -150,13 +155,14 @@ module coqtile_logic
   );
 
   tracking u_track (
-    .clk(clk), .rst_n(rst_clk_n), .in_run(state == S_RUN), .leaving(lc_request),
+    .clk(clk), .rst_n(rst_clk_n), .in_run(state == S_RUN), .idle(state == S_IDLE),
+    .leaving(lc_request),
     .load(do_load), .track(track), .lock(lock), .wide(wide), .settling(settling),
     .loop_run(loop_run), .restart(ld_restart), .fresh(fresh), .snap_done(snap_done),
     .snap_clear_seen(snap_clear_seen), .snap_sum_e(snap_sum_e), .snap_sum_u(snap_sum_u),
-    .lgain_lv(sel_gain), .pair(pair), .shifts(shifts), .div_ready(div_ready),
+    .lgain_lv(sel_gain), .alpha(ladder_alpha), .pair(pair), .shifts(shifts), .div_ready(div_ready),
     .div_q(div_q), .div_start(track_div), .div_num(track_num), .div_den(track_den),
-    .dith_on(dith_on), .clear_t(clear_t), .g_now(g_now), .r_inv(r_inv), .r_next(r_next),
+    .dith_on(dith_on), .clear_t(clear_t), .g_now(g_now), .r_inv(r_inv), .refresh(refresh),
     .gain_we(track_gain_we), .step_up(track_up), .step_dn(track_dn)
   );
 
@@ -166,7 +172,8 @@ module coqtile_logic
     .blocked(lc_request || !ev_free), .integ(integ), .lv(lv), .run_band(run_band),
     .lfine_lv(sel_fine), .lstepup_lv(sel_stepup), .lstepdn_lv(sel_stepdn),
     .bypass_now(bypass_now), .load(do_load), .load_i(i_new), .load_off(off_new),
-    .load_acc(load_acc), .step(drift_step), .up(drift_up), .acc_live(acc_live),
+    .load_acc(load_acc), .mul_free(mul_free), .mul_busy(mul_busy), .mul_done(mul_done),
+    .product(product), .mul_start(mul_start), .mul_a(mul_a), .mul_b(mul_b), .step(drift_step), .up(drift_up), .acc_live(acc_live),
     .acc_current(acc_current)
   );
 
@@ -179,14 +186,16 @@ module coqtile_logic
     .walk_done(walk_done)
   );
 
-  ladder u_ladder (.state(state), .div_q(div_q), .shift(sel_shift), .r_next(r_next),
-                   .r_inv(r_inv), .pair(pair));
+  ladder u_ladder (.clk(clk), .rst_n(rst_clk_n), .state(state), .refresh(refresh), .div_q(div_q),
+                   .shift(sel_shift), .r_inv(r_inv), .alpha(ladder_alpha), .pair(pair));
 
   shared_divide u_div (
     .clk(clk), .rst_n(rst_clk_n), .trim_start(trim_div), .trim_num(trim_num),
     .trim_den(trim_den), .search_start(search_div), .search_num(search_num),
     .search_den(search_den), .track_start(track_div), .track_num(track_num),
-    .track_den(track_den), .ready(div_ready), .quotient(div_q)
+    .track_den(track_den), .ready(div_ready), .quotient(div_q), .mul_start(mul_start),
+    .mul_a(mul_a), .mul_b(mul_b), .mul_free(mul_free), .mul_busy(mul_busy), .mul_done(mul_done),
+    .product(product)
   );
 
   request u_req (

@@ -8,9 +8,9 @@ package coqtile_pkg;
   localparam int IW   = 14 + FRAC;
   localparam int EW   = 10 + FRAC;
 
-  // alpha's shifts: G spans 0.1-1.1 codes a fine code, so a1 needs 0-3; a2 is a1 + 1 .. a1 + 4
+  // alpha's first shift: G spans 0.1-1.1 codes a fine code, so it needs 0-3; the other terms
+  // lie within A1_MAX + 4
   localparam logic [3:0] A1_MAX = 4'd5;
-  localparam logic [3:0] A2_MAX = 4'd9;
 
   // requests from clk to eoc
   localparam logic [1:0] OP_CTL  = 2'd0;
@@ -147,61 +147,117 @@ package coqtile_pkg;
     return (a < 0) ? 16'd0 : 16'(a >>> 12);
   endfunction
 
-  // nearest shift pair on the ladder 1, 1.0625, 1.125, 1.25, 1.5 an octave (alpha in Q12)
-  function automatic shift_t shifts_for(input logic [15:0] alpha);
-    logic [5:0]  below;
-    logic [6:0]  m;
-    int          k;
-    logic [3:0]  a1, a2;
-    k = 0;
-    for (int i = 0; i < 16; i++) if (alpha[i]) k = i;
-    below = 6'((alpha << (15 - k)) >> 9);
-    m = {1'b1, below};
-    if (alpha == 16'd0 || k < 12 - 5) begin
-      a1 = A1_MAX;
-      a2 = SH_OFF;
-    end else if (k > 12) begin
-      a1 = 4'd0;
-      a2 = 4'd1;
-    end else begin
-      a1 = 4'(12 - k);
-      if (m < 7'd66)       a2 = SH_OFF;
-      else if (m < 7'd70)  a2 = a1 + 4'd4;
-      else if (m < 7'd76)  a2 = a1 + 4'd3;
-      else if (m < 7'd88)  a2 = a1 + 4'd2;
-      else if (m < 7'd111) a2 = a1 + 4'd1;
-      else if (a1 == 4'd0) a2 = 4'd1;
-      else begin
-        a1 = a1 - 4'd1;
-        a2 = SH_OFF;
-      end
-      if (a1 > A1_MAX) begin
-        a1 = A1_MAX;
-        a2 = SH_OFF;
-      end
-      if (a2 != SH_OFF && a2 > A2_MAX) a2 = SH_OFF;
-    end
-    return SHIFT_W'({a2, a1});
+  // The ladder: 2^-a (1 + j/16) for every octave a = 0 .. A1_MAX, j = 0 .. 15, and j <= 10 in
+  // the top octave (1.625; j = 11 would need a first term of 2). Rungs with j >= 11 but 12 take
+  // the form 2^-(a-1) - ..., the rest add terms within a + 4.
+  localparam logic [3:0] J_TOP = 4'd10;
+
+  function automatic shift_t rung(input logic [3:0] a, input logic [3:0] j);
+    logic [3:0] f, b, c;
+    logic       bn, cn;
+    f  = a;
+    b  = SH_OFF;
+    c  = 4'd0;
+    bn = 1'b0;
+    cn = 1'b0;
+    case (j)
+      4'd1:  b = a + 4'd4;
+      4'd2:  b = a + 4'd3;
+      4'd3:  begin b = a + 4'd3; c = a + 4'd4; end
+      4'd4:  b = a + 4'd2;
+      4'd5:  begin b = a + 4'd2; c = a + 4'd4; end
+      4'd6:  begin b = a + 4'd2; c = a + 4'd3; end
+      4'd7:  begin b = a + 4'd1; c = a + 4'd4; cn = 1'b1; end
+      4'd8:  b = a + 4'd1;
+      4'd9:  begin b = a + 4'd1; c = a + 4'd4; end
+      4'd10: begin b = a + 4'd1; c = a + 4'd3; end
+      4'd11: begin f = a - 4'd1; b = a + 4'd2; bn = 1'b1; c = a + 4'd4; cn = 1'b1; end
+      4'd12: begin b = a + 4'd1; c = a + 4'd2; end
+      4'd13: begin f = a - 4'd1; b = a + 4'd3; bn = 1'b1; c = a + 4'd4; cn = 1'b1; end
+      4'd14: begin f = a - 4'd1; b = a + 4'd3; bn = 1'b1; end
+      4'd15: begin f = a - 4'd1; b = a + 4'd4; bn = 1'b1; end
+      default: ;
+    endcase
+    return {cn, c, bn, b, f};
   endfunction
 
-  // one ladder step up (larger alpha) or down
-  function automatic shift_t shift_step(input shift_t s, input logic up);
-    logic [3:0] a1, a2, d;
-    a1 = s[3:0];
-    a2 = s[7:4];
-    d  = (a2 == SH_OFF || a2 < a1 || a2 - a1 > 4'd4) ? 4'd5 : a2 - a1;
-    if (up) begin
-      if (d == 4'd5)             a2 = a1 + 4'd4;
-      else if (d > 4'd1)         a2 = a2 - 4'd1;
-      else if (a1 != 4'd0) begin a1 = a1 - 4'd1; a2 = SH_OFF; end
-    end else begin
-      if (d == 4'd5) begin
-        if (a1 < A1_MAX) begin a1 = a1 + 4'd1; a2 = a1 + 4'd1; end
-      end else if (d < 4'd4)     a2 = a2 + 4'd1;
-      else                       a2 = SH_OFF;
+  // nearest rung to alpha (Q12), from the six bits below its leading one; only the octaves
+  // 2^-5 .. 2^0 need them, below is the bottom rung and above the top
+  function automatic shift_t shifts_for(input logic [15:0] alpha);
+    logic [5:0] below;
+    logic [4:0] j;
+    logic [3:0] a;
+    if (alpha[15:13] != '0) return rung(4'd0, J_TOP);
+    casez (alpha[12:7])
+      6'b1?????: begin a = 4'd0; below = alpha[11:6]; end
+      6'b01????: begin a = 4'd1; below = alpha[10:5]; end
+      6'b001???: begin a = 4'd2; below = alpha[9:4]; end
+      6'b0001??: begin a = 4'd3; below = alpha[8:3]; end
+      6'b00001?: begin a = 4'd4; below = alpha[7:2]; end
+      6'b000001: begin a = 4'd5; below = alpha[6:1]; end
+      default:   return rung(A1_MAX, 4'd0);
+    endcase
+    j = 5'((7'(below) + 7'd2) >> 2);
+    if (j == 5'd16) begin
+      if (a == 4'd0) return rung(4'd0, J_TOP);
+      j = '0;
+      a = a - 4'd1;
     end
-    if (a2 != SH_OFF && a2 > A2_MAX) a2 = SH_OFF;
-    return SHIFT_W'({a2, a1});
+    if (a == 4'd0 && j > 5'(J_TOP)) return rung(4'd0, J_TOP);
+    return rung(a, 4'(j));
+  endfunction
+
+  // one rung up (larger alpha) or down. The rung is read from the word's pattern; a word off
+  // the ladder counts as its first term alone.
+  function automatic shift_t shift_step(input shift_t s, input logic up);
+    logic [3:0] f, db, dc;
+    logic       bn, cn, boff, coff;
+    logic [4:0] a, j;
+    f    = s[3:0];
+    db   = s[7:4] - f;
+    dc   = s[12:9] - f;
+    bn   = s[8];
+    cn   = s[13];
+    boff = s[7:4] == SH_OFF;
+    coff = s[12:9] == 4'd0;
+    a    = {1'b0, f};
+    j    = '0;
+    if (!boff && !bn)
+      case (db)
+        4'd1:
+          if (coff)                j = 5'd8;
+          else if (dc == 4'd4)     j = cn ? 5'd7 : 5'd9;
+          else if (dc == 4'd3)     j = cn ? 5'd8 : 5'd10;
+          else if (dc == 4'd2)     j = cn ? 5'd8 : 5'd12;
+          else                     j = 5'd8;
+        4'd2:   j = (!coff && !cn && dc == 4'd4) ? 5'd5 : (!coff && !cn && dc == 4'd3) ? 5'd6 : 5'd4;
+        4'd3:   j = (!coff && !cn && dc == 4'd4) ? 5'd3 : 5'd2;
+        4'd4:   j = 5'd1;
+        default: ;
+      endcase
+    else if (!boff) begin
+      a = a + 5'd1;
+      if (db == 4'd3 && !coff && cn && dc == 4'd5)      j = 5'd11;
+      else if (db == 4'd4 && !coff && cn && dc == 4'd5) j = 5'd13;
+      else if (db == 4'd4 && coff)                      j = 5'd14;
+      else if (db == 4'd5 && coff)                      j = 5'd15;
+      else                                              a = {1'b0, f};
+    end
+    if (a > {1'b0, A1_MAX}) begin
+      a = {1'b0, A1_MAX};
+      j = '0;
+    end
+
+    if (up) begin
+      if (j == 5'd15) begin
+        a = a - 5'd1;
+        j = '0;
+      end else if (a != 5'd0 || j < 5'(J_TOP)) j = j + 5'd1;
+    end else begin
+      if (j != 5'd0)                   j = j - 5'd1;
+      else if (a != {1'b0, A1_MAX}) begin a = a + 5'd1; j = 5'd15; end
+    end
+    return rung(4'(a), 4'(j));
   endfunction
 
 endpackage

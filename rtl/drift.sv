@@ -23,17 +23,25 @@ module drift
   input  logic signed [IW-1:0] load_i,
   input  logic signed [IW-1:0] load_off,
   input  logic signed [15:0]   load_acc,
+  input  logic        mul_free,      // the shared datapath takes a product
+  input  logic        mul_busy,
+  input  logic        mul_done,
+  input  logic signed [15:0]   product,
+  output logic        mul_start,
+  output logic signed [17:0]   mul_a,
+  output logic [12:0] mul_b,
   output logic        step,
   output logic        up,
   output logic signed [15:0] acc_live,
   output logic        acc_current    // acc_live shows the integrator since the last request
 );
-  logic signed [IW-1:0] i_base, band_offset, moved;
+  logic signed [IW-1:0] i_base, moved;
+  // whole codes: every band offset is a sum of steps
+  logic signed [IW-FRAC-1:0] band_offset;
   logic signed [15:0]   acc_base;
   logic [3:0]           dwell;
-  logic                 out_high, out_low, window, armed, pending, cancel, start, busy, done;
+  logic                 out_high, out_low, window, armed, pending, cancel, start, done;
   logic                 clean, gclk;
-  logic signed [31:0]   moved15;
 
   assign out_high = (integ >>> FRAC) > IW'(DRIFT_HIGH) && run_band != 5'd31;
   assign out_low  = (integ >>> FRAC) < IW'(DRIFT_LOW) && run_band != 5'd0;
@@ -52,15 +60,15 @@ module drift
       armed <= 1'b1;
 
   // accumulator: fine codes at N = 15, 2 fraction bits (+-8192 codes), scaled by 15 / N
-  // serially from the latest snapshot; a load or bypass drops a product under way
-  assign moved  = integ + band_offset - i_base;
-  assign cancel = load || bypass_now || !startup_done;
-  assign start  = fresh && !busy && !cancel;
-
-  seq_multiply #(.AW(18), .BW(13)) u_mul (
-    .clk(clk), .rst_n(rst_n), .start(start), .a(18'(moved >>> (FRAC - 2))), .b(to15(lv)),
-    .busy(busy), .done(done), .product(moved15)
-  );
+  // serially from the latest snapshot; a load or bypass drops a product under way, and a
+  // division pre-empts it
+  assign moved     = integ + {band_offset, FRAC'(0)} - i_base;
+  assign cancel    = load || bypass_now || !startup_done;
+  assign start     = fresh && !mul_busy && mul_free && !cancel;
+  assign done      = mul_done;
+  assign mul_start = start;
+  assign mul_a     = 18'(moved >>> (FRAC - 2));
+  assign mul_b     = to15(lv);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -80,7 +88,7 @@ module drift
       if (start) pending <= 1'b1;
       else if (cancel || done) pending <= 1'b0;
       if (!startup_done) acc_live <= '0;
-      else if (done && pending && !cancel) acc_live <= acc_base + 16'(moved15 >>> 12);
+      else if (done && pending && !cancel) acc_live <= acc_base + product;
 
       // a band step once fine has stayed outside DRIFT_LOW..DRIFT_HIGH
       if (window) begin
@@ -100,8 +108,8 @@ module drift
       band_offset <= '0;
     end else begin
       if (step) begin
-        if (out_high) band_offset <= band_offset + ($signed(IW'(lstepup_lv)) <<< FRAC);
-        else          band_offset <= band_offset - ($signed(IW'(lstepdn_lv)) <<< FRAC);
+        if (out_high) band_offset <= band_offset + $signed((IW-FRAC)'(lstepup_lv));
+        else          band_offset <= band_offset - $signed((IW-FRAC)'(lstepdn_lv));
       end
 
       if (bypass_now) begin
@@ -112,7 +120,7 @@ module drift
 
       if (load) begin
         i_base      <= load_i;
-        band_offset <= load_off;
+        band_offset <= (IW-FRAC)'(load_off >>> FRAC);
         acc_base    <= load_acc;
       end
     end

@@ -47,16 +47,11 @@ module gain_trim
   logic [8:0]  sum_t;
   logic [18:0] den;
   logic        gclk, active, more;
+  logic        pick;
+  logic signed [10:0] moved_fine;
 
-  function automatic logic [8:0] fine_add(input logic [8:0] f, input int d);
-    int x;
-    x = int'(f) + d;
-    if (x < 0)        fine_add = 9'd0;
-    else if (x > 511) fine_add = 9'd511;
-    else              fine_add = 9'(x);
-  endfunction
-
-  assign trim_fine = trim_dir ? fine_add(trim_f, -int'(trim_d)) : fine_add(trim_f, int'(trim_d));
+  assign moved_fine = 11'(trim_f) + (trim_dir ? -11'(trim_d) : 11'(trim_d));
+  assign trim_fine  = moved_fine < 0 ? 9'd0 : moved_fine > 11'sd511 ? 9'd511 : 9'(moved_fine);
   assign value     = IW'(i_locked);
   assign fine_new  = 16'(clamp_i(value) >>> (FRAC - 7));
 
@@ -115,8 +110,9 @@ module gain_trim
           go        = 1'b1;
           next      = S_TRIM_ALPHA;
         end
+      // the ladder's pair follows the quotient by a cycle
       S_TRIM_ALPHA:
-        if (div_ready) begin
+        if (div_ready && pick) begin
           cal_we = 1'b1;
           go     = 1'b1;
           next   = S_STEP;
@@ -128,7 +124,7 @@ module gain_trim
   assign shift_new  = pair;
 
   // clocked while it locks and trims, and to reset its step for a new level
-  always_comb active = state == S_LOCK || state == S_TRIM || restart;
+  always_comb active = state == S_LOCK || state == S_TRIM || state == S_TRIM_ALPHA || restart;
 
   clock_gate u_gate (.clk(clk), .en(active || !rst_n), .gclk(gclk));
 
@@ -145,6 +141,7 @@ module gain_trim
       prod         <= '0;
       trim_f       <= '0;
       i_locked     <= '0;
+      pick         <= '0;
     end else begin
       if (restart) trim_d <= 4'd1;
 
@@ -159,7 +156,10 @@ module gain_trim
         sum_up       <= '0;
         sum_dn       <= '0;
         prod         <= '0;
+        pick         <= '0;
       end
+
+      if (state == S_TRIM_ALPHA && div_ready) pick <= 1'b1;
 
       // loop open, fine at its locked value +D, then -D, 10 codes timed each way
       if (state == S_TRIM) begin

@@ -1,24 +1,35 @@
 `timescale 1ns / 1ps
-// the nearest ladder pair, shared by the trim (from the divider's alpha), the tracking ratio
-// (running level, r_next) and a level load (level to load, r_inv); they never overlap
+// The nearest rung to alpha, which is the divider's quotient in the trim's last state and
+// otherwise the selected level's alpha scaled by the tracking ratio: the level to load in S_WALK
+// and S_LOAD, and the running level's when the tracking asks. The shift word and alpha are
+// registered in turn, so the pair follows a change of the selection by two cycles.
 module ladder
   import coqtile_pkg::*;
 (
+  input  logic        clk,
+  input  logic        rst_n,
   input  state_t      state,
+  input  logic        refresh,
   input  logic [15:0] div_q,
   input  shift_t      shift,         // the level registers' selected LSHIFT
-  input  logic [15:0] r_next,
   input  logic [15:0] r_inv,
+  output logic [15:0] alpha,
   output shift_t      pair
 );
-  logic [15:0] alpha;
+  shift_t shift_r;
+  logic   gclk;
 
-  always_comb
-    case (state)
-      S_TRIM_ALPHA: alpha = div_q;
-      S_RUN:        alpha = alpha_times(shift, r_next);
-      default:      alpha = alpha_times(shift, r_inv);
-    endcase
+  clock_gate u_gate (.clk(clk), .gclk(gclk),
+                     .en(refresh || state == S_TRIM_ALPHA || state == S_WALK || state == S_LOAD || !rst_n));
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) begin
+      shift_r <= PRE_SHIFT;
+      alpha   <= '0;
+    end else begin
+      shift_r <= shift;
+      alpha   <= (state == S_TRIM_ALPHA) ? div_q : alpha_times(shift_r, r_inv);
+    end
 
   assign pair = shifts_for(alpha);
 endmodule

@@ -5,6 +5,7 @@ module tracking
   input  logic        clk,
   input  logic        rst_n,
   input  logic        in_run,         // state S_RUN
+  input  logic        idle,           // state S_IDLE
   input  logic        leaving,        // a level change begins
   input  logic        load,           // a level is loaded
   input  logic        track,
@@ -19,7 +20,8 @@ module tracking
   input  logic signed [23:0] snap_sum_e,
   input  logic signed [23:0] snap_sum_u,
   input  logic [15:0] lgain_lv,
-  input  shift_t      pair,           // the ladder's pair for alpha_trim x r_next
+  input  logic [15:0] alpha,          // the ladder's alpha_trim x r_inv, and its pair
+  input  shift_t      pair,
   input  shift_t      shifts,         // the running level's
   input  logic        div_ready,
   input  logic [15:0] div_q,
@@ -31,35 +33,39 @@ module tracking
   output logic        clear_t,
   output logic [15:0] g_now,
   output logic [15:0] r_inv,
-  output logic [15:0] r_next,
+  output logic        refresh,        // the ladder follows the running level
   output logic        gain_we,
   output logic        step_up,
   output logic        step_dn
 );
-  logic [1:0]  tph;
+  logic [2:0]  tph;
   logic [10:0] dith_wait;
-  logic [15:0] alpha_target, alpha_now;
-  logic        ratio_ok, ratio_done, gclk;
+  logic [15:0] r_next, alpha_now;
+  logic        ratio_ok, ratio_done, moved, gclk;
 
-  // tracking ratio with hysteresis, and the running level's shifts it calls for
+  // tracking ratio with hysteresis
   always_comb begin
     r_next = r_inv;
     if (div_q > r_inv + (r_inv >> 3) || div_q + (r_inv >> 3) < r_inv) r_next = div_q;
   end
-  assign alpha_target = alpha_of(pair);
-  assign alpha_now    = alpha_of(shifts);
 
-  assign ratio_ok   = in_run && tph == 2'd2 && div_ready && div_q != 16'd0 && div_q != 16'hffff;
-  assign ratio_done = in_run && tph == 2'd3 && div_ready;
+  // the ladder's rung for the running level two cycles after the ratio; the running level's
+  // shifts move to it a rung a cycle
+  assign alpha_now  = alpha_of(shifts);
+  assign refresh    = tph[2];
+  assign moved      = in_run && tph == 3'd6 && pair != shifts;
+
+  assign ratio_ok   = in_run && tph == 3'd2 && div_ready && div_q != 16'd0 && div_q != 16'hffff;
+  assign ratio_done = in_run && tph == 3'd3 && div_ready;
   assign gain_we    = ratio_ok && lgain_lv == 16'd0;
-  assign step_up    = ratio_done && alpha_target > alpha_now;
-  assign step_dn    = ratio_done && alpha_target < alpha_now;
+  assign step_up    = moved && alpha > alpha_now;
+  assign step_dn    = moved && alpha < alpha_now;
 
   always_comb begin
     div_start = 1'b0;
     div_num   = (snap_sum_e < 0 && snap_sum_u > 0) ? 32'(-snap_sum_e) << 11 : 32'd0;
     div_den   = snap_sum_u;
-    if (in_run && tph == 2'd1) div_start = 1'b1;
+    if (in_run && tph == 3'd1) div_start = 1'b1;
     if (ratio_ok && lgain_lv != 16'd0) begin
       div_num   = {4'd0, lgain_lv, 12'd0};
       div_den   = {8'd0, div_q};
@@ -87,24 +93,25 @@ module tracking
         else if (!dith_wait[10])          dith_wait <= dith_wait + 11'd1;
 
         case (tph)
-          2'd0: if (snap_done && snap_clear_seen == clear_t && fresh) tph <= 2'd1;
-          2'd1: tph <= 2'd2;
-          2'd2:
+          3'd0: if (snap_done && snap_clear_seen == clear_t && fresh) tph <= 3'd1;
+          3'd1: tph <= 3'd2;
+          3'd2:
             if (div_ready) begin
               clear_t <= !clear_t;
-              tph     <= 2'd0;
-              if (ratio_ok && lgain_lv != 16'd0) tph <= 2'd3;
+              tph     <= 3'd0;
+              if (ratio_ok && lgain_lv != 16'd0) tph <= 3'd3;
             end
-          default:
-            // the ratio scales every level's shifts; the running level's move a step
-            if (div_ready) tph <= 2'd0;
+          // the ratio scales every level's shifts
+          3'd3: if (div_ready) tph <= 3'd4;
+          3'd6: if (!step_up && !step_dn) tph <= 3'd0;
+          default: tph <= tph + 3'd1;
         endcase
       end
       if (load) tph <= '0;
     end
 
   // the estimate and the ratio, clocked only when they are written
-  clock_gate u_gate (.clk(clk), .en(ratio_ok || ratio_done || !rst_n), .gclk(gclk));
+  clock_gate u_gate (.clk(clk), .en(ratio_ok || ratio_done || idle || !rst_n), .gclk(gclk));
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
@@ -113,5 +120,7 @@ module tracking
     end else begin
       if (ratio_ok)   g_now <= div_q;
       if (ratio_done) r_inv <= r_next;
+      // a start-up trims afresh and a restore loads the stored shifts as they are
+      if (idle)       r_inv <= 16'd4096;
     end
 endmodule

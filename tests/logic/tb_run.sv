@@ -73,9 +73,13 @@ module tb_run;
     return (8 + l) * kf / (f * f * u_plant.lsb * 1.0e-12);
   endfunction
 
-  function automatic real alpha_r(input logic [7:0] s);
-    return ((s[3:0] == 4'd15) ? 0.0 : 2.0 ** (-real'(s[3:0])))
-           + ((s[7:4] == 4'd15) ? 0.0 : 2.0 ** (-real'(s[7:4])));
+  // alpha = 2^-a +- 2^-b +- 2^-c of {c_neg, c, b_neg, b, a}; b = 15 and c = 0 drop a term
+  function automatic real alpha_r(input logic [13:0] s);
+    real a;
+    a = 2.0 ** (-real'(s[3:0]));
+    if (s[7:4] != 4'd15) a = a + (s[8] ? -1.0 : 1.0) * 2.0 ** (-real'(s[7:4]));
+    if (s[12:9] != 4'd0) a = a + (s[13] ? -1.0 : 1.0) * 2.0 ** (-real'(s[12:9]));
+    return a;
   endfunction
 
   logic [15:0] v;
@@ -136,8 +140,9 @@ module tb_run;
     $display("# tracking ratio %0.3f (expected 0.667)", v / 4096.0);
     if (v / 4096.0 > 0.73 || v / 4096.0 < 0.6) fail("tracking ratio off");
     read(4'd14, v);
-    g = alpha_r(v[7:0]) * g_true(7);
-    $display("# tracking: shifts %0d %0d, narrow g %0.3f", v[3:0], v[7:4], g);
+    g = alpha_r(v[13:0]) * g_true(7);
+    $display("# tracking: shifts %0d %s%0d %s%0d, narrow g %0.3f", v[3:0], v[8] ? "-" : "+", v[7:4],
+             v[13] ? "-" : "+", v[12:9], g);
     if (g < 0.12 || g > 0.20) fail("narrow g outside 0.12-0.20 after tracking");
 
     // slow drift of -4 % over 40000 cycles: one band step, lock held, error within 50 ps

@@ -85,11 +85,14 @@ module tb_startup;
       read(4'd7, v);
       g_meas = v / 4096.0;
       read(4'd5, v);
-      alpha = ((v[3:0] == 4'd15) ? 0.0 : 2.0 ** (-real'(v[3:0])))
-              + ((v[7:4] == 4'd15) ? 0.0 : 2.0 ** (-real'(v[7:4])));
+      // alpha = 2^-a +- 2^-b +- 2^-c of {c_neg, c, b_neg, b, a}; b = 15 and c = 0 drop a term
+      alpha = 2.0 ** (-real'(v[3:0]));
+      if (v[7:4] != 4'd15) alpha = alpha + (v[8] ? -1.0 : 1.0) * 2.0 ** (-real'(v[7:4]));
+      if (v[12:9] != 4'd0) alpha = alpha + (v[13] ? -1.0 : 1.0) * 2.0 ** (-real'(v[12:9]));
       g = alpha * g_true(l);
-      $display("level %0d: G %0.3f (true %0.3f), shifts %0d %0d, narrow g %0.3f, steps %0d %0d",
-               l, g_meas, g_true(l), v[3:0], v[7:4], g, dut.u_regs.lstepup[l], dut.u_regs.lstepdn[l]);
+      $display("level %0d: G %0.3f (true %0.3f), shifts %0d %s%0d %s%0d, narrow g %0.3f, steps %0d %0d",
+               l, g_meas, g_true(l), v[3:0], v[8] ? "-" : "+", v[7:4], v[13] ? "-" : "+", v[12:9], g,
+               dut.u_regs.lstepup[l], dut.u_regs.lstepdn[l]);
       if (g_meas / g_true(l) > 1.1 || g_meas / g_true(l) < 0.9) begin
         failures++;
         $display("# level %0d: measured G off by more than 10 %%", l);
