@@ -61,8 +61,9 @@ module coqtile_logic
   logic signed [IW-1:0] integ;
   logic              ld_restart, ld_clear, settled, lol, locking;
   logic              drift_step, drift_up, track_up, track_dn, dith_on, clear_t;
-  logic [15:0]       g_now, r_inv, ladder_alpha;
-  logic              refresh;
+  logic [15:0]       g_now, r_inv, ladder_alpha, scaled, scale_a;
+  logic [12:0]       scale_b;
+  logic              scale_start, scale_done;
 
   // requests to the eoc side
   logic              send, entry, rearm_t, ev_free, x_idle, x_busy, fresh;
@@ -155,14 +156,16 @@ module coqtile_logic
   );
 
   tracking u_track (
-    .clk(clk), .rst_n(rst_clk_n), .in_run(state == S_RUN), .idle(state == S_IDLE),
+    .clk(clk), .rst_n(rst_clk_n), .in_run(state == S_RUN), .fresh_start(gain_clear),
     .leaving(lc_request),
     .load(do_load), .track(track), .lock(lock), .wide(wide), .settling(settling),
     .loop_run(loop_run), .restart(ld_restart), .fresh(fresh), .snap_done(snap_done),
     .snap_clear_seen(snap_clear_seen), .snap_sum_e(snap_sum_e), .snap_sum_u(snap_sum_u),
-    .lgain_lv(sel_gain), .alpha(ladder_alpha), .pair(pair), .shifts(shifts), .div_ready(div_ready),
+    .lgain_lv(sel_gain), .lshift_lv(sel_shift), .alpha(ladder_alpha), .pair(pair), .shifts(shifts),
+    .scale_done(scale_done), .div_ready(div_ready),
     .div_q(div_q), .div_start(track_div), .div_num(track_num), .div_den(track_den),
-    .dith_on(dith_on), .clear_t(clear_t), .g_now(g_now), .r_inv(r_inv), .refresh(refresh),
+    .dith_on(dith_on), .clear_t(clear_t), .g_now(g_now), .r_inv(r_inv), .scale_start(scale_start),
+    .scale_a(scale_a), .scale_b(scale_b),
     .gain_we(track_gain_we), .step_up(track_up), .step_dn(track_dn)
   );
 
@@ -171,29 +174,31 @@ module coqtile_logic
     .watch(loop_run && !settling), .lock(lock), .sat(sat), .lead(lead_r), .fresh(fresh),
     .blocked(lc_request || !ev_free), .integ(integ), .lv(lv), .run_band(run_band),
     .lfine_lv(sel_fine), .lstepup_lv(sel_stepup), .lstepdn_lv(sel_stepdn),
-    .bypass_now(bypass_now), .load(do_load), .load_i(i_new), .load_off(off_new),
+    .bypass_now(bypass_now), .load(do_load), .load_value(value),
     .load_acc(load_acc), .mul_free(mul_free), .mul_busy(mul_busy), .mul_done(mul_done),
     .product(product), .mul_start(mul_start), .mul_a(mul_a), .mul_b(mul_b), .step(drift_step), .up(drift_up), .acc_live(acc_live),
     .acc_current(acc_current)
   );
 
+  // a level loads its stored shifts, which the tracking then scales by its ratio
   level_load u_load (
     .clk(clk), .rst_n(rst_clk_n), .state(state), .first_load(first_load),
     .leaving(lc_request), .ln(ln_eff), .lband_ln(sel_band), .lfine_ln(sel_fine),
     .lshift_ln(sel_shift), .lstepup_ln(sel_stepup), .lstepdn_ln(sel_stepdn),
-    .ldrift_ln(sel_drift), .acc_live(acc_live), .r_inv(r_inv), .pair(pair), .i_new(i_new),
+    .ldrift_ln(sel_drift), .acc_live(acc_live), .r_inv(r_inv), .pair(sel_shift), .i_new(i_new),
     .i_load(i_load), .off_new(off_new), .b_new(b_new), .shifts_new(shifts_new),
     .walk_done(walk_done)
   );
 
-  ladder u_ladder (.clk(clk), .rst_n(rst_clk_n), .state(state), .refresh(refresh), .div_q(div_q),
-                   .shift(sel_shift), .r_inv(r_inv), .alpha(ladder_alpha), .pair(pair));
+  ladder u_ladder (.clk(clk), .rst_n(rst_clk_n), .state(state), .div_q(div_q),
+                   .scale_done(scale_done), .scaled(scaled), .alpha(ladder_alpha), .pair(pair));
 
   shared_divide u_div (
     .clk(clk), .rst_n(rst_clk_n), .trim_start(trim_div), .trim_num(trim_num),
     .trim_den(trim_den), .search_start(search_div), .search_num(search_num),
     .search_den(search_den), .track_start(track_div), .track_num(track_num),
-    .track_den(track_den), .ready(div_ready), .quotient(div_q), .mul_start(mul_start),
+    .track_den(track_den), .ready(div_ready), .quotient(div_q), .scale_start(scale_start),
+    .scale_a(scale_a), .scale_b(scale_b), .scale_done(scale_done), .scaled(scaled), .mul_start(mul_start),
     .mul_a(mul_a), .mul_b(mul_b), .mul_free(mul_free), .mul_busy(mul_busy), .mul_done(mul_done),
     .product(product)
   );

@@ -20,8 +20,7 @@ module drift
   input  logic [9:0]  lstepdn_lv,
   input  logic        bypass_now,    // restart from the level's registers
   input  logic        load,
-  input  logic signed [IW-1:0] load_i,
-  input  logic signed [IW-1:0] load_off,
+  input  logic signed [IW-1:0] load_value,   // the load's integrator, held by the request
   input  logic signed [15:0]   load_acc,
   input  logic        mul_free,      // the shared datapath takes a product
   input  logic        mul_busy,
@@ -41,7 +40,7 @@ module drift
   logic signed [15:0]   acc_base;
   logic [3:0]           dwell;
   logic                 out_high, out_low, window, armed, pending, cancel, start, done;
-  logic                 clean, gclk;
+  logic                 clean, load_d, gclk;
 
   assign out_high = (integ >>> FRAC) > IW'(DRIFT_HIGH) && run_band != 5'd31;
   assign out_low  = (integ >>> FRAC) < IW'(DRIFT_LOW) && run_band != 5'd0;
@@ -63,7 +62,7 @@ module drift
   // serially from the latest snapshot; a load or bypass drops a product under way, and a
   // division pre-empts it
   assign moved     = integ + {band_offset, FRAC'(0)} - i_base;
-  assign cancel    = load || bypass_now || !startup_done;
+  assign cancel    = load || load_d || bypass_now || !startup_done;
   assign start     = fresh && !mul_busy && mul_free && !cancel;
   assign done      = mul_done;
   assign mul_start = start;
@@ -77,7 +76,10 @@ module drift
       pending     <= 1'b0;
       clean       <= 1'b0;
       acc_current <= 1'b0;
+      load_d      <= 1'b0;
     end else begin
+      load_d <= load;
+
       // a level change waits for a product of a snapshot that no request has outdated
       if (start) clean <= 1'b1;
       if (!fresh || cancel) begin
@@ -99,7 +101,7 @@ module drift
     end
 
   // the base of the product, clocked only on a band step, a bypass or a load
-  clock_gate u_gate (.clk(clk), .en(step || bypass_now || load || !rst_n), .gclk(gclk));
+  clock_gate u_gate (.clk(clk), .en(step || bypass_now || load || load_d || !rst_n), .gclk(gclk));
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
@@ -118,10 +120,12 @@ module drift
         acc_base    <= acc_live;
       end
 
-      if (load) begin
-        i_base      <= load_i;
-        band_offset <= (IW-FRAC)'(load_off >>> FRAC);
-        acc_base    <= load_acc;
+      // the base from the request's registered value a cycle after the load: the integrator
+      // loaded, which is the level's less its band offset
+      if (load) acc_base <= load_acc;
+      if (load_d) begin
+        i_base      <= load_value;
+        band_offset <= '0;
       end
     end
 endmodule

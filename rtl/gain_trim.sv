@@ -36,16 +36,22 @@ module gain_trim
   logic [3:0]  trim_d;
   logic        trim_dir, trim_started, reached, give_up;
   logic [5:0]  trim_c;
-  logic [7:0]  trim_t;
+  // widths from the limits: a run's count stops at TRIM_MAX, so a way's sum over TRIM_PAIRS runs
+  // and the product of the two sums fit TW, SW and 2 SW bits
+  localparam int TW = $clog2(TRIM_MAX + 2);
+  localparam int SW = $clog2(TRIM_PAIRS * (TRIM_MAX + 1) + 1);
+
+  logic [TW-1:0] trim_t;
   logic [8:0]  trim_f;
   logic signed [EW-1:0] i_locked;
   // TRIM_PAIRS pairs of runs: the times summed each way, and their product kept by adding the
   // other way's sum at every counted cycle
   logic [1:0]  pairs;
-  logic [7:0]  sum_up, sum_dn, other, run_t;
-  logic [15:0] prod, prod_end;
-  logic [8:0]  sum_t;
-  logic [18:0] den;
+  logic [SW-1:0]   sum_up, sum_dn, other;
+  logic [TW-1:0]   run_t;
+  logic [2*SW-1:0] prod, prod_end;
+  logic [SW:0]     sum_t;
+  logic [2*SW+2:0] den;
   logic        gclk, active, more;
   logic        pick;
   logic signed [10:0] moved_fine;
@@ -60,7 +66,7 @@ module gain_trim
                                                      : code + 6'(TRIM_CODES) <= trim_c);
   // the turn reaches the DCO a few cycles late, so the code may saturate between the runs;
   // inside a run it may not
-  assign give_up = state == S_TRIM && (sat && trim_started || trim_t == 8'(TRIM_MAX));
+  assign give_up = state == S_TRIM && (sat && trim_started || trim_t == TW'(TRIM_MAX));
   assign failed  = give_up && trim_d == 4'(TRIM_D_MAX);
   assign retry   = give_up && trim_d != 4'(TRIM_D_MAX);
 
@@ -68,10 +74,10 @@ module gain_trim
   // pairs: G = 5 (4/sum_up + 4/sum_dn) / D = 20 (sum_up + sum_dn) / (D sum_up sum_dn), Q12,
   // with D a power of two
   assign more     = pairs != 2'(TRIM_PAIRS - 1);
-  assign run_t    = trim_t + 8'd1;
+  assign run_t    = trim_t + 1'b1;
   assign other    = trim_dir ? sum_up : sum_dn;
-  assign prod_end = prod + 16'(other);
-  assign sum_t    = 9'(sum_up) + 9'(sum_dn) + 9'(run_t);
+  assign prod_end = prod + (2*SW)'(other);
+  assign sum_t    = (SW+1)'(sum_up) + (SW+1)'(sum_dn) + (SW+1)'(run_t);
   always_comb
     case (trim_d)
       4'd8:    den = {prod_end, 3'd0};
@@ -163,7 +169,7 @@ module gain_trim
 
       // loop open, fine at its locked value +D, then -D, 10 codes timed each way
       if (state == S_TRIM) begin
-        trim_t <= trim_t + 8'd1;
+        trim_t <= trim_t + 1'b1;
         if (trim_started) prod <= prod_end;
         // a run's first change counts only once its fine is on the DCO
         if (!trim_started && x_moving) begin
@@ -178,9 +184,9 @@ module gain_trim
         end else if (reached) begin
           // the next run starts from where this one left the code
           if (trim_dir) begin
-            sum_dn <= sum_dn + run_t;
+            sum_dn <= sum_dn + SW'(run_t);
             pairs  <= pairs + 2'd1;
-          end else sum_up <= sum_up + run_t;
+          end else sum_up <= sum_up + SW'(run_t);
           trim_dir     <= !trim_dir;
           trim_started <= 1'b0;
           trim_c       <= code;

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 // The one serial datapath on clk: unsigned num / den, one quotient bit a clock, for the trim,
-// the step search and the tracking ratio in turn, and the drift's signed a times unsigned b,
-// one bit of b a clock. Both shift q left and share r, den and the adder. A division pre-empts
-// a product under way, whose requester starts it again once the datapath is free.
+// the step search and the tracking ratio in turn, and a times unsigned b / 4096, one bit of b a
+// clock, for the tracking's scaling of alpha and the drift's scaling by 15 / N. Both shift q
+// left and share r, den and the adder. A division pre-empts a product and the scaling pre-empts
+// the drift's, whose requester starts it again once the datapath is free.
 module shared_divide (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,6 +19,12 @@ module shared_divide (
   output logic        ready,
   output logic [15:0] quotient,     // saturated at 16 bits, valid with ready
 
+  input  logic        scale_start,
+  input  logic [15:0] scale_a,
+  input  logic [12:0] scale_b,
+  output logic        scale_done,   // one cycle, with scaled
+  output logic [15:0] scaled,       // saturated
+
   input  logic        mul_start,
   input  logic signed [17:0] mul_a,
   input  logic [12:0] mul_b,
@@ -29,7 +36,7 @@ module shared_divide (
   logic [16:0] q;
   logic [23:0] r, den;
   logic [5:0]  k;
-  logic        dividing, done, any_div, go_mul, gclk;
+  logic        dividing, scaling, done, any_div, go_scale, go_mul, gclk;
   logic [24:0] x, y;
   logic [25:0] sum;
   logic        ge;
@@ -38,14 +45,16 @@ module shared_divide (
 
   assign any_div  = trim_start || search_start || track_start;
   assign num      = trim_start ? trim_num : search_start ? search_num : track_num;
-  assign mul_free = !any_div && !(dividing && k != 6'd0);
+  assign go_scale = scale_start && !any_div && !(dividing && k != 6'd0);
+  assign mul_free = !any_div && !scale_start && !((dividing || scaling) && k != 6'd0);
   assign go_mul   = mul_start && mul_free;
-  assign mul_busy = !dividing && k != 6'd0;
+  assign mul_busy = !dividing && !scaling && k != 6'd0;
   assign ready    = done && dividing;
   assign quotient = q[16] ? 16'hffff : q[15:0];
   assign product  = {r[14:0], q[0]};
+  assign scaled   = (r[23:15] != '0) ? 16'hffff : {r[14:0], q[0]};
 
-  always_comb for (int i = 0; i < 13; i++) b_rev[i] = mul_b[12 - i];
+  always_comb for (int i = 0; i < 13; i++) b_rev[i] = go_scale ? scale_b[12 - i] : mul_b[12 - i];
 
   // one adder: r_shift - den for a division, r + a for a set bit of b
   assign x   = dividing ? {r, q[16]} : {r[23], r};
@@ -53,8 +62,8 @@ module shared_divide (
   assign sum = {1'b0, x} + {1'b0, y} + 26'(dividing);
   assign ge  = sum[25];
 
-  clock_gate u_gate (.clk(clk), .en(any_div || go_mul || k != 6'd0 || mul_done || !rst_n),
-                     .gclk(gclk));
+  clock_gate u_gate (.clk(clk), .gclk(gclk),
+                     .en(any_div || go_scale || go_mul || k != 6'd0 || mul_done || scale_done || !rst_n));
 
   // The remainder starts from num[31:17], so 17 steps give the quotient's bits 16 .. 0, and bit
   // 16 set saturates it (num >= den 2^16, den = 0 too; a larger num[31:17] sets it as well).
@@ -66,31 +75,37 @@ module shared_divide (
       r        <= '0;
       den      <= '0;
       k        <= '0;
-      dividing <= 1'b0;
-      done     <= 1'b0;
-      mul_done <= 1'b0;
+      dividing   <= 1'b0;
+      scaling    <= 1'b0;
+      done       <= 1'b0;
+      mul_done   <= 1'b0;
+      scale_done <= 1'b0;
     end else begin
-      mul_done <= 1'b0;
+      mul_done   <= 1'b0;
+      scale_done <= 1'b0;
       if (any_div) begin
         r        <= {9'd0, num[31:17]};
         q        <= num[16:0];
         den      <= trim_start ? trim_den : search_start ? search_den : track_den;
         k        <= 6'd33;
         dividing <= 1'b1;
+        scaling  <= 1'b0;
         done     <= 1'b0;
-      end else if (go_mul) begin
+      end else if (go_scale || go_mul) begin
         // b bit-reversed at the top of q, lsb first
         q        <= {b_rev, 4'd0};
-        den      <= 24'(mul_a);
+        den      <= go_scale ? {8'd0, scale_a} : 24'(mul_a);
         r        <= '0;
         k        <= 6'd13;
         dividing <= 1'b0;
+        scaling  <= go_scale;
         done     <= 1'b0;
       end else if (k != 6'd0) begin
         k <= k - 6'd1;
         if (k == 6'd1) begin
-          done     <= 1'b1;
-          mul_done <= !dividing;
+          done       <= 1'b1;
+          mul_done   <= !dividing && !scaling;
+          scale_done <= scaling;
         end
         if (!dividing) begin
           r <= sum[24:1];

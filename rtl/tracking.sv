@@ -5,7 +5,7 @@ module tracking
   input  logic        clk,
   input  logic        rst_n,
   input  logic        in_run,         // state S_RUN
-  input  logic        idle,           // state S_IDLE
+  input  logic        fresh_start,    // a start-up without restore, which trims afresh
   input  logic        leaving,        // a level change begins
   input  logic        load,           // a level is loaded
   input  logic        track,
@@ -20,9 +20,11 @@ module tracking
   input  logic signed [23:0] snap_sum_e,
   input  logic signed [23:0] snap_sum_u,
   input  logic [15:0] lgain_lv,
+  input  shift_t      lshift_lv,
   input  logic [15:0] alpha,          // the ladder's alpha_trim x r_inv, and its pair
   input  shift_t      pair,
   input  shift_t      shifts,         // the running level's
+  input  logic        scale_done,
   input  logic        div_ready,
   input  logic [15:0] div_q,
   output logic        div_start,
@@ -33,7 +35,9 @@ module tracking
   output logic        clear_t,
   output logic [15:0] g_now,
   output logic [15:0] r_inv,
-  output logic        refresh,        // the ladder follows the running level
+  output logic        scale_start,
+  output logic [15:0] scale_a,
+  output logic [12:0] scale_b,
   output logic        gain_we,
   output logic        step_up,
   output logic        step_dn
@@ -41,25 +45,35 @@ module tracking
   logic [2:0]  tph;
   logic [10:0] dith_wait;
   logic [15:0] r_next, alpha_now;
-  logic        ratio_ok, ratio_done, moved, gclk;
+  shift_t      alpha_in, shift_trim;
+  logic        ratio_ok, ratio_done, moved, go_up, go_dn, up_r, dn_r, gclk;
 
-  // tracking ratio with hysteresis
-  always_comb begin
-    r_next = r_inv;
-    if (div_q > r_inv + (r_inv >> 3) || div_q + (r_inv >> 3) < r_inv) r_next = div_q;
-  end
+  // tracking ratio with hysteresis: a new ratio more than 1/8 from the one in force
+  logic signed [16:0] r_diff;
+  logic [16:0]        r_dist;
 
-  // the ladder's rung for the running level two cycles after the ratio; the running level's
-  // shifts move to it a rung a cycle
-  assign alpha_now  = alpha_of(shifts);
-  assign refresh    = tph[2];
-  assign moved      = in_run && tph == 3'd6 && pair != shifts;
+  assign r_diff = $signed({1'b0, div_q}) - $signed({1'b0, r_inv});
+  assign r_dist = r_diff < 0 ? 17'(-r_diff) : 17'(r_diff);
+  assign r_next = (r_dist > 17'(r_inv >> 3)) ? div_q : r_inv;
+
+  // The running level's alpha_trim x r_inv on the shared datapath after a new ratio and after a
+  // load, and the running shifts moved to the ladder's rung for it a rung every other cycle (the
+  // direction registered between). A level is so loaded with its stored shifts and scaled about
+  // 16 cycles later.
+  assign alpha_in    = (tph == 3'd4) ? shift_trim : shifts;
+  assign alpha_now   = alpha_of(alpha_in);
+  assign scale_start = in_run && tph == 3'd4;
+  assign scale_a     = r_inv;
+  assign scale_b     = (alpha_now > 16'd8191) ? 13'd8191 : alpha_now[12:0];
+  assign moved       = in_run && tph == 3'd6 && pair != shifts;
 
   assign ratio_ok   = in_run && tph == 3'd2 && div_ready && div_q != 16'd0 && div_q != 16'hffff;
   assign ratio_done = in_run && tph == 3'd3 && div_ready;
   assign gain_we    = ratio_ok && lgain_lv == 16'd0;
-  assign step_up    = moved && alpha > alpha_now;
-  assign step_dn    = moved && alpha < alpha_now;
+  assign go_up      = moved && alpha > alpha_now;
+  assign go_dn      = moved && alpha < alpha_now;
+  assign step_up    = in_run && tph == 3'd7 && up_r;
+  assign step_dn    = in_run && tph == 3'd7 && dn_r;
 
   always_comb begin
     div_start = 1'b0;
@@ -79,6 +93,8 @@ module tracking
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tph       <= '0;
+      up_r      <= 1'b0;
+      dn_r      <= 1'b0;
       dith_on   <= 1'b0;
       dith_wait <= '0;
       clear_t   <= 1'b0;
@@ -92,6 +108,8 @@ module tracking
         if (!lock || settling || restart) dith_wait <= '0;
         else if (!dith_wait[10])          dith_wait <= dith_wait + 11'd1;
 
+        up_r <= go_up;
+        dn_r <= go_dn;
         case (tph)
           3'd0: if (snap_done && snap_clear_seen == clear_t && fresh) tph <= 3'd1;
           3'd1: tph <= 3'd2;
@@ -103,24 +121,29 @@ module tracking
             end
           // the ratio scales every level's shifts
           3'd3: if (div_ready) tph <= 3'd4;
-          3'd6: if (!step_up && !step_dn) tph <= 3'd0;
-          default: tph <= tph + 3'd1;
+          3'd4: tph <= 3'd5;
+          3'd5: if (scale_done) tph <= 3'd6;
+          3'd6: tph <= 3'd7;
+          default: tph <= (up_r || dn_r) ? 3'd6 : 3'd0;
         endcase
       end
-      if (load) tph <= '0;
+      if (load) tph <= (r_inv != 16'd4096) ? 3'd4 : 3'd0;
     end
 
-  // the estimate and the ratio, clocked only when they are written
-  clock_gate u_gate (.clk(clk), .en(ratio_ok || ratio_done || idle || !rst_n), .gclk(gclk));
+  // the estimate, the ratio and the shifts it scales, clocked only when they are written
+  clock_gate u_gate (.clk(clk), .en(ratio_ok || ratio_done || load || fresh_start || !rst_n),
+                     .gclk(gclk));
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
-      g_now <= '0;
-      r_inv <= 16'd4096;
+      g_now      <= '0;
+      r_inv      <= 16'd4096;
+      shift_trim <= PRE_SHIFT;
     end else begin
+      // the level's stored shifts, which the ratio scales
+      if (ratio_done || load) shift_trim <= lshift_lv;
       if (ratio_ok)   g_now <= div_q;
       if (ratio_done) r_inv <= r_next;
-      // a start-up trims afresh and a restore loads the stored shifts as they are
-      if (idle)       r_inv <= 16'd4096;
+      if (fresh_start) r_inv <= 16'd4096;
     end
 endmodule

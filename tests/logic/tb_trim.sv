@@ -31,11 +31,16 @@ module tb_trim;
   logic signed [17:0] mul_a;
   logic [12:0] mul_b;
   logic signed [15:0] product;
+  logic        scale_start = 1'b0, scale_done;
+  logic [15:0] scale_a, scaled;
+  logic [12:0] scale_b;
 
   shared_divide u_div (
     .clk(clk), .rst_n(rst_n), .trim_start(start), .trim_num(num), .trim_den(den),
     .search_start(1'b0), .search_num('0), .search_den('0), .track_start(1'b0),
     .track_num('0), .track_den('0), .ready(ready), .quotient(quotient),
+    .scale_start(scale_start), .scale_a(scale_a), .scale_b(scale_b), .scale_done(scale_done),
+    .scaled(scaled),
     .mul_start(mul_start), .mul_a(mul_a), .mul_b(mul_b), .mul_free(mul_free),
     .mul_busy(mul_busy), .mul_done(mul_done), .product(product)
   );
@@ -70,6 +75,25 @@ module tb_trim;
     if (product != 16'(want)) begin
       failures++;
       $display("# %0d x %0d / 4096 = %0d, expected %0d", a, b, product, 16'(want));
+    end
+  endtask
+
+  // the tracking's scaling of alpha: r x alpha_of, as alpha_times gives it
+  task automatic scale(input logic [15:0] r, input shift_t s);
+    logic [15:0] want;
+    want = alpha_times(s, r);
+    if (32'(r) * 32'(alpha_of(s)) >= 32'd65536 * 32'd4096) want = 16'hffff;
+    @(negedge clk);
+    scale_a     = r;
+    scale_b     = 13'(alpha_of(s));
+    scale_start = 1'b1;
+    @(negedge clk);
+    scale_start = 1'b0;
+    wait (scale_done);
+    #1;
+    if (scaled != want) begin
+      failures++;
+      $display("# %0d x alpha %0d / 4096 = %0d, expected %0d", r, alpha_of(s), scaled, want);
     end
   endtask
 
@@ -190,6 +214,16 @@ module tb_trim;
       x = $urandom(seed);
       multiply(18'(x), 13'(x >> 18));
       seed++;
+    end
+
+    for (int n = 0; n < 200; n++) begin
+      logic [31:0] x;
+      shift_t      s;
+      x = $urandom(seed);
+      seed++;
+      s = rung(4'(x % 6), 4'(x >> 8));
+      if (x % 6 == 0 && 4'(x >> 8) > J_TOP) s = rung(4'd0, J_TOP);
+      scale(16'(x >> 12), s);
     end
 
     // a division pre-empts a product, which then never reports
