@@ -59,8 +59,8 @@ module drift
       armed <= 1'b1;
 
   // accumulator: fine codes at N = 15, 2 fraction bits (+-8192 codes), scaled by 15 / N
-  // serially from the latest snapshot; a load or bypass drops a product under way, and a
-  // division pre-empts it
+  // serially from the latest snapshot on the shared datapath; a load or bypass drops a product
+  // under way, and a division or the tracking's scaling pre-empts it
   assign moved     = integ + {band_offset, FRAC'(0)} - i_base;
   assign cancel    = load || load_d || bypass_now || !startup_done;
   assign start     = fresh && !mul_busy && mul_free && !cancel;
