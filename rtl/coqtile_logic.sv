@@ -176,8 +176,8 @@ module coqtile_logic
     .lfine_lv(sel_fine), .lstepup_lv(sel_stepup), .lstepdn_lv(sel_stepdn),
     .bypass_now(bypass_now), .load(do_load), .load_value(value),
     .load_acc(load_acc), .mul_free(mul_free), .mul_busy(mul_busy), .mul_done(mul_done),
-    .product(product), .mul_start(mul_start), .mul_a(mul_a), .mul_b(mul_b), .step(drift_step), .up(drift_up), .acc_live(acc_live),
-    .acc_current(acc_current)
+    .product(product), .mul_start(mul_start), .mul_a(mul_a), .mul_b(mul_b), .step(drift_step),
+    .up(drift_up), .acc_live(acc_live), .acc_current(acc_current)
   );
 
   // a level loads its stored shifts, which the tracking then scales by its ratio
@@ -198,7 +198,8 @@ module coqtile_logic
     .trim_den(trim_den), .search_start(search_div), .search_num(search_num),
     .search_den(search_den), .track_start(track_div), .track_num(track_num),
     .track_den(track_den), .ready(div_ready), .quotient(div_q), .scale_start(scale_start),
-    .scale_a(scale_a), .scale_b(scale_b), .scale_done(scale_done), .scaled(scaled), .mul_start(mul_start),
+    .scale_a(scale_a), .scale_b(scale_b), .scale_done(scale_done), .scaled(scaled),
+    .mul_start(mul_start),
     .mul_a(mul_a), .mul_b(mul_b), .mul_free(mul_free), .mul_busy(mul_busy), .mul_done(mul_done),
     .product(product)
   );

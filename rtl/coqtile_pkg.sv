@@ -230,7 +230,10 @@ package coqtile_pkg;
           else if (dc == 4'd3)     j = cn ? 5'd8 : 5'd10;
           else if (dc == 4'd2)     j = cn ? 5'd8 : 5'd12;
           else                     j = 5'd8;
-        4'd2:   j = (!coff && !cn && dc == 4'd4) ? 5'd5 : (!coff && !cn && dc == 4'd3) ? 5'd6 : 5'd4;
+        4'd2:
+          if (!coff && !cn && dc == 4'd4)      j = 5'd5;
+          else if (!coff && !cn && dc == 4'd3) j = 5'd6;
+          else                                 j = 5'd4;
         4'd3:   j = (!coff && !cn && dc == 4'd4) ? 5'd3 : 5'd2;
         4'd4:   j = 5'd1;
         default: ;

@@ -40,7 +40,7 @@ module drift
   logic signed [15:0]   acc_base;
   logic [3:0]           dwell;
   logic                 out_high, out_low, window, armed, pending, cancel, start, done;
-  logic                 clean, load_d, gclk;
+  logic                 clean, load_d;
 
   assign out_high = (integ >>> FRAC) > IW'(DRIFT_HIGH) && run_band != 5'd31;
   assign out_low  = (integ >>> FRAC) < IW'(DRIFT_LOW) && run_band != 5'd0;
@@ -100,32 +100,29 @@ module drift
       if (step || load) dwell <= '0;
     end
 
-  // the base of the product, clocked only on a band step, a bypass or a load
-  clock_gate u_gate (.clk(clk), .en(step || bypass_now || load || load_d || !rst_n), .gclk(gclk));
+  // the base of the product, each part clocked only when it is written: on a band step, a
+  // bypass or a load, and from the request's registered value a cycle after the load (the
+  // integrator loaded, which is the level's less its band offset)
+  logic base_clk, offset_clk, acc_clk;
 
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
-      acc_base    <= '0;
-      i_base      <= '0;
-      band_offset <= '0;
-    end else begin
-      if (step) begin
-        if (out_high) band_offset <= band_offset + $signed((IW-FRAC)'(lstepup_lv));
-        else          band_offset <= band_offset - $signed((IW-FRAC)'(lstepdn_lv));
-      end
+  clock_gate u_gate (.clk(clk), .en(bypass_now || load_d || !rst_n), .gclk(base_clk));
+  clock_gate u_offset_gate (.clk(clk), .en(step || bypass_now || load_d || !rst_n),
+                            .gclk(offset_clk));
+  clock_gate u_acc_gate (.clk(clk), .en(bypass_now || load || !rst_n), .gclk(acc_clk));
 
-      if (bypass_now) begin
-        i_base      <= $signed(IW'({1'b0, lfine_lv})) <<< (FRAC - 7);
-        band_offset <= '0;
-        acc_base    <= acc_live;
-      end
+  always_ff @(posedge base_clk or negedge rst_n)
+    if (!rst_n)          i_base <= '0;
+    else if (bypass_now) i_base <= $signed(IW'({1'b0, lfine_lv})) <<< (FRAC - 7);
+    else                 i_base <= load_value;
 
-      // the base from the request's registered value a cycle after the load: the integrator
-      // loaded, which is the level's less its band offset
-      if (load) acc_base <= load_acc;
-      if (load_d) begin
-        i_base      <= load_value;
-        band_offset <= '0;
-      end
-    end
+  always_ff @(posedge offset_clk or negedge rst_n)
+    if (!rst_n)                    band_offset <= '0;
+    else if (bypass_now || load_d) band_offset <= '0;
+    else if (out_high)             band_offset <= band_offset + $signed((IW-FRAC)'(lstepup_lv));
+    else                           band_offset <= band_offset - $signed((IW-FRAC)'(lstepdn_lv));
+
+  always_ff @(posedge acc_clk or negedge rst_n)
+    if (!rst_n)          acc_base <= '0;
+    else if (bypass_now) acc_base <= acc_live;
+    else                 acc_base <= load_acc;
 endmodule

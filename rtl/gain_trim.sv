@@ -52,7 +52,7 @@ module gain_trim
   logic [2*SW-1:0] prod, prod_end;
   logic [SW:0]     sum_t;
   logic [2*SW+2:0] den;
-  logic        gclk, active, more;
+  logic        gclk, entry_clk, active, more;
   logic        pick;
   logic signed [10:0] moved_fine;
 
@@ -134,6 +134,18 @@ module gain_trim
 
   clock_gate u_gate (.clk(clk), .en(active || !rst_n), .gclk(gclk));
 
+  // the locked integrator, clocked only at the entry
+  clock_gate u_entry_gate (.clk(clk), .en(entry || !rst_n), .gclk(entry_clk));
+
+  always_ff @(posedge entry_clk or negedge rst_n)
+    if (!rst_n) begin
+      trim_f   <= '0;
+      i_locked <= '0;
+    end else begin
+      i_locked <= EW'(integ);
+      trim_f   <= 9'((integ + I_HALF) >>> FRAC);
+    end
+
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       trim_d       <= 4'd1;
@@ -145,15 +157,11 @@ module gain_trim
       sum_up       <= '0;
       sum_dn       <= '0;
       prod         <= '0;
-      trim_f       <= '0;
-      i_locked     <= '0;
       pick         <= '0;
     end else begin
       if (restart) trim_d <= 4'd1;
 
       if (entry) begin
-        i_locked     <= EW'(integ);
-        trim_f       <= 9'((integ + I_HALF) >>> FRAC);
         trim_dir     <= 1'b0;
         trim_started <= 1'b0;
         trim_c       <= code;

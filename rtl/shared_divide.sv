@@ -36,7 +36,7 @@ module shared_divide (
   logic [16:0] q;
   logic [23:0] r, den;
   logic [5:0]  k;
-  logic        dividing, scaling, done, any_div, go_scale, go_mul, gclk;
+  logic        dividing, scaling, done, any_div, go_scale, go_mul, gclk, load_clk;
   logic [24:0] x, y;
   logic [25:0] sum;
   logic        ge;
@@ -63,17 +63,25 @@ module shared_divide (
   assign ge  = sum[25];
 
   clock_gate u_gate (.clk(clk), .gclk(gclk),
-                     .en(any_div || go_scale || go_mul || k != 6'd0 || mul_done || scale_done || !rst_n));
+                     .en(any_div || go_scale || go_mul || k != 6'd0 || mul_done || scale_done
+                         || !rst_n));
 
   // The remainder starts from num[31:17], so 17 steps give the quotient's bits 16 .. 0, and bit
   // 16 set saturates it (num >= den 2^16, den = 0 too; a larger num[31:17] sets it as well).
   // The division waits 16 cycles first, so its result comes as many cycles after the start as
   // the 32 steps of the full width took.
+  // the divisor or multiplicand, clocked only at a start
+  clock_gate u_load_gate (.clk(clk), .en(any_div || go_scale || go_mul || !rst_n), .gclk(load_clk));
+
+  always_ff @(posedge load_clk or negedge rst_n)
+    if (!rst_n)       den <= '0;
+    else if (any_div) den <= trim_start ? trim_den : search_start ? search_den : track_den;
+    else              den <= go_scale ? {8'd0, scale_a} : 24'(mul_a);
+
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       q        <= '0;
       r        <= '0;
-      den      <= '0;
       k        <= '0;
       dividing   <= 1'b0;
       scaling    <= 1'b0;
@@ -86,7 +94,6 @@ module shared_divide (
       if (any_div) begin
         r        <= {9'd0, num[31:17]};
         q        <= num[16:0];
-        den      <= trim_start ? trim_den : search_start ? search_den : track_den;
         k        <= 6'd33;
         dividing <= 1'b1;
         scaling  <= 1'b0;
@@ -94,7 +101,6 @@ module shared_divide (
       end else if (go_scale || go_mul) begin
         // b bit-reversed at the top of q, lsb first
         q        <= {b_rev, 4'd0};
-        den      <= go_scale ? {8'd0, scale_a} : 24'(mul_a);
         r        <= '0;
         k        <= 6'd13;
         dividing <= 1'b0;

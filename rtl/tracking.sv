@@ -46,7 +46,7 @@ module tracking
   logic [10:0] dith_wait;
   logic [15:0] r_next, alpha_now;
   shift_t      alpha_in, shift_trim;
-  logic        ratio_ok, ratio_done, moved, go_up, go_dn, up_r, dn_r, gclk;
+  logic        ratio_ok, ratio_done, moved, go_up, go_dn, up_r, dn_r, gclk, g_clk, shift_clk;
 
   // tracking ratio with hysteresis: a new ratio more than 1/8 from the one in force
   logic signed [16:0] r_diff;
@@ -130,20 +130,22 @@ module tracking
       if (load) tph <= (r_inv != 16'd4096) ? 3'd4 : 3'd0;
     end
 
-  // the estimate, the ratio and the shifts it scales, clocked only when they are written
-  clock_gate u_gate (.clk(clk), .en(ratio_ok || ratio_done || load || fresh_start || !rst_n),
-                     .gclk(gclk));
+  // the estimate, the ratio and the level's stored shifts it scales, each clocked only when it
+  // is written
+  clock_gate u_gate (.clk(clk), .en(ratio_done || fresh_start || !rst_n), .gclk(gclk));
+  clock_gate u_g_gate (.clk(clk), .en(ratio_ok || !rst_n), .gclk(g_clk));
+  clock_gate u_shift_gate (.clk(clk), .en(ratio_done || load || !rst_n), .gclk(shift_clk));
+
+  always_ff @(posedge g_clk or negedge rst_n)
+    if (!rst_n) g_now <= '0;
+    else        g_now <= div_q;
 
   always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
-      g_now      <= '0;
-      r_inv      <= 16'd4096;
-      shift_trim <= PRE_SHIFT;
-    end else begin
-      // the level's stored shifts, which the ratio scales
-      if (ratio_done || load) shift_trim <= lshift_lv;
-      if (ratio_ok)   g_now <= div_q;
-      if (ratio_done) r_inv <= r_next;
-      if (fresh_start) r_inv <= 16'd4096;
-    end
+    if (!rst_n)           r_inv <= 16'd4096;
+    else if (fresh_start) r_inv <= 16'd4096;
+    else                  r_inv <= r_next;
+
+  always_ff @(posedge shift_clk or negedge rst_n)
+    if (!rst_n) shift_trim <= PRE_SHIFT;
+    else        shift_trim <= lshift_lv;
 endmodule
