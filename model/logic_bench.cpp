@@ -457,7 +457,8 @@ int main(int argc, char** argv) {
           ++estimates;
           worst = std::max(worst, std::abs(now / 4096.0 / g_true - 1));
           std::printf("# %s: %s, G %s at %d MHz, estimate %s%s\n", s.name.c_str(), base->corner.c_str(),
-                      num(g_true).c_str(), 400 + 50 * level, num(now / 4096.0).c_str(), checked ? "" : " (not checked)");
+                      num(g_true).c_str(), 400 + 50 * level, num(now / 4096.0).c_str(),
+                      checked ? "" : " (not checked)");
         }
         s.check(estimates == 2, "fewer than two tracking estimates at G " + num(g_true));
         if (checked) s.check(worst <= 1.0 / 8, "tracking estimate " + num(worst * 100) + " % off G " + num(g_true));
