@@ -1,24 +1,25 @@
 `timescale 1ns / 1ps
-// the nearest ladder pair, shared by the trim (from the divider's alpha), the tracking ratio
-// (running level, r_next) and a level load (level to load, r_inv); they never overlap
+// the nearest rung to alpha: the divider's quotient in the trim's last state, or the tracking's
+// scaled alpha from the shared datapath
 module ladder
   import coqtile_pkg::*;
 (
+  input  logic        clk,
+  input  logic        rst_n,
   input  state_t      state,
   input  logic [15:0] div_q,
-  input  shift_t      shift,         // the level registers' selected LSHIFT
-  input  logic [15:0] r_next,
-  input  logic [15:0] r_inv,
+  input  logic        scale_done,
+  input  logic [15:0] scaled,
+  output logic [15:0] alpha,
   output shift_t      pair
 );
-  logic [15:0] alpha;
+  logic gclk;
 
-  always_comb
-    case (state)
-      S_TRIM_ALPHA: alpha = div_q;
-      S_RUN:        alpha = alpha_times(shift, r_next);
-      default:      alpha = alpha_times(shift, r_inv);
-    endcase
+  clock_gate u_gate (.clk(clk), .en(state == S_TRIM_ALPHA || scale_done || !rst_n), .gclk(gclk));
+
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n) alpha <= '0;
+    else        alpha <= (state == S_TRIM_ALPHA) ? div_q : scaled;
 
   assign pair = shifts_for(alpha);
 endmodule
