@@ -11,6 +11,8 @@
 #include "rows.hpp"
 #include "runs.hpp"
 #include "tables.hpp"
+#include "verilated.h"
+#include "verilated_syms.h"
 
 using namespace coqtile;
 
@@ -66,14 +68,49 @@ Tables fine_scaled(const Tables& t, double k) {
   return u;
 }
 
+// xfer's request toggle and the op of the word it launches, read through the model's public
+// scope of the newest logic built
+struct RequestProbe {
+  const uint8_t* req = nullptr;
+  const uint8_t* op = nullptr;
+};
+
+RequestProbe request_probe() {
+  const VerilatedScope* scope = Verilated::threadContextp()->scopeFind("TOP.coqtile_logic.u_xfer");
+  VerilatedVar* req = scope ? scope->varFind("req") : nullptr;
+  VerilatedVar* op = scope ? scope->varFind("x_op") : nullptr;
+  if (!req || !op) throw std::runtime_error("xfer's req and x_op are not public in the model");
+  return RequestProbe{static_cast<const uint8_t*>(req->datap()), static_cast<const uint8_t*>(op->datap())};
+}
+
+constexpr int op_load = 1;
+constexpr long request_limit = 16;
+
 void level_changes(Scenario& s, const Tables& t, double duty = 0.5) {
   auto loop = locked_at(s, t, level_of_mhz(600), duty);
+  RequestProbe probe = request_probe();
   loop->clear_eoc_window();
   loop->run_cycles(200);
   std::printf("# %s: in lock at 600 MHz, eoc comes %s ns after the logic's clock at the earliest\n", s.name.c_str(),
               num(loop->least_eoc_after_clk_ns()).c_str());
   for (int mhz : {750, 600, 550, 600}) {
-    Settle r = change_level(*loop, level_of_mhz(mhz));
+    // change_level's steps, with the cycles counted from the CTRL write's edge to the load's toggle
+    loop->write(STATUS, ST_LOST);
+    uint16_t ctrl = loop->read(CTRL);
+    long cycles = 0, to_request = -1;
+    uint8_t req = *probe.req;
+    loop->on_cycle = [&](const Cycle&) {
+      if (*probe.req != req && *probe.op == op_load && to_request < 0) to_request = cycles;
+      req = *probe.req;
+      ++cycles;
+    };
+    loop->write(CTRL, (ctrl & ~7u) | level_of_mhz(mhz) | EN);
+    Settle r = watch(*loop, 600);
+    loop->on_cycle = nullptr;
+    std::printf("# %s: change to %d MHz: load request %ld cycles after the CTRL write\n", s.name.c_str(), mhz,
+                to_request);
+    s.check(to_request >= 0 && to_request <= request_limit,
+            "change to " + std::to_string(mhz) + " MHz: load request not within 16 cycles of the write");
     std::printf("# %s: change to %d MHz settled in %s us, largest error %s ps\n", s.name.c_str(), mhz,
                 num(r.us).c_str(), num(r.worst_ps).c_str());
     s.check(r.us >= 0 && r.us <= 4.0, "change to " + std::to_string(mhz) + " MHz not settled within 4 us");

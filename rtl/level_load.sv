@@ -21,73 +21,122 @@ module level_load
   input  logic [15:0] r_inv,
   input  shift_t      pair,          // the ladder's pair for the level to load
   output logic signed [IW-1:0] i_new,
-  output logic signed [IW-1:0] i_load,   // i_new clamped, less the band offset
-  output logic signed [IW-1:0] off_new,
+  output logic signed [IW-1:0] i_load,   // i_new clamped
+  output logic signed [IW-1:0] off_new,  // the band offset, already in i_new
   output logic [4:0]  b_new,
   output shift_t      shifts_new,
   output logic        walk_done
 );
-  logic signed [IW-1:0] i_raw, walk_i, walk_off, walk_at;
-  logic [4:0]           walk_b;
-  logic                 walk_go, walk_high, walk_low;
-  logic signed [15:0]   dacc;
-  logic signed [29:0]   dacc_273, dacc_n;
+  // The drift d in fine codes at N = 15 (Q2) scales by N / 15 = (2185 + 273 ln) / 4096, that is
+  // d + 273 d N, in three stages on one three-input adder:
+  //   phase 1   mul = 273 d                          acc = d
+  //   phase 2   acc = d + ln[0] mul + 2 ln[1] mul
+  //   phase 3   acc = (acc >>> 2) + ln[2] mul + 2 mul    floor(d K / 4)
+  // so acc[25:10] is floor(d K / 4096) exactly. The walk steps acc by a band's offset, and the
+  // stored fine joins in the side adder.
+  logic signed [25:0] acc, x, y, z, sum;
+  logic signed [24:0] mul;
+  logic [1:0]         phase;
+  logic [4:0]         walk_b, b_step;
+  logic               acc_we, acc_clk, mul_clk;
+  logic signed [15:0] side, side_x, side_y;
+  logic               side_carry, drift_now;
+  logic [9:0]         step;
+  logic               first_high, first_low, walk_high, walk_low, walking, high, low;
+  logic signed [13:0] walk_at;
 
-  // the drift since the level was stored, by N / 15 = (2185 + 273 ln) / 4096 in shifts and adds
-  assign dacc     = acc_live - ldrift_ln;
-  assign dacc_273 = (30'(dacc) <<< 8) + (30'(dacc) <<< 4) + 30'(dacc);
-  assign dacc_n   = (30'(dacc) <<< 11) + (30'(dacc) <<< 7) + (30'(dacc) <<< 3) + 30'(dacc)
-                    + (ln[0] ? dacc_273 : '0) + (ln[1] ? dacc_273 <<< 1 : '0)
-                    + (ln[2] ? dacc_273 <<< 2 : '0);
+  assign walking   = state == S_WALK;
+  assign drift_now = walking && phase == 2'd1;
 
+  // a start moves one band on its stored fine, a level change on the scaled integrator
+  assign first_high = lfine_ln[15:7] > 9'(DRIFT_HIGH) && lband_ln != 5'd31;
+  assign first_low  = lfine_ln[15:7] < 9'(DRIFT_LOW) && lband_ln != 5'd0;
+  assign walk_at    = side[15:2];
+  assign walk_high  = walk_at > 14'(DRIFT_HIGH) && walk_b != 5'd31;
+  assign walk_low   = walk_at < 14'(DRIFT_LOW) && walk_b != 5'd0;
+  assign walk_done  = walking && phase == 2'd0 && !walk_high && !walk_low;
+
+  assign high   = first_load ? first_high : walk_high;
+  assign low    = first_load ? first_low : walk_low;
+  assign step   = high ? ~lstepup_ln : lstepdn_ln;
+  assign b_step = (first_load ? lband_ln : walk_b) + (high ? 5'd1 : 5'd31);
+
+  // side adder: the drift difference, then the stored fine on the scaled drift or on a start's
+  // band offset
   always_comb begin
-    i_raw = $signed(IW'({1'b0, lfine_ln})) <<< (FRAC - 7);
-    if (!first_load) i_raw = i_raw + ($signed(IW'(dacc_n >>> 12)) <<< (FRAC - 2));
-    i_new   = i_raw;
-    b_new   = lband_ln;
-    off_new = '0;
-    if (!first_load) begin
-      i_new   = walk_i;
-      b_new   = walk_b;
-      off_new = walk_off;
-    end else if ((i_raw >>> FRAC) > IW'(DRIFT_HIGH) && lband_ln != 5'd31) begin
-      b_new   = lband_ln + 5'd1;
-      off_new = $signed(IW'(lstepup_ln)) <<< FRAC;
-    end else if ((i_raw >>> FRAC) < IW'(DRIFT_LOW) && lband_ln != 5'd0) begin
-      b_new   = lband_ln - 5'd1;
-      off_new = -($signed(IW'(lstepdn_ln)) <<< FRAC);
+    side_x     = 16'(lfine_ln[15:5]);
+    side_y     = acc[25:10];
+    side_carry = 1'b0;
+    if (drift_now) begin
+      side_x     = acc_live;
+      side_y     = ~ldrift_ln;
+      side_carry = 1'b1;
+    end else if (first_load) begin
+      side_y     = (high || low) ? {{4{high}}, step, {2{high}}} : '0;
+      side_carry = high;
     end
-    i_load     = clamp_i(i_new - off_new);
-    shifts_new = (r_inv == 16'd4096) ? lshift_ln : pair;
   end
+  assign side = side_x + side_y + 16'(side_carry);
 
-  assign walk_at   = (walk_i - walk_off) >>> FRAC;
-  assign walk_high = walk_at > IW'(DRIFT_HIGH) && walk_b != 5'd31;
-  assign walk_low  = walk_at < IW'(DRIFT_LOW) && walk_b != 5'd0;
-  assign walk_done = state == S_WALK && !walk_go && !walk_high && !walk_low;
+  // main adder, by phase
+  always_comb begin
+    x      = acc;
+    y      = {{4{high}}, step, {12{high}}};
+    z      = 26'(high);
+    acc_we = walking && (high || low);
+    case (phase)
+      2'd1: begin
+        x     = 26'(side);
+        y     = 26'(side) <<< 4;
+        z     = 26'(side) <<< 8;
+      end
+      2'd2: begin
+        y     = ln[0] ? 26'(mul) : '0;
+        z     = ln[1] ? 26'(mul) <<< 1 : '0;
+      end
+      2'd3: begin
+        x     = acc >>> 2;
+        y     = ln[2] ? 26'(mul) : '0;
+        z     = 26'(mul) <<< 1;
+      end
+      default: ;
+    endcase
+    if (phase != 2'd0) acc_we = walking;
+  end
+  assign sum = x + y + z;
 
-  // the new level's band, one step a cycle, before its p goes out
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      walk_i   <= '0;
-      walk_off <= '0;
-      walk_b   <= '0;
-      walk_go  <= 1'b0;
+      phase  <= '0;
+      walk_b <= '0;
     end else begin
-      if (leaving) walk_go <= 1'b1;
-      if (state == S_WALK) begin
-        if (walk_go) begin
-          walk_i   <= i_raw;
-          walk_b   <= lband_ln;
-          walk_off <= '0;
-          walk_go  <= 1'b0;
-        end else if (walk_high) begin
-          walk_b   <= walk_b + 5'd1;
-          walk_off <= walk_off + ($signed(IW'(lstepup_ln)) <<< FRAC);
-        end else if (walk_low) begin
-          walk_b   <= walk_b - 5'd1;
-          walk_off <= walk_off - ($signed(IW'(lstepdn_ln)) <<< FRAC);
-        end
-      end
+      if (leaving) phase <= 2'd1;
+      else if (walking && phase != 2'd0) phase <= phase + 2'd1;
+
+      if (drift_now) walk_b <= lband_ln;
+      else if (walking && phase == 2'd0 && (high || low)) walk_b <= b_step;
     end
+
+  clock_gate u_acc_gate (.clk(clk), .en(acc_we || !rst_n), .gclk(acc_clk));
+  clock_gate u_mul_gate (.clk(clk), .en(drift_now || !rst_n), .gclk(mul_clk));
+
+  always_ff @(posedge acc_clk or negedge rst_n)
+    if (!rst_n)         acc <= '0;
+    else if (drift_now) acc <= 26'(side);
+    else                acc <= sum;
+
+  always_ff @(posedge mul_clk or negedge rst_n)
+    if (!rst_n) mul <= '0;
+    else        mul <= 25'(sum);
+
+  // the loaded integrator, the band offset included
+  always_comb begin
+    i_new = {side, lfine_ln[4:0], 9'd0};
+    if (side < 0)                 i_load = '0;
+    else if (side[14:11] != 4'd0) i_load = I_LIMIT;
+    else                          i_load = i_new;
+    off_new    = '0;
+    b_new      = (first_load && (high || low)) ? b_step : first_load ? lband_ln : walk_b;
+    shifts_new = (r_inv == 16'd4096) ? lshift_ln : pair;
+  end
 endmodule

@@ -149,22 +149,34 @@ module request
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ev_pending <= 1'b0;
-      ev_op      <= OP_CTL;
-      ev_p       <= '0;
-      ev_band    <= '0;
-      value      <= '0;
-      entry      <= 1'b0;
       rearm_t    <= 1'b0;
     end else begin
-      if (send && ev_pending) ev_pending <= 1'b0;
+      if (ev_set)                 ev_pending <= 1'b1;
+      else if (send && ev_pending) ev_pending <= 1'b0;
       if (rearm) rearm_t <= !rearm_t;
-      if (ev_set) begin
-        ev_pending <= 1'b1;
-        ev_op      <= ev_op_new;
-        ev_p       <= ev_p_new;
-        ev_band    <= ev_band_new;
-        value      <= ev_value_new;
-        entry      <= ev_entry_new;
-      end
     end
+
+  // the event's word, clocked only when an event is taken. Its value spans 27 bits, because a
+  // load is clamped to the integrator's range and a band step is at most 1023 codes.
+  logic                 ev_clk;
+  logic signed [26:0]   ev_value;
+
+  clock_gate u_gate (.clk(clk), .en(ev_set || !rst_n), .gclk(ev_clk));
+
+  always_ff @(posedge ev_clk or negedge rst_n)
+    if (!rst_n) begin
+      ev_op    <= OP_CTL;
+      ev_p     <= '0;
+      ev_band  <= '0;
+      ev_value <= '0;
+      entry    <= 1'b0;
+    end else begin
+      ev_op    <= ev_op_new;
+      ev_p     <= ev_p_new;
+      ev_band  <= ev_band_new;
+      ev_value <= 27'(ev_value_new);
+      entry    <= ev_entry_new;
+    end
+
+  assign value = IW'(ev_value);
 endmodule

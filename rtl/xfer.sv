@@ -36,7 +36,7 @@ module xfer
 
   // eoc side
   output logic                 apply,
-  output logic [1:0]           x_op,
+  output logic [1:0]           x_op /* verilator public_flat_rd */,
   output logic [1:0]           x_mode,
   output logic [2:0]           x_p,
   output logic [4:0]           x_band,
@@ -54,7 +54,8 @@ module xfer
   input  logic signed [23:0]   e_sum_u,
   input  logic                 e_track_done
 );
-  logic req, req_meta, req_sync, req_seen;
+  logic req /* verilator public_flat_rd */;
+  logic req_meta, req_sync, req_seen;
   logic ack_meta, ack_sync;
   logic snap_req, snap_meta, snap_sync, snap_seen, snap_ack_meta, snap_ack_sync;
   logic [1:0] sent, applied, snap_mark, mark;
@@ -63,17 +64,38 @@ module xfer
   assign busy  = req != ack_sync;
   assign apply = req_sync != req_seen;
 
-  // request word, held while busy
+  // request word, held while busy and clocked only when a request goes; the value spans 27 bits
+  // (request)
+  logic                 word_clk;
+  logic signed [26:0]   x_value_r;
+
+  assign x_value = IW'(x_value_r);
+
+  clock_gate u_word_gate (.clk(clk), .en(send && !busy || !rst_clk_n), .gclk(word_clk));
+
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
-      req           <= 1'b0;
-      sent          <= '0;
+      req      <= 1'b0;
+      sent     <= '0;
+      ack_meta <= 1'b0;
+      ack_sync <= 1'b0;
+    end else begin
+      ack_meta <= req_seen;
+      ack_sync <= ack_meta;
+      if (send && !busy) begin
+        req  <= !req;
+        sent <= sent + 2'd1;
+      end
+    end
+
+  always_ff @(posedge word_clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
       x_op          <= OP_CTL;
       x_mode        <= M_HOLD;
       x_p           <= '0;
       x_band        <= '0;
       x_fine        <= '0;
-      x_value       <= '0;
+      x_value_r     <= '0;
       x_shifts      <= PRE_SHIFT;
       x_wide        <= 1'b1;
       x_fstep_arm   <= 1'b1;
@@ -81,28 +103,20 @@ module xfer
       x_dither      <= 1'b0;
       x_rearm       <= 1'b0;
       x_track_clear <= 1'b0;
-      ack_meta      <= 1'b0;
-      ack_sync      <= 1'b0;
     end else begin
-      ack_meta <= req_seen;
-      ack_sync <= ack_meta;
-      if (send && !busy) begin
-        req           <= !req;
-        sent          <= sent + 2'd1;
-        x_op          <= op;
-        x_mode        <= mode;
-        x_p           <= p;
-        x_band        <= band;
-        x_fine        <= fine;
-        x_value       <= value;
-        x_shifts      <= shifts;
-        x_wide        <= wide;
-        x_fstep_arm   <= fstep_arm;
-        x_entry       <= entry;
-        x_dither      <= dither;
-        x_rearm       <= rearm;
-        x_track_clear <= track_clear;
-      end
+      x_op          <= op;
+      x_mode        <= mode;
+      x_p           <= p;
+      x_band        <= band;
+      x_fine        <= fine;
+      x_value_r     <= 27'(value);
+      x_shifts      <= shifts;
+      x_wide        <= wide;
+      x_fstep_arm   <= fstep_arm;
+      x_entry       <= entry;
+      x_dither      <= dither;
+      x_rearm       <= rearm;
+      x_track_clear <= track_clear;
     end
 
   always_ff @(posedge eoc or negedge rst_eoc_n)
@@ -122,34 +136,43 @@ module xfer
     end
 
   // snapshot: the eoc side copies its state when snap_req has passed two flops; the clk side
-  // reads it once the copy's ack has passed two flops, and asks again
+  // copies the integrator once the copy's ack has passed two flops, and asks again
   logic signed [EW-1:0] s_integ;
-  logic signed [23:0]   s_sum_e, s_sum_u;
-  logic                 s_done, s_seen;
+  logic                 s_done, s_seen, take, snap_clk, copy_clk;
+
+  assign take = snap_ack_sync == snap_req;
 
   always_ff @(posedge eoc or negedge rst_eoc_n)
     if (!rst_eoc_n) begin
       snap_meta <= 1'b0;
       snap_sync <= 1'b0;
       snap_seen <= 1'b0;
-      s_integ   <= '0;
-      s_sum_e   <= '0;
-      s_sum_u   <= '0;
-      s_done    <= 1'b0;
-      s_seen    <= 1'b0;
-      mark      <= '0;
     end else begin
       snap_meta <= snap_req;
       snap_sync <= snap_meta;
       snap_seen <= snap_sync;
-      if (snap_sync != snap_seen) begin
-        s_integ <= e_integ;
-        s_sum_e <= e_sum_e;
-        s_sum_u <= e_sum_u;
-        s_done  <= e_track_done;
-        s_seen  <= x_track_clear;
-        mark    <= applied;
-      end
+    end
+
+  clock_gate u_snap_gate (.clk(eoc), .en(snap_sync != snap_seen || !rst_eoc_n), .gclk(snap_clk));
+
+  // The tracking sums are read where they stand, with no clk copy. Once done they change only
+  // when a request clears them, and a request sent at the edge that reads them reaches these
+  // registers three eoc later at the earliest; the reader also waits for a fresh snapshot.
+  always_ff @(posedge snap_clk or negedge rst_eoc_n)
+    if (!rst_eoc_n) begin
+      s_integ <= '0;
+      sum_e   <= '0;
+      sum_u   <= '0;
+      s_done  <= 1'b0;
+      s_seen  <= 1'b0;
+      mark    <= '0;
+    end else begin
+      s_integ <= e_integ;
+      sum_e   <= e_sum_e;
+      sum_u   <= e_sum_u;
+      s_done  <= e_track_done;
+      s_seen  <= x_track_clear;
+      mark    <= applied;
     end
 
   always_ff @(posedge clk or negedge rst_clk_n)
@@ -157,24 +180,25 @@ module xfer
       snap_req      <= 1'b0;
       snap_ack_meta <= 1'b0;
       snap_ack_sync <= 1'b0;
-      snap_mark     <= 2'd3;
-      integ         <= '0;
-      sum_e         <= '0;
-      sum_u         <= '0;
-      track_done    <= 1'b0;
-      track_seen    <= 1'b0;
     end else begin
       snap_ack_meta <= snap_seen;
       snap_ack_sync <= snap_ack_meta;
-      if (snap_ack_sync == snap_req) begin
-        integ      <= s_integ;
-        sum_e      <= s_sum_e;
-        sum_u      <= s_sum_u;
-        track_done <= s_done;
-        track_seen <= s_seen;
-        snap_mark  <= mark;
-        snap_req   <= !snap_req;
-      end
+      if (take) snap_req <= !snap_req;
+    end
+
+  clock_gate u_copy_gate (.clk(clk), .en(take || !rst_clk_n), .gclk(copy_clk));
+
+  always_ff @(posedge copy_clk or negedge rst_clk_n)
+    if (!rst_clk_n) begin
+      snap_mark  <= 2'd3;
+      integ      <= '0;
+      track_done <= 1'b0;
+      track_seen <= 1'b0;
+    end else begin
+      integ      <= s_integ;
+      track_done <= s_done;
+      track_seen <= s_seen;
+      snap_mark  <= mark;
     end
 
   // the snapshot shows every request made so far
