@@ -49,10 +49,30 @@ set_output_delay -min 0.0 -clock clk [get_ports {reg_rdata[*] tdc_en clk_en lock
 set_output_delay -max 10.0 -clock eoc [get_ports {p[*] band[*] fine[*]}]
 set_output_delay -min 0.0 -clock eoc [get_ports {p[*] band[*] fine[*]}]
 
-# between the domains only register to register: synchroniser first stages and the handshake's
-# data, which stand still while a request is open. Each gets 10 ns of data path and no hold check.
-set_max_delay 10.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks eoc]
-set_max_delay 10.0 -ignore_clock_latency -from [get_clocks eoc] -to [get_clocks clk]
+# Between the domains, control crosses only through two-flop synchronisers, whose first stages
+# keep 10 ns of data path. A word that the handshake holds still until it is read may pass logic
+# and gets the time the handshake guarantees. No crossing path has a hold check, because no word
+# is read while it can move.
+#
+# The request word (xfer's x_ registers) is launched with req's toggle and read on the third eoc
+# after it, so at least two eoc periods later. The fastest eoc is a count of N = 8 on the DCO's
+# fastest setting, band 31 at fine 511 in the ff table (1617.4 MHz, eoc every 4.95 ns), which a
+# search can reach. Less 1 ns for the first stage's sampling window and the skew between the two
+# trees, which -ignore_clock_latency leaves out: 2 x 4.95 - 1.0 = 8.9 ns.
+set_max_delay 8.9 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks eoc]
+
+# The snapshot (xfer's s_ registers and the tracking sums) is written on the eoc edge that toggles
+# snap_seen and read on the third clk edge after that toggle at the earliest, the sums later
+# still: 2 x 20 - 1.0 = 39 ns.
+set_max_delay 39.0 -ignore_clock_latency -from [get_clocks eoc] -to [get_clocks clk]
+
+set crossing_first_stages [get_cells -quiet {u_xfer.req_meta* u_xfer.ack_meta* u_xfer.snap_meta*
+  u_xfer.snap_ack_meta* u_count.g1* u_count.s1*}]
+if {[llength $crossing_first_stages] != 21} {
+  error "synchroniser first stages: [llength $crossing_first_stages] cells found, 21 expected"
+}
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks clk] -to $crossing_first_stages
+set_max_delay 10.0 -ignore_clock_latency -from [get_clocks eoc] -to $crossing_first_stages
 set_false_path -hold -from [get_clocks clk] -to [get_clocks eoc]
 set_false_path -hold -from [get_clocks eoc] -to [get_clocks clk]
 

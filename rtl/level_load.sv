@@ -43,6 +43,7 @@ module level_load
   logic               side_carry, drift_now;
   logic [9:0]         step;
   logic               first_high, first_low, walk_high, walk_low, walking, high, low;
+  logic               step_high, step_low;
   logic signed [13:0] walk_at;
 
   assign walking   = state == S_WALK;
@@ -54,10 +55,12 @@ module level_load
   assign walk_at    = side[15:2];
   assign walk_high  = walk_at > 14'(DRIFT_HIGH) && walk_b != 5'd31;
   assign walk_low   = walk_at < 14'(DRIFT_LOW) && walk_b != 5'd0;
-  assign walk_done  = walking && phase == 2'd0 && !walk_high && !walk_low;
+  assign walk_done  = walking && phase == 2'd0 && !step_high && !step_low && !walk_high && !walk_low;
 
-  assign high   = first_load ? first_high : walk_high;
-  assign low    = first_load ? first_low : walk_low;
+  // a walk compares on one cycle and steps on the next, so that the compare does not reach the
+  // main adder in the same cycle
+  assign high   = first_load ? first_high : step_high;
+  assign low    = first_load ? first_low : step_low;
   assign step   = high ? ~lstepup_ln : lstepdn_ln;
   assign b_step = (first_load ? lband_ln : walk_b) + (high ? 5'd1 : 5'd31);
 
@@ -72,18 +75,19 @@ module level_load
       side_y     = ~ldrift_ln;
       side_carry = 1'b1;
     end else if (first_load) begin
-      side_y     = (high || low) ? {{4{high}}, step, {2{high}}} : '0;
-      side_carry = high;
+      side_y     = first_high ? ~{4'd0, lstepup_ln, 2'd0}
+                 : first_low  ? {4'd0, lstepdn_ln, 2'd0} : '0;
+      side_carry = first_high;
     end
   end
   assign side = side_x + side_y + 16'(side_carry);
 
-  // main adder, by phase
+  // main adder, by phase. A walk step's carry enters at bit 12, above the fraction it leaves.
   always_comb begin
     x      = acc;
-    y      = {{4{high}}, step, {12{high}}};
-    z      = 26'(high);
-    acc_we = walking && (high || low);
+    y      = {{4{high}}, step, 12'd0};
+    z      = 26'(high) <<< 12;
+    acc_we = walking && (step_high || step_low);
     case (phase)
       2'd1: begin
         x     = 26'(side);
@@ -107,14 +111,24 @@ module level_load
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase  <= '0;
-      walk_b <= '0;
+      phase     <= '0;
+      walk_b    <= '0;
+      step_high <= 1'b0;
+      step_low  <= 1'b0;
     end else begin
       if (leaving) phase <= 2'd1;
       else if (walking && phase != 2'd0) phase <= phase + 2'd1;
 
+      step_high <= 1'b0;
+      step_low  <= 1'b0;
       if (drift_now) walk_b <= lband_ln;
-      else if (walking && phase == 2'd0 && (high || low)) walk_b <= b_step;
+      else if (walking && phase == 2'd0) begin
+        if (step_high || step_low) walk_b <= b_step;
+        else begin
+          step_high <= walk_high;
+          step_low  <= walk_low;
+        end
+      end
     end
 
   clock_gate u_acc_gate (.clk(clk), .en(acc_we || !rst_n), .gclk(acc_clk));
