@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 // a level's integrator on loading: its stored fine plus the drift since it was stored, by
-// N / 15. A start or restore moves at most one band; a level change walks the band (S_WALK,
-// one band a cycle) until the integrator lies inside the drift window.
+// N / 15. A start or restore moves at most one band; a level change walks the band (S_WALK, a
+// compare and a step a band) until the integrator lies inside the drift window.
 module level_load
   import coqtile_pkg::*;
 (
@@ -75,9 +75,8 @@ module level_load
       side_y     = ~ldrift_ln;
       side_carry = 1'b1;
     end else if (first_load) begin
-      side_y     = first_high ? ~{4'd0, lstepup_ln, 2'd0}
-                 : first_low  ? {4'd0, lstepdn_ln, 2'd0} : '0;
-      side_carry = first_high;
+      side_y     = (high || low) ? {{4{high}}, step, {2{high}}} : '0;
+      side_carry = high;
     end
   end
   assign side = side_x + side_y + 16'(side_carry);

@@ -156,8 +156,8 @@ module request
       if (rearm) rearm_t <= !rearm_t;
     end
 
-  // the event's word, clocked only when an event is taken. Its value spans 27 bits, because a
-  // load is clamped to the integrator's range and a band step is at most 1023 codes.
+  // the event's word, clocked only when an event is taken. Its value fits 27 bits: a load is at
+  // most the eoc integrator's 26 bits and a band step at most 1023 codes.
   logic                 ev_clk;
   logic signed [26:0]   ev_value;
 

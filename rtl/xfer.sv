@@ -64,8 +64,8 @@ module xfer
   assign busy  = req != ack_sync;
   assign apply = req_sync != req_seen;
 
-  // request word, held while busy and clocked only when a request goes; the value spans 27 bits
-  // (request)
+  // request word, held while busy and clocked only when a request goes; the value is held in
+  // the 27 bits that request gives it
   logic                 word_clk;
   logic signed [26:0]   x_value_r;
 
