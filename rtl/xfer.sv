@@ -88,6 +88,8 @@ module xfer
       end
     end
 
+  // Every load restarts the lock detector, which is in wide gear from the next edge, so a load's
+  // word carries wide gear rather than the gear the load leaves.
   always_ff @(posedge word_clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
       x_op          <= OP_CTL;
@@ -111,7 +113,7 @@ module xfer
       x_fine        <= fine;
       x_value_r     <= 27'(value);
       x_shifts      <= shifts;
-      x_wide        <= wide;
+      x_wide        <= wide || op == OP_LOAD;
       x_fstep_arm   <= fstep_arm;
       x_entry       <= entry;
       x_dither      <= dither;
