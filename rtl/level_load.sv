@@ -27,8 +27,8 @@ module level_load
   output shift_t      shifts_new,
   output logic        walk_done
 );
-  // The drift d in fine codes at N = 15 (Q2) scales by N / 15 = (2185 + 273 ln) / 4096, that is
-  // d + 273 d N, in three stages on one three-input adder:
+  // The drift d in fine codes at N = 15 (Q2) scales by N / 15 = K / 4096, where
+  // K = 2185 + 273 ln = 273 N + 1, in three stages on one three-input adder:
   //   phase 1   mul = 273 d                          acc = d
   //   phase 2   acc = d + ln[0] mul + 2 ln[1] mul
   //   phase 3   acc = (acc >>> 2) + ln[2] mul + 2 mul    floor(d K / 4)
