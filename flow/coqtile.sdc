@@ -61,6 +61,16 @@ set_output_delay -min 0.0 -clock eoc [get_ports {p[*] band[*] fine[*]}]
 # trees, which -ignore_clock_latency leaves out: 2 x 4.95 - 1.0 = 8.9 ns.
 set_max_delay 8.9 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks eoc]
 
+# The word's value (x_value) changes only with a load, a band step, a search's lock or the end of
+# bypass, each sent with the DCO at a level, where eoc comes every 20 ns within 5 %. A load's own
+# apply changes p, so its second edge, the one that reads the value after the apply, may follow
+# at 8 counts of 15 (10.7 ns), but that edge comes a whole period later: 2 x 19 - 1.0 = 37 ns.
+set word_value [get_cells -quiet u_xfer.x_value*]
+if {[llength $word_value] != 27} {
+  error "request word value: [llength $word_value] cells found, 27 expected"
+}
+set_max_delay 37.0 -ignore_clock_latency -from $word_value -to [get_clocks eoc]
+
 # The snapshot (xfer's s_ registers and the tracking sums) is written on the eoc edge that toggles
 # snap_seen and read on the third clk edge after that toggle at the earliest, the sums later
 # still: 2 x 20 - 1.0 = 39 ns.
