@@ -35,16 +35,16 @@ module filter_sum
   logic [2:0][3:0]      place;
 
   // e2 shifted by its place; a dropped term is cleared in the first level's selects
-  function automatic logic [SW-1:0] shifted(input logic signed [6:0] e, input logic [3:0] place,
+  function automatic logic [SW-1:0] shifted(input logic signed [6:0] e, input logic [3:0] at,
                                             input logic drop);
     logic [SW-1:0] v;
     logic          one, none;
-    one  = place[0] & !drop;
-    none = !place[0] & !drop;
+    one  = at[0] & !drop;
+    none = !at[0] & !drop;
     v = ({SW{one}} & (SW'(e) << 1)) | ({SW{none}} & SW'(e));
-    if (place[1]) v = v << 2;
-    if (place[2]) v = v << 4;
-    if (place[3]) v = v << 8;
+    if (at[1]) v = v << 2;
+    if (at[2]) v = v << 4;
+    if (at[3]) v = v << 8;
     return v;
   endfunction
 

@@ -207,25 +207,25 @@ module regs
 
   always_comb sel = (state == S_IDLE || state == S_WALK || state == S_LOAD) ? ln : lv;
 
-  gated_reg #(.W(5), .RESET(5'd16)) u_band (
+  level_column #(.W(5), .RESET(5'd16)) u_band (
     .clk(clk), .rst_n(rst_n), .we(we_band), .d(d_band), .q(band_q), .sel(sel), .q_sel(sel_band),
     .index(index), .q_index(port_band));
-  gated_reg #(.W(16), .RESET(16'h8000)) u_fine (
+  level_column #(.W(16), .RESET(16'h8000)) u_fine (
     .clk(clk), .rst_n(rst_n), .we(we_fine), .d(d_fine), .q(), .sel(sel), .q_sel(sel_fine),
     .index(index), .q_index(port_fine));
-  gated_reg #(.W(SHIFT_W), .RESET(PRE_SHIFT)) u_shift (
+  level_column #(.W(SHIFT_W), .RESET(PRE_SHIFT)) u_shift (
     .clk(clk), .rst_n(rst_n), .we(we_shift), .d(d_shift), .q(), .sel(sel), .q_sel(sel_shift),
     .index(index), .q_index(port_shift));
-  gated_reg #(.W(17), .RESET('0)) u_gain (
+  level_column #(.W(17), .RESET('0)) u_gain (
     .clk(clk), .rst_n(rst_n), .we(we_gain), .d({d_gain != 16'd0, d_gain}), .q(gain_q), .sel(sel),
     .q_sel(sel_gain_nz), .index(index), .q_index(port_gain_nz));
-  gated_reg #(.W(10), .RESET(STEP_DEFAULT)) u_up (
+  level_column #(.W(10), .RESET(STEP_DEFAULT)) u_up (
     .clk(clk), .rst_n(rst_n), .we(we_up), .d(d_up), .q(up_q), .sel(sel), .q_sel(sel_stepup),
     .index(index), .q_index(port_up));
-  gated_reg #(.W(10), .RESET(STEP_DEFAULT)) u_dn (
+  level_column #(.W(10), .RESET(STEP_DEFAULT)) u_dn (
     .clk(clk), .rst_n(rst_n), .we(we_dn), .d(d_dn), .q(dn_q), .sel(sel), .q_sel(sel_stepdn),
     .index(index), .q_index(port_dn));
-  gated_reg #(.W(16), .RESET('0)) u_drift (
+  level_column #(.W(16), .RESET('0)) u_drift (
     .clk(clk), .rst_n(rst_n), .we(we_drift), .d(d_drift), .q(), .sel(sel), .q_sel(sel_drift),
     .index(index), .q_index(port_drift));
 
