@@ -77,7 +77,7 @@ module coqtile_logic
   logic              snap_done, snap_clear_seen;
 
   // the eoc side
-  logic                 apply, x_wide, x_fstep_arm, x_entry, x_dither, x_rearm, x_track_clear;
+  logic                 apply, x_allow, e_wide, x_fstep_arm, x_entry, x_dither, x_rearm, x_track_clear;
   logic [1:0]           x_op, x_mode;
   logic [2:0]           x_p /* verilator public_flat_rd */;
   logic [4:0]           x_band /* verilator public_flat_rd */;
@@ -208,13 +208,13 @@ module coqtile_logic
     .clk(clk), .rst_n(rst_clk_n), .state(state), .hold(hold), .bypass(bypass), .lv(lv),
     .run_p(run_p), .run_band(run_band), .s_band(s_band), .s_fine(s_fine),
     .trim_fine(trim_fine), .lband_lv(sel_band), .lfine_lv(sel_fine), .shifts(shifts),
-    .wide(wide), .fstep_arm(fstep && !quiet), .dither(dith_on), .track_clear(clear_t),
+    .fstep_arm(fstep && !quiet), .dither(dith_on), .track_clear(clear_t),
     .rearm(ld_restart || lol), .found(found), .found_value(found_value),
     .trim_retry(trim_retry), .trim_value(trim_value), .bypass_end(bypass_end),
     .drift_step(drift_step), .drift_up(drift_up), .lstepup_lv(sel_stepup),
     .lstepdn_lv(sel_stepdn), .do_load(do_load), .first_load(first_load), .ln_eff(ln_eff),
     .b_new(b_new), .i_load(i_load), .ev_free(ev_free), .x_busy(x_busy), .x_mode(x_mode),
-    .x_p(x_p), .x_band(x_band), .x_fine(x_fine), .x_shifts(x_shifts), .x_wide(x_wide),
+    .x_p(x_p), .x_band(x_band), .x_fine(x_fine), .x_shifts(x_shifts),
     .x_fstep_arm(x_fstep_arm), .x_dither(x_dither), .x_rearm(x_rearm),
     .x_track_clear(x_track_clear), .send(send), .op(op), .mode(mode), .p(req_p),
     .band(req_band), .fine(req_fine), .value(value), .entry(entry), .rearm_t(rearm_t),
@@ -224,23 +224,24 @@ module coqtile_logic
   xfer u_xfer (
     .clk(clk), .rst_clk_n(rst_clk_n), .eoc(eoc), .rst_eoc_n(rst_eoc_n),
     .send(send), .op(op), .mode(mode), .p(req_p), .band(req_band), .fine(req_fine),
-    .value(value), .shifts(shifts), .wide(wide), .fstep_arm(fstep && !quiet),
+    .value(value), .shifts(shifts), .allow(allow_narrow), .fstep_arm(fstep && !quiet),
     .entry(entry), .dither(dith_on), .rearm(rearm_t), .track_clear(clear_t),
     .busy(x_busy), .fresh(fresh), .integ(snap_integ), .sum_e(snap_sum_e), .sum_u(snap_sum_u),
-    .track_done(snap_done), .track_seen(snap_clear_seen),
+    .track_done(snap_done), .track_seen(snap_clear_seen), .wide(wide),
     .apply(apply), .x_op(x_op), .x_mode(x_mode), .x_p(x_p), .x_band(x_band), .x_fine(x_fine),
-    .x_value(x_value), .x_shifts(x_shifts), .x_wide(x_wide), .x_fstep_arm(x_fstep_arm),
+    .x_value(x_value), .x_shifts(x_shifts), .x_allow(x_allow), .x_fstep_arm(x_fstep_arm),
     .x_entry(x_entry), .x_dither(x_dither), .x_rearm(x_rearm), .x_track_clear(x_track_clear),
-    .e_integ(e_integ), .e_sum_e(e_sum_e), .e_sum_u(e_sum_u), .e_track_done(e_track_done)
+    .e_integ(e_integ), .e_sum_e(e_sum_e), .e_sum_u(e_sum_u), .e_track_done(e_track_done),
+    .e_wide(e_wide)
   );
 
   loop_filter u_filter (
     .eoc(eoc), .rst_n(rst_eoc_n), .q(q), .lead(lead),
     .apply(apply), .x_op(x_op), .x_mode(x_mode), .x_p(x_p), .x_band(x_band), .x_fine(x_fine),
-    .x_value(x_value), .x_shifts(x_shifts), .x_wide(x_wide), .x_fstep_arm(x_fstep_arm),
+    .x_value(x_value), .x_shifts(x_shifts), .x_allow(x_allow), .x_fstep_arm(x_fstep_arm),
     .x_entry(x_entry), .x_dither(x_dither), .x_rearm(x_rearm), .x_track_clear(x_track_clear),
-    .p(p), .band(band), .fine(fine), .integ(e_integ), .sum_e(e_sum_e), .sum_u(e_sum_u),
-    .track_done(e_track_done)
+    .p(p), .band(band), .fine(fine), .wide(e_wide), .integ(e_integ), .sum_e(e_sum_e),
+    .sum_u(e_sum_u), .track_done(e_track_done)
   );
 
   assign integ = IW'(snap_integ);

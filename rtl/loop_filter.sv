@@ -19,7 +19,7 @@ module loop_filter
   input  logic [8:0]           x_fine,
   input  logic signed [IW-1:0] x_value,
   input  shift_t               x_shifts,
-  input  logic                 x_wide,
+  input  logic                 x_allow,     // through two eoc flops, not the word
   input  logic                 x_fstep_arm,
   input  logic                 x_entry,
   input  logic                 x_dither,
@@ -29,6 +29,7 @@ module loop_filter
   output logic [2:0]           p,
   output logic [4:0]           band,
   output logic [8:0]           fine,
+  output logic                 wide,
   output logic signed [EW-1:0] integ,
   output logic signed [23:0]   sum_e,
   output logic signed [23:0]   sum_u,
@@ -40,7 +41,7 @@ module loop_filter
 
   logic [1:0]           mode;
   shift_t               shifts;
-  logic                 wide, fstep_arm, fstep_done, dither_on, rearm_seen, clear_seen;
+  logic                 fstep_arm, fstep_done, dither_on, rearm_seen, clear_seen;
   logic                 lead_meta, lead_sync, sat_prev, lead_eff;
   logic                 sat;
   logic signed [6:0]    e2, e2_prev;
@@ -119,10 +120,10 @@ module loop_filter
 
   // the shift amounts, signs and drops for the next edge's sum, from the word in force then
   shift_t shifts_d;
-  logic   wide_d;
+  logic   wide_d, restart;
 
   assign shifts_d = apply ? x_shifts : shifts;
-  assign wide_d   = apply ? x_wide : wide;
+
 
   // A load's band and integrator follow its p by P_LEAD = 1 eoc, read from the word, which the
   // handshake holds until two refb edges after its apply.
@@ -146,6 +147,12 @@ module loop_filter
   assign word_now = apply && (x_op != OP_CTL || x_mode == M_OPEN);
   assign run_now  = mode == M_RUN && !(apply && x_mode != M_RUN) && !word_now && !load_next;
   assign dither_d = apply ? x_dither : dither_on;
+  // gear: any word but a plain control word, a rearm or a stopped loop starts it wide
+  assign restart = apply && (x_op != OP_CTL || x_mode != M_RUN || x_rearm != rearm_seen)
+                   || load_next || mode != M_RUN;
+
+  gear u_gear (.eoc(eoc), .rst_n(rst_n), .run(run_now), .restart(restart),
+               .allow(x_allow), .sat(sat), .e2(e2), .wide(wide), .wide_next(wide_d));
   assign dsq_d    = !dsq;
 
   always_comb
@@ -177,7 +184,6 @@ module loop_filter
     if (!rst_n) begin
       mode        <= M_HOLD;
       shifts      <= PRE_SHIFT;
-      wide        <= 1'b1;
       wide_prev   <= 1'b1;
       fstep_arm   <= 1'b0;
       fstep_done  <= 1'b0;
@@ -230,7 +236,6 @@ module loop_filter
       if (apply) begin
         mode      <= x_mode;
         shifts    <= x_shifts;
-        wide      <= x_wide;
         fstep_arm <= x_fstep_arm;
         dither_on <= x_dither;
         if (x_rearm != rearm_seen) fstep_done <= 1'b0;

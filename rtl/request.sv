@@ -17,7 +17,6 @@ module request
   input  logic [4:0]  lband_lv,
   input  logic [15:0] lfine_lv,
   input  shift_t      shifts,
-  input  logic        wide,
   input  logic        fstep_arm,
   input  logic        dither,
   input  logic        track_clear,
@@ -47,7 +46,6 @@ module request
   input  logic [4:0]  x_band,
   input  logic [8:0]  x_fine,
   input  shift_t      x_shifts,
-  input  logic        x_wide,
   input  logic        x_fstep_arm,
   input  logic        x_dither,
   input  logic        x_rearm,
@@ -134,7 +132,7 @@ module request
   end
 
   // a request goes whenever the eoc side's word differs from the wanted one, loads and steps first
-  assign ctl_differs = x_mode != mode || x_shifts != shifts || x_wide != wide
+  assign ctl_differs = x_mode != mode || x_shifts != shifts
                        || x_fstep_arm != fstep_arm || x_dither != dither
                        || x_rearm != rearm_t || x_track_clear != track_clear
                        || (mode == M_OPEN && {x_p, x_band, x_fine} != {w_p, w_band, w_fine});

@@ -20,7 +20,7 @@ module xfer
   input  logic [8:0]           fine,
   input  logic signed [IW-1:0] value,
   input  shift_t               shifts,
-  input  logic                 wide,
+  input  logic                 allow,      // the narrow gear allowed
   input  logic                 fstep_arm,
   input  logic                 entry,
   input  logic                 dither,
@@ -33,6 +33,7 @@ module xfer
   output logic signed [23:0]   sum_u,
   output logic                 track_done,
   output logic                 track_seen,  // track_clear as the eoc side last saw it
+  output logic                 wide,       // the eoc side's gear, through two clk flops
 
   // eoc side
   output logic                 apply,
@@ -43,7 +44,7 @@ module xfer
   output logic [8:0]           x_fine,
   output logic signed [IW-1:0] x_value,
   output shift_t               x_shifts,
-  output logic                 x_wide,
+  output logic                 x_allow,    // allow, through two eoc flops
   output logic                 x_fstep_arm,
   output logic                 x_entry,
   output logic                 x_dither,
@@ -52,11 +53,12 @@ module xfer
   input  logic signed [EW-1:0] e_integ,
   input  logic signed [23:0]   e_sum_e,
   input  logic signed [23:0]   e_sum_u,
-  input  logic                 e_track_done
+  input  logic                 e_track_done,
+  input  logic                 e_wide
 );
   logic req /* verilator public_flat_rd */;
   logic req_meta, req_sync, req_seen;
-  logic ack_meta, ack_sync;
+  logic ack_meta, ack_sync, wide_meta, allow_meta;
   logic snap_req, snap_meta, snap_sync, snap_seen, snap_ack_meta, snap_ack_sync;
   logic [1:0] sent, applied, snap_mark, mark;
   logic       apply_d;
@@ -77,19 +79,21 @@ module xfer
     if (!rst_clk_n) begin
       req      <= 1'b0;
       sent     <= '0;
-      ack_meta <= 1'b0;
-      ack_sync <= 1'b0;
+      ack_meta  <= 1'b0;
+      ack_sync  <= 1'b0;
+      wide_meta <= 1'b1;
+      wide      <= 1'b1;
     end else begin
-      ack_meta <= req_seen;
-      ack_sync <= ack_meta;
+      ack_meta  <= req_seen;
+      ack_sync  <= ack_meta;
+      wide_meta <= e_wide;
+      wide      <= wide_meta;
       if (send && !busy) begin
         req  <= !req;
         sent <= sent + 2'd1;
       end
     end
 
-  // Every load restarts the lock detector, which is in wide gear from the next edge, so a load's
-  // word carries wide gear rather than the gear the load leaves.
   always_ff @(posedge word_clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
       x_op          <= OP_CTL;
@@ -99,7 +103,6 @@ module xfer
       x_fine        <= '0;
       x_value_r     <= '0;
       x_shifts      <= PRE_SHIFT;
-      x_wide        <= 1'b1;
       x_fstep_arm   <= 1'b1;
       x_entry       <= 1'b0;
       x_dither      <= 1'b0;
@@ -113,7 +116,6 @@ module xfer
       x_fine        <= fine;
       x_value_r     <= 27'(value);
       x_shifts      <= shifts;
-      x_wide        <= wide || op == OP_LOAD;
       x_fstep_arm   <= fstep_arm;
       x_entry       <= entry;
       x_dither      <= dither;
@@ -123,14 +125,18 @@ module xfer
 
   always_ff @(posedge eoc or negedge rst_eoc_n)
     if (!rst_eoc_n) begin
-      req_meta <= 1'b0;
-      req_sync <= 1'b0;
+      req_meta   <= 1'b0;
+      req_sync   <= 1'b0;
+      allow_meta <= 1'b0;
+      x_allow    <= 1'b0;
       req_seen <= 1'b0;
       apply_d  <= 1'b0;
       applied  <= '0;
     end else begin
-      req_meta <= req;
-      req_sync <= req_meta;
+      req_meta   <= req;
+      req_sync   <= req_meta;
+      allow_meta <= allow;
+      x_allow    <= allow_meta;
       req_seen <= req_sync;
       // a load's band and integrator follow its p by an eoc
       apply_d  <= apply;

@@ -15,7 +15,7 @@ module tb_xfer;
   logic [8:0] x_fine;
   logic signed [IW-1:0] x_value;
   logic [7:0] x_shifts;
-  logic       x_wide, x_fstep_arm, x_entry, x_dither, x_rearm, x_track_clear;
+  logic       x_allow, wide, x_fstep_arm, x_entry, x_dither, x_rearm, x_track_clear;
   logic signed [EW-1:0] integ, e_integ = '0;
   logic signed [23:0]   sum_e, sum_u;
   logic                 track_done, track_seen;
@@ -26,13 +26,13 @@ module tb_xfer;
   xfer u_xfer (
     .clk(clk), .rst_clk_n(rst_n), .eoc(eoc), .rst_eoc_n(rst_n),
     .send(send), .op(OP_CTL), .mode(M_OPEN), .p(3'd0), .band(5'd0), .fine(fine),
-    .value('0), .shifts(8'd0), .wide(1'b0), .fstep_arm(1'b0), .entry(1'b0), .dither(1'b0),
+    .value('0), .shifts(8'd0), .allow(1'b0), .fstep_arm(1'b0), .entry(1'b0), .dither(1'b0),
     .rearm(1'b0), .track_clear(1'b0), .busy(busy), .fresh(fresh), .integ(integ),
-    .sum_e(sum_e), .sum_u(sum_u), .track_done(track_done), .track_seen(track_seen),
+    .sum_e(sum_e), .sum_u(sum_u), .track_done(track_done), .track_seen(track_seen), .wide(wide),
     .apply(apply), .x_op(x_op), .x_mode(x_mode), .x_p(x_p), .x_band(x_band), .x_fine(x_fine),
-    .x_value(x_value), .x_shifts(x_shifts), .x_wide(x_wide), .x_fstep_arm(x_fstep_arm),
+    .x_value(x_value), .x_shifts(x_shifts), .x_allow(x_allow), .x_fstep_arm(x_fstep_arm),
     .x_entry(x_entry), .x_dither(x_dither), .x_rearm(x_rearm), .x_track_clear(x_track_clear),
-    .e_integ(e_integ), .e_sum_e(24'd0), .e_sum_u(24'd0), .e_track_done(1'b0));
+    .e_integ(e_integ), .e_sum_e(24'd0), .e_sum_u(24'd0), .e_track_done(1'b0), .e_wide(1'b1));
 
   always #10 clk = !clk;
   initial begin
