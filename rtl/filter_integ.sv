@@ -3,7 +3,7 @@
 // edge before left R and the step's base R - 2 alpha e, so their difference is twice its
 // proportional term, whose low bits are zero below every shift the integrator takes: beta e is
 // R >> k less base >> k exactly. The edge after a frequency step takes the step's 2 Pn(e), an
-// eighth of the difference then, and the half back out instead.
+// eighth of the difference then, and the half back out instead, and gives fine's sum its R.
 module filter_integ
   import coqtile_pkg::*;
 #(
@@ -14,7 +14,8 @@ module filter_integ
   input  logic signed [SW-1:0] r_step,   // the base that edge formed
   input  logic                 wide,     // the gear on the edge before
   input  logic                 fix,
-  output logic signed [EW-1:0] integ_next
+  output logic signed [EW-1:0] integ_next,
+  output logic signed [SW-1:0] r_fix      // R for fine's sum on the edge after a step
 );
   localparam logic signed [SW-1:0] HALF  = SW'(1) <<< (FRAC - 1);
   localparam logic signed [SW-1:0] LIMIT = (SW'(512) <<< FRAC) - 1;
@@ -33,7 +34,9 @@ module filter_integ
       up   = r_prev >>> 7;
       down = r_step >>> 7;
     end
-    raw = SW'(integ) + up - down - (fix ? HALF : '0);
+    // after a step the integrator holds the step's sum, half included
+    r_fix = SW'(integ) + up - down;
+    raw   = r_fix - (fix ? HALF : '0);
     integ_next = raw < 0 ? '0 : raw > LIMIT ? EW'(LIMIT) : EW'(raw);
   end
 endmodule

@@ -80,7 +80,7 @@ module loop_filter
   // base = fine_prev - 6 Pn(e_prev), which the edge before formed beside its own fine. The
   // integrator takes fine's unclamped sum, and the next edge takes 2 Pn(e) and the half back out.
   logic                 fstep_now, fstep_ok, fstep_fix, wide_prev, rail_prev, rail;
-  logic signed [SW-1:0] r_run, r_prev, r_step, sum, base_next;
+  logic signed [SW-1:0] r_run, r_prev, r_step, r_fix, sum, base_next;
   logic [8:0]           fine_next;
   logic signed [EW-1:0] integ_run, integ_step;
   logic                 dsq, sat_fast;
@@ -108,12 +108,12 @@ module loop_filter
 
   filter_sum #(.SW(SW)) u_sum (
     .e2(e2), .fstep_now(fstep_now), .amount(amount), .amount_step(amount_step), .neg(neg), .off(off), .r_run(r_run),
-    .r_step(r_step), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail)
+    .r_step(r_step), .fix(fstep_fix), .r_fix(r_fix), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail)
   );
 
   filter_integ #(.SW(SW)) u_integ (
     .integ(integ), .r_prev(r_prev), .r_step(r_step), .wide(wide_prev), .fix(fstep_fix),
-    .integ_next(integ_run)
+    .integ_next(integ_run), .r_fix(r_fix)
   );
 
   assign integ_step = sum[SW-1] ? '0 : |sum[SW-2:FRAC+9] ? EW'(I_LIMIT) : EW'(sum);

@@ -5,10 +5,10 @@ module tb_filter_sum;
   localparam int SW = 27;
   logic signed [6:0] e2; logic fstep, wide; logic [2:0][3:0] amount, amount_step; logic [2:0] neg, off;
   logic signed [SW-1:0] r_run, r_step, sum, base_next; logic [8:0] fine_next; logic rail;
-  filter_sum #(.SW(SW)) dut (.e2(e2), .fstep_now(fstep), .amount(amount), .amount_step(amount_step), .neg(neg), .off(off), .r_run(r_run), .r_step(r_step), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail));
+  filter_sum #(.SW(SW)) dut (.e2(e2), .fstep_now(fstep), .amount(amount), .amount_step(amount_step), .neg(neg), .off(off), .r_run(r_run), .r_step(r_step), .fix(1'b0), .r_fix('0), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail));
   // the integrator on the edge after: R then, and the base that edge formed beside fine's sum
-  logic fix; logic signed [EW-1:0] integ, inext;
-  filter_integ #(.SW(SW)) di (.integ(integ), .r_prev(r_run), .r_step(base_next), .wide(wide), .fix(fix), .integ_next(inext));
+  logic fix; logic signed [EW-1:0] integ, inext; logic signed [SW-1:0] rfix; longint exp_r;
+  filter_integ #(.SW(SW)) di (.integ(integ), .r_prev(r_run), .r_step(base_next), .wide(wide), .fix(fix), .integ_next(inext), .r_fix(rfix));
   int fails = 0;
   initial begin
     for (int it = 0; it < 50000; it++) begin
@@ -34,11 +34,13 @@ module tb_filter_sum;
           t = longint'(e2) <<< (fix ? 16 - s[k] : wide ? 12 - s[k] : 9 - s[k]);
           if (ng[k] ^ fix) exp_i -= t; else exp_i += t;
         end
+      exp_r = exp_i;
       if (fix) exp_i -= 32768;
       if (exp_i < 0) exp_i = 0; if (exp_i > 512*65536-1) exp_i = 512*65536-1;
       #1;
       if (sum !== exp_s[SW-1:0]) begin fails++; if (fails < 10) $display("sum %0d exp %0d e2 %0d fstep %0d", sum, exp_s, e2, fstep); end
       if (!fstep && base_next !== exp_b[SW-1:0]) begin fails++; if (fails < 10) $display("base %0d exp %0d", base_next, exp_b); end
+      if (fix && rfix !== exp_r[SW-1:0]) begin fails++; if (fails < 10) $display("r_fix %0d exp %0d", rfix, exp_r); end
       if ((!fstep || wide) && inext !== exp_i[EW-1:0]) begin fails++; if (fails < 10) $display("integ %0d exp %0d", inext, exp_i); end
     end
     $display("# 50000 random codes, shift words and registers");

@@ -67,7 +67,7 @@ the base fine_in_effect - 6 Pn(e_k-1) = R - 2 alpha_wide e2_k-1 / 2 (fine_in_eff
 beside fine's own sum from the same shifted terms and registered, and on the step's edge the code
 is taken four times (its terms two places up) over that base. The integrator takes the step's
 unclamped sum on that edge; the next edge takes the 2 Pn(e_k) of the proportional term and the
-half back out of it from registers, so fine on that one edge still carries 2 Pn(e_k). The base
+half back out of it from registers, and fine's sum on that edge takes its R from the same sum. The base
 is good only if the edge before ran in wide gear, which the step requires.
 The step lets the loop enter its linear
 range with the frequency error it would otherwise wind up and overshoot on (design review F10).
