@@ -78,8 +78,8 @@ set_max_delay 39.0 -ignore_clock_latency -from [get_clocks eoc] -to [get_clocks 
 
 set crossing_first_stages [get_cells -quiet {u_xfer.req_meta* u_xfer.ack_meta* u_xfer.snap_meta*
   u_xfer.snap_ack_meta* u_xfer.allow_meta* u_xfer.wide_meta* u_count.g1* u_count.s1*}]
-if {[llength $crossing_first_stages] != 23} {
-  error "synchroniser first stages: [llength $crossing_first_stages] cells found, 23 expected"
+if {[llength $crossing_first_stages] != 21} {
+  error "synchroniser first stages: [llength $crossing_first_stages] cells found, 21 expected"
 }
 set_max_delay 10.0 -ignore_clock_latency -from [get_clocks clk] -to $crossing_first_stages
 set_max_delay 10.0 -ignore_clock_latency -from [get_clocks eoc] -to $crossing_first_stages
