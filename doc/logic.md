@@ -39,12 +39,18 @@ written on the edge before (rtl/filter_integ.sv forms I and R from registers). E
 three terms is e2 shifted by a place registered when the shifts or the gear change, inverted for
 a negative term; two carry-save rows and a Kogge-Stone carry (rtl/prefix_add.sv, kept as its
 own module so that synthesis keeps its depth) give the sum from bit 6 up, and its top bits clamp
-fine. A negated term's +1 rides in a free carry slot. The gear goes narrow after 32
-cycles in a row with |c - 15.5| <= 2 (c = 14..17), and only once the level's shifts have been
-trimmed (or restored). The 32 cycles let the wide integrator (slowest pole 13 cycles) remove a
-band step's frequency error before the narrow one, eight times slower, takes over. Every start,
-level change, band step, release of hold or end of bypass, and every loss of lock, puts the loop
-back in wide gear. The gear is decided on refb and reaches the eoc side by a request.
+fine. A negated term's +1 rides in a free carry slot.
+
+The gear is decided on the eoc side (rtl/gear.sv), from the codes the filter itself takes, and
+acts from the next edge. It goes narrow after 32 codes in a row with |c - 15.5| <= 2
+(c = 14..17), and only once the level's shifts have been trimmed (or restored), a permission
+that reaches the eoc side through two eoc flops. The 32 cycles let the wide integrator (slowest
+pole 13 cycles) remove a band step's frequency error before the narrow one, eight times slower,
+takes over. Every load (start, level change, restore, the end of bypass), band step, hold or
+open mode, every rearm from refb (a restart or a loss of lock) and four saturated codes in a row
+put the loop back in wide gear. The gear goes back to refb through two clk flops, for the status,
+the tracking dither and the lock detector: once the narrow gear is allowed, lock is flagged only
+with it in force, so no code after the lock flag is filtered in the wrong gear.
 
 A frequency ramp also puts the loop in wide gear: two codes in a row with |c - 15.5| >= 12
 (e2 >= 24 or <= -24) and the same sign. A type-II loop follows a ramp R (fine codes a cycle)
@@ -111,7 +117,7 @@ low, so the register port must be driven between refb edges, as the benches do.
 
 The refb side sends the eoc side one word at a time (rtl/xfer.sv): an operation (a control word,
 a load or a band step), the mode (hold, open with the given codes, or the loop running), p,
-band, fine, an integrator value, the shifts, the gear, the frequency step's arm, the dither's
+band, fine, an integrator value, the shifts, the frequency step's arm, the dither's
 enable and two toggles (rearm the frequency step, clear the tracking sums). The word is held in
 refb registers and a request toggles; the eoc side takes the word on the third eoc after the
 toggle (two synchroniser flops and an edge detector) and its acknowledgement returns through
@@ -126,17 +132,23 @@ copies the integrator, the tracking sums and their flags when that has passed tw
 refb side reads the copy when the acknowledgement has passed two of its flops. `fresh` marks a
 snapshot taken after the last request was applied. The drift window, the drift accumulator, the
 trim's locked value and the level store read the integrator only from a fresh snapshot, four to
-six cycles old.
+six cycles old, from the refb side's own copy of it (design review W4). The tracking sums are
+read in place in the eoc side's snapshot registers, once a fresh snapshot shows them done: a
+done block changes only when a request clears it, three eoc edges after that request at the
+earliest.
 
 | path | from | to | constraint |
 |---|---|---|---|
 | TDC code q and lead into the filter | fb (+2.7 ns) | eoc | 20 (1 - 0.05) - 2.5 - 2.7 = 13.8 ns at 400 MHz, less the clock tree (design review V4) |
 | q and lead into their refb capture | fb (+2.7 ns) | refb | about 5.3 ns at 40 % duty, no logic |
-| request word | refb | eoc | held still from three eoc before it is taken until after |
+| request word | refb | eoc | held still from its toggle until two refb edges after it is taken; 8.9 ns, two periods of the fastest eoc of a search (N = 8, ff, band 31, fine 511), less 1 ns |
+| request word's value | refb | eoc | changes only with a request sent at a level; 37 ns, two eoc periods at 5 % less 1 ns |
+| gear permission | refb | eoc | two-flop synchroniser |
+| gear | eoc | refb | two-flop synchroniser |
 | request and snapshot toggles, acknowledgements | either | the other | two-flop synchronisers |
-| snapshot word | eoc | refb | held still while read |
+| snapshot word | eoc | refb | held still while read; 39 ns |
 | search gate | refb | eoc | two-flop synchroniser |
-| search count | eoc | refb | two-flop synchroniser, read once the count has stood still for 16 cycles |
+| search count | eoc | refb | one refb register, read once the count has stood still for 16 cycles |
 
 ## Start-up sequencer
 
@@ -195,8 +207,10 @@ clock early (at G = 1 that read G 30 % low). Between the two runs the code may s
 turn crosses over; inside a run a saturated code ends the run.
 D starts at 1 and doubles (after relocking) while a run takes more than 24 cycles, because over
 longer runs the DCO's flicker noise moves the phase by several codes (doc/failures/logic-trim-noise.md). The shifts are
-the nearest pair on the ladder 1, 1.0625, 1.125, 1.25, 1.5 per octave (geometric midpoints),
-which keeps the narrow g = alpha G within 0.13-0.17 before measurement error. G, the shifts and
+the nearest rung of the ladder 2^-a (1 + j/16), a = 0..5 and j = 0..15 (91 rungs, the top octave
+ending at 1.625), each rung three signed terms within a + 4 (j = 11, 13, 14 and 15 as
+2^-(a-1) less one or two terms). Its steps are at most 1/16 (design review M9), so the narrow
+g = alpha G lies within 3 % of 0.15 before measurement error. G, the shifts and
 the locked integrator (with its fraction) are stored for the level.
 
 ### Band steps
@@ -208,8 +222,11 @@ in counts of 8192 cycles. For the step up, Ca at (b, 447), Cb at (b + 1, 191) an
     step_up   = 447 - (191 + 128 (Ca - Cb) / (Cc - Cb))
     step_down = (192 + 128 (Cd - Cf) / (Ce - Cf)) - 64
 
-with Cd at (b, 64), Ce at (b - 1, 320) and Cf at (b - 1, 192). The resolution is about 1.5
-codes at 750 MHz. On the ss tables a step measured at the locked fine instead (about 270) read
+with Cd at (b, 64), Ce at (b - 1, 320) and Cf at (b - 1, 192). The counts are held only as the
+differences the steps need, exact modulo 2^14 (the counts lie in 5,187-10,706 and their
+differences within +-773 on every table the benches use); a saturated count blocks its step's
+write. The up division runs on the shared datapath while the down counts are made. The
+resolution is about 1.5 codes at 750 MHz. On the ss tables a step measured at the locked fine instead (about 270) read
 167 codes where the step taken at 447 is 173, because the fine gain falls across the bands.
 
 ## Running
@@ -222,8 +239,10 @@ when en is cleared while the loop runs. The new level's integrator is
 
     I = LFINE + (DRIFT - LDRIFT) x N / 15
 
-(the drift since that level was stored). In state WALK, while the codes of the old level stay on
-the DCO with the filter held, the band moves one step a cycle (by the level's LSTEPUP or
+(the drift since that level was stored), with N / 15 = (273 N + 1) / 4096 formed in three
+registered shift-add stages (rtl/level_load.sv), so that no refb path holds the scaling. In
+state WALK, while the codes of the old level stay on
+the DCO with the filter held, the band moves one step every other cycle (by the level's LSTEPUP or
 LSTEPDN) until I less the steps taken lies inside 64..447; a tile that has warmed from -40 C to
 125 C can need ten or more steps. Then the new level goes to the eoc side as one load: p first,
 band, fine, the integrator and the shifts an eoc later. No search is made. A restore start or the end of start-up
@@ -245,8 +264,10 @@ start-up in fine codes at N = 15, +-8192 codes:
 
     DRIFT = DRIFT_at_load + (I + band steps taken - I_at_load) x 15 / N
 
-The product by 15 / N is made serially, one bit a cycle (rtl/seq_multiply.sv), on each fresh
-snapshot, so DRIFT follows the integrator about 14 cycles late. A level change waits until
+The product by 15 / N is made serially, one bit a cycle, on the shared datapath
+(rtl/shared_divide.sv, which also makes the trim's and the tracking's divisions and the tracking's
+product, a division pre-empting a product), on each fresh snapshot, so DRIFT follows the
+integrator about 14 cycles late. A level change waits until
 DRIFT holds a product of a snapshot that no request has outdated since, so that a band step
 just taken is never left out of the drift it carries.
 
@@ -269,13 +290,14 @@ sums pause, and are not cleared, while the square wave is off (the 1024 cycles a
 settling, saturated codes), so that blocks complete while the tile warms and band steps follow
 one another; a level load clears them. The
 ratio G_trim / G_now of the running level (TRATIO, hysteresis 1/8) scales every level's trimmed
-alpha. The running level's shifts move one ladder
-step per block toward alpha_trim x TRATIO, at a refb edge; a level loaded later gets its nearest
-ladder pair at once. A level restored without LGAIN adopts its first G_now as G_trim.
+alpha. After a new ratio (and after a load while TRATIO is not 1) the level's stored alpha is scaled by
+it on the shared datapath, and the running level's shifts move to that rung one rung every other
+refb cycle; a level loaded later is scaled the same way about 20 cycles after its load. A level restored without LGAIN adopts its first G_now as G_trim.
 
 ### Lock, loss of lock, hold and bypass
 
-lock rises after 32 cycles in a row with c = 14..17. Four saturated cycles in a row while locked
+lock rises after 32 cycles in a row with c = 14..17, and once the level's shifts allow the narrow
+gear, only when the eoc side reports it in force. Four saturated cycles in a row while locked
 clear lock, set the sticky STATUS bit and put the loop in wide gear; it relocks without a search.
 Lock is also cleared on the refb after the one that takes a write clearing en or setting hold or
 bypass, and only the detector sets it again, once the loop runs and has been in range for 32
@@ -301,8 +323,10 @@ fine and the integrator on the fourth, and acts first on the code of the fb that
 
 The port is synchronous to clk: a write is taken at the refb edge with reg_we high, and
 reg_rdata follows reg_addr combinationally. Level registers are addressed by INDEX. A write of
-LSHIFT is refused (the register keeps its value) when the level's LGAIN is not 0 and the pair
-would give g = alpha G above 0.4 (alpha G > 1638 in Q12). The logic reads one level's registers
+LSHIFT takes effect one clk after the write: the word is held for a cycle and checked from
+registers, and refused (the register keeps its value) when the level's LGAIN is not 0 and the
+word would give g = alpha G above 0.4 (alpha G > 1638 in Q12). When the logic writes a field
+of one level on an edge, a port write of the same field to another level on that edge is lost. The logic reads one level's registers
 at a time: the level to load in IDLE, WALK and LOAD, the running level otherwise.
 
 | addr | name | bits | field | reset | access |
@@ -325,8 +349,11 @@ at a time: the level to load in IDLE, WALK and LOAD, the running level otherwise
 | 3 | LBAND | [4:0] | band | 16 | rw |
 | 4 | LFINE | [15:7] | fine, integer | 256 | rw |
 | | | [6:0] | fine, fraction | 0 | rw |
-| 5 | LSHIFT | [3:0] | a1 (trimmed) | 3 | rw |
-| | | [7:4] | a2 (trimmed) | 5 | rw |
+| 5 | LSHIFT | [3:0] | a, first term 2^-a (trimmed) | 3 | rw |
+| | | [7:4] | b, second term 2^-b, 15 drops it | 5 | rw |
+| | | [8] | second term negative | 0 | rw |
+| | | [12:9] | c, third term 2^-c, 0 drops it | 0 | rw |
+| | | [13] | third term negative | 0 | rw |
 | 6 | LEVELN | [3:0] | N = 8 + INDEX | | r |
 | 7 | LGAIN | [15:0] | G from the trim, 4096 = 1 code per fine code per cycle; 0 = not trimmed | 0 | rw |
 | 8 | LSTEPUP | [9:0] | band step to band + 1, fine codes | 256 | rw |
@@ -335,7 +362,7 @@ at a time: the level to load in IDLE, WALK and LOAD, the running level otherwise
 | 11 | DRIFT | [15:0] | drift accumulator, fine codes at N = 15, signed, 4 = 1 code | 0 | r |
 | 12 | GNOW | [15:0] | last tracking G, 4096 = 1 | 0 | r |
 | 13 | TRATIO | [15:0] | G_trim / G_now applied, 4096 = 1 | 4096 | r |
-| 14 | EFFSHIFT | [3:0], [7:4] | a1, a2 in use | 3, 5 | r |
+| 14 | EFFSHIFT | [13:0] | the shift word in use, as LSHIFT | 3, 5 | r |
 | 15 | SEQ | [4:0] | sequencer state (0-16) | 0 | r |
 | | | [7:5] | level calibrated or running | 0 | r |
 

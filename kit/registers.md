@@ -31,8 +31,11 @@ the table give.
 | 3 | LBAND | [4:0] | band | 16 | R/W | the level's DCO band |
 | 4 | LFINE | [15:7] | fine | 256 | R/W | the level's fine code, integer part |
 | | | [6:0] | fraction | 0 | R/W | the level's fine code, 7 fraction bits |
-| 5 | LSHIFT | [3:0] | a1 | 3 | R/W | narrow-gear alpha = 2^-a1 + 2^-a2, a shift of 15 drops its term |
-| | | [7:4] | a2 | 5 | R/W | |
+| 5 | LSHIFT | [3:0] | a | 3 | R/W | narrow-gear alpha = 2^-a +- 2^-b +- 2^-c; a shift above 9 drops its term |
+| | | [7:4] | b | 5 | R/W | 15 drops the second term |
+| | | [8] | b negative | 0 | R/W | |
+| | | [12:9] | c | 0 | R/W | 0 drops the third term |
+| | | [13] | c negative | 0 | R/W | |
 | 6 | LEVELN | [15:0] | N | 8 + INDEX | RO | divide ratio of the level |
 | 7 | LGAIN | [15:0] | G | 0 | R/W | plant gain from the trim, TDC codes per fine code per cycle, 4096 = 1; 0 = not trimmed |
 | 8 | LSTEPUP | [9:0] | step up | 256 | R/W | fine codes that a step to band + 1 moves |
@@ -41,8 +44,7 @@ the table give.
 | 11 | DRIFT | [15:0] | drift | 0 | RO | frequency drift of the running level since start-up, fine codes at N = 15, signed, 4 = 1 code |
 | 12 | GNOW | [15:0] | G now | 0 | RO | last plant gain from the tracking trim, 4096 = 1 |
 | 13 | TRATIO | [15:0] | ratio | 4096 | RO | G from the trim over G now, as applied to every level's alpha, 4096 = 1 |
-| 14 | EFFSHIFT | [3:0] | a1 in use | 3 | RO | shifts the running level uses, after the tracking trim |
-| | | [7:4] | a2 in use | 5 | RO | |
+| 14 | EFFSHIFT | [13:0] | shift word in use | 0x053 | RO | the running level's shift word after the tracking trim, as LSHIFT |
 | 15 | SEQ | [4:0] | state | 0 | RO | sequencer state (table below) |
 | | | [7:5] | level | 0 | RO | as STATUS.level |
 
@@ -65,11 +67,14 @@ band and DRIFT into LFINE, LBAND and LDRIFT. The tracking trim writes LGAIN of a
 with LGAIN at 0 from its first estimate. LFINE of the running level therefore holds the value of
 its last store, not the live integrator.
 
-A write of LSHIFT is ignored when the level's LGAIN is not 0 and the pair would give a loop gain
+A write of LSHIFT is ignored when the level's LGAIN is not 0 and the word would give a loop gain
 alpha x G above 0.4. The write is held for one clk while the gain is checked, so LSHIFT and the
-loop take the new shifts at the rising edge of refb after the one on which reg_we is high.
+loop take the new shifts at the rising edge of refb after the one on which reg_we is high. When
+the logic writes a field of one level on an edge, a port write of the same field to another
+level on that edge is lost.
 STATUS.lock falls on the cycle after a write that clears en or sets hold or bypass and rises
-again only when the loop has run 32 cycles in range.
+again only when the loop has run 32 cycles in range, and for a trimmed level only with the narrow
+gear in force.
 
 The narrow gear is allowed only for a level whose LGAIN is not 0, or while CTRL.restore is set.
 Software that restores a level can write LBAND, LFINE, LSHIFT, LGAIN, LSTEPUP, LSTEPDN and LDRIFT
