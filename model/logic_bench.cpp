@@ -408,23 +408,21 @@ int main(int argc, char** argv) {
       band_edges(s, log, "level load to " + std::to_string(mhz) + " MHz");
     }
 
-    // a frequency step: fine and the integrator from the step's sum on its edge
+    // a frequency step: fine and the integrator from the step's sum on its edge, after a phase
+    // jump of 3 ns that saturates the code past the loss of lock
     log.edges.clear();
-    loop->set_vdda_pct(loop->vdda_pct() - 5);
+    loop->seed_error_at_next_rise(3000);
     n = 0;
     loop->run_until([&](const Cycle& c) { return ++n > 20 && c.lock; }, 5000);
-    // the edge after a step takes the step's proportional share back out of the integrator
     int steps = 0;
-    for (size_t i = 1; i < log.edges.size(); ++i) {
-      const auto &a = log.edges[i - 1], &e = log.edges[i];
-      if (e.band != a.band || std::abs(EdgeLog::codes(e.integ) - EdgeLog::codes(a.integ)) < 4) continue;
+    for (const auto& e : log.edges) {
+      if (!e.stepped) continue;
       ++steps;
-      ++i;
       s.check(e.fine == std::clamp(EdgeLog::codes(e.integ), 0L, 511L),
-              "frequency step: fine and the integrator not from one sum");
+              "frequency step: fine " + std::to_string(e.fine) + " and the integrator " + std::to_string(e.integ / 65536.0) + " not from one sum");
     }
-    std::printf("# one_edge_band_integrator_fine: %d frequency steps after a 5 %% vdda step, each on one edge\n", steps);
-    s.check(steps >= 1, "no frequency step after a 5 % vdda step");
+    std::printf("# one_edge_band_integrator_fine: %d frequency steps after a 3 ns phase jump, each on one edge\n", steps);
+    s.check(steps >= 1, "no frequency step after a 3 ns phase jump");
   });
 
   run("gear_down_on_settling", [&](Scenario& s) {

@@ -152,7 +152,7 @@ void Loop::on_eoc(double t) {
     // the integrator is a signed 26-bit register
     long integ = static_cast<long>(top_->rootp->coqtile_logic__DOT__e_integ & 0x3ffffff);
     if (integ & 0x2000000) integ -= 0x4000000;
-    on_eoc_edge({p, band, fine, integ});
+    on_eoc_edge({p, band, fine, integ, top_->rootp->coqtile_logic__DOT__u_filter__DOT__fstep_fix != 0});
   }
   // fine is the eoc side's own; p and band only ever come from a request's held word
   offered_.load({p, band, 0});

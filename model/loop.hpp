@@ -79,6 +79,7 @@ class Loop {
   struct EocEdge {
     int p = 0, band = 0, fine = 0;
     long integ = 0;
+    bool stepped = false;  // this edge took a frequency step
   };
   std::function<void(const EocEdge&)> on_eoc_edge;
 

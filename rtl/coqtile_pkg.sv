@@ -69,6 +69,10 @@ package coqtile_pkg;
   // tracking trim: square wave half period and correlation block, reference cycles
   localparam int TRACK_HALF    = 1;
   localparam int TRACK_CYCLES  = 16384;
+  // rungs the running shifts may move a block: a block's estimate scatters by about 15 % (more
+  // under a reference modulation), and four rungs of 1/16, about the earlier ladder's step, follow a
+  // warming tile with room
+  localparam int TRACK_RUNGS   = 4;
 
   // drift window for the integer fine code, and its dwell before a band step
   localparam int DRIFT_LOW     = 64;

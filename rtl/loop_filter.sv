@@ -79,7 +79,8 @@ module loop_filter
   // G = 0.164 / alpha (6 alpha), and P acts on top, so fine = base + 8 Pn(e) with
   // base = fine_prev - 6 Pn(e_prev), which the edge before formed beside its own fine. The
   // integrator takes fine's unclamped sum, and the next edge takes 2 Pn(e) and the half back out.
-  logic                 fstep_now, fstep_ok, fstep_fix, wide_prev, rail_prev, rail;
+  logic                 fstep_now, fstep_ok, wide_prev, rail_prev, rail;
+  logic                 fstep_fix /* verilator public_flat_rd */;
   logic signed [SW-1:0] r_run, r_prev, r_step, r_fix, sum, base_next;
   logic [8:0]           fine_next;
   logic signed [EW-1:0] integ_run, integ_step;

@@ -43,6 +43,7 @@ module tracking
   output logic        step_dn
 );
   logic [2:0]  tph;
+  logic [2:0]  walked;
   logic [10:0] dith_wait;
   logic [15:0] r_next, alpha_now;
   shift_t      alpha_in, shift_trim;
@@ -65,7 +66,7 @@ module tracking
   assign scale_start = in_run && tph == 3'd4;
   assign scale_a     = r_inv;
   assign scale_b     = (alpha_now > 16'd8191) ? 13'd8191 : alpha_now[12:0];
-  assign moved       = in_run && tph == 3'd6 && pair != shifts;
+  assign moved       = in_run && tph == 3'd6 && pair != shifts && walked != 3'(TRACK_RUNGS);
 
   assign ratio_ok   = in_run && tph == 3'd2 && div_ready && div_q != 16'd0 && div_q != 16'hffff;
   assign ratio_done = in_run && tph == 3'd3 && div_ready;
@@ -93,6 +94,7 @@ module tracking
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tph       <= '0;
+      walked    <= '0;
       up_r      <= 1'b0;
       dn_r      <= 1'b0;
       dith_on   <= 1'b0;
@@ -121,10 +123,16 @@ module tracking
             end
           // the ratio scales every level's shifts
           3'd3: if (div_ready) tph <= 3'd4;
-          3'd4: tph <= 3'd5;
+          3'd4: begin
+            tph    <= 3'd5;
+            walked <= '0;
+          end
           3'd5: if (scale_done) tph <= 3'd6;
           3'd6: tph <= 3'd7;
-          default: tph <= (up_r || dn_r) ? 3'd6 : 3'd0;
+          default: begin
+            tph <= (up_r || dn_r) ? 3'd6 : 3'd0;
+            if (up_r || dn_r) walked <= walked + 3'd1;
+          end
         endcase
       end
       if (load) tph <= (r_inv != 16'd4096) ? 3'd4 : 3'd0;
