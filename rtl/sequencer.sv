@@ -78,17 +78,25 @@ module sequencer
   logic [2:0]  ln;
   logic        first_lock, lock_timed, changing, bypass_prev;
 
-  // nearest level with a good calibration
+  // nearest level with a good calibration, the lower one on a tie: every distance is tried at
+  // once and the nearest hit wins
   function automatic logic [2:0] good_level(input logic [2:0] want, input logic [7:0] bad);
     logic [2:0] best;
-    int         gap;
-    best = want;
-    gap = 99;
-    for (int i = 7; i >= 0; i--)
-      if (!bad[i] && ((i > int'(want)) ? i - int'(want) : int'(want) - i) <= gap) begin
-        best = 3'(i);
-        gap = (i > int'(want)) ? i - int'(want) : int'(want) - i;
+    logic       found;
+    logic [3:0] lo, hi;
+    best  = want;
+    found = 1'b0;
+    for (int d = 0; d < 8; d++) begin
+      lo = {1'b0, want} - 4'(d);
+      hi = {1'b0, want} + 4'(d);
+      if (!found && !lo[3] && !bad[lo[2:0]]) begin
+        best  = lo[2:0];
+        found = 1'b1;
+      end else if (!found && !hi[3] && !bad[hi[2:0]]) begin
+        best  = hi[2:0];
+        found = 1'b1;
       end
+    end
     return best;
   endfunction
 
