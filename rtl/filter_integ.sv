@@ -34,9 +34,22 @@ module filter_integ
       up   = r_prev >>> 7;
       down = r_step >>> 7;
     end
-    // after a step the integrator holds the step's sum, half included
-    r_fix = SW'(integ) + up - down;
-    raw   = r_fix - (fix ? HALF : '0);
+    raw = SW'(integ) + up - down - (fix ? HALF : '0);
     integ_next = raw < 0 ? '0 : raw > LIMIT ? EW'(LIMIT) : EW'(raw);
   end
+
+  // after a step the integrator holds the step's sum, half included: R for fine's sum on the
+  // next edge, on its own carry-save row and prefix carry with fixed shifts, because it feeds
+  // fine's sum within the cycle
+  logic [SW-1:0] fs, fc, fix_high;
+
+  always_comb begin
+    fs = SW'(integ) ^ SW'(r_step >>> 3) ^ ~SW'(r_prev >>> 3);
+    fc = ((SW'(integ) & SW'(r_step >>> 3)) | (SW'(integ) & ~SW'(r_prev >>> 3))
+          | (SW'(r_step >>> 3) & ~SW'(r_prev >>> 3))) << 1;
+  end
+
+  prefix_add #(.W(SW)) u_fix (.a(fs), .b(fc), .cin(1'b1), .sum(fix_high));
+
+  assign r_fix = fix_high;
 endmodule

@@ -102,9 +102,10 @@ module loop_filter
   assign tap = {q[30] & q[31], maj(q[14], q[15], q[16]), maj(q[6], q[7], q[8]),
                 maj(q[2], q[3], q[4]), maj(q[0], q[1], q[2]), q[0] | q[1]};
   assign sat_fast  = tap[5] || !(|tap[4:0]);
-  // the base is good only if the edge before ran wide and fine stood inside its range
+  // the base is good only if the edge before ran wide; no step on an edge that takes a word, so
+  // that the word's fields stay off the code path
   assign fstep_ok  = fstep_arm && wide && wide_prev && !fstep_done && mode == M_RUN
-                     && !sat_hist[0] && sat_hist[1] && !(apply && (x_op != OP_CTL || x_mode != M_RUN));
+                     && !sat_hist[0] && sat_hist[1] && !apply;
   assign fstep_now = fstep_ok && !sat_fast;
 
   filter_sum #(.SW(SW)) u_sum (

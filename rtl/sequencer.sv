@@ -82,19 +82,19 @@ module sequencer
   // once and the nearest hit wins
   function automatic logic [2:0] good_level(input logic [2:0] want, input logic [7:0] bad);
     logic [2:0] best;
-    logic       found;
+    logic       hit;
     logic [3:0] lo, hi;
     best  = want;
-    found = 1'b0;
+    hit   = 1'b0;
     for (int d = 0; d < 8; d++) begin
       lo = {1'b0, want} - 4'(d);
       hi = {1'b0, want} + 4'(d);
-      if (!found && !lo[3] && !bad[lo[2:0]]) begin
+      if (!hit && !lo[3] && !bad[lo[2:0]]) begin
         best  = lo[2:0];
-        found = 1'b1;
-      end else if (!found && !hi[3] && !bad[hi[2:0]]) begin
+        hit   = 1'b1;
+      end else if (!hit && !hi[3] && !bad[hi[2:0]]) begin
         best  = hi[2:0];
-        found = 1'b1;
+        hit   = 1'b1;
       end
     end
     return best;
