@@ -24,3 +24,14 @@ Fix: open. Every figure stays inside its limit on the provisional tables. Two ca
 hold the ratio while the code runs outside 14..17 for part of a block, or to decide on two
 blocks; either slows the response to a warming tile (failure note "logic: the tracking trim fell
 behind a warming tile").
+
+With the ladder of three signed terms (steps of at most 1/16) the running shifts were first moved
+the whole way to each block's rung. Run: `coqtile_model --tables tests/cases/tables_tt.txt
+--rows` with EFFSHIFT, TRATIO and GNOW printed at every frequency of the transfer sweep (a
+scratch print, not kept). At 550 MHz the shifts went 2+5 -> 3+4+7 -> 2 within one sweep as the
+ratio read 1.04, 0.74 and 0.97, the level's -3 dB point fell from 2.20 to 1.31 MHz with the same
+final shifts, and the lowest bandwidth on those tables from 1.47 to 1.02 MHz against a limit of
+1.0. Fix: the shifts move at most TRACK_RUNGS = 4 rungs a block (about one step of the earlier
+ladder), commit 957dc8a; the same tables read 1.52-2.16 MHz, the blocks bench at tt 1.47-1.95 MHz
+and 1.40-2.09 MHz hot (model). The scatter of the estimate itself is still open (design review
+T1).
