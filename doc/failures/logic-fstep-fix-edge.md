@@ -15,5 +15,5 @@ restore's first two codes count as a range entry, so tran10 took the step.
 Fix: on the edge after a step fine's sum takes R from the integrator's correction (r_fix, rtl/
 filter_integ.sv), commit 1101dae; later on its own carry-save row with fixed shifts (commit
 1c0cb00), because through the integrator's adder it was 2.5 ns short eoc to eoc in the routed
-run. The loop bench at tt then read lock at cycle 28, static error 17.5 ps and model agreement
-8.2 % (correction_sign_ok 1).
+run. The loop bench at tt then read fine 337, 338, 339, 339, 339, 338 in tran10 (correction_sign_ok
+1), and in settle lock at cycle 27, static error 17.5 ps and model agreement 8.2 %.
