@@ -2,7 +2,8 @@ coqtile design review
 =====================
 
 The plan and the first loop were reviewed by reading and by worked cases, in three rounds, and
-the logic, the flow and the kit in a fourth (G8, L1-L11, V1-V5; the rows at the end): the
+the logic, the flow and the kit in a fourth (G8, L1-L11, V1-V5) and the logic's rework in a
+fifth (M1-M9, W1-W5; the rows at the end): the
 architecture (R1-R10), a second reading of the plan with one reviewer on the changed start-up,
 clocking and drift (S1-S11), and the netlists and waveforms of the first loop (F1-F10). Each
 finding is a failing case worked through the design. The table gives its severity, the fix, and
@@ -12,7 +13,10 @@ the form of the project.
 
 Runs named here: "CI run" is `.ci/run` on a clean clone of commit 56a8450 (`signoff run
 signoff/coqtile.toml`, every bench at tt, ss and ff); "settle", "tran10" and "whole" are the loop bench's runs (benches/run.py);
-"model" is the C++ loop model run by the blocks bench; "logic bench" is `make logic-bench`.
+"model" is the C++ loop model run by the blocks bench; "logic bench" is `make logic-bench`;
+"routed run of 0653a1d" is flow/run.py to the end on that commit with NUM_CORES = 3 (43.7 minutes
+wall, recorded in runs/flow.txt); "blocks at tt" and "loop at tt" are `signoff sim
+signoff/coqtile.toml blocks|loop --corner tt` on the commit named.
 A finding whose evidence is missing has a row in ``signoff/pending``.
 
 .. list-table::
@@ -269,16 +273,15 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - No direct crossing: the eoc side takes only a held request word, the refb side reads a
        held snapshot.
      - rtl/xfer.sv; unit-xfer (every request once, in order, on the third eoc, eoc periods
-       16-45 ns at every phase): 0 failures. Open: the words are held still, but the eoc side
-       adds the request's value into the integrator and fine, and 241 of 264 clk-eoc paths pass
-       logic in the flow run of 32e79de (flow/run.py to global route; pending logic-restructure).
+       16-45 ns at every phase): 0 failures. Corrected by M5: the held word may pass logic,
+       constrained to the time the handshake guarantees.
    * - L4
      - 18,200 cells and 1,522 flops; the router did not converge.
      - high
      - At most 8,000 cells, idle functions behind clock gates.
-     - 13,206 cells and 1,873 flops (Yosys with ABC at tt, commit e0d25e0), from 17,546 before the
-       rebuild; 18,045 after the flow's synthesis of 32e79de (19,248 before). Open (pending
-       logic-restructure, flow_violations).
+     - 11,433 cells, 1,860 flops and 81 clock gates (Yosys with ABC at tt, commit b696bd8), from
+       17,751; 13,441 after the flow's synthesis and 14,470 routed in the routed run of 0653a1d,
+       which routed to 0 violations and 0 antenna nets. Open against 8,000 (M4).
    * - L5
      - STATUS.lock stayed 1 after a disable, in hold and in bypass.
      - medium
@@ -301,8 +304,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The band search settled a level on a neighbour's band, not traced.
      - medium
      - Trace it; the search keeps the band whose count is nearest the target.
-     - Open: the nearer-count pick is built (doc/logic.md, BAND_PICK); no logic-bench case with a
-       target at a band edge yet (pending logic-restructure).
+     - Traced: the pick counts the band the binary search left and the one above and keeps the
+       nearer count. Logic-bench case band_pick_near_edge (band 7 of the ss tables moved by
+       +-17 MHz at 650 MHz): band 7 chosen both ways, at fine 176 and 349 (commit 39f850c).
    * - L9
      - A fresh start inherited what software wrote.
      - medium
@@ -314,11 +318,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The planned proportional path, built plainly, is 3.3 ns over.
      - high
      - A shallow decode, the sum only over the bits that reach fine, a prefix carry.
-     - Built in part (commit 4e07847): the filter alone reaches fine in 14.3 ns and the integrator
-       in 15.3 ns at the slow Liberty against 12.8 (flow/code_path.tcl), from 30.8; the filter's
-       function checked against the previous one on 2,000,000 random eoc (tb_filter_equiv). In
-       the flow's flat netlist of 32e79de the path still takes 30.8 ns (the prefix carry mapped
-       as a ripple). Open (flow_setup).
+     - Built: the binary-search decode, fine's sum from bit 6 up on carry-save rows and a kept
+       Kogge-Stone carry, every other operand a register (M1, M2). Routed run of 0653a1d: 14.4 ns
+       from the port at slow against 12.8; open (flow_setup).
    * - L11
      - The loop bench's runs end before the last refb at 60 % duty.
      - low
@@ -328,14 +330,19 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - A drift band step moved band cycles before fine and the integrator.
      - high
      - One request from refb, applied on one eoc edge to band, the integrator and fine.
-     - Built (loop_filter's OP_STEP, commit f1ac61f); band_step_error 27.6, 20.3 and 23.1 ps at
-       tt, ss and ff (CI run of 32e79de, model). The logic-bench assertion case is not written yet.
+     - Built (loop_filter's OP_STEP, commit f1ac61f). Logic-bench case
+       one_edge_band_integrator_fine: a drift step each way and two level loads move band,
+       integrator and fine on one eoc edge with quiet edges beside it, and a frequency step loads
+       fine and the integrator from one sum; 0 failures (commit 957dc8a). band_step_error 32.3 ps
+       at tt (blocks at tt, 957dc8a, model).
    * - V2
      - The tracking correlator's lag moved with the pipeline.
      - high
      - The eoc side correlates with the dither it applied, at DITHER_LAG = 2.
-     - Built (commit f1ac61f); unit-run tracking ratio 0.656 against 0.667. The case on a noisy
-       plant of G 0.5 and 1.0 is not written yet.
+     - Built (commit f1ac61f). Logic-bench case tracking_known_gain on noisy plants of G 0.51 and
+       1.06 at ss: estimates within 4-9 % (checked, 1/8). At ff the estimate reads 17-20 % low
+       (0.36 for 0.42, 0.72 for 0.87), printed as not checked, a listed miss (pending
+       tracking-ff); the logic before the rework read the same there.
    * - V3
      - The window 0.16-0.20 was narrower than the hysteresis.
      - medium
@@ -345,8 +352,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The code-to-eoc budget assumed a 20 ns fb period.
      - medium
      - Constrain at 13.8 ns for a 5 % offset, less the tree.
-     - The budget sets flow/code_path.tcl's 12.8 ns; the flow's SDC for the new logic is not
-       committed yet; open.
+     - flow/coqtile.sdc constrains the code at 13.8 ns less the tree; routed run of 0653a1d: the
+       code reaches the eoc registers at 14.4 ns from the port at slow (M1). The model's print of
+       the largest offset is not built; open.
    * - V5
      - 1 mW of logic is below the clock pins' own draw.
      - medium
@@ -354,3 +362,105 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - Built (commit e0d25e0): 64 of the kit's clock gates, 409 flops on the ungated refb clock
        and 306 on eoc; the flow counts 729 flops clocked every cycle. 5.54 mW in lock after global
        route at tt, against 4 (flow/run.py on 32e79de, gate-level activity; logic_power pending).
+   * - M1
+     - Flattening cost the code path 6.5 ns; routed it took 23.7 ns.
+     - high
+     - The code path's modules kept as hierarchy (SYNTH_KEEP_MODULES: filter_sum, its two
+       prefix_add and the decode); shifts of a few mux levels; the q pins beside the filter.
+     - flow/config.mk and flow/ports.tcl (commits 68c17cb, 5a4e444); the flow fails on a kept name
+       it does not find. Routed run of 0653a1d: 14.4 ns from q to the eoc registers at slow
+       (decode 0.7-4.5 ns, sum 5.0-13.7 ns), against 11.8 (12.8 allowed); open (flow_setup).
+   * - M2
+     - The integrator and the "from registers" operands sat on the code path.
+     - high
+     - I[n+1] = I[n] + beta e[n-1] register to register; every operand of fine's sum but
+       alpha e[n] a register.
+     - rtl/filter_integ.sv, rtl/filter_sum.sv (commits b533261, 32cd503): the integrator from the
+       edge before's R and base, exact (tb_filter_sum, 50,000 cases, 0 failures); R, the base and
+       the places registered. Loop at tt (1101dae): lock at cycle 27, static error 17.5 ps, model
+       agreement 8.2 %. Blocks at tt (957dc8a, model): 1.47-1.95 MHz, peaking 0.81 dB.
+   * - M3
+     - One-shot refb arithmetic in one cycle (-15.8 ns).
+     - high
+     - Registered stages or the shared serial datapath.
+     - Level load in three stages, the trim, tracking and drift on one datapath, the nearest
+       good level in parallel (commits c4100dd, 8d28217, b696bd8). Register to register at slow
+       before placement (Yosys, unbuffered): worst refb path -0.3 ns, into u_load.acc behind a
+       fan-out the flow buffers (from -25.8). Routed: no refb register path among the worst;
+       reg_rdata's clock to output is (M4's register block, pending flow_setup).
+   * - M4
+     - The logic was twice its size budget.
+     - high
+     - The function budgets of the architecture.
+     - Routed run of 0653a1d, cells and flops after the flow's synthesis with every module kept:
+       level registers 2,916 / 732, filter 3,973 / 321, search 930 / 99, level load 1,098 / 60,
+       crossings 671 / 236, trim to ladder 4,275 / 329, sequencer 1,108 / 80; 13,441 in all
+       against 8,000. Open (pending logic-size).
+   * - M5
+     - L3 asked for more than the handshake needs.
+     - medium
+     - Control through two-flop synchronisers; the held word constrained to what the handshake
+       guarantees, derived in the SDC.
+     - flow/coqtile.sdc (commits 6ea6454, 9412122, 0653a1d): the word 8.9 ns (two periods of the
+       fastest eoc a search can make, less 1 ns), its value 37 ns, the snapshot 39 ns, 21 first
+       stages checked by count. Routed run of 0653a1d: the word's x_op into fine was 4.0 ns over,
+       removed from the code path in commit 1c0cb00 (not routed since); open (flow_setup).
+   * - M6
+     - The static error's margin halved: the gear reached the filter late.
+     - high
+     - The gear decided on the eoc side; lock with the narrow gear in force.
+     - W5's build. Loop at tt (1101dae): static error 17.5 ps against 34.9 before (limit 50).
+       ss and ff in the CI run; the residual is not traced yet.
+   * - M7
+     - A level's gain trim at ff gave up in some start phases.
+     - high
+     - A trim whose result does not depend on the phase.
+     - Not built; open.
+   * - M8
+     - The router converges once placement sees routability.
+     - medium
+     - Routability-driven placement; antenna repair after the detailed route.
+     - Routed run of 0653a1d: 913, 279, 39, 0 violations over the router's iterations, 0 antenna
+       nets; 43.7 minutes wall on 3 cores against 20 on 2 (pending flow).
+   * - M9
+     - Two shift terms cannot give the window's ladder.
+     - high
+     - alpha of three signed terms in fine's sum; a ladder of 1/16 steps.
+     - shift_t (commit 14465cd), fine's sum on three signed terms (b533261), the ladder of 91
+       rungs (8d28217). Logic-bench case alpha_ladder: largest step 0.0625, nearest rung at most
+       3.0 % off. The code path with three terms: M1.
+   * - W1
+     - The frequency step could not be built under M2 as written.
+     - high
+     - The base a by-product of fine's sum; the integrator loaded from fine's unclamped sum; the
+       correction the edge after from registers.
+     - rtl/filter_sum.sv forms R - 2 alpha e beside fine's sum; the edge after takes 2 Pn(e) and
+       the half out of the integrator and gives fine's sum its R (commits b533261, 1101dae,
+       failure note logic-fstep-fix-edge). Logic-bench frequency-step and level-change cases
+       0 failures; level_settle 0.33 us at tt (blocks at tt, 957dc8a, model).
+   * - W2
+     - The filter's flop budget could not hold the filter.
+     - low
+     - Budgets from register lists.
+     - The flow prints flops by function (M4): the filter has 321 against 270; open with M4.
+   * - W3
+     - A level change would spend its settling time on arithmetic.
+     - medium
+     - At most 16 refb cycles from the CTRL write to the request word.
+     - The logic bench prints the write-to-request cycles of every level change: 7 in each of 24
+       (commit c4100dd). A change written one cycle after another request leaves 29-35 cycles
+       after its write, because it waits for the drift's product (measured once, outside the
+       bench); open (pending logic-restructure).
+   * - W4
+     - A snapshot read in place could be torn.
+     - medium
+     - The refb side keeps its copy of the integrator; only done tracking sums read in place.
+     - rtl/xfer.sv (commit c4100dd). The logic-bench case that stores a level while the
+       integrator crosses a power of two is not written; open.
+   * - W5
+     - The ramp's gear would queue behind the handshake.
+     - high
+     - The eoc side decides the gear and reports it.
+     - rtl/gear.sv (commit 9432b93): gear-down, the ramp rule, four saturated codes and every
+       restart on the eoc side, the permission and the report through two-flop synchronisers.
+       vdda_ramp_lock_held 1 at tt (blocks at tt, 957dc8a, model); ss and ff in the CI run.
