@@ -95,16 +95,20 @@ the gain trim's short runs at D = 1 let the DCO's flicker put one level at 3.12 
 doubles D until a run takes at most 24 cycles (doc/failures/logic-trim-noise.md). The whole
 transistor loop runs in runs/ were recorded before the lines were drawn.
 
-The loop logic was rebuilt for timing and size (design review, fourth round). The filter, its
-integrator and the codes p, band and fine now run on eoc from the TDC code of the fb before it,
-so the code no longer has to reach a refb register in 5 ns; the refb side (sequencer, searches,
-trim, tracking, drift, registers) reaches the eoc side only by a held request word and reads it
-back by a snapshot, one module a function, with no product of two variables, its idle functions
-behind the kit's clock gates. The gain trim now times four pairs of runs, which brought its error
-under the DCO's flicker from up to 51 % to under 7 % (doc/failures/logic-trim-noise.md). The logic
-is still 18,045 cells after the flow's synthesis, its code path takes 30.8 ns in the flow's netlist
-(14.3 ns for the filter synthesised alone, 12.8 allowed) and it draws 5.54 mW (signoff/pending),
-so the routed flow is not yet a bench of the CI run.
+The loop logic was rebuilt for timing and size (design review, fourth and fifth rounds). The
+filter, its integrator and the codes p, band and fine run on eoc from the TDC code of the fb
+before it; the integrator takes the code registered on the edge before, so only fine's sum sits
+after the code, on three signed shifted terms (a ladder of 1/16 steps), two carry-save rows and
+a kept prefix carry, every other operand a register. The gear is decided on the eoc side from the
+codes it filters, and lock is flagged only with the narrow gear in force. The refb side
+(sequencer, searches, trim, tracking, drift, registers) reaches the eoc side only by a held
+request word and two-flop synchronisers and reads it back by a snapshot, one module a function,
+with no product of two variables, its one-shot arithmetic in registered stages or on one shared
+serial datapath, its idle functions behind the kit's clock gates. The logic went from 17,751 to
+11,433 cells (Yosys with ABC); the flow routes it to 0 violations and 0 antenna nets, with hold
+met and 4.49 mW, but setup misses by 7.5 ns at the slow corner (reg_rdata's clock to output) and
+the run takes 43.7 minutes on 3 cores, so the routed flow is not yet a bench of the CI run
+(runs/flow.txt, signoff/pending).
 
 The crossings beyond the three corners (runs/crossings.txt) hold every TDC and DCO row but one:
 at ff and 125 C the DCO's lowest band runs at 399.8 MHz (1.71 V) and 423.2 MHz (1.89 V), so 400 MHz
@@ -120,7 +124,10 @@ has no band there and the start-up flags it in cal_fail (doc/failures/dco-lowest
 
 `make model` runs the blocks bench through `signoff sim` at one corner: the DCO table, TDC
 thresholds, divider, PFD and receiver delays, the DCO's impulse sensitivity and noise, then the
-model's start-up, trim, bandwidth, level changes and jitter, 22-28 CPU-minutes a corner.
+model's start-up, trim, bandwidth, level changes and jitter, 10-28 CPU-minutes a corner. It
+prints every row of the bench and then ends with make's error, because the jitter rows (and the
+rows not built yet) are missed at every corner: signoff sim's exit status 2 says that a row
+failed, and the rows above it in its output say which (signoff/pending).
 `make tdc-gds` draws the TDC lines with Magic (layout/tdc_line.tcl, build/gds/tdc_line.gds) and
 runs signoff's drc, lvs and extraction of them from `signoff/tdc_line.toml`; every other target
 that simulates the TDC draws the lines first. `make tdc-png` redraws the layout plot.
@@ -140,10 +147,10 @@ the reset test alone (about a minute), `make divider-pstep` the divider's p-step
 `make crossings` the dco, dco_fine and tdc benches at the crossings beyond the three corners.
 
 `make flow` takes the loop logic through the kit's stock OpenROAD flow (sky130hd, slow and fast
-corners, 5 % derate; flow/), prints its slack, route violations and power and records them in
-runs/flow.txt. It is not yet a bench of the sign-off run: the logic misses setup by about 35 ns at
-the slow corner on the TDC code's path into the PI filter, and the router does not converge in two
-hours (signoff/pending, doc/failures/logic-tdc-path-timing.md). After a whole sign-off run, `make datasheet RUN="..."` writes
+corners, 5 % derate; flow/), prints its slack, route violations, antenna nets, power, cells by
+function and the code path's arrival, and records them in runs/flow.txt. It is not yet a bench of
+the sign-off run: it takes about 44 minutes on 3 cores against the bench's 20 on 2, and misses
+setup at the slow corner (signoff/pending). After a whole sign-off run, `make datasheet RUN="..."` writes
 doc/datasheet.md from signoff's own reports (doc/make_datasheet.py), `make kit` writes the
 integration kit's level and start-up tables from the run's tables (kit/make_kit.py), and `make
 plots` redraws the plots in doc/plots/ from the same run. The integration kit (kit/) holds the
