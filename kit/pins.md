@@ -27,9 +27,22 @@ The register map is given in the coqtile registers document.
 ## Timing of the digital pins
 
 The logic is clocked by refb, the reference receiver's inverted output, so its rising edge follows
-the fall of ref_in by the receiver's delay. Every register of the register block, the sequencer
-and the filter is clocked there. The routed flow of the logic has not been run yet, so no set-up,
-hold or clock-to-output figure is given here. The requirements below follow from the clocking.
+the fall of ref_in by the receiver's delay. Every register of the register block and the
+sequencer is clocked there; the filter and the codes p, band and fine are clocked on the
+divider's eoc. The figures below are from the routed run of commit 0653a1d (runs/flow.txt,
+slow corner for the latest, fast for the earliest, 5 % derate), which still misses setup on the
+register port's read (signoff/pending, flow_setup), so the read's figures are not yet what a
+tile can rely on.
+
+| pin | set-up to refb | hold | clock to output, latest / earliest |
+|---|---|---|---|
+| reg_we | 6.76 ns | 0.14 ns | |
+| reg_addr | 5.85 ns | 0.42 ns | |
+| reg_wdata | 5.03 ns | 0.53 ns | |
+| reg_rdata | | | 21.5 / 2.13 ns (reg_addr to reg_rdata 13.5 ns) |
+| p, band, fine (from eoc) | | | 3.53 / 1.14, 3.95 / 1.13, 4.16 / 1.28 ns |
+
+The requirements below follow from the clocking.
 
 | pin | timing |
 |---|---|
