@@ -260,10 +260,8 @@ module loop_filter
         band <= x_band;
       end else if (load_next) begin
         band     <= x_band;
-        // A load's codes count as a range entry only once saturated codes have been seen: a
-        // restore that lands in range steps no frequency, which would move fine by 2 Pn of its
-        // first code, and one that lands saturated steps on its first pair in range.
-        sat_hist <= '0;
+        // a start's first two codes set the frequency as a range entry does
+        sat_hist <= {1'b0, x_entry};
       end else if (run_now) begin
         sat_hist <= {sat_hist[0], sat};
         if (fstep_now) begin

@@ -77,7 +77,7 @@ half back out of it from registers, and fine's sum on that edge takes its R from
 is good only if the edge before ran in wide gear, which the step requires.
 The step lets the loop enter its linear
 range with the frequency error it would otherwise wind up and overshoot on (design review F10).
-A load counts as an entry only once saturated codes have been seen after it, so a restore that lands in range takes no step (its first code's proportional share would move fine by 2 Pn), and one that lands saturated steps on its first pair in range. The step is taken once an
+The first two codes of a restore start count as such an entry. The step is taken once an
 acquisition (again after a loss of lock or a restart): with G_est below half the plant's G, as
 untrimmed shifts can leave it, repeated steps grow. Only codes measured while the loop runs
 count as saturated, and the step is not taken while a level change or band step settles,
