@@ -409,8 +409,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The static error's margin halved: the gear reached the filter late.
      - high
      - The gear decided on the eoc side; lock with the narrow gear in force.
-     - W5's build. Loop at tt (1101dae): static error 17.5 ps against 34.9 before (limit 50).
-       ss and ff in the CI run; the residual is not traced yet.
+     - W5's build. CI run of 1c0cb00: static error 17.5, 9.1 and 14.9 ps at tt, ss and ff,
+       against 34.9, 28.4 and 20.7 before (at most 25 wanted, limit 50); the residual is not
+       traced. The loop at ss fails its row lock in tran10 (pending loop-ss).
    * - M7
      - A level's gain trim at ff gave up in some start phases.
      - high
@@ -463,4 +464,4 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - The eoc side decides the gear and reports it.
      - rtl/gear.sv (commit 9432b93): gear-down, the ramp rule, four saturated codes and every
        restart on the eoc side, the permission and the report through two-flop synchronisers.
-       vdda_ramp_lock_held 1 at tt (blocks at tt, 957dc8a, model); ss and ff in the CI run.
+       vdda_ramp_lock_held 1 at tt, ss and ff (CI run of 1c0cb00, model), where ff read 0 before.
