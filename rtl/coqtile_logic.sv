@@ -66,7 +66,7 @@ module coqtile_logic
   logic              scale_start, scale_done;
 
   // requests to the eoc side
-  logic              send, entry, rearm_t, ev_free, x_idle, x_busy, fresh;
+  logic              send, entry, rearm_w, ev_free, x_idle, x_busy, fresh;
   logic [1:0]        op, mode;
   logic [2:0]        req_p;
   logic [4:0]        req_band;
@@ -217,7 +217,7 @@ module coqtile_logic
     .x_p(x_p), .x_band(x_band), .x_fine(x_fine), .x_shifts(x_shifts),
     .x_fstep_arm(x_fstep_arm), .x_dither(x_dither), .x_rearm(x_rearm),
     .x_track_clear(x_track_clear), .send(send), .op(op), .mode(mode), .p(req_p),
-    .band(req_band), .fine(req_fine), .value(value), .entry(entry), .rearm_t(rearm_t),
+    .band(req_band), .fine(req_fine), .value(value), .entry(entry), .rearm_w(rearm_w),
     .x_idle(x_idle)
   );
 
@@ -225,7 +225,7 @@ module coqtile_logic
     .clk(clk), .rst_clk_n(rst_clk_n), .eoc(eoc), .rst_eoc_n(rst_eoc_n),
     .send(send), .op(op), .mode(mode), .p(req_p), .band(req_band), .fine(req_fine),
     .value(value), .shifts(shifts), .allow(allow_narrow), .fstep_arm(fstep && !quiet),
-    .entry(entry), .dither(dith_on), .rearm(rearm_t), .track_clear(clear_t),
+    .entry(entry), .dither(dith_on), .rearm(rearm_w), .track_clear(clear_t),
     .busy(x_busy), .fresh(fresh), .integ(snap_integ), .sum_e(snap_sum_e), .sum_u(snap_sum_u),
     .track_done(snap_done), .track_seen(snap_clear_seen), .wide(wide),
     .apply(apply), .x_op(x_op), .x_mode(x_mode), .x_p(x_p), .x_band(x_band), .x_fine(x_fine),

@@ -15,7 +15,7 @@ module filter_sum
   input  logic [2:0]           neg,
   input  logic [2:0]           off,
   input  logic signed [SW-1:0] r_run,     // I + half + dither
-  input  logic signed [SW-1:0] r_step,    // the step's base + half
+  input  logic signed [SW-1:0] r_entry,   // the step's base + half
   input  logic                 fix,       // the edge after a step
   input  logic signed [SW-1:0] r_fix,     // R on that edge, from the integrator's sum
   output logic signed [SW-1:0] sum,
@@ -65,7 +65,7 @@ module filter_sum
   logic [SW-1:0] r;
 
   always_comb begin
-    r = fstep_now ? r_step : fix ? r_fix : r_run;
+    r = fstep_now ? r_entry : fix ? r_fix : r_run;
     {c1, s1} = csa(r, t[0], t[1]);
     c1[LO] = neg[0] & !off[0];
     {c2, s2} = csa(s1, c1, t[2]);

@@ -77,12 +77,16 @@ module loop_filter
   // Frequency step at range entry, on the second code in range after a saturated one. The
   // integrator becomes the fine the DCO ran on between the two codes plus their slope divided by
   // G = 0.164 / alpha (6 alpha), and P acts on top, so fine = base + 8 Pn(e) with
-  // base = fine_prev - 6 Pn(e_prev), which the edge before formed beside its own fine. The
-  // integrator takes fine's unclamped sum, and the next edge takes 2 Pn(e) and the half back out.
+  // base = fine_pp - 6 Pn(e_prev). The code an edge reads is the fb's before it and the fine it
+  // sets runs from the next fb, so the DCO ran between the two codes on the fine of two edges
+  // back, fine_pp, not on the fine of the edge before, which already carries the first code's P.
+  // The integrator takes fine's unclamped sum, and the next edge takes 2 Pn(e) and the half back
+  // out.
   logic                 fstep_now, fstep_ok, wide_prev, rail_prev, rail;
   logic                 fstep_fix /* verilator public_flat_rd */;
-  logic signed [SW-1:0] r_run, r_prev, r_step, r_fix, sum, base_next;
+  logic signed [SW-1:0] r_run, r_prev, r_step, r_fix, r_entry, sum, base_next;
   logic [8:0]           fine_next;
+  logic [8:0]           u_hist [DITHER_LAG];   // fine of the edges before, newest first
   logic signed [EW-1:0] integ_run, integ_step;
   logic                 dsq, sat_fast;
   logic [5:0]           tap;
@@ -110,12 +114,12 @@ module loop_filter
 
   filter_sum #(.SW(SW)) u_sum (
     .e2(e2), .fstep_now(fstep_now), .amount(amount), .amount_step(amount_step), .neg(neg), .off(off), .r_run(r_run),
-    .r_step(r_step), .fix(fstep_fix), .r_fix(r_fix), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail)
+    .r_entry(r_entry), .fix(fstep_fix), .r_fix(r_fix), .sum(sum), .base_next(base_next), .fine_next(fine_next), .rail(rail)
   );
 
   filter_integ #(.SW(SW)) u_integ (
     .integ(integ), .r_prev(r_prev), .r_step(r_step), .wide(wide_prev), .fix(fstep_fix),
-    .integ_next(integ_run), .r_fix(r_fix)
+    .fine_pp(u_hist[0]), .integ_next(integ_run), .r_fix(r_fix), .r_entry(r_entry)
   );
 
   assign integ_step = sum[SW-1] ? '0 : |sum[SW-2:FRAC+9] ? EW'(I_LIMIT) : EW'(sum);
@@ -173,7 +177,6 @@ module loop_filter
 
   // tracking: the code's first difference against the dither applied DITHER_LAG eoc before it
   logic [DITHER_LAG:0]  d_hist, on_hist;
-  logic [8:0]           u_hist [DITHER_LAG];
   logic signed [6:0]    e2_rr;
   logic                 sat_rr, run_r;
   logic [14:0]          track_n;
@@ -263,7 +266,10 @@ module loop_filter
         // a start's first two codes set the frequency as a range entry does
         sat_hist <= {1'b0, x_entry};
       end else if (run_now) begin
-        sat_hist <= {sat_hist[0], sat};
+        // an edge that takes a word takes no step, and an entry waiting for its step keeps
+        // waiting through it: the next pair is in range too, and its base is again the fine of
+        // two edges back
+        if (!(apply && !sat && !sat_hist[0] && sat_hist[1])) sat_hist <= {sat_hist[0], sat};
         if (fstep_now) begin
           fstep_done <= 1'b1;
           fstep_fix  <= 1'b1;

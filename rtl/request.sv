@@ -58,10 +58,10 @@ module request
   output logic [8:0]  fine,
   output logic signed [IW-1:0] value,
   output logic        entry,
-  output logic        rearm_t,
+  output logic        rearm_w,        // the word's rearm: the toggle with this cycle's rearm in it
   output logic        x_idle          // nothing on its way to the eoc side
 );
-  logic       ev_pending, ctl_differs;
+  logic       ev_pending, ctl_differs, rearm_t;
   logic [1:0] ev_op;
   logic [2:0] ev_p, w_p;
   logic [4:0] ev_band, w_band;
@@ -134,10 +134,14 @@ module request
   // a request goes whenever the eoc side's word differs from the wanted one, loads and steps first
   assign ctl_differs = x_mode != mode || x_shifts != shifts
                        || x_fstep_arm != fstep_arm || x_dither != dither
-                       || x_rearm != rearm_t || x_track_clear != track_clear
+                       || x_rearm != rearm_w || x_track_clear != track_clear
                        || (mode == M_OPEN && {x_p, x_band, x_fine} != {w_p, w_band, w_fine});
   assign send    = !x_busy && (ev_pending || ctl_differs);
   assign ev_free = !ev_pending;
+  // a load, a band step or a relock takes its rearm in its own word: the rearm pulses in the
+  // cycle the event first waits to be sent, so the word carries the toggle that pulse makes, and
+  // no control word follows it to the eoc side, where it would land on the range entry's pair
+  assign rearm_w = rearm_t ^ rearm;
   assign x_idle  = !x_busy && !ctl_differs && ev_free;
   assign op      = ev_pending ? ev_op : OP_CTL;
   assign p       = ev_pending ? ev_p : w_p;
