@@ -492,9 +492,12 @@ int main(int argc, char** argv) {
       loop->write(INDEX, level);
       uint16_t trimmed = loop->read(LSHIFT);
       loop->write(LSHIFT, 0x00);
+      // the word is decided on the refb edge after its write, and the read registered on the next
+      loop->run_cycles(1);
       s.check(loop->read(LSHIFT) == trimmed, "LSHIFT took g above 0.4 at level " + std::to_string(level));
       loop->write(lgain, 0);
       loop->write(LSHIFT, 0x00);
+      loop->run_cycles(1);
       s.check(loop->read(LSHIFT) == 0x00, "LSHIFT refused with LGAIN at 0, level " + std::to_string(level));
       loop->write(lstepup, 1023);
       loop->write(lstepdn, 1);

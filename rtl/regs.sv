@@ -244,24 +244,32 @@ module regs
 
   assign gain_set = gain_nz[lv];
 
-  // register port read
+  // register port read, registered at refb's rise: reg_addr sampled there as the writes are, the
+  // data then valid well before the next rise of ref_in, where the reader takes it. The port's
+  // pins see only this register, not the level columns' read muxes behind INDEX
+  logic [15:0] rdata_d;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reg_rdata <= '0;
+    else        reg_rdata <= rdata_d;
+
   always_comb
     case (reg_addr)
-      4'd0:    reg_rdata = {7'd0, fstep, track, restore, bypass, hold, en, req_level};
-      4'd1:    reg_rdata = {fail, lv, wide, lol_sticky, cal_fail, busy, lock};
-      4'd2:    reg_rdata = {13'd0, index};
-      4'd3:    reg_rdata = {11'd0, port_band};
-      4'd4:    reg_rdata = port_fine;
-      4'd5:    reg_rdata = 16'(port_shift);
-      4'd6:    reg_rdata = 16'(4'd8 + {1'b0, index});
-      4'd7:    reg_rdata = port_gain;
-      4'd8:    reg_rdata = {6'd0, port_up};
-      4'd9:    reg_rdata = {6'd0, port_dn};
-      4'd10:   reg_rdata = port_drift;
-      4'd11:   reg_rdata = acc_live;
-      4'd12:   reg_rdata = g_now;
-      4'd13:   reg_rdata = r_inv;
-      4'd14:   reg_rdata = 16'(shifts);
-      default: reg_rdata = {8'd0, lv, state};
+      4'd0:    rdata_d = {7'd0, fstep, track, restore, bypass, hold, en, req_level};
+      4'd1:    rdata_d = {fail, lv, wide, lol_sticky, cal_fail, busy, lock};
+      4'd2:    rdata_d = {13'd0, index};
+      4'd3:    rdata_d = {11'd0, port_band};
+      4'd4:    rdata_d = port_fine;
+      4'd5:    rdata_d = 16'(port_shift);
+      4'd6:    rdata_d = 16'(4'd8 + {1'b0, index});
+      4'd7:    rdata_d = port_gain;
+      4'd8:    rdata_d = {6'd0, port_up};
+      4'd9:    rdata_d = {6'd0, port_dn};
+      4'd10:   rdata_d = port_drift;
+      4'd11:   rdata_d = acc_live;
+      4'd12:   rdata_d = g_now;
+      4'd13:   rdata_d = r_inv;
+      4'd14:   rdata_d = 16'(shifts);
+      default: rdata_d = {8'd0, lv, state};
     endcase
 endmodule

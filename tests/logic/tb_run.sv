@@ -45,9 +45,11 @@ module tb_run;
     reg_we    = 1'b0;
   endtask
 
+  // the address at ref's rise, the data registered at the logic's clock (ref's fall)
   task automatic read(input logic [3:0] a, output logic [15:0] d);
     @(posedge ref_clk);
     reg_addr = a;
+    @(negedge ref_clk);
     #1 d = reg_rdata;
   endtask
 
@@ -179,7 +181,9 @@ module tb_run;
     read(4'd1, v);
     if (v[3]) fail("loss of lock flagged in the drift or the level changes");
 
-    // a 3 ns phase jump: loss of lock flagged, relock with no search
+    // a 3 ns phase jump: loss of lock flagged, relock with no search. half is set in ref's high
+    // phase, so that the low phase after it is the long one
+    @(posedge ref_clk);
     half = 13.0;
     repeat (6) @(posedge ref_clk);
     read(4'd1, v);

@@ -46,9 +46,11 @@ module tb_startup;
     reg_we    = 1'b0;
   endtask
 
+  // the address at ref's rise, the data registered at the logic's clock (ref's fall)
   task automatic read(input logic [3:0] a, output logic [15:0] d);
     @(posedge ref_clk);
     reg_addr = a;
+    @(negedge ref_clk);
     #1 d = reg_rdata;
   endtask
 
