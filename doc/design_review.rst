@@ -438,7 +438,12 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - rtl/filter_sum.sv forms R - 2 alpha e beside fine's sum; the edge after takes 2 Pn(e) and
        the half out of the integrator and gives fine's sum its R (commits b533261, 1101dae,
        failure note logic-fstep-fix-edge). Logic-bench frequency-step and level-change cases
-       0 failures; level_settle 0.33 us at tt (blocks at tt, 957dc8a, model).
+       0 failures; level_settle 0.33 us at tt (blocks at tt, 957dc8a, model). The base as first
+       built took fine[n-1], but the pair's slope was made by the fine of two edges back, and a
+       load's rearm word landed on the pair and cancelled the step: the base is now that fine
+       less 6 Pn(e[n-1]) from registers, and the rearm rides in the load's word (commit 3f20d41,
+       failure note logic-fstep-base-edge). Loop at ss, tt and ff on 3f20d41: locked 1 at each,
+       tran10 at ss within two codes of its start, settle lock at cycles 36, 30 and 11.
    * - W2
      - The filter's flop budget could not hold the filter.
      - low

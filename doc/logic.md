@@ -322,8 +322,10 @@ fine and the integrator on the fourth, and acts first on the code of the fb that
 ## Registers
 
 The port is synchronous to clk: a write is taken at the refb edge with reg_we high, and
-reg_rdata follows reg_addr combinationally. Level registers are addressed by INDEX. A write of
-LSHIFT takes effect one clk after the write: the word is held for a cycle and checked from
+reg_rdata is a register loaded at each refb edge with the register reg_addr names there, after
+that edge's write, so that the port's pins see one flop each and not the level columns' read
+muxes behind INDEX. Level registers are addressed by INDEX. A write of
+LSHIFT takes effect one clk after the write (and reads back from the edge after that): the word is held for a cycle and checked from
 registers, and refused (the register keeps its value) when the level's LGAIN is not 0 and the
 word would give g = alpha G above 0.4 (alpha G > 1638 in Q12). When the logic writes a field
 of one level on an edge, a port write of the same field to another level on that edge is lost. The logic reads one level's registers

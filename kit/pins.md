@@ -30,16 +30,17 @@ The logic is clocked by refb, the reference receiver's inverted output, so its r
 the fall of ref_in by the receiver's delay. Every register of the register block and the
 sequencer is clocked there; the filter and the codes p, band and fine are clocked on the
 divider's eoc. The figures below are from the routed run of commit 0653a1d (runs/flow.txt,
-slow corner for the latest, fast for the earliest, 5 % derate), which still misses setup on the
-register port's read (signoff/pending, flow_setup), so the read's figures are not yet what a
-tile can rely on.
+slow corner for the latest, fast for the earliest, 5 % derate), which missed setup on the
+register port's combinational read (signoff/pending, flow_setup). The read is registered since
+commit a1b08fa, which has not been routed yet, so the reg_rdata row below is the old read's and
+not yet what a tile can rely on.
 
 | pin | set-up to refb | hold | clock to output, latest / earliest |
 |---|---|---|---|
 | reg_we | 6.76 ns | 0.14 ns | |
 | reg_addr | 5.85 ns | 0.42 ns | |
 | reg_wdata | 5.03 ns | 0.53 ns | |
-| reg_rdata | | | 21.5 / 2.13 ns (reg_addr to reg_rdata 13.5 ns) |
+| reg_rdata | | | 21.5 / 2.13 ns (combinational read of 0653a1d; reg_addr to reg_rdata 13.5 ns) |
 | p, band, fine (from eoc) | | | 3.53 / 1.14, 3.95 / 1.13, 4.16 / 1.28 ns |
 
 The requirements below follow from the clocking.
@@ -47,7 +48,7 @@ The requirements below follow from the clocking.
 | pin | timing |
 |---|---|
 | reg_we, reg_addr, reg_wdata | sampled at the rising edge of refb (the fall of ref_in). A source flop clocked on the rise of ref_in gives at least 8 ns to that edge at 40-60 % duty, and changes its output well clear of it. |
-| reg_rdata | combinational from reg_addr and the registers. It changes after each refb edge and after reg_addr, and is read at the next rise of ref_in. |
+| reg_rdata | a register loaded at each rising edge of refb with the register that reg_addr names there, as it stands after that edge's write. It changes only after a refb edge and is read at the next rise of ref_in, so an address set at a rise of ref_in is read at the next one. |
 | lock, busy, cal_fail | change after the rising edge of refb, once a reference cycle at most |
 | rst_n | asserted asynchronously. Its release is synchronised by two flops on refb and two on the divider's eoc, so ref_in must run for the release to take effect. |
 

@@ -1,8 +1,9 @@
 # coqtile registers
 
 The loop logic holds sixteen 16-bit registers on one port. A write is taken at the rising edge of
-refb (the fall of ref_in) on which reg_we is high, and reg_rdata follows reg_addr and the
-registers combinationally. Eight registers (3, 4, 5, 6, 7, 8, 9 and 10) exist once for every level
+refb (the fall of ref_in) on which reg_we is high, and reg_rdata is loaded at each rising edge
+of refb with the register that reg_addr names at that edge (after that edge's write), to be read
+at the next rise of ref_in. Eight registers (3, 4, 5, 6, 7, 8, 9 and 10) exist once for every level
 and are reached through INDEX. Bits not listed read 0 and are ignored on write.
 
 ## Map
@@ -69,7 +70,9 @@ its last store, not the live integrator.
 
 A write of LSHIFT is ignored when the level's LGAIN is not 0 and the word would give a loop gain
 alpha x G above 0.4. The write is held for one clk while the gain is checked, so LSHIFT and the
-loop take the new shifts at the rising edge of refb after the one on which reg_we is high. When
+loop take the new shifts at the rising edge of refb after the one on which reg_we is high, and a
+read shows the decided word (the new one, or the kept one when refused) only if its address is
+sampled at that edge or later: one idle refb cycle between the write and its read back. When
 the logic writes a field of one level on an edge, a port write of the same field to another
 level on that edge is lost.
 STATUS.lock falls on the cycle after a write that clears en or sets hold or bypass and rises
