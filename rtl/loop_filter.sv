@@ -75,13 +75,10 @@ module loop_filter
   endfunction
 
   // Frequency step at range entry, on the second code in range after a saturated one. The
-  // integrator becomes the fine the DCO ran on between the two codes plus their slope divided by
-  // G = 0.164 / alpha (6 alpha), and P acts on top, so fine = base + 8 Pn(e) with
-  // base = fine_pp - 6 Pn(e_prev). The code an edge reads is the fb's before it and the fine it
-  // sets runs from the next fb, so the DCO ran between the two codes on the fine of two edges
-  // back, fine_pp, not on the fine of the edge before, which already carries the first code's P.
-  // The integrator takes fine's unclamped sum, and the next edge takes 2 Pn(e) and the half back
-  // out.
+  // integrator becomes the fine the DCO ran on between the two codes, fine_pp of two edges back,
+  // plus their slope divided by G = 0.164 / alpha (6 alpha), and P acts on top: fine = base +
+  // 8 Pn(e), base = fine_pp - 6 Pn(e_prev). The integrator takes fine's unclamped sum, and the
+  // next edge takes 2 Pn(e) and the half back out.
   logic                 fstep_now, fstep_ok, wide_prev, rail_prev, rail;
   logic                 fstep_fix /* verilator public_flat_rd */;
   logic signed [SW-1:0] r_run, r_prev, r_step, r_fix, r_entry, sum, base_next;
