@@ -192,8 +192,9 @@ def parse_pins(found):
     wanted += [f"{check} {bus}" for bus in ("reg_rdata", "p", "band", "fine")
                for check in ("output_max", "output_min")]
     pins = keyed(found, "pins", [rf"((?:setup|hold|output_max|output_min) \w+) ({NUMBER})",
-                                 rf"(address_to_data) ({NUMBER})"], wanted + ["address_to_data"])
-    return {key: float(value[0]) for key, value in pins.items()}
+                                 rf"(address_to_data) ({NUMBER}|none)"], wanted + ["address_to_data"])
+    # the read is registered, so reg_addr reaches reg_rdata by no combinational path
+    return {key: None if value[0] == "none" else float(value[0]) for key, value in pins.items()}
 
 
 def parse_cells(found):
@@ -702,8 +703,11 @@ def main():
                    f"{clock}'s rise to {bus} at the port, latest, slow corner, {where}")
             figure(f"{bus}_clock_to_output_min_ns", f"{pins['output_min ' + bus]:.3f}",
                    f"{clock}'s rise to {bus} at the port, earliest, fast corner")
-        figure("reg_addr_to_rdata_ns", f"{pins['address_to_data']:.3f}",
-               "reg_addr to reg_rdata at the slow corner")
+        if pins["address_to_data"] is None:
+            print("# reg_addr to reg_rdata: no combinational path, the read is registered")
+        else:
+            figure("reg_addr_to_rdata_ns", f"{pins['address_to_data']:.3f}",
+                   "reg_addr to reg_rdata at the slow corner")
 
     if "boundary" in report:
         largest, wire_out, misses = check_boundary(report["boundary"])

@@ -131,7 +131,7 @@ module loop_filter
   // A load's band and integrator follow its p by P_LEAD = 1 eoc, read from the word, which the
   // handshake holds until two refb edges after its apply.
   logic                 load_next;
-  logic signed [EW-1:0] load_value, step_value, loaded;
+  logic signed [EW-1:0] load_value, step_value;
   logic signed [SW-1:0] step_sum;
 
   // a band step adds whole codes to the integrator
@@ -139,7 +139,6 @@ module loop_filter
     step_sum   = SW'(integ) + (SW'(x_value >>> FRAC) <<< FRAC);
     step_value = step_sum < 0 ? '0 : step_sum > SW'(I_LIMIT) ? EW'(I_LIMIT) : EW'(step_sum);
     load_value = EW'(clamp_i(x_value));
-    loaded     = (apply && x_op == OP_STEP) ? step_value : load_value;
   end
 
   // the integrator this edge leaves, and R for the next, in every case but the step
@@ -164,11 +163,14 @@ module loop_filter
     else if (run_now)             integ_d = integ_run;
     else                          integ_d = integ;
 
-  // fine in every case but the running filter's, which enters last
-  logic [8:0] fine_other;
+  // fine but the running filter's; both roundings ahead of x_op's select, off the word's path
+  logic [8:0] fine_other, fine_step, fine_load;
+  assign fine_step = round_fine(SW'(step_value));
+  assign fine_load = round_fine(SW'(load_value));
 
   always_comb
-    if (apply && x_op == OP_STEP || !word_now && load_next) fine_other = round_fine(SW'(loaded));
+    if (apply && x_op == OP_STEP)                            fine_other = fine_step;
+    else if (!word_now && load_next)                         fine_other = fine_load;
     else if (apply && x_mode == M_OPEN && x_op == OP_CTL)    fine_other = x_fine;
     else                                                     fine_other = fine;
 

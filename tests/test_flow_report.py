@@ -78,7 +78,7 @@ def test_problems_collected_with_the_rest_read():
     ("begin cells\n", "begin cells\n[ERROR STA-0001] cells failed\n", "ERROR STA-0001"),
     ("end pins\n", "", "begins inside pins"),
     ("with_logic 1\n", "with_logic 0\n", "counts missing or not matching"),
-    ("address_to_data 6.8850\n", "address_to_data none\n", "line not understood"),
+    ("address_to_data 6.8850\n", "address_to_data 6.8850 ns\n", "line not understood"),
     ("leave u_filter.u_dec 3.8120", "leave u_filter.u_dec 3.8120 ns", "line not understood"),
     ("leave u_filter.u_sum 11.4025\n", "leave u_filter.u_sum 11.4025\nleave u_filter.u_sum none\n",
      "leave u_filter.u_sum twice"),
@@ -88,6 +88,11 @@ def test_broken_sections_fail(old, new, message):
     assert old in text
     with pytest.raises(flow_run.FlowError, match=message):
         flow_run.parse_report(text.replace(old, new, 1))
+
+
+def test_registered_read_has_no_address_path():
+    text = case("report_whole.txt").replace("address_to_data 6.8850\n", "address_to_data none\n", 1)
+    assert flow_run.parse_report(text)["pins"]["address_to_data"] is None
 
 
 def test_synth_cells():
