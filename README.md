@@ -33,10 +33,10 @@ The TDC's delay lines (tdc_line) are drawn, and every bench that uses the TDC (t
 loop) simulates their extraction (Magic, capacitance only); every other block is a simulation of
 its schematic (transistors with estimated wire loads), and the model rows come from the loop model
 fed by those block benches. "extracted lines" below marks a figure that rests on the drawn lines.
-The runs are `.ci/run` on a clean clone of commit 1c0cb00 ("CI run", read from its bench logs and
+The runs are `.ci/run` on a clean clone of commit 8f459df ("CI run", read from its bench logs and
 `build/signoff/*/spec/values.csv`; `signoff/tdc_line.toml` SIGNOFF PASS and `signoff/coqtile.toml`
-SIGNOFF FAIL on the row lock at ss, whose tran10 moved fine four codes (signoff/pending, loop-ss),
-28.9 minutes wall and 170 CPU-minutes for the sign-off run on 8 cores; the DCO and TDC figures
+SIGNOFF OPEN, every failed row on the pending list, 24.8 minutes wall and 142 CPU-minutes for the
+sign-off run on 8 cores and 31.7 minutes for the whole CI run; the DCO and TDC figures
 equal those of the CI runs of ed2d855 and 5cf1a22),
 `make loop` at tt, ss and ff and `make level-change` at tt (runs/, the benches of ab7069d, 9c08c03
 and b3ef795, schematic lines), `make crossings` (runs/, extracted lines) and the logic's flow
@@ -58,29 +58,29 @@ corner, its margin, its run and its kind, generated from the CI run's reports.
 | TDC span, smaller side (tdc_span) | >= 100 ps at ff | 243 | 332 | 180 | CI run, tdc bench, extracted lines |
 | TDC zero, read once latched | within 15 ps (target) | +2.0 | -12.6 | +14.5 | CI run, tdc bench, extracted lines |
 | TDC missing codes, nominal and 10 samples (tdc_missing_codes, _corners) | 0 | 0, 0 in every sample | 0 | 0 | CI run, tdc bench, extracted lines |
-| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.47 / 1.95 | 1.38 / 1.94 | 1.28 / 2.05 | CI run, blocks bench, model (extracted lines' TDC) |
-| peaking (peaking) | <= 1.5 dB | 0.81 | 0.73 | 0.61 | CI run, blocks bench, model |
-| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.33 | 0.31 | 0.31 | CI run, blocks bench, model |
-| level change after a drift band step (level_settle_drift) | <= 4 us | 0.71 | 0.85 | 0.33 | CI run, blocks bench, model |
-| drift band step in lock (band_step_error) | <= 50 ps | 32.3 | 20.3 | 22.7 | CI run, blocks bench, model |
-| cold trim, hot plant (bw_hot_min / bw_hot_max) | 1-3 MHz | 1.40 / 2.09 | 1.16 / 1.91 | 1.15 / 2.21 | CI run, blocks bench, model |
-| peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.73 | 0.97 | 0.91 | CI run, blocks bench, model |
-| random jitter, 10 kHz-25 MHz (jitter at ss, jitter_corners at tt and ff) | <= 15 ps | **19.4** | **17.1** | **29.6** | CI run, blocks bench, model (estimate, sum by source) |
+| bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.54 / 2.05 | 1.23 / 1.84 | 1.32 / 2.07 | CI run, blocks bench, model (extracted lines' TDC) |
+| peaking (peaking) | <= 1.5 dB | 0.76 | 0.72 | 0.73 | CI run, blocks bench, model |
+| level change 600 -> 750 -> 600 (level_settle) | <= 4 us | 0.29 | 0.31 | 0.35 | CI run, blocks bench, model |
+| level change after a drift band step (level_settle_drift) | <= 4 us | 0.75 | 0.85 | 0.31 | CI run, blocks bench, model |
+| drift band step in lock (band_step_error) | <= 50 ps | 24.8 | 20.2 | 23.1 | CI run, blocks bench, model |
+| cold trim, hot plant (bw_hot_min / bw_hot_max) | 1-3 MHz | 1.39 / 2.46 | 1.18 / 1.98 | 1.09 / 1.93 | CI run, blocks bench, model |
+| peaking in the same cases (peaking_hot) | <= 1.5 dB | 0.76 | 0.87 | 0.93 | CI run, blocks bench, model |
+| random jitter, 10 kHz-25 MHz (jitter at ss, jitter_corners at tt and ff) | <= 15 ps | **18.5** | **17.1** | **26.9** | CI run, blocks bench, model (estimate, sum by source) |
 | spur in lock with tracking on (lock_spur) | <= -35 dBc | not measured yet | | | the model's in-lock time run is not built |
 | level change after a trim at another temperature (level_settle_hot) | <= 4 us | not measured yet | | | the model prints these cases as notes only |
 | cold start, eight levels | ~3 ms (target) | 11.1 ms | 11.1 ms | 11.1 ms | CI run, blocks bench, model |
-| loop locked (lock_tt, lock) | locked | 1, lock cycle 27 | 0, lock cycle 40 | 1, lock cycle 9 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors, extracted lines) and tran10 |
-| static phase error (static_phase_error) | <= 50 ps | 17.5 | 9.1 | 14.9 | CI run, settle, extracted lines |
+| loop locked (lock_tt, lock) | locked | 1, lock cycle 30 | 1, lock cycle 36 | 1, lock cycle 11 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors, extracted lines) and tran10 |
+| static phase error (static_phase_error) | <= 50 ps | 16.5 | 9.2 | 14.2 | CI run, settle, extracted lines |
 | 100 ps reference step: peak, cycles back within 2 steps | - | 131 ps, 9 | 140 ps, 11 | 109 ps, 5 | CI run, settle, extracted lines |
-| model against transistors on the step (model_agreement) | <= 20 % | 8.2 | 19.7 | 13.4 | CI run, settle and model |
-| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, no | yes, yes | CI run, tran10, extracted lines |
-| reference spur (ref_spur) | <= -35 dBc | -57.8 | -60.9 | -53.2 | CI run, tran10, extracted lines |
+| model against transistors on the step (model_agreement) | <= 20 % | 7.3 | 12.8 | 8.7 | CI run, settle and model |
+| ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, extracted lines |
+| reference spur (ref_spur) | <= -35 dBc | -57.7 | -51.5 | -65.4 | CI run, tran10, extracted lines |
 | power of the transistor blocks with clk_out driving the 300 fF spine (power) | <= 66 mW at tt | 10.8 | 10.4 | 11.4 | CI run, tran10, extracted lines |
 | whole loop on transistors from the preset start: lock cycle, static error, spur, power | - | 16, 4.9 ps, -64.7 dBc, 10.8 mW | 31, 9.6 ps, -62.0 dBc, 10.4 mW | 9, 26.6 ps, -60.3 dBc, 11.3 mW | `make loop CYCLES=120`, runs/, schematic lines |
 | the same run against the model (the row holds settle's) | <= 20 % | 13.7 | **25.1** | 13.9 | `make loop CYCLES=120`, runs/, schematic lines and model |
 | one level change 600 -> 750 MHz on transistors: DCO cycles a fb period, largest error, under 50 ps after | - | 12 then 15, -205 ps, 0.48 us | | | `make level-change`, runs/, schematic lines |
 | logic bench: failures, scenarios; reset test unknown bits | 0, >= 6; 0 | 0, 27; 0 |  |  | CI run, logic bench, model on the ss and ff tables |
-| routed logic: setup and hold slack, route violations, power (flow_setup, flow_hold, flow_violations, logic_power) | >= 0, >= 0, 0, <= 4 mW at tt | **-7.5 ns** (reg_rdata's clock to output), +0.102 ns, 0 violations and 0 antenna nets, **4.49 mW** in lock |  |  | routed run of 0653a1d (flow/run.py to the end, runs/flow.txt, slow and fast Liberty, 5 % derate, gate-level activity at tt), not in the CI run |
+| routed logic: setup and hold slack, route violations, power (flow_setup, flow_hold, flow_violations, logic_power) | >= 0, >= 0, 0, <= 4 mW at tt | **-2.49 ns**, **-0.089 ns**, **25 violations** and 0 antenna nets, **5.11 mW** in lock |  |  | routed run of 546d7c1 (flow/run.py to the end, runs/flow.txt, slow and fast Liberty, 5 % derate, gate-level activity at tt), not in the CI run |
 
 The model rows come from the tables that the blocks bench measures at each corner. The DCO's
 bias path was redesigned for flicker (a larger, filtered beta-multiplier core and a large ibn
@@ -106,10 +106,11 @@ codes it filters, and lock is flagged only with the narrow gear in force. The re
 request word and two-flop synchronisers and reads it back by a snapshot, one module a function,
 with no product of two variables, its one-shot arithmetic in registered stages or on one shared
 serial datapath, its idle functions behind the kit's clock gates. The logic went from 17,751 to
-11,433 cells (Yosys with ABC); the flow routes it to 0 violations and 0 antenna nets, with hold
-met and 4.49 mW, but setup misses by 7.5 ns at the slow corner (reg_rdata's clock to output) and
-the run takes 43.7 minutes on 3 cores, so the routed flow is not yet a bench of the CI run
-(runs/flow.txt, signoff/pending).
+11,433 cells (Yosys with ABC). The register port's read is registered, which took the worst
+setup path of the routed run of 0653a1d (-7.5 ns, reg_rdata's clock to output) away; the routed
+run of 546d7c1 misses setup by 2.5 ns and hold by 0.09 ns, leaves 25 route violations and draws
+5.11 mW, and a routed run takes 44-80 minutes on 2-3 cores, so the routed flow is not yet a bench
+of the CI run (runs/flow.txt, doc/failures/flow-route-time.md, signoff/pending).
 
 The crossings beyond the three corners (runs/crossings.txt) hold every TDC and DCO row but one:
 at ff and 125 C the DCO's lowest band runs at 399.8 MHz (1.71 V) and 423.2 MHz (1.89 V), so 400 MHz
