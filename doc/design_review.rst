@@ -470,3 +470,9 @@ A finding whose evidence is missing has a row in ``signoff/pending``.
      - rtl/gear.sv (commit 9432b93): gear-down, the ramp rule, four saturated codes and every
        restart on the eoc side, the permission and the report through two-flop synchronisers.
        vdda_ramp_lock_held 1 at tt, ss and ff (CI run of 1c0cb00, model), where ff read 0 before.
+   * - D1
+     - Undocumented: Icarus 13 mis-simulates the RTL; static error rows rest on an ideal fb edge;
+       dco_fmin misses at ff, 125 C.
+     - low
+     - Notes beside the rows, in doc/logic.md and kit/README.md.
+     - Ten-line case: Icarus 13 prints 0, Verilator 1.

@@ -62,6 +62,16 @@ DRAWN_BY_PLOTS = {"dco_tuning.png", "lock_tt.png", "phase_noise_by_source.png",
 
 KIT = ("pins", "registers", "levels", "startup")
 
+# what a row's figures hold for beyond its bench's corners, after the row's status: a note with
+# a pending key stands only while that key is in the pending list
+ROW_NOTES = {
+    "dco_fmin": ("corner-closure", "missed at ff, 125 C (corner-closure)"),
+    "static_phase_error": (None,
+        "from the settle run, whose behavioural divider drives fb with an ideal edge. The "
+        "divider's retime flop drives it more slowly, which moves the TDC's lock point earlier "
+        "(fb ahead of ref), so the transistor loop's static error differs from these figures"),
+}
+
 REQUIRED_CHECKS = {"models": ("spec",), "analog": ("drc", "lvs", "pex", "spec")}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -196,6 +206,13 @@ def pending_for(entries, config, row):
         if len(parts) == 2 or fnmatch.fnmatchcase(row, parts[2]):
             return reason
     return None
+
+
+def row_note(entries, row):
+    key, note = ROW_NOTES.get(row, (None, None))
+    if key is not None and not any(k == key for k, _ in entries):
+        return None
+    return note
 
 
 def read_report(path, kind):
@@ -491,6 +508,9 @@ def assess(config, row, report, values, pending, root):
         status = f"**failed**, not pending: {item['text'] if item else 'no entry'}"
     if not spec_ran and worst is None:
         cells = {corner: "not measured in this run" for corner in expected}
+    note = row_note(pending, name)
+    if note:
+        status += f"; {note}"
 
     return RowResult(config.name, name, shorten_about(row.get("about", name)),
                      limit_text(row, "corners" in row), cells, margin_text, run,

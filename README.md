@@ -46,7 +46,7 @@ corner, its margin, its run and its kind, generated from the CI run's reports.
 
 | row | limit | tt | ss | ff | run, kind |
 |---|---|---|---|---|---|
-| DCO lowest frequency (dco_fmin) | <= 390 MHz | 204.1 | 232.2 | 203.6 | CI run, dco bench, schematic |
+| DCO lowest frequency (dco_fmin) | <= 390 MHz | 204.1 | 232.2 | 203.6 | CI run, dco bench, schematic; missed at ff, 125 C (corner-closure) |
 | DCO highest frequency (dco_fmax) | >= 770 MHz | 1466 | 1382 | 1619 | CI run, dco bench, schematic |
 | DCO band overlap (dco_overlap) | >= 25 % | 55.5 | 55.0 | 56.3 | CI run, dco bench, schematic |
 | DCO fine step at 750 MHz | 150-250 kHz (target) | 189.9 | 193.3 | 205.7 | CI run, dco bench, schematic |
@@ -56,7 +56,7 @@ corner, its margin, its run and its kind, generated from the CI run's reports.
 | drawn lines: drc, lvs, extraction; mean tap step, comparator input loads (line_tap_step) | clean; 10-26 ps | clean; 19.2 | 24.7 | 15.0 | CI run, `signoff/tdc_line.toml`, extracted |
 | TDC step (tdc_step) | <= 30 ps at ss | 17.14 | 22.32 | 13.36 | CI run, tdc bench, extracted lines |
 | TDC span, smaller side (tdc_span) | >= 100 ps at ff | 243 | 332 | 180 | CI run, tdc bench, extracted lines |
-| TDC zero, read once latched | within 15 ps (target) | +2.0 | -12.6 | +14.5 | CI run, tdc bench, extracted lines |
+| TDC zero, read once latched | within 15 ps (target) | +2.0 | -12.6 | +14.5 | CI run, tdc bench, extracted lines; with inverter drivers: in the macro the receiver and the retime flop move it earlier |
 | TDC missing codes, nominal and 10 samples (tdc_missing_codes, _corners) | 0 | 0, 0 in every sample | 0 | 0 | CI run, tdc bench, extracted lines |
 | bandwidth min / max (bw_min, bw_max) | 1-3 MHz | 1.54 / 2.05 | 1.23 / 1.84 | 1.32 / 2.07 | CI run, blocks bench, model (extracted lines' TDC) |
 | peaking (peaking) | <= 1.5 dB | 0.76 | 0.72 | 0.73 | CI run, blocks bench, model |
@@ -70,7 +70,7 @@ corner, its margin, its run and its kind, generated from the CI run's reports.
 | level change after a trim at another temperature (level_settle_hot) | <= 4 us | not measured yet | | | the model prints these cases as notes only |
 | cold start, eight levels | ~3 ms (target) | 11.1 ms | 11.1 ms | 11.1 ms | CI run, blocks bench, model |
 | loop locked (lock_tt, lock) | locked | 1, lock cycle 30 | 1, lock cycle 36 | 1, lock cycle 11 | CI run: settle (behavioural DCO and divider fitted to the corner, the rest on transistors, extracted lines) and tran10 |
-| static phase error (static_phase_error) | <= 50 ps | 16.5 | 9.2 | 14.2 | CI run, settle, extracted lines |
+| static phase error (static_phase_error) | <= 50 ps | 16.5 | 9.2 | 14.2 | CI run, settle, extracted lines; the settle run's behavioural divider drives fb with an ideal edge. The divider's retime flop drives it more slowly, which moves the TDC's lock point earlier (fb ahead of ref), so the transistor loop's static error differs from these figures |
 | 100 ps reference step: peak, cycles back within 2 steps | - | 131 ps, 9 | 140 ps, 11 | 109 ps, 5 | CI run, settle, extracted lines |
 | model against transistors on the step (model_agreement) | <= 20 % | 7.3 | 12.8 | 8.7 | CI run, settle and model |
 | ten cycles on transistors: N = 15 each cycle, correction sign | - | yes, yes | yes, yes | yes, yes | CI run, tran10, extracted lines |

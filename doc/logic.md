@@ -401,6 +401,11 @@ with the start's phase error; every run checks that fine first moves on the eoc 
 
 ## Tests
 
+Simulate the logic with Verilator 5, as the model and the d_cosim build do. Icarus Verilog 13
+mis-evaluates a comparison with a state constant written in a port connection (the ladder's
+clock-gate enable, tracking's and drift's in_run), so in Icarus the gain trim's shifts never
+reach the level registers and tracking and drift never run.
+
 | target (tests/logic/logic.mk) | what | result |
 |---|---|---|
 | reset-test | coqtile_logic through reset in Icarus, every input driven, 39 output bits at all 16 read addresses | unknown_outputs = 0 |

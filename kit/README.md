@@ -81,6 +81,11 @@ whose parameters come from a tables file that the blocks bench writes at each co
 (spec/blocks/CORNER/tables.txt of a sign-off run, or the provisional tables in tests/cases/). The
 class PllModel wraps it for a power manager's simulation.
 
+Simulate the logic with Verilator 5, as the model and the d_cosim build do. Icarus Verilog 13
+mis-evaluates a comparison with a state constant written in a port connection (the ladder's
+clock-gate enable, tracking's and drift's in_run), so in Icarus the gain trim's shifts never
+reach the level registers and tracking and drift never run.
+
 | call | does |
 |---|---|
 | PllModel(tables) | reads the tables (throws for a missing or malformed file) and resets the logic |
